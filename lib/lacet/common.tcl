@@ -1,0 +1,89 @@
+# Common helpers
+
+package require Tcl 8.6
+package require sha256
+
+namespace eval ::lacet {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# Stop with a message naming the file and the item
+proc ::lacet::fail {file item message} {
+    return -code error -errorcode [list LACET INPUT $file $item] "$file: $item: $message"
+}
+
+proc ::lacet::root {} {
+    variable root
+    return $root
+}
+
+proc ::lacet::build_dir {args} {
+    set base [expr {[info exists ::env(LACET_BUILD)] ? $::env(LACET_BUILD) : [file join [root] build]}]
+    return [file join $base {*}$args]
+}
+
+proc ::lacet::read_text {path} {
+    if {![file readable $path]} {
+        fail $path file "cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write under a temporary name and rename, so a stopped run leaves no half-written file
+proc ::lacet::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    try {
+        puts -nonewline $channel $text
+        close $channel
+    } on error {message options} {
+        catch {close $channel}
+        file delete -force $temporary
+        return -options $options $message
+    }
+    file rename -force $temporary $path
+    return $path
+}
+
+proc ::lacet::sha256_file {path} {
+    if {![file readable $path]} {
+        fail $path file "cannot be read for hashing"
+    }
+    return [::sha2::sha256 -hex -filename $path]
+}
+
+proc ::lacet::sha256_text {text} {
+    return [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
+}
+
+proc ::lacet::jobs {} {
+    if {[info exists ::env(LACET_JOBS)] && $::env(LACET_JOBS) ne ""} {
+        set jobs $::env(LACET_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            fail LACET_JOBS value "must be a positive integer, not '$jobs'"
+        }
+        return $jobs
+    }
+    if {[catch {exec nproc} cores]} {
+        return 2
+    }
+    return $cores
+}
+
+proc ::lacet::progress {message} {
+    puts stdout $message
+    flush stdout
+}
+
+# Check that a value is a finite number
+proc ::lacet::number {file item value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        fail $file $item "not a finite number: '$value'"
+    }
+    return [expr {double($value)}]
+}
