@@ -1,0 +1,97 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require lacet
+
+set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $base lacet-kit-[pid]]
+set nokit [file join $scratch nokit]
+set saved [expr {[info exists ::env(PDK_ROOT)] ? [list $::env(PDK_ROOT)] : {}}]
+
+proc restore {} {
+    if {[llength $::saved]} {
+        set ::env(PDK_ROOT) [lindex $::saved 0]
+    } else {
+        unset -nocomplain ::env(PDK_ROOT)
+    }
+}
+
+# Point PDK_ROOT at a new empty folder
+proc empty_kit {} {
+    file delete -force $::scratch
+    file mkdir $::nokit
+    set ::env(PDK_ROOT) $::nokit
+}
+
+proc drop_kit {} {
+    file delete -force $::scratch
+    restore
+}
+
+puts "PDK_ROOT"
+
+test kit-1.1 {PDK_ROOT unset fails} -setup {
+    unset -nocomplain ::env(PDK_ROOT)
+} -body {
+    lacet::kit::path liberty
+} -cleanup restore -returnCodes error -result "PDK_ROOT: environment: is not set"
+
+test kit-1.2 {PDK_ROOT empty fails} -setup {
+    set ::env(PDK_ROOT) ""
+} -body {
+    lacet::kit::model_files
+} -cleanup restore -returnCodes error -result "PDK_ROOT: environment: is not set"
+
+test kit-1.3 {PDK_ROOT at an empty folder fails naming the folder} -setup empty_kit -body {
+    lacet::kit::path liberty
+} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref)"
+
+test kit-1.4 {model files under an empty folder fail naming the folder} -setup empty_kit -body {
+    lacet::kit::model_files
+} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref)"
+
+test kit-1.5 {PDK_ROOT is restored after the tests that change it} -body {
+    expr {[info exists ::env(PDK_ROOT)] ? [list $::env(PDK_ROOT)] : {}}
+} -result $saved
+
+puts "kit files"
+
+test kit-2.1 {the Liberty file is the tt corner at 1.8 V and 25 C} -body {
+    file tail [lacet::kit::path liberty]
+} -result sky130_fd_sc_hd__tt_025C_1v80.lib
+
+test kit-2.2 {the models file is the combined library} -body {
+    lrange [file split [lacet::kit::path models]] end-2 end
+} -result {libs.tech combined sky130.lib.spice}
+
+test kit-2.3 {an unknown kind of kit file fails} -body {
+    lacet::kit::path gds
+} -returnCodes error -result "kit: gds: unknown kit file kind"
+
+# The tt section of sky130.lib.spice includes these nine continuous/ files, in this order.
+set continuousModels [list parameters_fet_tt.spice parameters_res_nom.spice parameters_cap_nom.spice \
+    models_global.spice models_fet.spice models_bjt.spice models_diodes.spice models_resistors.spice \
+    models_capacitors.spice]
+
+test kit-2.4 {model files start with the library and list the continuous models of tt} -body {
+    set files [lacet::kit::model_files]
+    set directory [file dirname [lindex $files 0]]
+    set continuous {}
+    foreach file [lrange $files 1 end] {
+        if {[lindex [file split $file] end-1] eq "continuous"} {
+            lappend continuous [file tail $file]
+        }
+    }
+    list [file tail [lindex $files 0]] [lsort -unique [lmap file $files {file readable $file}]] \
+        [lsort -unique [lmap file [lrange $files 1 end] {string equal -length [string length $directory] $directory $file}]] \
+        $continuous
+} -result [list sky130.lib.spice 1 1 $continuousModels]
+
+test kit-2.5 {model files of the tt section leave out the other corners} -body {
+    lsearch -all -inline -regexp [lacet::kit::model_files] {[/_](ff|ss|sf|fs)\.spice$}
+} -result {}
+
+test kit-2.6 {a section that the library lacks fails} -body {
+    lacet::kit::model_files nosection
+} -returnCodes error -result "[lacet::kit::path models]: nosection: no section with included model files"
+
+cleanupTests
