@@ -1,0 +1,172 @@
+/* Library whose header has no time_unit */
+library ("demo_tt") {
+    delay_model : "table_lookup";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    default_max_transition : 1.5000000000;
+    default_operating_conditions : "typical";
+    operating_conditions ("typical") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+        tree_type : "balanced_tree";
+    }
+    operating_conditions ("hot") {
+        voltage : 1.6000000000;
+        process : 1.0000000000;
+        temperature : 100.00000000;
+        tree_type : "balanced_tree";
+    }
+    lu_table_template ("del_1_2_2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.000000000;
+    slew_upper_threshold_pct_rise : 80.000000000;
+    cell ("demo__inv_1") {
+        area : 3.7536000000;
+        pin ("A") {
+            capacitance : 0.0023000000;
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            max_capacitance : 0.0700000000;
+            max_transition : 1.4000000000;
+            timing () {
+                cell_fall ("del_1_2_2") {
+                    index_1("0.0200000000, 0.9000000000");
+                    index_2("0.0010000000, 0.0600000000");
+                    values("0.1, 0.2", \
+                        "0.3, 0.4");
+                }
+                cell_rise ("del_1_2_2") {
+                    index_1("0.0100000000, \
+                        1.5000000000");
+                    index_2("0.0005000000", "0.0500000000");
+                    values("0.1, 0.2", \
+                        "0.3, 0.4");
+                }
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+    cell ("demo__tri_1") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("TE_B") {
+            direction : "input";
+        }
+        pin ("Z") {
+            direction : "output";
+            max_transition : 1.5000000000;
+            timing () {
+                cell_rise ("scalar") {
+                    values("0.0500000000");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.1000000000, 0.2000000000");
+                    index_2("0.0010000000, 0.0020000000");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+                fall_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                when : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.3000000000, 0.4000000000");
+                    index_2("0.0030000000, 0.0040000000");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+                rise_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                when : "!A";
+            }
+        }
+    }
+    cell ("demo__tri_2") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("TE_B") {
+            direction : "input";
+        }
+        pin ("Z") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.3000000000, 0.4000000000");
+                    index_2("0.0030000000, 0.0040000000");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                when : "!A";
+            }
+            timing () {
+                cell_rise ("scalar") {
+                    values("0.0500000000");
+                }
+                cell_fall ("scalar") {
+                    values("0.0500000000");
+                }
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                when : "A";
+            }
+            timing () {
+                cell_rise ("scalar") {
+                    values("0.0500000000");
+                }
+                cell_fall ("scalar") {
+                    values("0.0500000000");
+                }
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+    cell ("other__inv_1") {
+        pin ("A") {
+            direction : "input";
+        }
+    }
+    cell ("demo__other__inv_1") {
+        pin ("A") {
+            direction : "input";
+        }
+    }
+}
