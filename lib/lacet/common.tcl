@@ -53,7 +53,20 @@ proc ::lacet::sha256_file {path} {
     if {![file readable $path]} {
         fail $path file "cannot be read for hashing"
     }
-    return [::sha2::sha256 -hex -filename $path]
+    # tcllib hashes in Tcl, which takes seconds for the kit's model files, so
+    # the hash of each file is kept with its bytes and reused only while the
+    # bytes read now are the same
+    variable file_hashes
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    set key [file normalize $path]
+    if {[info exists file_hashes($key)] && [lindex $file_hashes($key) 0] eq $bytes} {
+        return [lindex $file_hashes($key) 1]
+    }
+    set hash [::sha2::sha256 -hex $bytes]
+    set file_hashes($key) [list $bytes $hash]
+    return $hash
 }
 
 proc ::lacet::sha256_text {text} {

@@ -1,0 +1,13 @@
+* divider with a transistor that has no model
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+q1 b 0
+
+.control
+set numdgt=12
+op
+let lacet_vb = v(b)
+print lacet_vb
+.endc
+.end
