@@ -1,8 +1,6 @@
 package ifneeded lacet 0.1 [list apply {{dir} {
-    foreach file {common kit netlist logic libread runner table char liberty path report} {
-        if {[file exists [file join $dir $file.tcl]]} {
-            uplevel #0 [list source [file join $dir $file.tcl]]
-        }
+    foreach file {common kit netlist logic libread runner table char liberty path bench report} {
+        uplevel #0 [list source [file join $dir $file.tcl]]
     }
     package provide lacet 0.1
 }} $dir]

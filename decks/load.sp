@@ -1,0 +1,8 @@
+.lib "{{MODELS}}" tt
+v1 a 0 1
+r1 a 0 1k
+
+.control
+op
+.endc
+.end

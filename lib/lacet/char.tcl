@@ -1,0 +1,469 @@
+# Cell characterisation
+
+namespace eval ::lacet::char {
+    # Drive resistances that bound the output edge, used for stop times and steps
+    variable resistance_high 10e3
+    variable resistance_low 1.5e3
+    variable steps 20
+    variable start_time 20e-12
+    variable options "reltol=1e-4"
+    variable rounds_limit 4
+}
+
+# Read a cell and write its netlist copy
+proc ::lacet::char::prepare {cell} {
+    set spice [::lacet::kit::path spice]
+    set data [::lacet::netlist::read_cell $spice $cell]
+    set name [dict get $data name]
+    set copy [::lacet::build_dir netlists $name.spice]
+    if {![file exists $copy] || [::lacet::read_text $copy] ne [dict get $data text]} {
+        ::lacet::netlist::write_copy $data $copy
+    }
+    dict set data copy $copy
+    dict set data logic [::lacet::logic::describe $data]
+    dict set data pins [::lacet::netlist::pins $data]
+    dict set data grids [::lacet::libread::grids [::lacet::kit::path liberty] $name]
+    return $data
+}
+
+# Read a netlist copy that a build step may have changed
+proc ::lacet::char::reload {data} {
+    set copy [dict get $data copy]
+    set changed [::lacet::netlist::read_cell $copy [dict get $data name]]
+    foreach key {devices text} {
+        dict set data $key [dict get $changed $key]
+    }
+    return $data
+}
+
+proc ::lacet::char::conditions {} {
+    set header [::lacet::libread::header [::lacet::kit::path liberty]]
+    set name [dict get $header default_operating_conditions]
+    set corner [dict get $header operating_conditions $name]
+    dict set header vdd [dict get $corner voltage]
+    dict set header temperature [dict get $corner temperature]
+    return $header
+}
+
+# Map cell ports to deck nodes
+proc ::lacet::char::ports {data} {
+    set nodes {}
+    foreach port [dict get $data ports] {
+        switch -- $port {
+            VPWR - VPB { lappend nodes vpwr }
+            VGND - VNB { lappend nodes vgnd }
+            default    { lappend nodes [string tolower $port] }
+        }
+    }
+    return [join $nodes " "]
+}
+
+proc ::lacet::char::static_sources {side vdd} {
+    set lines {}
+    dict for {pin level} $side {
+        set node [string tolower $pin]
+        lappend lines "v$node $node 0 [expr {$level ? $vdd : 0}]"
+    }
+    return [join $lines \n]
+}
+
+proc ::lacet::char::edge_word {edge} {
+    return [expr {[string match rise* $edge] ? "rise" : "fall"}]
+}
+
+# Thresholds in volts for one edge
+proc ::lacet::char::levels {header edge} {
+    set vdd [dict get $header vdd]
+    set word [edge_word $edge]
+    set lower [dict get $header slew_lower_threshold_pct_$word]
+    set upper [dict get $header slew_upper_threshold_pct_$word]
+    return [dict create \
+        input [expr {$vdd * [dict get $header input_threshold_pct_$word] / 100.0}] \
+        output [expr {$vdd * [dict get $header output_threshold_pct_$word] / 100.0}] \
+        lower [expr {$vdd * $lower / 100.0}] \
+        upper [expr {$vdd * $upper / 100.0}] \
+        span [expr {($upper - $lower) / 100.0}]]
+}
+
+# Build one arc deck over a list of {slew load} points in ns and pF
+proc ::lacet::char::arc_deck {data chain points header} {
+    variable resistance_high
+    variable resistance_low
+    variable steps
+    variable start_time
+    variable options
+    set vdd [dict get $header vdd]
+    set derate [dict get $header slew_derate_from_library]
+    set in [levels $header [dict get $chain input]]
+    set out [levels $header [dict get $chain output]]
+    set rising_in [expr {[dict get $chain input] eq "rise"}]
+    set rising_out [expr {[edge_word [dict get $chain output]] eq "rise"}]
+    set own [dict get $chain own_capacitance]
+
+    # Size stop times and steps from the load and the input ramp
+    set slews {}
+    set loads {}
+    set stops {}
+    set limits {}
+    foreach point $points {
+        lassign $point slew load
+        set slew [expr {$slew * 1e-9}]
+        set external [expr {($load - $own) * 1e-12}]
+        if {$external <= 0} {
+            ::lacet::fail [dict get $data name] "load $load" "is not above the output's own capacitance $own"
+        }
+        set full [expr {$slew * $derate / [dict get $in span]}]
+        set high [expr {$resistance_high * $load * 1e-12}]
+        set low [expr {$resistance_low * $load * 1e-12 + 10e-12}]
+        lappend slews [format %.6e $slew]
+        lappend loads [format %.6e $external]
+        lappend stops [format %.6e [expr {$start_time + 4 * $full + 4 * $high + 0.3e-9}]]
+        lappend limits [format %.6e [expr {max($full, $low) / $steps}]]
+    }
+    set count [llength $points]
+    if {$count == 1} {
+        foreach list {slews loads stops limits} {
+            lappend $list [lindex [set $list] 0]
+        }
+    }
+    set outNode [string tolower [dict get $chain pin]]
+    set settled [expr {$rising_out ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]
+    set substitutions [dict create \
+        MODELS [::lacet::kit::path models] NETLIST [dict get $data copy] \
+        TEMP [dict get $header temperature] OPTIONS $options VDD $vdd \
+        STATIC [static_sources [dict get $chain side] $vdd] \
+        PIN [string tolower [dict get $chain related_pin]] \
+        V0 [expr {$rising_in ? 0 : $vdd}] V1 [expr {$rising_in ? $vdd : 0}] \
+        PORTS [ports $data] CELL [dict get $data name] OUT $outNode \
+        POINTS $count SLEWS $slews LOADS $loads STOPS $stops TMAXES $limits \
+        RAMP [expr {$derate / [dict get $in span]}] T0 [format %.3e $start_time] \
+        STEPS $steps SETTLED $settled \
+        VIN_MID [dict get $in input] IN_EDGE [dict get $chain input] \
+        VOUT_MID [dict get $out output] OUT_EDGE [edge_word [dict get $chain output]] \
+        VOUT_LOWER [dict get $out lower] VOUT_UPPER [dict get $out upper] DERATE $derate]
+    set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]]"
+    set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+    set expect {}
+    for {set k 0} {$k < [llength $points]} {incr k} {
+        lappend expect delay_$k slew_$k
+    }
+    return [dict create name $title expect $expect \
+        text [::lacet::runner::deck arc.sp $title $substitutions $loaded]]
+}
+
+proc ::lacet::char::side_text {side} {
+    set words {}
+    dict for {pin level} $side {
+        lappend words $pin=$level
+    }
+    return [expr {[llength $words] ? [join $words ,] : "no side inputs"}]
+}
+
+proc ::lacet::char::key {x y} {
+    return [format "%.9g %.9g" $x $y]
+}
+
+# List the chains of a cell: one per timing group and output edge, each with its side states
+proc ::lacet::char::chains {data} {
+    set chains {}
+    dict for {output description} [dict get $data logic] {
+        foreach arc [dict get $description arcs] {
+            set type [dict get $arc timing_type]
+            if {$type ne "combinational"} {
+                ::lacet::fail [dict get $data name] "$type arc from [dict get $arc related_pin]" \
+                    "has no characterisation deck yet"
+            }
+            set gridKey [list $output [dict get $arc related_pin] $type [dict get $arc timing_sense]]
+            if {![dict exists [dict get $data grids] $gridKey]} {
+                ::lacet::fail [::lacet::kit::path liberty] "$gridKey" "no index grid for this timing group"
+            }
+            set grid [dict get [dict get $data grids] $gridKey]
+            set byEdge [dict create]
+            foreach edge [dict get $arc edges] {
+                dict lappend byEdge [dict get $edge output] $edge
+            }
+            dict for {outputEdge edges} $byEdge {
+                lappend chains [dict create cell [dict get $data name] pin $output \
+                    related_pin [dict get $arc related_pin] timing_type $type \
+                    timing_sense [dict get $arc timing_sense] output $outputEdge \
+                    input [dict get [lindex $edges 0] input] \
+                    sides [lmap edge $edges {dict get $edge side}] \
+                    index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
+                    depth {} own_capacitance 0.0 \
+                    simulated [dict create] done 0 round 0]
+            }
+        }
+    }
+    return $chains
+}
+
+# Points a chain still needs: its grid and the probes of every grid cell
+proc ::lacet::char::needed {chain} {
+    set points {}
+    set seen [dict create]
+    foreach x [dict get $chain index_1] {
+        foreach y [dict get $chain index_2] {
+            lappend candidates [list $x $y]
+        }
+    }
+    foreach probe [::lacet::table::probes [dict get $chain index_1] [dict get $chain index_2]] {
+        lappend candidates [list [dict get $probe x] [dict get $probe y]]
+    }
+    foreach point $candidates {
+        set key [key {*}$point]
+        if {[dict exists $chain simulated $key] || [dict exists $seen $key]} continue
+        dict set seen $key 1
+        lappend points $point
+    }
+    return $points
+}
+
+# Slowest side state at one point
+proc ::lacet::char::value {chain x y quantity} {
+    set worst {}
+    foreach state [dict get $chain simulated [key $x $y]] {
+        set value [dict get $state $quantity]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+proc ::lacet::char::table {chain quantity} {
+    set rows {}
+    foreach x [dict get $chain index_1] {
+        set row {}
+        foreach y [dict get $chain index_2] {
+            lappend row [value $chain $x $y $quantity]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ::lacet::char::probe_values {chain probes quantity} {
+    return [lmap probe $probes {value $chain [dict get $probe x] [dict get $probe y] $quantity}]
+}
+
+# Judge a chain's probes and plan its next grid
+proc ::lacet::char::judge {chain} {
+    set index1 [dict get $chain index_1]
+    set index2 [dict get $chain index_2]
+    set probes [::lacet::table::probes $index1 $index2]
+    set judged {}
+    foreach quantity {delay slew} {
+        foreach item [::lacet::table::judge $index1 $index2 [table $chain $quantity] \
+                $probes [probe_values $chain $probes $quantity]] {
+            lappend judged [dict replace $item quantity $quantity]
+        }
+    }
+    return $judged
+}
+
+# Characterise chains to the refinement bound, one deck per chain and side state each round
+proc ::lacet::char::run_chains {datas chains header} {
+    variable rounds_limit
+    set round 0
+    while 1 {
+        set decks {}
+        set owners {}
+        for {set c 0} {$c < [llength $chains]} {incr c} {
+            set chain [lindex $chains $c]
+            if {[dict get $chain done]} continue
+            set points [needed $chain]
+            if {[llength $points] == 0} continue
+            set data [dict get $datas [dict get $chain cell]]
+            set s 0
+            foreach side [dict get $chain sides] {
+                set deck [arc_deck $data [dict replace $chain side $side] $points $header]
+                lappend decks $deck
+                lappend owners [list $c $s $points [dict get $deck name]]
+                incr s
+            }
+        }
+        if {[llength $decks] == 0} break
+        ::lacet::progress "round $round: [llength $decks] decks"
+        set results [::lacet::runner::run $decks]
+
+        # Store results by point and side state
+        foreach owner $owners {
+            lassign $owner c s points name
+            set chain [lindex $chains $c]
+            set values [dict get $results $name]
+            set k 0
+            foreach point $points {
+                set key [key {*}$point]
+                set states [expr {[dict exists $chain simulated $key] ? [dict get $chain simulated $key] : {}}]
+                lset states $s [dict create delay [expr {[dict get $values delay_$k] * 1e9}] \
+                    slew [expr {[dict get $values slew_$k] * 1e9}]]
+                dict set chain simulated $key $states
+                incr k
+            }
+            lset chains $c $chain
+        }
+
+        # Refine where the probes miss the half bound
+        for {set c 0} {$c < [llength $chains]} {incr c} {
+            set chain [lindex $chains $c]
+            if {[dict get $chain done]} continue
+            if {[llength [needed $chain]] > 0} continue
+            set plan [::lacet::table::plan [dict get $chain index_1] [dict get $chain index_2] \
+                [judge $chain] [dict get $chain depth]]
+            set added [expr {[llength [dict get $plan added_1]] + [llength [dict get $plan added_2]]}]
+            dict set chain exhausted [dict get $plan exhausted]
+            if {$added == 0 || $round >= $rounds_limit} {
+                dict set chain done 1
+            } else {
+                foreach key {index_1 index_2 depth} {
+                    dict set chain $key [dict get $plan $key]
+                }
+            }
+            lset chains $c $chain
+        }
+        incr round
+    }
+    return $chains
+}
+
+# Pin capacitance from the charge over the swing, for each input and edge
+proc ::lacet::char::pin_decks {data header} {
+    set decks {}
+    set vdd [dict get $header vdd]
+    set derate [dict get $header slew_derate_from_library]
+    foreach pin [dict get $data pins inputs] {
+        set chain [first_chain $data $pin]
+        set grid [dict get $data grids [dict get $chain grid_key]]
+        set slew [expr {[lindex [dict get $grid index_1] 2] * 1e-9}]
+        set load [expr {[lindex [dict get $grid index_2] 1] * 1e-12}]
+        foreach input {rise fall} {
+            set in [levels $header $input]
+            set full [expr {$slew * $derate / [dict get $in span]}]
+            set side [dict get $chain side]
+            set outEdge [dict get $chain output]
+            if {$input ne [dict get $chain input]} {
+                set outEdge [expr {$outEdge eq "rise" ? "fall" : "rise"}]
+            }
+            set settled [expr {$outEdge eq "rise" ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]
+            set stop [expr {20e-12 + $full + 8 * 10e3 * $load + 2e-9}]
+            set substitutions [dict create \
+                MODELS [::lacet::kit::path models] NETLIST [dict get $data copy] \
+                TEMP [dict get $header temperature] OPTIONS "reltol=1e-4" VDD $vdd \
+                STATIC [static_sources $side $vdd] PIN [string tolower $pin] \
+                V0 [expr {$input eq "rise" ? 0 : $vdd}] V1 [expr {$input eq "rise" ? $vdd : 0}] \
+                T0 20p T1 [format %.6e [expr {20e-12 + $full}]] \
+                PORTS [ports $data] CELL [dict get $data name] \
+                OUT [string tolower [dict get $chain pin]] LOAD [format %.6e $load] \
+                TMAX [format %.6e [expr {$full / 50}]] TSTOP [format %.6e $stop] SETTLED $settled]
+            set title "[dict get $data name] $pin $input capacitance"
+            set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+            lappend decks [dict create name $title expect {capacitance settled} pin $pin input $input \
+                text [::lacet::runner::deck pincap.sp $title $substitutions $loaded]]
+        }
+    }
+    return $decks
+}
+
+# First sensitising state of an input, for the pin capacitance decks
+proc ::lacet::char::first_chain {data pin} {
+    dict for {output description} [dict get $data logic] {
+        foreach arc [dict get $description arcs] {
+            if {[dict get $arc related_pin] ne $pin} continue
+            set edge [lindex [dict get $arc edges] 0]
+            return [dict create pin $output side [dict get $edge side] input [dict get $edge input] \
+                output [edge_word [dict get $edge output]] \
+                grid_key [list $output $pin [dict get $arc timing_type] [dict get $arc timing_sense]]]
+        }
+    }
+    ::lacet::fail [dict get $data name] $pin "input with no arc"
+}
+
+proc ::lacet::char::pin_capacitances {data header} {
+    set decks [pin_decks $data $header]
+    set results [::lacet::runner::run $decks]
+    set capacitances [dict create]
+    foreach deck $decks {
+        set values [dict get $results [dict get $deck name]]
+        if {[dict get $values settled] != 1} {
+            ::lacet::fail [dict get $data name] [dict get $deck name] "output did not settle"
+        }
+        dict set capacitances [dict get $deck pin] [dict get $deck input] \
+            [expr {[dict get $values capacitance] * 1e12}]
+    }
+    return $capacitances
+}
+
+# Characterise cells into the dict that the Liberty writer takes
+proc ::lacet::char::cells {cells {datas {}}} {
+    set header [conditions]
+    if {[dict size $datas] == 0} {
+        foreach cell $cells {
+            set data [prepare $cell]
+            dict set datas [dict get $data name] $data
+        }
+    }
+    set chains {}
+    dict for {name data} $datas {
+        ::lacet::progress "cell $name: [llength [chains $data]] chains"
+        lappend chains {*}[chains $data]
+    }
+    set chains [run_chains $datas $chains $header]
+    set library [dict create header $header cells [dict create]]
+    dict for {name data} $datas {
+        set cell [dict create data $data chains {} \
+            capacitance [pin_capacitances $data $header] \
+            area [::lacet::libread::lef_area [::lacet::kit::path lef] $name]]
+        foreach chain $chains {
+            if {[dict get $chain cell] ne $name} continue
+            dict set chain delay [table $chain delay]
+            dict set chain slew [table $chain slew]
+            dict set chain unseen [unseen $chain]
+            dict lappend cell chains $chain
+        }
+        dict set library cells $name $cell
+    }
+    return $library
+}
+
+# Unseen-point figures of a finished chain, over the centres of its final grid
+proc ::lacet::char::unseen {chain} {
+    set index1 [dict get $chain index_1]
+    set index2 [dict get $chain index_2]
+    set centres [lsearch -all -inline -index 1 [lmap probe [::lacet::table::probes $index1 $index2] {
+        list $probe [dict get $probe kind]}] centre]
+    set centres [lmap item $centres {lindex $item 0}]
+    set figures [dict create]
+    foreach quantity {delay slew} {
+        dict set figures $quantity [::lacet::table::unseen $index1 $index2 [table $chain $quantity] \
+            $centres [probe_values $chain $centres $quantity]]
+    }
+    return $figures
+}
+
+# Input capacitance from small-signal runs across the swing, averaged over the bias
+proc ::lacet::char::ac_capacitance {data pin side output load header {count 19}} {
+    set vdd [dict get $header vdd]
+    set biases {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend biases [format %.6f [expr {$vdd * $k / ($count - 1.0)}]]
+    }
+    set substitutions [dict create \
+        MODELS [::lacet::kit::path models] NETLIST [dict get $data copy] \
+        TEMP [dict get $header temperature] OPTIONS "reltol=1e-4" VDD $vdd \
+        STATIC [static_sources $side $vdd] PIN [string tolower $pin] \
+        PORTS [ports $data] CELL [dict get $data name] OUT [string tolower $output] \
+        LOAD [format %.6e [expr {$load * 1e-12}]] BIASES $biases FREQUENCY 1e6]
+    set title "[dict get $data name] $pin small-signal capacitance"
+    set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+    set expect [lmap k [::lacet::liberty::iota $count] {string cat capacitance_ $k}]
+    set results [::lacet::runner::run [list [dict create name $title expect $expect \
+        text [::lacet::runner::deck acpin.sp $title $substitutions $loaded]]]]
+    set values [lmap key $expect {dict get $results $title $key}]
+
+    # Trapezoid mean over the swing, in pF
+    set sum 0.0
+    for {set k 1} {$k < $count} {incr k} {
+        set sum [expr {$sum + ([lindex $values [expr {$k - 1}]] + [lindex $values $k]) / 2.0}]
+    }
+    return [expr {$sum / ($count - 1) * 1e12}]
+}
