@@ -1,0 +1,218 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require lacet
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases report]
+set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $base lacet-report-[pid]]
+set build [file join $scratch build]
+set figures [file join $build figures kit]
+set saved [expr {[info exists ::env(LACET_BUILD)] ? [list $::env(LACET_BUILD)] : {}}]
+
+proc case_file {name} {
+    return [file join $::cases $name]
+}
+
+proc fresh {} {
+    file delete -force $::scratch
+    file mkdir $::figures
+    set ::env(LACET_BUILD) $::build
+}
+
+proc clean {} {
+    file delete -force $::scratch
+    if {[llength $::saved]} {
+        set ::env(LACET_BUILD) [lindex $::saved 0]
+    } else {
+        unset -nocomplain ::env(LACET_BUILD)
+    }
+}
+
+# Write a tab-separated table with a header line
+proc write_table {path header rows} {
+    set lines [list [join $header \t]]
+    foreach row $rows {
+        lappend lines [join $row \t]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Write unseen.tsv from rows of cell, pin, class, ratio and written
+proc write_unseen {rows} {
+    set table {}
+    foreach row $rows {
+        lassign $row cell pin class ratio written
+        lappend table [list sky130_fd_sc_hd__$cell $pin $class $ratio 0.0012 "0.05 0.012" 36 7x7 0 $written]
+    }
+    write_table [file join $::figures unseen.tsv] \
+        {cell related_pin class ratio error_ns at count grid exhausted written} $table
+}
+
+# Write path.tsv with one row an error percentage
+proc write_path {errors} {
+    set table {}
+    foreach error $errors output {rise fall} {
+        lappend table [list $output 0.1 0.02 0.2 0.21 $error]
+    }
+    write_table [file join $::figures path.tsv] {output slew load sta_ns spice_ns error_pct} $table
+}
+
+# Every class has a smaller and a larger written row in either order, and buf_8 is left out with larger ratios.
+set unseenRows {
+    {nor3_1 A cell_rise 0.62 1}
+    {nor3_1 B cell_rise 0.81 1}
+    {nor3_1 A cell_fall 0.93 1}
+    {nor3_1 B cell_fall 0.47 1}
+    {nor3_1 A rise_transition 0.35 1}
+    {nor3_1 C rise_transition 0.58 1}
+    {nor3_1 A fall_transition 0.74 1}
+    {nor3_1 C fall_transition 0.29 1}
+    {buf_8 A cell_rise 1.25 0}
+    {buf_8 A cell_fall 1.40 0}
+    {buf_8 A rise_transition 1.10 0}
+    {buf_8 A fall_transition 2.00 0}
+}
+set unseenPrinted "unseen_cell_rise = 0.8100
+unseen_cell_fall = 0.9300
+unseen_rise_transition = 0.5800
+unseen_fall_transition = 0.7400
+"
+
+puts "pending list"
+
+test report-1.1 {rows that name only unbuilt parts pass} -body {
+    lacet::report::check_pending [case_file pending_unbuilt.txt]
+} -output "[case_file pending_unbuilt.txt]: 4 rows, none names an accuracy figure\n"
+
+test report-1.2 {pending rows hold key, reason and line number} -body {
+    lindex [lacet::report::pending_rows [case_file pending_unbuilt.txt]] 2
+} -result {lacet:arc:ebufn_2/three_state_enable {not built yet: TE_B to Z enable arc} 6}
+
+set number 2
+foreach {name line key} {
+    pending_arcs.txt       3 lacet_kit:arcs:sky130_fd_sc_hd__nor3_1/tt/delay/A-Y/rise
+    pending_reference.txt  2 lacet_kit:reference
+    pending_unseen.txt     2 lacet_kit:spec:unseen_cell_rise
+    pending_path_error.txt 2 lacet_kit:spec:path_error_pct
+    pending_held_out.txt   2 lacet_devices:spec:held_out_nfet_01v8
+} {
+    incr number
+    test report-1.$number "a pending row $key fails" -body {
+        lacet::report::check_pending [case_file $name]
+    } -returnCodes error \
+        -result "[case_file $name]: accuracy figure: stands on the pending list: line $line: $key"
+}
+
+test report-1.8 {a row with a key and no reason fails} -body {
+    lacet::report::check_pending [case_file pending_no_reason.txt]
+} -returnCodes error -result "[case_file pending_no_reason.txt]: line 3: a row needs a key and a reason"
+
+test report-1.9 {a missing pending file fails} -body {
+    lacet::report::check_pending [case_file pending_missing.txt]
+} -returnCodes error -result "[case_file pending_missing.txt]: file: cannot be read"
+
+puts "figure tables"
+
+test report-2.1 {a missing figure table fails} -body {
+    lacet::bench::read_rows [case_file rows_missing.tsv]
+} -returnCodes error -result "[case_file rows_missing.tsv]: file: cannot be read"
+
+test report-2.2 {a row with a field too few fails} -body {
+    lacet::bench::read_rows [case_file rows_short.tsv]
+} -returnCodes error -result "[case_file rows_short.tsv]: line 3: has 2 fields, not 3"
+
+test report-2.3 {a row with a field too many fails} -body {
+    lacet::bench::read_rows [case_file rows_long.tsv]
+} -returnCodes error -result "[case_file rows_long.tsv]: line 2: has 4 fields, not 3"
+
+test report-2.4 {a table with only a header fails} -body {
+    lacet::bench::read_rows [case_file rows_header_only.tsv]
+} -returnCodes error -result "[case_file rows_header_only.tsv]: rows: holds no figures"
+
+test report-2.5 {rows read back as dicts by column} -setup fresh -body {
+    write_unseen [lrange $unseenRows 0 1]
+    lacet::bench::read_rows [file join $figures unseen.tsv]
+} -cleanup clean -result [list \
+    {cell sky130_fd_sc_hd__nor3_1 related_pin A class cell_rise ratio 0.62 error_ns 0.0012 at {0.05 0.012} count 36 grid 7x7 exhausted 0 written 1} \
+    {cell sky130_fd_sc_hd__nor3_1 related_pin B class cell_rise ratio 0.81 error_ns 0.0012 at {0.05 0.012} count 36 grid 7x7 exhausted 0 written 1}]
+
+puts "worst and misses"
+
+set smaller {cell nor3_1 related_pin A class cell_rise ratio 0.62}
+set larger {cell nor3_1 related_pin B class cell_rise ratio 0.81}
+set other {cell nor3_1 related_pin A class cell_fall ratio 0.93}
+
+test report-3.1 {the worst of a class is the larger ratio when it comes last} -body {
+    set worst [lacet::bench::worst_by_class [list $smaller $larger $other]]
+    list [dict keys $worst] [dict get $worst cell_rise related_pin] [dict get $worst cell_fall ratio]
+} -result {{cell_rise cell_fall} B 0.93}
+
+test report-3.2 {the worst of a class is the larger ratio when it comes first} -body {
+    set worst [lacet::bench::worst_by_class [list $other $larger $smaller]]
+    list [dict keys $worst] [dict get $worst cell_rise related_pin] [dict get $worst cell_fall ratio]
+} -result {{cell_fall cell_rise} B 0.93}
+
+test report-3.3 {a ratio just above 1 misses and a ratio of exactly 1 does not} -body {
+    set misses [lacet::bench::misses {
+        {cell sky130_fd_sc_hd__nor3_1 class cell_rise ratio 1.001}
+        {cell sky130_fd_sc_hd__buf_8 class cell_rise ratio 1.0}
+    }]
+    list [dict keys $misses] [llength [dict get $misses sky130_fd_sc_hd__nor3_1]]
+} -result {sky130_fd_sc_hd__nor3_1 1}
+
+puts "printed figures"
+
+test report-4.1 {print gives the worst written row of each class and the largest path error} -setup {
+    fresh
+    write_unseen $unseenRows
+    write_path {-7.0 3.0}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\n"
+
+test report-4.2 {print takes the largest path error when it comes last} -setup {
+    fresh
+    write_unseen $unseenRows
+    write_path {3.0 -7.0}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\n"
+
+test report-4.3 {print takes a positive path error that is the largest} -setup {
+    fresh
+    write_unseen [lreverse $unseenRows]
+    write_path {-3.0 7.25}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.250\n"
+
+test report-4.4 {a class with no written row fails} -setup {
+    fresh
+    write_unseen [lsearch -all -inline -not -glob $unseenRows {nor3_1 * fall_transition *}]
+    write_path {-7.0 3.0}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -returnCodes error \
+    -result "[file join $figures unseen.tsv]: fall_transition: no unseen-point figure for this arc class"
+
+test report-4.5 {a missing arc class fails} -setup {
+    fresh
+    write_unseen [lsearch -all -inline -not -glob $unseenRows {* * cell_fall *}]
+    write_path {-7.0 3.0}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -returnCodes error \
+    -result "[file join $figures unseen.tsv]: cell_fall: no unseen-point figure for this arc class"
+
+test report-4.6 {a missing path table fails} -setup {
+    fresh
+    write_unseen $unseenRows
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -returnCodes error -result "[file join $figures path.tsv]: file: cannot be read"
+
+clean
+cleanupTests
