@@ -1,0 +1,224 @@
+Design review
+=============
+
+This is the project's own record of the review of the plan in the LACET
+architecture. The review worked concrete cases with kit numbers through the
+plan and found the faults R1 to R13, and the plan was fixed for each of them
+without easing any requirement of the LACET specification. A second reading
+of the plan found the three cases S1 to S3 in the second table. For every
+row you find the failing case, its severity, the fix and what covers it. A
+part that is not built yet names the step of the build order (LACET
+architecture, section "Build order") that brings its test.
+
+Findings of the review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On ebufn_2 with TE_B rising and A = 1, the released Z floats on the
+       load capacitor and never reaches 0.9 V, so every point fails after its
+       reruns. signoff does not simulate three_state_disable.
+     - high
+     - The disable decks hold Z toward the opposite rail and take the delay
+       at a 10 % move of Z, with scalar zero transitions. One point is proven
+       by a second simulation. The resistor hold of the first fix is
+       replaced by the rule of S1.
+     - Not built yet: build step 5, with the ebufn_2 views (disable-arc test
+       and second simulation).
+   * - R2
+     - The shipped ebufn_2 load index starts at 3.2537 fF, which is 0.5 fF
+       plus 2.7537 fF of Z. With the index used as the external capacitor
+       and C_Z also written, OpenSTA counts C_Z twice, giving about +21 %
+       delay and +55 % slew at the lightest load.
+     - high
+     - The external capacitor is the index value minus the output's own
+       capacitance. The convention is checked at one point against signoff's
+       arcs item and against OpenSTA timing ebufn_2 into inv_1.
+     - Not built yet: build step 5, with the ebufn_2 views (load-convention
+       test). The subtraction is in lib/lacet/char.tcl, but nor3_1 and buf_8
+       have no output capacitance, so it is not exercised yet.
+   * - R3
+     - When the nfet_01v8 W = 0.42 um fit misses, ebufn_2 leaves the ACM
+       library, the fixed chain design no longer links, the timed-path check
+       cannot run and CI fails. A cell whose own ACM arcs miss could not be
+       left out at all.
+     - high
+     - The chain, the Yosys run and the signoff cell list are built per
+       library from the cells it holds. A cell whose own arcs miss is
+       dropped. A missing inv_1 or nand2_1 puts that library's mapping check
+       on the pending list.
+     - Not built yet: build steps 5 and 6 (test that removes one cell from a
+       library and runs the chain and the mapping). The nor3_1 to buf_8
+       chain is already written from the library's cell list in
+       lib/lacet/path.tcl.
+   * - R4
+     - With the first kit views built, the unseen-point and timed-path
+       figures would stand on the pending list for six build steps while CI
+       passes.
+     - medium
+     - Each accuracy figure lands with its part. The kit unseen points and
+       the nor3_1 to buf_8 timed path come with the first kit views, and CI
+       fails when a pending row names an accuracy figure.
+     - The pending check in .ci/run (``lacet pending signoff/pending``,
+       procedure ``lacet::report::check_pending``), with tests/report.test.
+       The unseen-point and path_error_pct spec rows are in
+       signoff/lacet_kit.toml.
+   * - R5
+     - pfet_01v8_hvt at L = 0.15 um and W = 1 um is in both device groups,
+       at 27 C and at 25 C. The fit written last drives every W = 1 um
+       pull-up, a 0.67 % error in the thermal voltage.
+     - medium
+     - The temperature is part of the DEVICE name
+       (for example ``nfet_01v8_l0p15_w0p65_t25``).
+     - Not built yet: build step 2 (naming test and sweep file list).
+   * - R6
+     - On nfet_01v8 with W = 1 um, L = 0.15 um, V_S = 0.8 V and V_D = 0.85 V,
+       the drain reads a flat 0.86 pA and the source 0.81 pA from V_G = 0 to
+       0.8 V. About 50 of the 91 points of such a curve are gmin or GIDL,
+       and their log residuals of 20 to 30 outweigh every point above
+       threshold.
+     - high
+     - A point counts only when its drain and source currents agree within
+       1 %, and the number set aside is printed per curve. S3 limits this
+       test to points below threshold.
+     - Not built yet: build step 2 (sweep filter test on a recorded curve in
+       tests/fixtures).
+   * - R7
+     - n forced to 1 leaves the treetops unchanged, because the pinch-off
+       voltage comes from the closed form in gamma and phi. Figures taken
+       from the OSDI model never see a patch to the Tcl evaluator.
+     - high
+     - n forced to 1 is caught by a hand calculation of the DIBL shift
+       sigma/n (V_D + V_S) with n near 1.3. The symmetry and treetop figures
+       are computed on the Tcl evaluator.
+     - Not built yet: build steps 2 and 3 (the evaluator [[fault]] entries
+       with the fit).
+   * - R8
+     - Choosing the lower charge by a branch puts an odd step into I_D at
+       V_DS = 0, which passes the oddness figure and gives a continuity
+       ratio near 16. With h = 1 mV and delta = 0.01 the correct model scores
+       about 1.2, the same as plain abs().
+     - high
+     - One symmetric expression for the saturation bound, I(0) in the
+       oddness figure, h set at each bias from delta, and a ratio window of
+       3 to 5, all in Tcl doubles.
+     - Not built yet: build step 2 (symmetry tests, including one in which
+       the correct model must fail at h = 10 delta).
+   * - R9
+     - The kit's ``.option scale`` does not reach OSDI parameters, so
+       ``N1 d g s b card w=650000u l=150000u`` gives W = 0.65 m. The DC
+       agreement figure cannot see the charges.
+     - medium
+     - W and L are given in metres in the model card and not on the N line.
+       The agreement figure compares C_gg, C_gd and C_gs of the device as
+       the substitution writes it.
+     - Not built yet: build step 3 (charge agreement figure) and build step 6
+       (substitution test).
+   * - R10
+     - On a21oi_2 A1 to Y fall, an interpolation error of about -4.6 % at
+       half-bound refinement plus a 7 % device error that passes the
+       minimum-L limit gives about -11 %. Nothing bounded the capacitance
+       model.
+     - high
+     - The 10 % is reported in three shares per cell: interpolation at most
+       2.5 %, device current in the switching region, and C_gg and C_gd
+       against the kit with a 5 % design target. S2 adds the gate-edge
+       junction capacitances to the last share.
+     - Not built yet: build step 6 (share report with the ACM library).
+   * - R11
+     - buf_8 A to X rise needs added slew points at 1.2, 2.58, 3.39 and
+       4.19 ns before every centre is within 2 ps, so three added points per
+       axis are too few.
+     - high
+     - An interval is bisected at most three times, and only in the axis
+       whose edge midpoints miss.
+     - The refinement in lib/lacet/char.tcl (``lacet::char::run_chains``
+       through ``lacet::table::plan``), with tests/table.test table-plan-1 to
+       table-plan-9. The final centres are judged by the unseen-point spec
+       rows in signoff/lacet_kit.toml.
+   * - R12
+     - OpenVAF's $vt uses k and q from an older table, so phi_t differs by
+       1e-7 and the current by 1.5e-6 at 1 pA, past the 1e-6 agreement
+       limit.
+     - medium
+     - The thermal voltage is written into each parameter set, and the
+       evaluator and the Verilog-A model both use it.
+     - Not built yet: build steps 2 and 3 (agreement unit test at a 1 pA
+       point).
+   * - R13
+     - Refined chains of up to 200 points at 0.09 to 0.2 s each, with 3 s
+       per deck load, take 48 to 57 min on 2 cores instead of the 39 min
+       budgeted, because refinement was left out.
+     - medium
+     - The budget is rebuilt from measured unit costs, and the largest steps
+       are measured in the first two build steps. If the total passes
+       50 min, CI characterises a fixed cell sample (signoff/ci-cells) for
+       the ACM library.
+     - doc/reports/budget.md, generated by ``lacet report budget`` from the
+       kit library load and the cached arc decks of nor3_1 and buf_8.
+
+Second reading of the plan
+--------------------------
+
+Nothing has been simulated for these three cases in this project yet. The
+numbers come from the kit models and from hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Status
+   * - S1
+     - The ebufn_2 disable delay measures the holding resistor and not the
+       cell. With Z pulled by R on a 100 fF load, the released output needs
+       0.105 RC to move 10 %, which is 0.21 ns for 20 kohm, on top of a
+       turn-off of tens of ps. The table follows the testbench, and a second
+       run with another resistor cannot agree tightly.
+     - high
+     - For build step 5, Z is held at mid-rail by a voltage source, and the
+       delay runs to the point where the driver current has fallen to 10 %.
+       One point is proven by a second run with another holding voltage.
+     - Not built yet (build step 5). Listed on signoff/pending as
+       ``lacet:arc:ebufn_2/three_state_disable``.
+   * - S2
+     - The kit transistors keep the BSIM4 gate-edge sidewall junction
+       capacitance (CJSWG, from the effective width and the finger count)
+       without AD, AS, PD or PS. That is about 0.2 fF/um, or about 0.6 fF on
+       the nor3_1 output, more than the smallest load of 0.5 fF. The ACM
+       device lacks it, so light-load ACM delays could come out about a
+       fifth short, and the capacitance share checks only C_gg and C_gd.
+       The plan's sentence "the kit transistors have no junction capacitance
+       in these runs" is wrong on this point. The kit-model views are not
+       affected, because signoff simulates the same kit netlists.
+     - high
+     - For build steps 3 and 6, bias-dependent drain-bulk and source-bulk
+       gate-edge capacitances are added to the Verilog-A model, fitted to the
+       kit device's small-signal values, and included in the agreement figure
+       and the capacitance share.
+     - Not built yet (build steps 3 and 6). Listed on signoff/pending as
+       ``lacet:view:gate_edge_capacitance``.
+   * - S3
+     - The 1 % leakage filter also removes points above threshold. On
+       nfet_g5v0d10v5 at L = 0.5 um, V_D = 5 V and V_G near 2 V, impact
+       ionisation sends a few % of the drain current into the bulk. The drain
+       and source currents then differ by more than 1 %, and the point
+       leaves the fit and the held-out figure exactly where the model is
+       worst.
+     - high
+     - For build step 2, the 1 % agreement test applies only below the
+       constant-current threshold, and every held-out point above it stays
+       in the worst-error figure.
+     - Not built yet (build step 2). Listed on signoff/pending as
+       ``lacet:devices:leakage_filter``.
