@@ -6,14 +6,11 @@ namespace eval ::lacet::report {
 }
 
 proc ::lacet::report::run_line {} {
-    set commit unknown
-    catch {set commit [exec git -C [::lacet::root] rev-parse --short HEAD]}
-    set dirty ""
-    catch {
-        if {[exec git -C [::lacet::root] status --porcelain --untracked-files=no] ne ""} {
-            set dirty " with uncommitted changes"
-        }
+    if {[catch {exec git -C [::lacet::root] rev-parse --short HEAD} commit]
+            || [catch {exec git -C [::lacet::root] status --porcelain --untracked-files=no} status]} {
+        ::lacet::fail [::lacet::root] git "cannot name the commit of this run"
     }
+    set dirty [expr {$status ne "" ? " with uncommitted changes" : ""}]
     set cores [exec nproc]
     return "commit $commit$dirty, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, $cores cores, LACET_JOBS [::lacet::jobs]"
 }
