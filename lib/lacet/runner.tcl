@@ -162,16 +162,14 @@ proc ::lacet::runner::run {decks} {
     set state(seconds) 0.0
     # decks of the same text run once; every deck that shares it is checked
     # against its own expected keys before the entry is stored
-    set seen [dict create]
     set state(sharers) [dict create]
     set unique {}
     foreach deck $decks {
         set hash [hash [dict get $deck text]]
         dict set deck hash $hash
-        if {[dict exists $seen $hash]} {
+        if {[dict exists $state(sharers) $hash]} {
             incr state(total) -1
         } else {
-            dict set seen $hash 1
             lappend unique $deck
         }
         dict lappend state(sharers) $hash $deck
