@@ -78,7 +78,9 @@ Findings of the review
      - medium
      - The temperature is part of the DEVICE name
        (for example ``nfet_01v8_l0p15_w0p65_t25``).
-     - Not built yet: build step 2 (naming test and sweep file list).
+     - tests/devices.test (naming round trip, the two names of the R5
+       pair, the cell group derived from the eight cells), and the sweep
+       file list printed by ``lacet build sweeps``.
    * - R6
      - On nfet_01v8 with W = 1 um, L = 0.15 um, V_S = 0.8 V and V_D = 0.85 V,
        the drain reads a flat 0.86 pA and the source 0.81 pA from V_G = 0 to
@@ -89,8 +91,12 @@ Findings of the review
      - A point counts only when its drain and source currents agree within
        1 %, and the number set aside is printed per curve. S3 limits this
        test to points below threshold.
-     - Not built yet: build step 2 (sweep filter test on a recorded curve in
-       tests/fixtures).
+     - tests/sweep.test on the recorded curve
+       tests/cases/sweep/nfet_01v8_vs0p8_linear.tsv (the project's own run,
+       so it is a case, not a fixture). The filter sets aside 65 of its 91
+       points: the flat 0.860 pA drain and 0.810 pA source currents up to
+       V_G = 1.0 V, and the points above where that leak is still more than
+       1 % of the channel current.
    * - R7
      - n forced to 1 leaves the treetops unchanged, because the pinch-off
        voltage comes from the closed form in gamma and phi. Figures taken
@@ -99,8 +105,12 @@ Findings of the review
      - n forced to 1 is caught by a hand calculation of the DIBL shift
        sigma/n (V_D + V_S) with n near 1.3. The symmetry and treetop figures
        are computed on the Tcl evaluator.
-     - Not built yet: build steps 2 and 3 (the evaluator [[fault]] entries
-       with the fit).
+     - The [[fault]] entries sigma_sign, qa_term_dropped and n_forced_to_one
+       in signoff/lacet_devices.toml run tests/acm.test, whose
+       acm-dibl-shift test holds the shift to the hand value with n = 1.284.
+       The symmetry and treetop figures are computed on the Tcl evaluator by
+       ``lacet bench devices``. The agreement with the OSDI model is build
+       step 3.
    * - R8
      - Choosing the lower charge by a branch puts an odd step into I_D at
        V_DS = 0, which passes the oddness figure and gives a continuity
@@ -110,8 +120,10 @@ Findings of the review
      - One symmetric expression for the saturation bound, I(0) in the
        oddness figure, h set at each bias from delta, and a ratio window of
        3 to 5, all in Tcl doubles.
-     - Not built yet: build step 2 (symmetry tests, including one in which
-       the correct model must fail at h = 10 delta).
+     - tests/figures.test figures-continuity-1 to 3 (the smooth model in
+       the window, plain abs() near 1, h from 10 delta below 2) and
+       figures-odd-1 to 3, and the plain_abs [[fault]] entry, which the
+       continuity spec row catches. D1 caps h further.
    * - R9
      - The kit's ``.option scale`` does not reach OSDI parameters, so
        ``N1 d g s b card w=650000u l=150000u`` gives W = 0.65 m. The DC
@@ -151,8 +163,9 @@ Findings of the review
      - medium
      - The thermal voltage is written into each parameter set, and the
        evaluator and the Verilog-A model both use it.
-     - Not built yet: build steps 2 and 3 (agreement unit test at a 1 pA
-       point).
+     - The thermal voltage is a parameter of every set
+       (``lacet::fit::thermal``, tests/fit.test fit-thermal-1). The
+       agreement test at a 1 pA point is build step 3.
    * - R13
      - Refined chains of up to 200 points at 0.09 to 0.2 s each, with 3 s
        per deck load, take 48 to 57 min on 2 cores instead of the 39 min
@@ -168,8 +181,8 @@ Findings of the review
 Second reading of the plan
 --------------------------
 
-Nothing has been simulated for these three cases in this project yet. The
-numbers come from the kit models and from hand calculation.
+The numbers of S1 and S2 come from the kit models and from hand
+calculation. S3 was measured on the sweeps of build step 2.
 
 .. list-table::
    :header-rows: 1
@@ -220,5 +233,70 @@ numbers come from the kit models and from hand calculation.
      - For build step 2, the 1 % agreement test applies only below the
        constant-current threshold, and every held-out point above it stays
        in the worst-error figure.
-     - Not built yet (build step 2). Listed on signoff/pending as
-       ``lacet:devices:leakage_filter``.
+     - ``lacet::sweep::classify``, with the tests/sweep.test case of an
+       above-threshold point with a 3 % mismatch that stays kept. Measured on
+       nfet_g5v0d10v5 at L = 0.5 um and V_D = 5 V: the drain and source
+       currents differ by 10.6 % at V_G = 0.667 V and by 4.0 % near 2 V,
+       and all 90 such points above threshold stay in the figure. D4 is
+       the part below threshold that is still open.
+
+Review of the device half
+-------------------------
+
+Before build step 2, the device half of the plan was reviewed again against
+the LACET specification, with the concrete choices of the evaluator, the
+figures and the filter. The failing cases were worked with kit sweeps and
+with sketches of the evaluator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At V_G = VDD/2 the Gummel point is in deep weak inversion (q near
+       5e-5 on the kit devices), so a charge spread of delta/4 needs h of
+       tens to hundreds of mV, past the knee of saturation. A correct smooth
+       model then scores -4.76 to 351 instead of about 4.
+     - high
+     - h is also held to an eighth of phi_t and of the saturation voltage
+       at V_X = 0. Plain abs() still scores about 1 at V_G = VDD.
+     - tests/figures.test figures-continuity-1; every DEVICE scores 3.48
+       to 4.13 in ``lacet bench devices``.
+   * - D2
+     - With the fitted V_T0, gamma and phi of the short devices, the closed
+       form of V_P0 meets V_G' <= 0 inside the swept V_G range, where V_P0 is
+       flat or runs backwards.
+     - high
+     - V_G' passes through a softplus of width 4 phi_t, so V_P0 stays above
+       -phi and rises with V_G.
+     - tests/acm.test acm-pinchoff-1.
+   * - D3
+     - The saturation charge of equation 6 written as a difference cancels
+       at long L and in weak inversion (zeta = 0.002, q = 1e-20) and can
+       turn negative, which breaks the saturation voltage and the treetop.
+     - high
+     - Equation 6 is evaluated as the exact quotient
+       q (q + 2)/(1/zeta + q + 1 + sqrt(...)).
+     - tests/acm.test acm-saturation-1.
+   * - D4
+     - On nfet_g5v0d10v5 at V_D = 5 V, impact ionisation keeps I_B/I_D near
+       10.7 % below threshold, so the 1 % filter sets aside every
+       subthreshold point of those saturation curves.
+     - medium
+     - None yet. The suggested fix (fit the current of the lower-potential
+       terminal and judge leakage from a curve with V_D = V_S) changes the
+       sweep plan.
+     - Still open, listed on signoff/pending as
+       ``lacet:devices:high_voltage_filter``.
+   * - D5
+     - Q'_A = n C'ox L_eq v_lim/mu, so zeta scales with mu/mu0. Without it
+       a model of the paper's form fitted with a gate-only velocity term
+       leaves 3 to 6 % of error from the form alone.
+     - medium
+     - zeta_eq = zeta (mu/mu0)(L/L_eq), also in the saturation voltage.
+     - tests/acm.test acm-current-saturation (hand value with theta = 0.2).

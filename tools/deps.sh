@@ -2,7 +2,7 @@
 # Install missing Debian packages and check the tools the flow runs
 set -euo pipefail
 
-packages=(tcllib)
+packages=(tcllib tcl-dev libeigen3-dev g++)
 missing=()
 for package in "${packages[@]}"; do
     dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing+=("$package")

@@ -19,9 +19,17 @@ proc ::lacet::report::write {name} {
     switch -- $name {
         budget  { set text [budget] }
         kit     { set text [kit] }
+        devices {
+            set figures [lmap device [::lacet::devices::set] {::lacet::devbench::figures [dict get $device name]}]
+            set text [devices $figures]
+            set configuration [file join [::lacet::root] signoff lacet_devices.toml]
+            ::lacet::write_atomic $configuration [devices_toml $figures]
+            ::lacet::progress "wrote $configuration"
+        }
         default { ::lacet::fail report $name "unknown report" }
     }
-    set path [file join [::lacet::root] doc reports $name.md]
+    set file [expr {$name eq "devices" ? "device-fit" : $name}]
+    set path [file join [::lacet::root] doc reports $file.md]
     ::lacet::write_atomic $path $text
     ::lacet::progress "wrote $path"
 }
@@ -175,6 +183,7 @@ proc ::lacet::report::budget {} {
             [format %.2f $runnerSeconds] [format %+.2f [expr {$runnerSeconds - $rawSeconds}]]]
     }
     set total [string trim [::lacet::read_text [::lacet::build_dir figures kit seconds]]]
+    lassign [device_costs] sweepRows fitRows
     set ngspiceTotal 0.0
     set deckCount 0
     foreach line [split [string trim [::lacet::read_text $list]] \n] {
@@ -202,7 +211,138 @@ that the decks ran, as listed by the last build." "" \
         "The kit-model build of nor3_1 and buf_8 (characterisation, refinement, pin capacitance and the\
 timed path) ran $deckCount decks that took [format %.0f $ngspiceTotal] s of ngspice time in all, each on one\
 core, as timed when they ran. The last build took $total s of wall time on the cores named above;\
-decks that it found in the cache were not run again." ""] \n]
+decks that it found in the cache were not run again." "" \
+        "## Device sweeps and fits" "" \
+        "Each sweep deck loads the kit library once and runs 1810 operating points. The ngspice time is the\
+one recorded in the cache when the deck ran. The fit time is that of the whole staged fit of one device\
+in one process, as written in its parameter file." "" \
+        [table {device "sweep ngspice (s)" "fit (s)" "joint iterations" "joint stop"} $fitRows] "" \
+        $sweepRows ""] \n]
+}
+
+# Sweep and fit times of every device, from the cache and the parameter files
+proc ::lacet::report::device_costs {} {
+    set rows {}
+    set sweepTotal 0.0
+    set fitTotal 0.0
+    foreach device [::lacet::devices::set] {
+        set name [dict get $device name]
+        set sweepPath [::lacet::sweep::path $name]
+        set first [lindex [split [::lacet::read_text $sweepPath] \n] 0]
+        if {![regexp {deck hash ([0-9a-f]{64})} $first -> hash]} {
+            ::lacet::fail $sweepPath "line 1" "no deck hash"
+        }
+        set secondsPath [file join [::lacet::runner::cache_dir $hash] seconds]
+        set sweepSeconds [::lacet::number $secondsPath seconds [string trim [::lacet::read_text $secondsPath]]]
+        set fit [::lacet::fit::read [::lacet::fit::path $name]]
+        set joint [lindex [dict get $fit stages] end]
+        lappend rows [list $name [format %.1f $sweepSeconds] [format %.1f [dict get $fit seconds]] \
+            [dict get $joint iterations] [dict get $joint reason]]
+        set sweepTotal [expr {$sweepTotal + $sweepSeconds}]
+        set fitTotal [expr {$fitTotal + [dict get $fit seconds]}]
+    }
+    set summary "The [llength $rows] sweep decks took [format %.0f $sweepTotal] s of ngspice time and the fits\
+[format %.0f $fitTotal] s, each on one core, so on 2 cores the two steps need about\
+[format %.1f [expr {($sweepTotal + $fitTotal) / 2.0 / 60.0}]] min."
+    return [list $summary $rows]
+}
+
+# Device fit report, one row a device
+proc ::lacet::report::devices {figures} {
+    set parameterRows {}
+    set figureRows {}
+    set stageRows {}
+    foreach entry $figures {
+        set device [dict get $entry device]
+        set name [dict get $device name]
+        set values [::lacet::acm::unpack [dict get $entry fit values]]
+        set gamma [dict get $values gamma]
+        set phi [dict get $values phi]
+        set phit [dict get $values phit]
+        set slope [expr {1.0 + $gamma / (2.0 * sqrt($phi + 4.0 * $phit))}]
+        lappend parameterRows [list $name [format %.4f [dict get $values vt0]] [format %.3f $gamma] \
+            [format %.3f $phi] [format %.3f $slope] [format %.4g [dict get $values is]] \
+            [format %.4f [dict get $values sigma]] [format %.4g [dict get $values zeta]] \
+            [format %.4g [dict get $values lambda]] [format %.3f [dict get $values theta]] \
+            [format %.3f [dict get $values ideality]] [format %.6f $phit]]
+        set held [dict get $entry held_out]
+        set limit [::lacet::figures::limit_pct $device]
+        set misses [dict get $entry misses]
+        lappend figureRows [list $name [format %.2f [dict get $held worst_pct]] [format %g $limit] \
+            [format %.3f [dict get $held worst_decades]] [format %.3f [dict get $held median_decades]] \
+            [dict get $entry set_aside] [expr {[llength $misses] ? "misses" : "passes"}]]
+        set stages {}
+        foreach stage [dict get $entry fit stages] {
+            lappend stages "[dict get $stage name] [dict get $stage iterations] ([dict get $stage reason])"
+        }
+        lappend stageRows [list $name [join $stages ", "] [format %.1f [dict get $entry fit seconds]]]
+    }
+    return [join [list \
+        "<!-- Generated by lacet report devices; do not edit. -->" \
+        "# Device fits" "" \
+        "Run: [run_line]." "" \
+        "Every DEVICE of the device set was swept by its own deck and fitted to the ACM model in stages,\
+then jointly, by Levenberg-Marquardt. The figures below are taken on held-out points only (every third\
+point of each curve), which the fit never used. A point is above threshold when its kit drain current\
+is at least 100 nA times W/L. The limit of the held-out worst error is 10 % at the flavour's minimum\
+length and 5 % at 4 um. A DEVICE that misses stands on signoff/pending with its error, and the cells\
+that use it stay out of the ACM library." "" \
+        "## Parameters" "" \
+        "n is the slope factor at pinch-off for V_S = 0, and m the subthreshold ideality of equation 1." "" \
+        [table {DEVICE "V_T0 (V)" "gamma (V^0.5)" "phi (V)" n "I_S (A)" sigma zeta "lambda (1/V)" "theta" m "phi_t (V)"} $parameterRows] "" \
+        "## Held-out figures" "" \
+        "Points set aside are those below threshold whose drain and source currents differ by more than 1 %." "" \
+        [table {DEVICE "worst error above threshold (%)" "limit (%)" "worst below (decades)" "median below (decades)" "points set aside" verdict} $figureRows] "" \
+        "## Fit stages" "" \
+        "Each stage gives its Levenberg-Marquardt iterations and what ended it: the relative cost change\
+fell below the tolerance, or the count of 200 was reached." "" \
+        [table {DEVICE "stages" "fit time (s)"} $stageRows] ""] \n]
+}
+
+# Signoff configuration of the device figures, one set of rows a device
+proc ::lacet::report::devices_toml {figures} {
+    set lines [list \
+        "# Generated by lacet report devices from the device set and the last build; do not edit." \
+        "# A DEVICE whose held-out worst error misses its limit has no held-out row and stands on" \
+        "# signoff/pending with its measured error. The symmetry and treetop rows judge the evaluator" \
+        "# at each fitted parameter set, so they stand for every DEVICE." \
+        {include = "signoff/lacet_devices.limits.toml"} "" \
+        {[models]} \
+        {no_liberty = "the device figures are spec rows printed by the devices bench; the cell views are judged in lacet_kit"} "" \
+        {[[bench]]} {name = "devices"} {command = "tclsh bin/lacet bench devices"} \
+        {no_corners = "the sweeps run at the device set's own temperatures (27 C, and 25 C for the cell group) and are read back here"} ""]
+    foreach entry $figures {
+        set device [dict get $entry device]
+        set name [dict get $device name]
+        set limit [::lacet::figures::limit_pct $device]
+        set heldMissed [expr {[dict get $entry held_out worst_pct] > $limit}]
+        if {!$heldMissed} {
+            lappend lines {[[spec]]} "name = \"${name}_held_out\"" "figure = \"devices.${name}_held_out_pct\"" \
+                "max = $limit" {unit = "%"} "about = \"held-out worst current error above threshold\"" ""
+        }
+        lappend lines {[[spec]]} "name = \"${name}_oddness\"" "figure = \"devices.${name}_oddness\"" \
+            "max = 1e-9" "about = \"largest I(V_X) + I(-V_X) and I(0) over the largest current, Gummel circuit\"" ""
+        lappend lines {[[spec]]} "name = \"${name}_continuity_min\"" "figure = \"devices.${name}_continuity_min\"" \
+            "min = 3" "about = \"second-derivative jump at h over the jump at h/4, least of V_G = VDD and VDD/2\"" ""
+        lappend lines {[[spec]]} "name = \"${name}_continuity_max\"" "figure = \"devices.${name}_continuity_max\"" \
+            "max = 5" "about = \"second-derivative jump at h over the jump at h/4, greatest of V_G = VDD and VDD/2\"" ""
+        lappend lines {[[spec]]} "name = \"${name}_treetop_rising\"" "figure = \"devices.${name}_treetop_rising\"" \
+            "min = 5" "about = \"treetop steps from V_S = 0 to 1 V (scaled with VDD) whose g_m/I_D peak rises\"" ""
+        lappend lines {[[spec]]} "name = \"${name}_treetop_peak\"" "figure = \"devices.${name}_treetop_peak_phit\"" \
+            "max = 0.99999" "about = \"highest g_m/I_D peak times phi_t, below 1/phi_t\"" ""
+    }
+    set sample [dict get [lindex $figures 0] device name]
+    foreach {fault test words} {
+        sigma_sign acm-dibl-direction "the sign of sigma flipped"
+        qa_term_dropped acm-current-saturation "the Q'_A term dropped"
+        n_forced_to_one acm-dibl-shift "n forced to 1"
+    } {
+        lappend lines {[[fault]]} "name = \"$fault\"" "patch = \"tests/faults/$fault.patch\"" \
+            {command = "tclsh tests/all.tcl acm"} "says = \"failed: $test\"" ""
+    }
+    lappend lines {[[fault]]} {name = "plain_abs"} {patch = "tests/faults/plain_abs.patch"} \
+        "fails = \"spec:${sample}_continuity_min\"" ""
+    return [join $lines \n]
 }
 
 proc ::lacet::report::raw {directory deck} {

@@ -1,0 +1,171 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require lacet
+
+set here [file dirname [file normalize [info script]]]
+
+# One parameter set for every hand calculation below
+set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
+    lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}]
+
+proc near {value expected relative} {
+    expr {abs($value - $expected) <= $relative * abs($expected)}
+}
+
+# Evaluate in a child interpreter with a patch from tests/faults applied to a
+# copy of the evaluator, as the planted faults are
+proc patched {patch script} {
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lacet-acm-[pid]]
+    file delete -force $scratch
+    file mkdir [file join $scratch lib lacet]
+    file copy [file join $::here .. lib lacet acm.tcl] [file join $scratch lib lacet acm.tcl]
+    exec patch -s -d $scratch -p1 -i [file join $::here faults $patch]
+    set child [interp create]
+    try {
+        $child eval [list set auto_path $::auto_path]
+        $child eval {package require lacet}
+        $child eval [list source [file join $scratch lib lacet acm.tcl]]
+        return [$child eval $script]
+    } finally {
+        interp delete $child
+        file delete -force $scratch
+    }
+}
+
+test acm-pack-1 {a parameter set with a name missing fails} -body {
+    lacet::acm::pack {vt0 0.45 gamma 0.7}
+} -returnCodes error -match glob -result {parameters: phi: missing*}
+
+test acm-pack-2 {a garbled value fails} -body {
+    lacet::acm::pack {vt0 0.45 gamma nan phi 0.85 is 2e-6 sigma 0.04 zeta 0.5 lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}
+} -returnCodes error -match glob -result {parameters: gamma: not a finite number*}
+
+test acm-pack-3 {a positive parameter at zero fails} -body {
+    lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 0 sigma 0.04 zeta 0.5 lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}
+} -returnCodes error -match glob -result {parameters: is: must be positive*}
+
+# Equation 1 in normalised form is q - 1 + m ln q = (V_P - V_C)/phi_t, with
+# the subthreshold ideality m = 1 in the paper
+test acm-charge-1 {the charge solver at -40 phi_t keeps the subthreshold slope} -body {
+    set low [lacet::acm::charge -40.0]
+    set lower [lacet::acm::charge -41.0]
+    # q is about e^(u + 1) there, so one phi_t lower divides it by e
+    list [near [expr {$low - 1 + log($low)}] -40.0 1e-14] [near [expr {$low / $lower}] [expr {exp(1.0)}] 1e-12]
+} -result {1 1}
+
+test acm-charge-2 {the charge solver at +60 phi_t does not overflow} -body {
+    set high [lacet::acm::charge 60.0]
+    # q + ln q = 61 gives q = 56.9476... (q = 56.947, ln q = 4.042)
+    list [near [expr {$high - 1 + log($high)}] 60.0 1e-15] [expr {$high > 56.9 && $high < 57.0}]
+} -result {1 1}
+
+test acm-charge-3 {the charge solver is exact at pinch-off} -body {
+    lacet::acm::charge 0.0
+} -result 1.0
+
+test acm-charge-4 {with m = 1.2 the subthreshold slope is 1/m per phi_t} -body {
+    # q - 1 + 1.2 ln q = -40 gives q = 7.681205e-15, and e^(1/1.2) per phi_t
+    set low [lacet::acm::charge -40.0 1.2]
+    set lower [lacet::acm::charge -41.0 1.2]
+    list [near $low 7.68120468520e-15 1e-10] [near [expr {$low / $lower}] [expr {exp(1.0 / 1.2)}] 1e-12]
+} -result {1 1}
+
+test acm-charge-5 {with m = 1.2 the solver reaches +60 phi_t} -body {
+    # q - 1 + 1.2 ln q = 60 gives q = 56.16603
+    near [lacet::acm::charge 60.0 1.2] 56.1660255443 1e-10
+} -result 1
+
+# Weak inversion, V_G = 0.3 V, V_D = 1.0 V, V_S = 0:
+#   V_G' = V_G - V_T0 + phi + gamma sqrt(phi) = 1.345368, kept by the softplus
+#   V_P0 = V_G' - phi - gamma (sqrt(V_G' + gamma^2/4) - gamma/2) = -0.1077210
+#   n = 1 + gamma / (2 sqrt(phi + V_P0 + 4 phi_t)) = 1.380642, n0 (V_P0 = 0) = 1.358489
+#   V_P = V_P0 + sigma/n (V_D + V_S) = -0.07874895 (equation 2)
+#   q_s solves q - 1 + 1.2 ln q = V_P/phi_t = -3.052285, so q_s = 0.1584552
+#   q_d at (V_P - 1)/phi_t = -41.81198 is 1.697e-15
+#   mobility factor 1/(1 + theta phi_t (q_s + q_d)/2) = 0.9995914
+#   CLM: V_DSsat = phi_t (q - q_sat + m ln(q/q_sat)) = 0.03566 V,
+#   L/L_eq = 1.096468, zeta mu/mu0 L/L_eq = 0.5480098
+#   equation 6 bounds q_d from below: q_d,eff = q_sat(q_s) = 0.05788491
+#   I_D = I_S n/n0 mu/mu0 L/L_eq (i_f - i_r)/(1 + zeta_eq |q_s - q_d|_smooth)
+#       = 4.729653e-7 A
+test acm-current-weak {drain current in weak inversion against the hand value} -body {
+    near [lacet::acm::current $values 0.3 1.0 0.0] 4.72965318956e-7 1e-9
+} -result 1
+
+# Moderate inversion, V_G = 0.6 V, V_D = 0.05 V, V_S = 0:
+#   V_P0 = 0.1096397, n = 1.339496, V_P = 0.1111328
+#   q_s = 3.728323 (u = 4.307473), q_d = 2.346155 (u = 2.369488)
+#   mobility 0.9845697, zeta_eq = 0.4954529, L/L_eq = 1.006435
+#   the smooth maximum lifts q_d to 2.348916 because q_sat(q_s) is 0.78 q_d
+#   I_D = 1.297128e-5 A
+test acm-current-moderate {drain current in moderate inversion against the hand value} -body {
+    near [lacet::acm::current $values 0.6 0.05 0.0] 1.29712825002e-5 1e-9
+} -result 1
+
+# Strong inversion in saturation at minimum length, V_G = V_D = 1.8 V, V_S = 0:
+#   V_P0 = 1.034443, n = 1.248255, V_P = 1.092123
+#   q_s = 38.93606, q_d = 2.7e-10, mobility 0.9087150
+#   q_sat(q_s) with zeta mu/mu0 is 28.65976 (equation 6), V_DSsat = 0.2746 V
+#   L/L_eq = 1.152557, zeta_eq = 0.5236729 (equation 4b), q_d,eff = 29.30893
+#   |q_s - q_d|_smooth = 9.617141, so 1 + zeta_eq 9.617 = 6.036
+#   I_D = 2.156322e-4 A; without the Q'_A term it would be 6 times larger
+test acm-current-saturation {drain current at minimum L in saturation against the hand value} -body {
+    near [lacet::acm::current $values 1.8 1.8 0.0] 2.15632208453e-4 1e-9
+} -result 1
+
+# DIBL, equation 2, at V_G = 1.2 V:
+#   V_P0 = 0.5632166, n = 1 + 0.7/(2 sqrt(0.85 + 0.5632166 + 0.1032)) = 1.284223
+#   with V_D + V_S = 1.4 V the shift is sigma/n 1.4 = 0.04360614 V, upward
+test acm-dibl-direction {DIBL raises the pinch-off voltage as the drain rises} -body {
+    set rest [lindex [lacet::acm::bias $values 1.2 0.0 0.0] 2]
+    set raised [lindex [lacet::acm::bias $values 1.2 1.0 0.4] 2]
+    set low [lacet::acm::current $values 0.3 0.9 0.0]
+    set high [lacet::acm::current $values 0.3 1.8 0.0]
+    list [expr {$raised > $rest}] [expr {$high > $low}]
+} -result {1 1}
+
+test acm-dibl-shift {the DIBL shift is sigma/n (V_D + V_S) with n from gamma and phi} -body {
+    set rest [lindex [lacet::acm::bias $values 1.2 0.0 0.0] 2]
+    set raised [lindex [lacet::acm::bias $values 1.2 1.0 0.4] 2]
+    near [expr {$raised - $rest}] 0.0436061436056 1e-9
+} -result 1
+
+test acm-odd-1 {the current is exactly zero at V_DS = 0} -body {
+    lacet::acm::current $values 1.8 0.54 0.54
+} -result 0.0
+
+test acm-odd-2 {swapping drain and source negates the current} -body {
+    expr {[lacet::acm::current $values 1.2 0.7 0.2] + [lacet::acm::current $values 1.2 0.2 0.7]}
+} -result 0.0
+
+test acm-saturation-1 {equation 6 keeps its digits at long L and deep weak inversion} -body {
+    # zeta q (q + 2)/(1 + zeta (q + 1) + sqrt(...)) is 2 zeta q/(2 + 2 zeta)
+    # there: 0.002 1e-20 / 1.002 = 1.996008e-23
+    near [lacet::acm::saturation 1e-20 0.002] 1.996007984e-23 1e-9
+} -result 1
+
+test acm-pinchoff-1 {V_P0 rises with V_G below the closed form's flat band} -body {
+    # with V_T0 = 0.761, gamma = 0.227, phi = 0.135 V_G' is negative below
+    # V_G = 0.54 V; every step up in V_G must still raise V_P0
+    set previous -Inf
+    set rising 1
+    for {set k 0} {$k <= 60} {incr k} {
+        set vp0 [lacet::acm::pinchoff0 0.761 0.227 0.135 0.0258 [expr {$k * 0.01}]]
+        if {!($vp0 > $previous) || $vp0 <= -0.135} {
+            set rising 0
+        }
+        set previous $vp0
+    }
+    set rising
+} -result 1
+
+test acm-smax-1 {the smooth maximum is the same in both orders} -body {
+    list [expr {[lacet::acm::smax 3.0 1.5] == [lacet::acm::smax 1.5 3.0]}] \
+        [near [lacet::acm::smax 3.0 1.5] 3.0 1e-5] [near [lacet::acm::smax 1.5 3.0] 3.0 1e-5]
+} -result {1 1 1}
+
+test acm-smax-2 {the smooth maximum keeps relative accuracy in weak inversion} -body {
+    near [lacet::acm::smax 1e-30 5e-31] 1e-30 1e-5
+} -result 1
+
+cleanupTests

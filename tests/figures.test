@@ -1,0 +1,167 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require lacet
+
+set here [file dirname [file normalize [info script]]]
+set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
+    lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}]
+
+# Run a script in a child interpreter whose evaluator carries a fault patch
+proc patched {patch script} {
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lacet-figures-[pid]]
+    file delete -force $scratch
+    file mkdir [file join $scratch lib lacet]
+    file copy [file join $::here .. lib lacet acm.tcl] [file join $scratch lib lacet acm.tcl]
+    exec patch -s -d $scratch -p1 -i [file join $::here faults $patch]
+    set child [interp create]
+    try {
+        $child eval [list set auto_path $::auto_path]
+        $child eval {package require lacet}
+        $child eval [list source [file join $scratch lib lacet acm.tcl]]
+        return [$child eval $script]
+    } finally {
+        interp delete $child
+        file delete -force $scratch
+    }
+}
+
+# Run a script with the evaluator's current replaced by a test double
+proc double {body script} {
+    set child [interp create]
+    try {
+        $child eval [list set auto_path $::auto_path]
+        $child eval {package require lacet}
+        $child eval [list proc ::lacet::acm::current {values vg vd vs} $body]
+        return [$child eval $script]
+    } finally {
+        interp delete $child
+    }
+}
+
+proc ratios {entries} {
+    lmap entry $entries {dict get $entry ratio}
+}
+
+# Symmetry
+
+test figures-odd-1 {the evaluator is odd to the last bit} -body {
+    lacet::figures::oddness $values 1.8
+} -result 0.0
+
+test figures-odd-2 {an offset current at V_X = 0 fails oddness} -body {
+    double {expr {1e-3 * ($vd - $vs) + 1e-12}} [list lacet::figures::oddness $values 1.8]
+} -match glob -result {1.85*e-9}
+
+test figures-odd-3 {a current even in V_X fails oddness} -body {
+    double {expr {1e-3 * abs($vd - $vs)}} [list lacet::figures::oddness $values 1.8]
+} -result 2.0
+
+test figures-continuity-1 {the smooth model has a ratio between 3 and 5 at both gate voltages} -body {
+    lmap ratio [ratios [lacet::figures::continuity $values 1.8]] {expr {$ratio > 3 && $ratio < 5}}
+} -result {1 1}
+
+test figures-continuity-2 {plain abs() gives a ratio near 1 at V_G = VDD} -body {
+    set entries [patched plain_abs.patch [list lacet::figures::continuity $values 1.8]]
+    set ratio [lindex [ratios $entries] 0]
+    expr {$ratio > 0.8 && $ratio < 1.5}
+} -result 1
+
+test figures-continuity-3 {the smooth model at h of ten times delta gives a ratio below 2} -body {
+    set ratio [lindex [ratios [lacet::figures::continuity $values 1.8 0.1]] 0]
+    expr {$ratio < 2}
+} -result 1
+
+test figures-step-1 {h gives the charge spread that was asked for} -body {
+    set h [lacet::figures::step $values 1.8 1.8 0.0025]
+    lassign [lacet::acm::bias $values 1.8 [expr {0.54 + $h / 2}] [expr {0.54 - $h / 2}]] - - - qs qd
+    expr {abs(($qs - $qd) - 0.0025) < 1e-12}
+} -result 1
+
+test figures-step-2 {a spread that the charges never reach fails} -body {
+    lacet::figures::step $values 1.8 1.8 1e6
+} -returnCodes error -match glob -result {evaluator: step: charges never differ*}
+
+# Treetop
+
+test figures-treetop-1 {peaks rise with V_S and stay below 1/phi_t} -body {
+    set summary [lacet::figures::treetop_summary [lacet::figures::treetop $values 1.8] 0.0258]
+    list [expr {[dict get $summary least_rise] > 0}] [expr {[dict get $summary highest_over_limit] < 1}]
+} -result {1 1}
+
+test figures-treetop-2 {a treetop that falls by one step is found in either place} -body {
+    set rising [lmap value {30 31 32 33 34 35} {dict create peak $value}]
+    set early [lmap value {30 29 32 33 34 35} {dict create peak $value}]
+    set late [lmap value {30 31 32 33 34 33.5} {dict create peak $value}]
+    lmap peaks [list $rising $early $late] {dict get [lacet::figures::treetop_summary $peaks 0.0258] least_rise}
+} -result {1 -1 -0.5}
+
+test figures-treetop-3 {the highest peak is found first or last} -body {
+    set first [lmap value {38.5 31 32 33 34 35} {dict create peak $value}]
+    set last [lmap value {30 31 32 33 34 38.5} {dict create peak $value}]
+    lmap peaks [list $first $last] {
+        format %.4f [dict get [lacet::figures::treetop_summary $peaks 0.026] highest_over_limit]
+    }
+} -result {1.0010 1.0010}
+
+test figures-treetop-4 {one peak is not a treetop} -body {
+    lacet::figures::treetop_summary [list [dict create peak 30]] 0.0258
+} -returnCodes error -match glob -result {evaluator: treetop: fewer than two peaks}
+
+# Held-out errors
+
+test figures-held-1 {the worst error is found first or last} -body {
+    set model [lacet::acm::current $values 1.8 1.8 0.0]
+    set good [list 1.8 1.8 0.0 [expr {$model / 1.01}] 1]
+    set bad [list 1.8 1.8 0.0 [expr {$model / 1.04}] 1]
+    lmap points [list [list $bad $good] [list $good $bad]] {
+        format %.4f [dict get [lacet::figures::held_out $values $points] worst_pct]
+    }
+} -result {4.0000 4.0000}
+
+test figures-held-2 {subthreshold errors are in decades, largest and median} -body {
+    set model [lacet::acm::current $values 0.2 1.0 0.0]
+    set above [list 1.8 1.8 0.0 [lacet::acm::current $values 1.8 1.8 0.0] 1]
+    set points [list $above]
+    foreach factor {10.0 1.0 0.5} {
+        lappend points [list 0.2 1.0 0.0 [expr {$model * $factor}] 0]
+    }
+    set figures [lacet::figures::held_out $values $points]
+    list [format %.4f [dict get $figures worst_decades]] [format %.4f [dict get $figures median_decades]]
+} -result {1.0000 0.3010}
+
+test figures-held-3 {no held-out point above threshold fails} -body {
+    lacet::figures::held_out $values [list [list 0.2 1.0 0.0 1e-12 0]]
+} -returnCodes error -match glob -result {evaluator: held_out: no held-out point*}
+
+# Limits, each with a case just past it
+
+proc figures {worst {ratios {4.0 4.0}} {rise 0.4} {highest 0.8}} {
+    dict create held_out [dict create worst_pct $worst] oddness 0.0 \
+        continuity [lmap ratio $ratios {dict create vg 1.8 ratio $ratio}] \
+        treetop [dict create least_rise $rise highest_over_limit $highest]
+}
+
+set long [dict create flavour nfet_01v8 l 4.0]
+set short [dict create flavour nfet_01v8 l 0.15]
+set high [dict create flavour nfet_g5v0d10v5 l 0.5]
+
+test figures-limit-1 {5.01 % misses on a long device and 4.99 % passes} -body {
+    list [llength [lacet::figures::misses $long [figures 5.01]]] [llength [lacet::figures::misses $long [figures 4.99]]]
+} -result {1 0}
+
+test figures-limit-2 {minimum length allows 10 %, for the 5 V device at 0.5 um too} -body {
+    lmap device [list $short $high] {
+        list [llength [lacet::figures::misses $device [figures 10.01]]] [llength [lacet::figures::misses $device [figures 9.99]]]
+    }
+} -result {{1 0} {1 0}}
+
+test figures-limit-3 {continuity ratios of 2.99 and 5.01 miss, 3.01 and 4.99 pass} -body {
+    lmap pair {{2.99 4.0} {4.0 5.01} {3.01 4.99}} {llength [lacet::figures::misses $long [figures 1.0 $pair]]}
+} -result {1 1 0}
+
+test figures-limit-4 {a falling treetop and a peak at 1/phi_t miss} -body {
+    list [llength [lacet::figures::misses $long [figures 1.0 {4 4} -0.01]]] \
+        [llength [lacet::figures::misses $long [figures 1.0 {4 4} 0.4 1.0]]]
+} -result {1 1}
+
+cleanupTests

@@ -2,16 +2,16 @@
 
 LACET characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is written in Tcl 8.6. Its goal is the short-channel ACM MOSFET model fitted to every sky130_fd_pr flavour, proven by timing real cells with the fitted devices in place of the kit transistors. The requirements are in the LACET specification, and the plan is the LACET architecture.
 
-This release holds the first build step: the deck runner with its cache, and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C. Everything that is not built yet is listed in signoff/pending.
+This release holds the first two build steps: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C, and the device sweeps with the ACM model fitted to every device of the device set. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | runs the flow on the built-in cell set and writes build/lib/kit/tt.lib |
-| `make check` | runs the unit tests and `signoff run signoff/lacet_kit.toml` |
+| `make` | runs the flow on the built-in cell and device sets, writes build/lib/kit/tt.lib, the sweeps in build/sweeps/ and the fitted parameter sets in build/fits/ |
+| `make check` | runs the unit tests, `signoff run signoff/lacet_kit.toml` and `signoff run signoff/lacet_devices.toml` |
 
-Both commands first install any missing Debian package that the flow uses (tcllib). Other targets are `make views`, which copies the built library into views/kit_tt.lib, and `make reports`, which regenerates doc/reports/.
+Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++). Other targets are `make views`, which copies the built library into views/kit_tt.lib, and `make reports`, which regenerates doc/reports/.
 
 `make check` is the test command. Its unit-test runner prints `N passed, N failed` as its last line, and a test that is known to fail is listed in tests/misses.txt with its reason.
 
@@ -29,6 +29,14 @@ One deck covers one arc, one output edge and one side state, and runs every grid
 
 After the shipped grid is filled, the centre and the edge midpoints of every grid cell are simulated and compared with OpenSTA's bilinear interpolation. An interval whose midpoints miss half the bound (2.5 % or 1 ps) is bisected in its own axis, at most three times. The centres of the final grid are the unseen points that the accuracy figures judge.
 
+## Devices
+
+A DEVICE is one flavour at one length, width and temperature, named like `nfet_01v8_l0p15_w0p65_t25`. The datasheet group holds the five flavours at their minimum length and at 4 um with W = 1 um and 27 C, and the cell group holds every width and length that the eight cells use, at 25 C. Each DEVICE gets one deck that loads the kit library once and runs 1810 operating points in four sweeps (transfer curves in the linear region and in saturation at five source voltages, and output curves forward and reverse at five gate voltages). A p-channel device is swept with every node voltage negated, and its sweep file is written in the n-channel convention.
+
+The evaluator in lib/lacet/acm.tcl follows "Advanced Compact Model for Short-Channel MOS Transistors": equation 1 solved for the source and drain charges, DIBL through sigma (equation 2), velocity saturation in equation 4a with a smooth function in place of |Q'_F - Q'_R|, and the saturation charge of equation 6 applied to each end by a smooth maximum, so the current is exactly odd in V_DS. Equation 1 carries a subthreshold ideality m (1 in the paper), and the mobility falls with the mean channel charge. The fit is staged and then joint, by Levenberg-Marquardt with the step solved by the lmsolve extension (src/lmsolve/, built by `make` against Eigen). Every third point of each curve is held out of the fit and only judges it. Below threshold a point counts only when its drain and source currents agree within 1 %.
+
+`tclsh bin/lacet bench devices` prints every device figure, and doc/reports/device-fit.md lists the parameters, the held-out errors and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
+
 ## Figures
 
 | Figure | Limit | Where |
@@ -37,6 +45,9 @@ After the shipped grid is filled, the centre and the edge midpoints of every gri
 | median error against the shipped tt tables | 25 % | signoff reference |
 | worst unseen point per arc class, over the bound of 5 % or 2 ps | 1 | spec rows in signoff/lacet_kit.toml |
 | nor3_1 to buf_8 path, OpenSTA against ngspice | 10 % | spec row path_error_pct |
+| held-out worst current error above threshold | 5 % at 4 um, 10 % at minimum length | held_out spec rows in signoff/lacet_devices.toml |
+| symmetry: oddness, continuity ratio | 1e-9, 3 to 5 | oddness and continuity spec rows |
+| treetop: peak g_m/I_D at V_S = 0 to 1 V | rises at every step, below 1/phi_t | treetop spec rows |
 
 The measured figures are in doc/reports/kit.md, and the unit costs of the runs are in doc/reports/budget.md. Both are generated by `lacet report`, which names the run that made them.
 
@@ -46,8 +57,10 @@ The measured figures are in doc/reports/kit.md, and the unit costs of the runs a
 |---|---|
 | bin/lacet | command-line entry |
 | lib/lacet/ | the Tcl package, one file per stage |
+| src/lmsolve/ | the C++ extension that solves the Levenberg-Marquardt step with Eigen |
 | decks/ | SPICE deck templates |
 | signoff/ | signoff configurations, their locked limits, and the pending list |
 | tests/ | tcltest files, their cases, and the planted faults in tests/faults/ |
 | doc/ | design review table and generated reports |
+| shared/reference/ | the reference paper and its index, copied unchanged |
 | views/ | the committed Liberty sample, held to the built one by signoff's rebuilt check |
