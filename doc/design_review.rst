@@ -265,8 +265,8 @@ with sketches of the evaluator.
      - high
      - h is also held to an eighth of phi_t and of the saturation voltage
        at V_X = 0. Plain abs() still scores about 1 at V_G = VDD.
-     - tests/figures.test figures-continuity-1; every DEVICE scores 3.48
-       to 4.13 in ``lacet bench devices``.
+     - tests/figures.test figures-continuity-1. M1 then moved the biases
+       to fixed charge levels.
    * - D2
      - With the fitted V_T0, gamma and phi of the short devices, the closed
        form of V_P0 meets V_G' <= 0 inside the swept V_G range, where V_P0 is
@@ -300,3 +300,76 @@ with sketches of the evaluator.
      - medium
      - zeta_eq = zeta (mu/mu0)(L/L_eq), also in the saturation voltage.
      - tests/acm.test acm-current-saturation (hand value with theta = 0.2).
+
+Review of the model changes
+---------------------------
+
+The first fits of build step 2 showed that the paper's model cannot follow
+the kit in two places. On nfet_01v8 at W = 1 um and L = 4 um the steepest
+subthreshold slope gives n = 1.52, while the threshold moves with V_S by
+1.23 V/V, and in the paper both are one n. A joint fit then ends near 20 %
+of held-out error above threshold and up to 0.4 decades below it. The curves
+at V_S = 0.6 and 0.8 V also stayed 5 to 9 % off in strong inversion with a
+mobility that depends on V_G only. Three changes were proposed and reviewed
+against the LACET specification before they were kept: a subthreshold
+ideality m in equation 1 (the ideality factor of the unified charge control
+model that the paper names as the analogue of equation 1), mobility
+degradation through the mean channel charge, and a cap on the step h of the
+continuity figure (D1). Both model changes depart from the paper, and the
+device fit report gives m for every DEVICE, so a set with m = 1 is the
+paper's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The continuity ratio divides by the cubic term of I(V_X), which
+       passes through zero as zeta changes. At V_G = VDD/2 a correct model
+       with zeta = 1.65 scores -19.7, and with V_T0 = 1.25 and
+       zeta = 1e-3 plain abs() scores 4.45 and 4.00, inside the window.
+     - high
+     - The two biases are set by inversion level, q = 10 and 30 at the
+       Gummel midpoint, and may lie above VDD. Oddness stays at V_G = VDD
+       and VDD/2.
+     - tests/figures.test figures-continuity-4 to 7. Every DEVICE scores
+       3.73 to 3.75 in the run of the device fit report.
+   * - M2
+     - The treetop search stopped at V_G = VDD, so with V_T0 = 1.1 and
+       zeta = 20 the peaks at V_S = 0.8 and 1 V sat on the sweep edge and
+       fell by 0.011 /V.
+     - medium
+     - V_G is searched from V_S to V_S + VDD, and a peak on the edge of its
+       search fails the treetop_edges row.
+     - tests/figures.test figures-treetop-5 and 6, figures-limit-4.
+   * - M3
+     - With m = 0.8 and gamma = 0.4 the treetop peak reaches 1.081/phi_t.
+       With m > 1 the tops approach 1/(m phi_t), not 1/phi_t.
+     - medium
+     - m is bounded to 1..3, and the highest peak is judged against
+       1/(m phi_t).
+     - tests/figures.test figures-treetop-1 and figures-limit-4, the
+       treetop_peak rows.
+   * - M4
+     - With m in equation 1 the weak-inversion V_DS dependence becomes
+       1 - exp(-V_DS/(m phi_t)), while equations 4a and 6 keep m = 1. On
+       nfet_01v8 at L = 4 um and V_G = 0.3 V the kit gives
+       I(20 mV)/I(100 mV) = 0.594, the paper's model 0.550 and m = 1.24
+       gives 0.486.
+     - medium
+     - None yet. Moving the factor to the gate coupling below threshold,
+       or deriving equations 4a, 6 and 8 to 13 with m, needs a refit of
+       every DEVICE.
+     - Still open, listed on signoff/pending as
+       ``lacet:devices:ideality_linear``.
+   * - M5
+     - A version of the change in which Q'_A did not follow the
+       charge-dependent mobility moved I_D by 14.7 % at V_G = V_D = 1.8 V.
+     - medium
+     - zeta_eq = zeta (mu/mu0)(L/L_eq), as in D5.
+     - tests/acm.test acm-current-saturation.

@@ -56,11 +56,11 @@ test figures-odd-3 {a current even in V_X fails oddness} -body {
     double {expr {1e-3 * abs($vd - $vs)}} [list lacet::figures::oddness $values 1.8]
 } -result 2.0
 
-test figures-continuity-1 {the smooth model has a ratio between 3 and 5 at both gate voltages} -body {
+test figures-continuity-1 {the smooth model has a ratio between 3 and 5 at both charge levels} -body {
     lmap ratio [ratios [lacet::figures::continuity $values 1.8]] {expr {$ratio > 3 && $ratio < 5}}
 } -result {1 1}
 
-test figures-continuity-2 {plain abs() gives a ratio near 1 at V_G = VDD} -body {
+test figures-continuity-2 {plain abs() gives a ratio near 1 at q = 10} -body {
     set entries [patched plain_abs.patch [list lacet::figures::continuity $values 1.8]]
     set ratio [lindex [ratios $entries] 0]
     expr {$ratio > 0.8 && $ratio < 1.5}
@@ -70,6 +70,34 @@ test figures-continuity-3 {the smooth model at h of ten times delta gives a rati
     set ratio [lindex [ratios [lacet::figures::continuity $values 1.8 0.1]] 0]
     expr {$ratio < 2}
 } -result 1
+
+# Sets that the gate-voltage biases of the plan judged wrongly: zeta = 1.65
+# put the cubic term of I(V_X) through zero at V_G = VDD/2, and V_T0 = 1.25
+# let plain abs() pass at both gate voltages
+set wide [lacet::acm::pack {vt0 0.6 gamma 0.5 phi 0.9 is 5e-7 sigma 0.03 zeta 1.65
+    lambda 0.1 theta 0.4 ideality 1.24 phit 0.025865}]
+set late [lacet::acm::pack {vt0 1.25 gamma 0.5 phi 0.9 is 5e-7 sigma 0.03 zeta 1e-3
+    lambda 0.1 theta 0.4 ideality 1.24 phit 0.025865}]
+
+test figures-continuity-4 {a smooth model with zeta = 1.65 stays in the window} -body {
+    lmap ratio [ratios [lacet::figures::continuity $wide 1.8]] {expr {$ratio > 3 && $ratio < 5}}
+} -result {1 1}
+
+test figures-continuity-5 {plain abs() with V_T0 = 1.25 falls out of the window} -body {
+    set entries [patched plain_abs.patch [list lacet::figures::continuity $late 1.8]]
+    lmap ratio [ratios $entries] {expr {$ratio > 3 && $ratio < 5}}
+} -result {0 0}
+
+test figures-continuity-6 {the biases sit at q = 10 and 30 at the Gummel midpoint} -body {
+    lmap entry [lacet::figures::continuity $values 1.8] {
+        lassign [lacet::acm::bias $values [dict get $entry vg] 0.54 0.54] - - - charge
+        format %.6f $charge
+    }
+} -result {10.000000 30.000000}
+
+test figures-continuity-7 {a charge level that no gate voltage reaches fails} -body {
+    lacet::figures::gate_for_charge $values 1.8 1e6
+} -returnCodes error -match glob -result {evaluator: continuity: no gate voltage up to 9.0 V reaches*}
 
 test figures-step-1 {h gives the charge spread that was asked for} -body {
     set h [lacet::figures::step $values 1.8 1.8 0.0025]
@@ -83,10 +111,26 @@ test figures-step-2 {a spread that the charges never reach fails} -body {
 
 # Treetop
 
-test figures-treetop-1 {peaks rise with V_S and stay below 1/phi_t} -body {
-    set summary [lacet::figures::treetop_summary [lacet::figures::treetop $values 1.8] 0.0258]
-    list [expr {[dict get $summary least_rise] > 0}] [expr {[dict get $summary highest_over_limit] < 1}]
-} -result {1 1}
+test figures-treetop-1 {peaks rise with V_S, stay below 1/(m phi_t) and are not on an edge} -body {
+    set summary [lacet::figures::treetop_summary [lacet::figures::treetop $values 1.8] 0.0258 1.2]
+    list [expr {[dict get $summary least_rise] > 0}] [expr {[dict get $summary highest_over_limit] < 1}] \
+        [dict get $summary edges]
+} -result {1 1 0}
+
+test figures-treetop-5 {a peak beyond VDD is found by the search from V_S to V_S + VDD} -body {
+    # with V_T0 = 1.1 and zeta = 20 the peaks at V_S = 0.8 and 1 V lie above
+    # 1.8 V, where a search that stops at VDD finds only its edge
+    set high [lacet::acm::pack {vt0 1.1 gamma 0.4 phi 0.9 is 5e-7 sigma 0.0 zeta 20
+        lambda 0.1 theta 0.4 ideality 1.24 phit 0.025865}]
+    set peaks [lacet::figures::treetop $high 1.8]
+    list [expr {[dict get [lindex $peaks end] vg] > 1.8}] \
+        [dict get [lacet::figures::treetop_summary $peaks 0.025865 1.24] edges]
+} -result {1 0}
+
+test figures-treetop-6 {a peak on the edge of its search is counted} -body {
+    set peaks [list [dict create peak 30 edge 0] [dict create peak 31 edge 1] [dict create peak 32 edge 1]]
+    dict get [lacet::figures::treetop_summary $peaks 0.0258] edges
+} -result 2
 
 test figures-treetop-2 {a treetop that falls by one step is found in either place} -body {
     set rising [lmap value {30 31 32 33 34 35} {dict create peak $value}]
@@ -159,9 +203,12 @@ test figures-limit-3 {continuity ratios of 2.99 and 5.01 miss, 3.01 and 4.99 pas
     lmap pair {{2.99 4.0} {4.0 5.01} {3.01 4.99}} {llength [lacet::figures::misses $long [figures 1.0 $pair]]}
 } -result {1 1 0}
 
-test figures-limit-4 {a falling treetop and a peak at 1/phi_t miss} -body {
+test figures-limit-4 {a falling treetop, a peak at 1/(m phi_t) and a peak on an edge miss} -body {
+    set edge [figures 1.0]
+    dict set edge treetop edges 1
     list [llength [lacet::figures::misses $long [figures 1.0 {4 4} -0.01]]] \
-        [llength [lacet::figures::misses $long [figures 1.0 {4 4} 0.4 1.0]]]
-} -result {1 1}
+        [llength [lacet::figures::misses $long [figures 1.0 {4 4} 0.4 1.0]]] \
+        [llength [lacet::figures::misses $long $edge]]
+} -result {1 1 1}
 
 cleanupTests

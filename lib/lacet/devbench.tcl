@@ -27,7 +27,7 @@ proc ::lacet::devbench::figures {name} {
         held_out [::lacet::figures::held_out $values [::lacet::fit::held $classified]] \
         oddness [::lacet::figures::oddness $values $vdd] \
         continuity $continuity peaks $peaks \
-        treetop [::lacet::figures::treetop_summary $peaks $phit] set_aside $setAside]
+        treetop [::lacet::figures::treetop_summary $peaks $phit [lindex $values end-1]] set_aside $setAside]
     dict set figures misses [::lacet::figures::misses $device $figures]
     return $figures
 }
@@ -58,6 +58,7 @@ proc ::lacet::devbench::print {} {
         puts [format "%s_continuity_min = %.4f" $name [tcl::mathfunc::min {*}$ratios]]
         puts [format "%s_continuity_max = %.4f" $name [tcl::mathfunc::max {*}$ratios]]
         puts [format "%s_treetop_rising = %d" $name [rising [dict get $figures peaks]]]
-        puts [format "%s_treetop_peak_phit = %.5f" $name [dict get $figures treetop highest_over_limit]]
+        puts [format "%s_treetop_peak_mphit = %.5f" $name [dict get $figures treetop highest_over_limit]]
+        puts [format "%s_treetop_edges = %d" $name [dict get $figures treetop edges]]
     }
 }

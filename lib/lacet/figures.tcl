@@ -69,41 +69,65 @@ proc ::lacet::figures::jump {values vg vdd h} {
     return [expr {($right - $left) / ($h * $h)}]
 }
 
-# Continuity ratio J(h)/J(h/4) at V_G = VDD and VDD/2, with h set from delta
+# Gate voltage that puts the Gummel midpoint at a charge level
+proc ::lacet::figures::gate_for_charge {values vdd level} {
+    set mid [expr {0.3 * $vdd}]
+    set low -5.0
+    set high [expr {5.0 * $vdd}]
+    lassign [::lacet::acm::bias $values $high $mid $mid] - - - charge
+    if {$charge < $level} {
+        ::lacet::fail evaluator continuity "no gate voltage up to $high V reaches q = $level"
+    }
+    for {set k 0} {$k < 80} {incr k} {
+        set vg [expr {($low + $high) / 2.0}]
+        lassign [::lacet::acm::bias $values $vg $mid $mid] - - - charge
+        if {$charge < $level} {
+            set low $vg
+        } else {
+            set high $vg
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Continuity ratio J(h)/J(h/4) in strong inversion, with h set from delta
 proc ::lacet::figures::continuity {values vdd {spread ""}} {
     if {$spread eq ""} {
         set spread [expr {$::lacet::acm::delta / 4.0}]
     }
     set ratios {}
-    foreach vg [list $vdd [expr {$vdd / 2.0}]] {
-        # in weak inversion the spread of delta needs tens of mV, past the
-        # knee of saturation, so h is also held to an eighth of phi_t and of
-        # the saturation voltage
+    # the biases are set by inversion level, q = 10 and 30 at the midpoint,
+    # because in weak inversion the cubic term of I(V_X) can pass through
+    # zero and the ratio then says nothing of the smoothing
+    foreach level {10.0 30.0} {
+        set vg [gate_for_charge $values $vdd $level]
         set h [expr {min([step $values $vg $vdd $spread], [knee $values $vg $vdd] / 8.0)}]
         set fine [jump $values $vg $vdd [expr {$h / 4.0}]]
         if {$fine == 0} {
             ::lacet::fail evaluator continuity "no second-derivative jump at V_G = $vg V, h = $h V"
         }
-        lappend ratios [dict create vg $vg h $h ratio [expr {[jump $values $vg $vdd $h] / $fine}]]
+        lappend ratios [dict create level $level vg $vg h $h ratio [expr {[jump $values $vg $vdd $h] / $fine}]]
     }
     return $ratios
 }
 
-# Peak of g_m/I_D over V_G at one source voltage
+# Peak of g_m/I_D over V_G from V_S to V_S + VDD, and whether it sits on an edge
 proc ::lacet::figures::peak {values vs vd vdd} {
     set points 360
     set best -1.0
     set at 0
     for {set k 1} {$k < $points} {incr k} {
-        set ratio [efficiency $values [expr {$vdd * $k / $points}] $vd $vs]
+        set ratio [efficiency $values [expr {$vs + $vdd * $k / $points}] $vd $vs]
         if {$ratio > $best} {
             set best $ratio
             set at $k
         }
     }
+    set edge [expr {$at == 1 || $at == $points - 1}]
+
     # refine by golden section inside the grid step on each side
-    set low [expr {$vdd * ($at - 1) / $points}]
-    set high [expr {$vdd * ($at + 1) / $points}]
+    set low [expr {$vs + $vdd * ($at - 1) / $points}]
+    set high [expr {$vs + $vdd * ($at + 1) / $points}]
     set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
     for {set k 0} {$k < 40} {incr k} {
         set a [expr {$high - $golden * ($high - $low)}]
@@ -115,7 +139,7 @@ proc ::lacet::figures::peak {values vs vd vdd} {
         }
     }
     set vg [expr {($low + $high) / 2.0}]
-    return [list [expr {max($best, [efficiency $values $vg $vd $vs])}] $vg]
+    return [list [expr {max($best, [efficiency $values $vg $vd $vs])}] $vg $edge]
 }
 
 # g_m/I_D by a central difference
@@ -133,29 +157,34 @@ proc ::lacet::figures::treetop {values vdd} {
     set peaks {}
     foreach step {0 1 2 3 4 5} {
         set vs [expr {0.2 * $step * $scale}]
-        lassign [peak $values $vs $vdd $vdd] value vg
-        lappend peaks [dict create vs $vs vg $vg peak $value]
+        lassign [peak $values $vs $vdd $vdd] value vg edge
+        lappend peaks [dict create vs $vs vg $vg peak $value edge $edge]
     }
     return $peaks
 }
 
-# Smallest rise between neighbouring peaks, and the highest peak times phi_t
-proc ::lacet::figures::treetop_summary {peaks phit} {
+# Smallest rise between neighbouring peaks, the highest peak times m phi_t,
+# and the count of peaks that sit on the edge of their search
+proc ::lacet::figures::treetop_summary {peaks phit {ideality 1.0}} {
     set rise Inf
     set highest 0.0
+    set edges 0
     set previous ""
     foreach entry $peaks {
         set value [dict get $entry peak]
         if {$previous ne ""} {
             set rise [expr {min($rise, $value - $previous)}]
         }
-        set highest [expr {max($highest, $value * $phit)}]
+        set highest [expr {max($highest, $value * $ideality * $phit)}]
+        if {[dict exists $entry edge] && [dict get $entry edge]} {
+            incr edges
+        }
         set previous $value
     }
     if {$previous eq "" || [llength $peaks] < 2} {
         ::lacet::fail evaluator treetop "fewer than two peaks"
     }
-    return [dict create least_rise $rise highest_over_limit $highest]
+    return [dict create least_rise $rise highest_over_limit $highest edges $edges]
 }
 
 # Held-out errors: worst relative error above threshold, log10 errors below
@@ -217,7 +246,7 @@ proc ::lacet::figures::misses {device figures} {
     foreach entry [dict get $figures continuity] {
         set ratio [dict get $entry ratio]
         if {$ratio < 3.0 || $ratio > 5.0} {
-            lappend reasons [format "continuity ratio %.3f at V_G = %g V outside 3 to 5" $ratio [dict get $entry vg]]
+            lappend reasons [format "continuity ratio %.3f at V_G = %.3f V outside 3 to 5" $ratio [dict get $entry vg]]
         }
     }
     set summary [dict get $figures treetop]
@@ -225,7 +254,10 @@ proc ::lacet::figures::misses {device figures} {
         lappend reasons [format "treetop falls by %.3g /V" [expr {-[dict get $summary least_rise]}]]
     }
     if {[dict get $summary highest_over_limit] >= 1.0} {
-        lappend reasons [format "treetop peak %.4f of 1/phi_t" [dict get $summary highest_over_limit]]
+        lappend reasons [format "treetop peak %.4f of 1/(m phi_t)" [dict get $summary highest_over_limit]]
+    }
+    if {[dict exists $summary edges] && [dict get $summary edges] > 0} {
+        lappend reasons "[dict get $summary edges] treetop peaks on the edge of their search"
     }
     return $reasons
 }

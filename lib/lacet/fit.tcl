@@ -11,7 +11,7 @@ namespace eval ::lacet::fit {
         zeta   {1e-4 20.0}
         lambda {1e-5 5.0}
         theta  {1e-5 5.0}
-        ideality {0.8 3.0}
+        ideality {1.0 3.0}
     }
     variable iterations 200
     # measured on nfet_01v8 at L = 4 um: tolerances of 1e-4, 1e-6 and 1e-12
@@ -163,7 +163,7 @@ proc ::lacet::fit::start {device curve} {
     set phi 0.8
     set gamma [expr {2.0 * ($n - 1.0) * sqrt($phi + 4.0 * $phit)}]
     return [::lacet::acm::pack [dict create vt0 $vt0 gamma $gamma phi $phi is $is \
-        sigma 0.02 zeta 0.1 lambda 0.05 theta 0.1 ideality 1.0 phit $phit]]
+        sigma 0.02 zeta 0.1 lambda 0.05 theta 0.1 ideality 1.1 phit $phit]]
 }
 
 # Fit points of the given kinds: {vg vd vs id above}, the held-out ones left out

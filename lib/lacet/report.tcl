@@ -323,13 +323,15 @@ proc ::lacet::report::devices_toml {figures} {
         lappend lines {[[spec]]} "name = \"${name}_oddness\"" "figure = \"devices.${name}_oddness\"" \
             "max = 1e-9" "about = \"largest I(V_X) + I(-V_X) and I(0) over the largest current, Gummel circuit\"" ""
         lappend lines {[[spec]]} "name = \"${name}_continuity_min\"" "figure = \"devices.${name}_continuity_min\"" \
-            "min = 3" "about = \"second-derivative jump at h over the jump at h/4, least of V_G = VDD and VDD/2\"" ""
+            "min = 3" "about = \"second-derivative jump at h over the jump at h/4, least of q = 10 and 30 at the Gummel midpoint\"" ""
         lappend lines {[[spec]]} "name = \"${name}_continuity_max\"" "figure = \"devices.${name}_continuity_max\"" \
-            "max = 5" "about = \"second-derivative jump at h over the jump at h/4, greatest of V_G = VDD and VDD/2\"" ""
+            "max = 5" "about = \"second-derivative jump at h over the jump at h/4, greatest of q = 10 and 30 at the Gummel midpoint\"" ""
         lappend lines {[[spec]]} "name = \"${name}_treetop_rising\"" "figure = \"devices.${name}_treetop_rising\"" \
             "min = 5" "about = \"treetop steps from V_S = 0 to 1 V (scaled with VDD) whose g_m/I_D peak rises\"" ""
-        lappend lines {[[spec]]} "name = \"${name}_treetop_peak\"" "figure = \"devices.${name}_treetop_peak_phit\"" \
-            "max = 0.99999" "about = \"highest g_m/I_D peak times phi_t, below 1/phi_t\"" ""
+        lappend lines {[[spec]]} "name = \"${name}_treetop_peak\"" "figure = \"devices.${name}_treetop_peak_mphit\"" \
+            "max = 0.99999" "about = \"highest g_m/I_D peak times m phi_t, below its weak-inversion limit 1/(m phi_t)\"" ""
+        lappend lines {[[spec]]} "name = \"${name}_treetop_edges\"" "figure = \"devices.${name}_treetop_edges\"" \
+            "max = 0" "about = \"treetop peaks that sit on the edge of the V_G search from V_S to V_S + VDD\"" ""
     }
     set sample [dict get [lindex $figures 0] device name]
     foreach {fault test words} {
