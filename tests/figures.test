@@ -132,6 +132,16 @@ test figures-treetop-6 {a peak on the edge of its search is counted} -body {
     dict get [lacet::figures::treetop_summary $peaks 0.0258] edges
 } -result 2
 
+test figures-peak-1 {the peak of g_m/I_D is found early or late in the search} -body {
+    # I = exp(30 V_G - 100/3 (V_G - c)^3) has g_m/I_D = 30 - 100 (V_G - c)^2,
+    # whose peak of 30 /V sits at V_G = c
+    lmap centre {0.3 1.5} {
+        set body "expr {exp(30.0 * \$vg - 100.0 / 3.0 * pow(\$vg - $centre, 3))}"
+        lassign [double $body [list lacet::figures::peak $values 0.0 1.8 1.8]] peak vg edge
+        list [format %.4f $peak] [format %.3f $vg] $edge
+    }
+} -result {{30.0000 0.300 0} {30.0000 1.500 0}}
+
 test figures-treetop-2 {a treetop that falls by one step is found in either place} -body {
     set rising [lmap value {30 31 32 33 34 35} {dict create peak $value}]
     set early [lmap value {30 29 32 33 34 35} {dict create peak $value}]

@@ -110,6 +110,10 @@ test runner-1.1 {a divider deck gives half the supply} -setup fresh -body {
     lacet::runner::run [list [case_deck divider.sp expect vb]]
 } -cleanup clean -result {divider {vb 0.5}}
 
+test runner-1.9 {a warning between two results leaves both result lines whole} -setup fresh -body {
+    lacet::runner::run [list [case_deck warning_between.sp expect {first second}]]
+} -cleanup clean -result {warning_between {first 0.5 second 1.0}}
+
 test runner-1.2 {the cache entry is named by the deck hash and holds the run} -setup fresh -body {
     set text [case_text divider.sp]
     lacet::runner::run [list [dict create name divider text $text]]
@@ -182,6 +186,10 @@ test runner-2.2 {an include of a missing file makes ngspice exit with an error} 
 test runner-2.3 {a measurement that never crosses its level fails} -setup fresh -body {
     run_failure [list [case_deck meas_fails.sp expect t]]
 } -cleanup clean -match glob -result "$log: meas_fails line *: ngspice reported: *"
+
+test runner-2.5 {an ngspice error is quoted from its own line, not the last one} -setup fresh -body {
+    run_failure [list [case_deck unknown_element.sp]]
+} -cleanup clean -match regexp -result {ngspice exited with an error \([^)]*[Ee]rror}
 
 test runner-2.4 {a result line with a word for its value fails} -setup fresh -body {
     run_failure [list [case_deck garbled_value.sp]]

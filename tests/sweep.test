@@ -415,5 +415,25 @@ test sweep-7.2 {a build of a device outside the set fails before any run} -setup
         [file exists [file join $build run]]
 } -cleanup clean -result {1 {device: nfet_01v8_l0p15_w2_t27: is not in the device set} 0}
 
+puts "second simulation"
+
+# A p-channel point of the sweep against a deck written apart from the sweep
+# template, which catches a lost sign or a swapped drain and source
+test sweep-8.1 {a p-channel sweep point equals a direct operating point} -setup fresh -body {
+    set results [lacet::sweep::run [list $pfet]]
+    set points [dict get $results [dict get $pfet name] points]
+    set point [lsearch -inline -regexp $points {^\S+ output_forward 1.8 89 }]
+    lassign $point - - - - vg vd vs id is
+    set deck [join [list "* direct operating point of pfet_01v8" \
+        ".lib \"[lacet::kit::path models]\" tt" ".temp 27" \
+        "xdut d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15" \
+        "vd d 0 -1.8" "vg g 0 -1.8" "vs s 0 0" "vb b 0 0" \
+        ".control" "set numdgt=12" "op" "let lacet_drain = i(vd)" "print lacet_drain" ".endc" ".end"] \n]
+    set direct [dict get [lacet::runner::run [list [dict create name direct text $deck expect drain]]] direct drain]
+    # the sweep stores the current into the drain in the n-channel sense,
+    # which for the p device is the current out of its drain, i(vd)
+    list $vg $vd $vs [expr {$id > 1e-4}] [expr {abs($id - $direct) <= 1e-9 * abs($direct)}]
+} -cleanup clean -result {1.8 1.8 0.0 1 1}
+
 clean
 cleanupTests

@@ -229,7 +229,10 @@ proc ::lacet::runner::start {worker} {
     set here [pwd]
     cd $directory
     try {
-        set channel [open [list | env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1] r]
+        # ngspice warnings go to stderr, and merged into stdout they can land
+        # inside a result line, so stderr is kept in a file of its own
+        file delete -force stderr.log
+        set channel [open [list | env OMP_NUM_THREADS=1 ngspice -b deck.sp 2> stderr.log] r]
     } finally {
         cd $here
     }
@@ -250,12 +253,21 @@ proc ::lacet::runner::collect {worker channel deck} {
     set status [catch {close $channel} message]
     set seconds [expr {([clock milliseconds] - $state(start,$worker)) / 1000.0}]
     set name [dict get $deck name]
+    set errors [file join [worker_dir $worker] stderr.log]
+    if {[file exists $errors]} {
+        append state(log,$worker) "\n" [::lacet::read_text $errors]
+    }
     set log [file join [worker_dir $worker] ngspice.log]
     ::lacet::write_atomic $log $state(log,$worker)
     try {
         if {$status} {
-            set last [lindex [split [string trim $state(log,$worker)] \n] end]
-            ::lacet::fail $log $name "ngspice exited with an error ($last)"
+            # quote the first error line, or the last line when there is none
+            set lines [split [string trim $state(log,$worker)] \n]
+            set quoted [lsearch -inline -regexp $lines {(?i)^\s*error\M|\merror:}]
+            if {$quoted eq ""} {
+                set quoted [lindex $lines end]
+            }
+            ::lacet::fail $log $name "ngspice exited with an error ([string trim $quoted])"
         }
         set results [parse_log $log $name $state(log,$worker)]
         check_sharers $log [dict get $deck hash] $results
