@@ -362,9 +362,12 @@ paper's.
        I(20 mV)/I(100 mV) = 0.594, the paper's model 0.550 and m = 1.24
        gives 0.486.
      - medium
-     - None yet. Moving the factor to the gate coupling below threshold,
-       or deriving equations 4a, 6 and 8 to 13 with m, needs a refit of
-       every DEVICE.
+     - None yet. The kit's subthreshold current follows
+       exp((V_GS - V_T)/(n phi_t)) (1 - exp(-V_DS/phi_t)), with n = 1.52
+       from the gate and a threshold that moves with V_S by 1.23 V/V. In a
+       model whose current is g(V_P - V_S) - g(V_P - V_D), the drain and
+       source slopes are one function, so m fits the gate and source
+       slopes and loses the drain one, and m = 1 does the reverse.
      - Still open, listed on signoff/pending as
        ``lacet:devices:ideality_linear``.
    * - M5

@@ -35,6 +35,8 @@ A DEVICE is one flavour at one length, width and temperature, named like `nfet_0
 
 The evaluator in lib/lacet/acm.tcl follows "Advanced Compact Model for Short-Channel MOS Transistors": equation 1 solved for the source and drain charges, DIBL through sigma (equation 2), velocity saturation in equation 4a with a smooth function in place of |Q'_F - Q'_R|, and the saturation charge of equation 6 applied to each end by a smooth maximum, so the current is exactly odd in V_DS. Equation 1 carries a subthreshold ideality m (1 in the paper), and the mobility falls with the mean channel charge. The fit is staged and then joint, by Levenberg-Marquardt with the step solved by the lmsolve extension (src/lmsolve/, built by `make` against Eigen). Every third point of each curve is held out of the fit and only judges it. Below threshold a point counts only when its drain and source currents agree within 1 %.
 
+The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plus and minus V_X/2). Oddness is read at V_G = VDD and VDD/2. The continuity ratio is read at the gate voltages that put the midpoint at q = 10 and 30, with the step h set from delta and held below an eighth of phi_t and of the saturation voltage, because in weak inversion the ratio says nothing of the smoothing. The treetop peaks are searched from V_G = V_S to V_S + VDD, and a peak on the edge of its search fails.
+
 `tclsh bin/lacet bench devices` prints every device figure, and doc/reports/device-fit.md lists the parameters, the held-out errors and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
 
 ## Figures
