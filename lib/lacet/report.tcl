@@ -311,33 +311,38 @@ proc ::lacet::report::devices_toml {figures} {
         {no_liberty = "the device figures are spec rows printed by the devices bench; the cell views are judged in lacet_kit"} "" \
         {[[bench]]} {name = "devices"} {command = "tclsh bin/lacet bench devices"} \
         {no_corners = "the sweeps run at the device set's own temperatures (27 C, and 25 C for the cell group) and are read back here"} ""]
+    set rows {
+        oddness oddness max 1e-9
+            "largest I(V_X) + I(-V_X) and I(0) over the largest current, Gummel circuit"
+        continuity_min continuity_min min 3
+            "second-derivative jump at h over the jump at h/4, least of q = 10 and 30 at the Gummel midpoint"
+        continuity_max continuity_max max 5
+            "second-derivative jump at h over the jump at h/4, greatest of q = 10 and 30 at the Gummel midpoint"
+        treetop_rising treetop_rising min 5
+            "treetop steps from V_S = 0 to 1 V (scaled with VDD) whose g_m/I_D peak rises"
+        treetop_peak treetop_peak_mphit max 0.99999
+            "highest g_m/I_D peak times m phi_t, below its weak-inversion limit 1/(m phi_t)"
+        treetop_edges treetop_edges max 0
+            "treetop peaks that sit on the edge of the V_G search from V_S to V_S + VDD"
+    }
     foreach entry $figures {
         set device [dict get $entry device]
         set name [dict get $device name]
         set limit [::lacet::figures::limit_pct $device]
-        set heldMissed [expr {[dict get $entry held_out worst_pct] > $limit}]
-        if {!$heldMissed} {
+        if {[dict get $entry held_out worst_pct] <= $limit} {
             lappend lines {[[spec]]} "name = \"${name}_held_out\"" "figure = \"devices.${name}_held_out_pct\"" \
                 "max = $limit" {unit = "%"} "about = \"held-out worst current error above threshold\"" ""
         }
-        lappend lines {[[spec]]} "name = \"${name}_oddness\"" "figure = \"devices.${name}_oddness\"" \
-            "max = 1e-9" "about = \"largest I(V_X) + I(-V_X) and I(0) over the largest current, Gummel circuit\"" ""
-        lappend lines {[[spec]]} "name = \"${name}_continuity_min\"" "figure = \"devices.${name}_continuity_min\"" \
-            "min = 3" "about = \"second-derivative jump at h over the jump at h/4, least of q = 10 and 30 at the Gummel midpoint\"" ""
-        lappend lines {[[spec]]} "name = \"${name}_continuity_max\"" "figure = \"devices.${name}_continuity_max\"" \
-            "max = 5" "about = \"second-derivative jump at h over the jump at h/4, greatest of q = 10 and 30 at the Gummel midpoint\"" ""
-        lappend lines {[[spec]]} "name = \"${name}_treetop_rising\"" "figure = \"devices.${name}_treetop_rising\"" \
-            "min = 5" "about = \"treetop steps from V_S = 0 to 1 V (scaled with VDD) whose g_m/I_D peak rises\"" ""
-        lappend lines {[[spec]]} "name = \"${name}_treetop_peak\"" "figure = \"devices.${name}_treetop_peak_mphit\"" \
-            "max = 0.99999" "about = \"highest g_m/I_D peak times m phi_t, below its weak-inversion limit 1/(m phi_t)\"" ""
-        lappend lines {[[spec]]} "name = \"${name}_treetop_edges\"" "figure = \"devices.${name}_treetop_edges\"" \
-            "max = 0" "about = \"treetop peaks that sit on the edge of the V_G search from V_S to V_S + VDD\"" ""
+        foreach {row figure bound value about} $rows {
+            lappend lines {[[spec]]} "name = \"${name}_$row\"" "figure = \"devices.${name}_$figure\"" \
+                "$bound = $value" "about = \"$about\"" ""
+        }
     }
     set sample [dict get [lindex $figures 0] device name]
-    foreach {fault test words} {
-        sigma_sign acm-dibl-direction "the sign of sigma flipped"
-        qa_term_dropped acm-current-saturation "the Q'_A term dropped"
-        n_forced_to_one acm-dibl-shift "n forced to 1"
+    foreach {fault test} {
+        sigma_sign acm-dibl-direction
+        qa_term_dropped acm-current-saturation
+        n_forced_to_one acm-dibl-shift
     } {
         lappend lines {[[fault]]} "name = \"$fault\"" "patch = \"tests/faults/$fault.patch\"" \
             {command = "tclsh tests/all.tcl acm"} "says = \"failed: $test\"" ""
