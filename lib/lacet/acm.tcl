@@ -45,19 +45,24 @@ proc ::lacet::acm::unpack {values} {
     return $parameters
 }
 
+namespace eval ::lacet::acm::tcl::mathfunc {}
+
+# ln(1 + e^x) without overflow
+proc ::lacet::acm::tcl::mathfunc::softplus {x} {
+    if {$x > 0} {
+        return [expr {$x + log(1.0 + exp(-$x))}]
+    }
+    return [expr {log(1.0 + exp($x))}]
+}
+
 # Solve q - 1 + m ln q = u for the normalised charge q
 proc ::lacet::acm::charge {u {m 1.0}} {
     # q = m W(e^((u + 1)/m)/m) for the Lambert W; start from Winitzki's
     # approximation of W, then take a fixed count of Newton steps on
     # x = ln q, which converge to the last bit from -60 to +100 phi_t
+    # far below zero 1 + e^y rounds to 1, so e^y itself starts the search
     set y [expr {($u + 1.0) / $m - log($m)}]
-    if {$y > 0} {
-        set soft [expr {$y + log(1.0 + exp(-$y))}]
-    } elseif {$y > -20} {
-        set soft [expr {log(1.0 + exp($y))}]
-    } else {
-        set soft [expr {exp($y)}]
-    }
+    set soft [expr {$y > -20 ? softplus($y) : exp($y)}]
     set x [expr {log($m * $soft * (1.0 - log(1.0 + $soft) / (2.0 + $soft)))}]
     set y [expr {$u + 1.0}]
     foreach step {1 2 3 4 5} {
@@ -72,8 +77,7 @@ proc ::lacet::acm::pinchoff0 {vt0 gamma phi phit vg} {
     # a softplus of width 4 phi_t keeps V_G' positive, so V_P0 stays above
     # -phi and rises with V_G where the fitted V_T0 puts V_G' below zero
     set width [expr {4.0 * $phit}]
-    set shifted [expr {($vg - $vt0 + $phi + $gamma * sqrt($phi)) / $width}]
-    set shifted [expr {$width * ($shifted > 0 ? $shifted + log(1.0 + exp(-$shifted)) : log(1.0 + exp($shifted)))}]
+    set shifted [expr {$width * softplus(($vg - $vt0 + $phi + $gamma * sqrt($phi)) / $width)}]
     return [expr {$shifted - $phi - $gamma * (sqrt($shifted + $gamma * $gamma / 4.0) - $gamma / 2.0)}]
 }
 
@@ -125,9 +129,7 @@ proc ::lacet::acm::current {values vg vd vs} {
     set vdsat [expr {$phit * ($qm - $qsat + $ideality * log($qm / $qsat))}]
     set vds [expr {sqrt(($vd - $vs) * ($vd - $vs) + $phit * $phit)}]
     set knee [expr {4.0 * $phit}]
-    set beyond [expr {($vds - $vdsat) / $knee}]
-    set softplus [expr {$beyond > 0 ? $beyond + log(1.0 + exp(-$beyond)) : log(1.0 + exp($beyond))}]
-    set shortening [expr {1.0 + $lambda * $knee * $softplus}]
+    set shortening [expr {1.0 + $lambda * $knee * softplus(($vds - $vdsat) / $knee)}]
     set zetaEq [expr {$zeta * $mobility * $shortening}]
 
     # saturation bound on each end, symmetric in source and drain

@@ -29,33 +29,44 @@ proc ::lacet::figures::oddness {values vdd {steps 60}} {
     return [expr {$worst / $largest}]
 }
 
-# Step h at which the source and drain charges differ by the given spread
-proc ::lacet::figures::step {values vg vdd spread} {
-    set phit [lindex $values end]
-    set mid [expr {0.3 * $vdd}]
-    set low 0.0
-    set high [expr {0.6 * $vdd}]
-    lassign [::lacet::acm::bias $values $vg [expr {$mid + $high / 2.0}] [expr {$mid - $high / 2.0}]] - - - qs qd
-    if {$qs - $qd < $spread} {
-        ::lacet::fail evaluator step "charges never differ by $spread at V_G = $vg V"
-    }
-    # bisect, because the difference grows monotonically with V_X
+# Bisect for the point where a rising function of x reaches a level
+proc ::lacet::figures::bisect {function low high level} {
     for {set k 0} {$k < 80} {incr k} {
-        set h [expr {($low + $high) / 2.0}]
-        lassign [::lacet::acm::bias $values $vg [expr {$mid + $h / 2.0}] [expr {$mid - $h / 2.0}]] - - - qs qd
-        if {$qs - $qd < $spread} {
-            set low $h
+        set x [expr {($low + $high) / 2.0}]
+        if {[{*}$function $x] < $level} {
+            set low $x
         } else {
-            set high $h
+            set high $x
         }
     }
     return [expr {($low + $high) / 2.0}]
 }
 
+# Charge spread q_s - q_d on the Gummel circuit at one V_X
+proc ::lacet::figures::spread {values vg vdd vx} {
+    set mid [expr {0.3 * $vdd}]
+    lassign [::lacet::acm::bias $values $vg [expr {$mid + $vx / 2.0}] [expr {$mid - $vx / 2.0}]] - - - qs qd
+    return [expr {$qs - $qd}]
+}
+
+# Step h at which the source and drain charges differ by the given spread
+proc ::lacet::figures::step {values vg vdd spread} {
+    set high [expr {0.6 * $vdd}]
+    if {[spread $values $vg $vdd $high] < $spread} {
+        ::lacet::fail evaluator step "charges never differ by $spread at V_G = $vg V"
+    }
+    return [bisect [list spread $values $vg $vdd] 0.0 $high $spread]
+}
+
+# Source charge at the Gummel midpoint for one V_G
+proc ::lacet::figures::midpoint_charge {values vdd vg} {
+    set mid [expr {0.3 * $vdd}]
+    return [lindex [::lacet::acm::bias $values $vg $mid $mid] 3]
+}
+
 # Smaller of phi_t and the saturation voltage at V_X = 0
 proc ::lacet::figures::knee {values vg vdd} {
-    set mid [expr {0.3 * $vdd}]
-    lassign [::lacet::acm::bias $values $vg $mid $mid] - - - qs
+    set qs [midpoint_charge $values $vdd $vg]
     lassign $values - - - - - zeta - - ideality phit
     set qsat [::lacet::acm::saturation $qs $zeta]
     return [expr {min($phit, $phit * ($qs - $qsat + $ideality * log($qs / $qsat)))}]
@@ -71,23 +82,11 @@ proc ::lacet::figures::jump {values vg vdd h} {
 
 # Gate voltage that puts the Gummel midpoint at a charge level
 proc ::lacet::figures::gate_for_charge {values vdd level} {
-    set mid [expr {0.3 * $vdd}]
-    set low -5.0
     set high [expr {5.0 * $vdd}]
-    lassign [::lacet::acm::bias $values $high $mid $mid] - - - charge
-    if {$charge < $level} {
+    if {[midpoint_charge $values $vdd $high] < $level} {
         ::lacet::fail evaluator continuity "no gate voltage up to $high V reaches q = $level"
     }
-    for {set k 0} {$k < 80} {incr k} {
-        set vg [expr {($low + $high) / 2.0}]
-        lassign [::lacet::acm::bias $values $vg $mid $mid] - - - charge
-        if {$charge < $level} {
-            set low $vg
-        } else {
-            set high $vg
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
+    return [bisect [list midpoint_charge $values $vdd] -5.0 $high $level]
 }
 
 # Continuity ratio J(h)/J(h/4) in strong inversion, with h set from delta

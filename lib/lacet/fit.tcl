@@ -95,26 +95,6 @@ proc ::lacet::fit::stage {values names points} {
     return $result
 }
 
-# Constant-current threshold of a device
-proc ::lacet::fit::threshold {device} {
-    return [expr {100e-9 * [dict get $device w] / [dict get $device l]}]
-}
-
-# Gate voltage where a transfer curve crosses a current, by log interpolation
-proc ::lacet::fit::crossing {curve current} {
-    set previous ""
-    foreach point $curve {
-        lassign $point vg id
-        if {$previous ne "" && $id >= $current && [lindex $previous 1] < $current && [lindex $previous 1] > 0} {
-            lassign $previous vg0 id0
-            set fraction [expr {log($current / $id0) / log($id / $id0)}]
-            return [expr {$vg0 + $fraction * ($vg - $vg0)}]
-        }
-        set previous $point
-    }
-    return ""
-}
-
 # Slopes of ln I_D against V_G between neighbouring points of a curve
 proc ::lacet::fit::log_slopes {curve} {
     set slopes {}
@@ -197,7 +177,7 @@ proc ::lacet::fit::held {classified} {
 # Fit one device in stages, then jointly
 proc ::lacet::fit::run {device classified} {
     set name [dict get $device name]
-    set threshold [threshold $device]
+    set threshold [::lacet::sweep::threshold $device]
     set curve {}
     foreach point $classified {
         if {[dict get $point kind] eq "transfer_saturation" && [dict get $point step] == 0
@@ -223,7 +203,7 @@ proc ::lacet::fit::run {device classified} {
         set result [stage $values $free $points]
         set values [dict get $result values]
         lappend stages [dict create name $stage values $values cost [dict get $result cost] \
-            iterations [dict get $result iterations] reason [dict get $result reason] points [llength $points] history [dict get $result history]]
+            iterations [dict get $result iterations] reason [dict get $result reason] points [llength $points]]
     }
     return [dict create device $device values $values stages $stages]
 }

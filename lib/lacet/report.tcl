@@ -259,7 +259,7 @@ proc ::lacet::report::devices {figures} {
         set gamma [dict get $values gamma]
         set phi [dict get $values phi]
         set phit [dict get $values phit]
-        set slope [expr {1.0 + $gamma / (2.0 * sqrt($phi + 4.0 * $phit))}]
+        set slope [::lacet::acm::slope $gamma $phi $phit 0.0]
         lappend parameterRows [list $name [format %.4f [dict get $values vt0]] [format %.3f $gamma] \
             [format %.3f $phi] [format %.3f $slope] [format %.4g [dict get $values is]] \
             [format %.4f [dict get $values sigma]] [format %.4g [dict get $values zeta]] \

@@ -336,11 +336,16 @@ proc ::lacet::sweep::read {path} {
     return $sweep
 }
 
+# Constant-current threshold of a device
+proc ::lacet::sweep::threshold {device} {
+    variable threshold
+    return [expr {$threshold * [dict get $device w] / [dict get $device l]}]
+}
+
 # Mark each point above threshold, kept by the leakage filter, and held out
 proc ::lacet::sweep::classify {device points} {
-    variable threshold
     variable agreement
-    set limit [expr {$threshold * [dict get $device w] / [dict get $device l]}]
+    set limit [threshold $device]
     set result {}
     foreach point $points {
         lassign $point curve kind step index vg vd vs id is

@@ -301,6 +301,20 @@ proc ::lacet::table::raise_ratio {ratiosName cell ratio} {
     }
 }
 
+# Record an edge midpoint against the interval it bisects and the grid cells beside it
+proc ::lacet::table::note_edge {missesName ratiosName edgeMissesName interval cells ratio pass} {
+    upvar 1 $missesName misses $ratiosName ratios $edgeMissesName edgeMisses
+    if {!$pass} {
+        dict set misses $interval 1
+    }
+    foreach cell $cells {
+        raise_ratio ratios $cell $ratio
+        if {!$pass} {
+            dict set edgeMisses $cell 1
+        }
+    }
+}
+
 # Bisect the missed intervals of one axis
 proc ::lacet::table::bisect {name axis misses depth} {
     variable limit
@@ -360,28 +374,18 @@ proc ::lacet::table::plan {index1 index2 judged depth} {
                 }
             }
             slew_edge {
-                if {!$pass} {
-                    dict set slewMisses $i 1
-                }
-                foreach column [list [expr {$j - 1}] $j] {
+                set cells [lmap column [list [expr {$j - 1}] $j] {
                     if {$column < 0 || $column > $columns - 2} continue
-                    raise_ratio slewRatios [list $i $column] $ratio
-                    if {!$pass} {
-                        dict set edgeMisses [list $i $column] 1
-                    }
-                }
+                    list $i $column
+                }]
+                note_edge slewMisses slewRatios edgeMisses $i $cells $ratio $pass
             }
             load_edge {
-                if {!$pass} {
-                    dict set loadMisses $j 1
-                }
-                foreach row [list [expr {$i - 1}] $i] {
+                set cells [lmap row [list [expr {$i - 1}] $i] {
                     if {$row < 0 || $row > $rows - 2} continue
-                    raise_ratio loadRatios [list $row $j] $ratio
-                    if {!$pass} {
-                        dict set edgeMisses [list $row $j] 1
-                    }
-                }
+                    list $row $j
+                }]
+                note_edge loadMisses loadRatios edgeMisses $j $cells $ratio $pass
             }
         }
         incr position
