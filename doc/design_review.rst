@@ -243,10 +243,13 @@ calculation. S3 was measured on the sweeps of build step 2.
 Review of the device half
 -------------------------
 
-Before build step 2, the device half of the plan was reviewed again against
-the LACET specification, with the concrete choices of the evaluator, the
-figures and the filter. The failing cases were worked with kit sweeps and
-with sketches of the evaluator.
+Before build step 2, a reviewer with no part in the plan read the LACET
+specification, the paper and the architecture's sections on the device set,
+sweeps, evaluator, fitting, device figures and sign-off, together with the
+concrete choices of the evaluator, the figures and the filter. The failing
+cases were worked with short kit runs and with sketches of the evaluator.
+The fit on the kit, the charges, Verilog-A and the cell half were not part
+of that reading.
 
 .. list-table::
    :header-rows: 1
@@ -310,8 +313,11 @@ subthreshold slope gives n = 1.52, while the threshold moves with V_S by
 1.23 V/V, and in the paper both are one n. A joint fit then ends near 20 %
 of held-out error above threshold and up to 0.4 decades below it. The curves
 at V_S = 0.6 and 0.8 V also stayed 5 to 9 % off in strong inversion with a
-mobility that depends on V_G only. Three changes were proposed and reviewed
-against the LACET specification before they were kept: a subthreshold
+mobility that depends on V_G only. Three changes were proposed, and before
+they were kept a second reviewer read them with the LACET specification, the
+paper and the architecture's sections on the evaluator, fitting, device
+figures and faults, and worked failing cases on copies of the evaluator. The
+changes are a subthreshold
 ideality m in equation 1 (the ideality factor of the unified charge control
 model that the paper names as the analogue of equation 1), mobility
 degradation through the mean channel charge, and a cap on the step h of the
