@@ -7,10 +7,10 @@ set cases [file join $here cases runner]
 set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
 set scratch [file join $base lacet-runner-[pid]]
 set build [file join $scratch build]
-set log [file join $build run w0 ngspice.log]
+set log [file join $build run [pid] w0 ngspice.log]
 
 # Keep the caller's settings
-foreach name {LACET_BUILD LACET_JOBS} {
+foreach name {LACET_BUILD LACET_JOBS PATH} {
     set saved($name) [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
 }
 
@@ -34,7 +34,38 @@ proc clean {} {
     file delete -force $::scratch
     restore LACET_BUILD
     restore LACET_JOBS
+    restore PATH
 }
+
+# Put a stand-in script first on the PATH under the name ngspice
+proc stand_in {script} {
+    set bin [file join $::scratch bin]
+    file mkdir $bin
+    file copy -force [file join $::cases $script] [file join $bin ngspice]
+    file attributes [file join $bin ngspice] -permissions 0755
+    set ::env(PATH) "$bin:$::env(PATH)"
+}
+
+# Make a whole cache entry by hand, with every checksum right
+proc plant_entry {text results {log ""}} {
+    set hash [sha256sum $text]
+    if {$log eq ""} {
+        set log "Circuit: [lacet::runner::title $hash]\n"
+    }
+    set entry [file join $::build cache $hash]
+    write_file [file join $entry deck.sp] $text
+    write_file [file join $entry ngspice.log] $log
+    write_file [file join $entry results.tsv] $results
+    write_file [file join $entry seconds] "0.5\n"
+    set sums ""
+    foreach name {deck.sp ngspice.log results.tsv seconds} {
+        append sums "[lindex [exec sha256sum [file join $entry $name]] 0]  $name\n"
+    }
+    write_file [file join $entry sha256] $sums
+    return $entry
+}
+
+set realNgspice [auto_execok ngspice]
 
 proc case_text {name} {
     return [lacet::read_text [file join $::cases $name]]
@@ -123,7 +154,7 @@ test runner-1.2 {the cache entry is named by the deck hash and holds the run} -s
         [lacet::read_text [file join $entry results.tsv]] \
         [string is double -strict [string trim [lacet::read_text [file join $entry seconds]]]] \
         [string match "*lacet_vb = 5.000000000000e-01*" [lacet::read_text [file join $entry ngspice.log]]]
-} -cleanup clean -result [list {deck.sp ngspice.log results.tsv seconds} 1 "vb\t0.5\n" 1 1]
+} -cleanup clean -result [list {deck.sp ngspice.log results.tsv seconds sha256} 1 "vb\t0.5\n" 1 1]
 
 # A cached run needs no worker, so the run directory must not come back.
 test runner-1.3 {a second run of the same text is served from the cache} -setup {
@@ -137,8 +168,7 @@ test runner-1.3 {a second run of the same text is served from the cache} -setup 
 
 test runner-1.4 {a cached run reads its results from the entry} -setup {
     fresh
-    lacet::runner::run [list [case_deck divider.sp]]
-    write_file $dividerResults "vb\t0.25\n"
+    plant_entry [case_text divider.sp] "vb\t0.25\n"
 } -body {
     lacet::runner::run [list [case_deck divider.sp]]
 } -cleanup clean -result {divider {vb 0.25}}
@@ -156,8 +186,8 @@ test runner-1.5 {two workers run three decks} -setup {
     }
     set results [lacet::runner::run $decks]
     list [lsort [dict keys $results]] [dict get $results one vb] [dict get $results three vb] \
-        [dict get $results nine vb] [llength [entries]] [file isdirectory [file join $build run w1]]
-} -cleanup clean -result {{nine one three} 0.5 0.75 0.9 3 1}
+        [dict get $results nine vb] [llength [entries]] [file exists [file join $build run [pid]]]
+} -cleanup clean -result {{nine one three} 0.5 0.75 0.9 3 0}
 
 test runner-1.6 {the same text under two names gives both names the same results} -setup fresh -body {
     set text [case_text divider.sp]
@@ -177,19 +207,19 @@ puts "failing decks"
 
 test runner-2.1 {an element with no model makes ngspice exit with an error} -setup fresh -body {
     run_failure [list [case_deck unknown_element.sp]]
-} -cleanup clean -match glob -result "$log: unknown_element: ngspice exited with an error (*)"
+} -cleanup clean -match glob -result "$log: unknown_element: ngspice exited with status 1 (*)"
 
 test runner-2.2 {an include of a missing file makes ngspice exit with an error} -setup fresh -body {
     run_failure [list [case_deck missing_include.sp]]
-} -cleanup clean -match glob -result "$log: missing_include: ngspice exited with an error (*)"
+} -cleanup clean -match glob -result "$log: missing_include: ngspice exited with status 1 (*)"
 
 test runner-2.3 {a measurement that never crosses its level fails} -setup fresh -body {
     run_failure [list [case_deck meas_fails.sp expect t]]
 } -cleanup clean -match glob -result "$log: meas_fails line *: ngspice reported: *"
 
-test runner-2.5 {an ngspice error is quoted from its own line, not the last one} -setup fresh -body {
+test runner-2.17 {an ngspice error is quoted from its own line, not the last one} -setup fresh -body {
     run_failure [list [case_deck unknown_element.sp]]
-} -cleanup clean -match regexp -result {ngspice exited with an error \([^)]*[Ee]rror}
+} -cleanup clean -match regexp -result {ngspice exited with status 1 \([^)]*[Ee]rror}
 
 test runner-2.4 {a result line with a word for its value fails} -setup fresh -body {
     run_failure [list [case_deck garbled_value.sp]]
@@ -231,18 +261,53 @@ test runner-2.11 {an expected result of a repeated text is checked for each name
         [dict create name second text $text expect {vb vc}]]
 } -cleanup clean -match glob -result "*: second result vc: missing from the output"
 
+test runner-2.12 {an alter of a source that the deck does not hold fails and caches nothing} -setup fresh -body {
+    run_failure [list [case_deck alter_fails.sp expect vb]]
+} -cleanup clean -match glob \
+    -result "$log: alter_fails line *: ngspice reported: Error: no such device or model name vnone"
+
+test runner-2.13 {a result past the largest double fails} -setup fresh -body {
+    run_failure [list [case_deck overflow.sp]]
+} -cleanup clean -result "$log: overflow result x: not a finite number: '1e999'"
+
+test runner-2.14 {a hexadecimal result fails} -setup fresh -body {
+    run_failure [list [case_deck hexadecimal.sp]]
+} -cleanup clean -result "$log: hexadecimal result x: not a finite number: '0x10'"
+
+test runner-2.15 {an ngspice killed by a signal is named with its signal} -setup {
+    fresh
+    stand_in killed.sh
+} -body {
+    run_failure [list [case_deck divider.sp]]
+} -cleanup clean -result "$log: divider: ngspice was killed by SIGKILL"
+
+# The stand-in runs the 1k over 3k divider whatever deck it is given.
+test runner-2.16 {a log that does not name the deck hash fails and caches nothing} -setup {
+    fresh
+    stand_in other_deck.sh
+    set ::env(LACET_REAL_NGSPICE) $realNgspice
+    set ::env(LACET_OTHER_DECK) [file join $scratch other.sp]
+    write_file $::env(LACET_OTHER_DECK) [string map {"r2 b 0 1k" "r2 b 0 3k"} [case_text divider.sp]]
+} -body {
+    run_failure [list [case_deck divider.sp expect vb]]
+} -cleanup {
+    unset -nocomplain ::env(LACET_REAL_NGSPICE) ::env(LACET_OTHER_DECK)
+    clean
+} -result "$log: divider: the log does not name the deck hash $dividerHash"
+
 puts "workers and the cache store"
 
 test runner-3.1 {two stores of the same hash keep one whole entry} -setup fresh -body {
     set text [case_text divider.sp]
     set hash [sha256sum $text]
-    set entry [lacet::runner::store $hash $text {vb 0.5} "first log\n" 0.25]
-    set again [lacet::runner::store $hash $text {vb 0.5} "second log\n" 0.5]
+    set first "Circuit: [lacet::runner::title $hash]\nfirst\n"
+    set entry [lacet::runner::store $hash $text {vb 0.5} $first 0.25]
+    set again [lacet::runner::store $hash $text {vb 0.5} "Circuit: [lacet::runner::title $hash]\nsecond\n" 0.5]
     list [expr {$entry eq $again}] [lacet::runner::read_cache $hash] \
-        [lacet::read_text [file join $entry ngspice.log]] \
+        [expr {[lacet::read_text [file join $entry ngspice.log]] eq $first}] \
         [lacet::read_text [file join $entry seconds]] \
         [expr {[lacet::read_text [file join $entry deck.sp]] eq $text}]
-} -cleanup clean -result [list 1 {vb 0.5} "first log\n" "0.25\n" 1]
+} -cleanup clean -result [list 1 {vb 0.5} 1 "0.25\n" 1]
 
 test runner-3.2 {two stores of the same hash leave no temporary directory} -setup fresh -body {
     set text [case_text divider.sp]
@@ -250,23 +315,142 @@ test runner-3.2 {two stores of the same hash leave no temporary directory} -setu
     lacet::runner::store $hash $text {vb 0.5} "first log\n" 0.25
     lacet::runner::store $hash $text {vb 0.5} "second log\n" 0.5
     list [entries] [lsort [glob -nocomplain -tails -directory [file join $build cache $hash] *]]
-} -cleanup clean -result [list $dividerHash {deck.sp ngspice.log results.tsv seconds}]
+} -cleanup clean -result [list $dividerHash {deck.sp ngspice.log results.tsv seconds sha256}]
 
 puts "garbled cache entries"
 
 test runner-4.1 {a cache line without a tab fails when read} -setup {
     fresh
-    write_file $dividerResults [case_text garbled_line.tsv]
+    plant_entry [case_text divider.sp] [case_text garbled_line.tsv]
 } -body {
     list [catch {lacet::runner::run [list [case_deck divider.sp]]} message] $message
 } -cleanup clean -result [list 1 "$dividerResults: line 2: unparsable cache line: vb 0.25"]
 
 test runner-4.2 {a cache line with a word for its value fails when read} -setup {
     fresh
-    write_file $dividerResults [case_text garbled_value.tsv]
+    plant_entry [case_text divider.sp] [case_text garbled_value.tsv]
 } -body {
     list [catch {lacet::runner::read_cache $dividerHash} message] $message
 } -cleanup clean -result [list 1 "$dividerResults: line 1: not a finite number: 'abc'"]
+
+# Edit a file of a stored entry and try to run its deck again
+proc edited_entry {file change} {
+    lacet::runner::run [list [case_deck divider.sp]]
+    set path [file join $::build cache $::dividerHash $file]
+    write_file $path [apply [list text $change] [lacet::read_text $path]]
+    file delete -force [file join $::build run]
+    set caught [catch {lacet::runner::run [list [case_deck divider.sp expect vb]]} message]
+    list $caught $message [file exists [file join $::build run]] [entries]
+}
+
+set entry [file join $build cache $dividerHash]
+set number 2
+foreach {title file change message} {
+    {a result cut by four characters} results.tsv {string range $text 0 end-5}
+        {results.tsv: differs from its checksum}
+    {an edited value} results.tsv {string map {0.5 0.6} $text}
+        {results.tsv: differs from its checksum}
+    {an edited log} ngspice.log {string map {lacet_vb lacet_vc} $text}
+        {ngspice.log: differs from its checksum}
+    {an edited deck} deck.sp {string map {1k 2k} $text}
+        {deck.sp: differs from its checksum}
+    {a run time cut off} seconds {string range $text 0 0}
+        {seconds: differs from its checksum}
+    {a checksum line cut short} sha256 {string range $text 0 end-3}
+        {sha256: line 4: unparsable checksum line: *  secon}
+    {a checksum line missing} sha256 {join [lrange [split $text \n] 1 end] \n}
+        {deck.sp: has no checksum}
+    {a checksum line repeated} sha256 {string cat $text [lindex [split $text \n] 0] \n}
+        {sha256: line 5: unparsable checksum line: *  deck.sp}
+} {
+    incr number
+    test runner-4.$number "an entry with $title fails naming it and is not run again" -setup fresh -body {
+        edited_entry $file $change
+    } -cleanup clean -match glob -result [list 1 "$entry*$message" 0 $dividerHash]
+}
+
+test runner-4.11 {an entry without its checksum file fails and is not run again} -setup fresh -body {
+    edited_entry sha256 {return}
+    file delete [file join $entry sha256]
+    list [catch {lacet::runner::run [list [case_deck divider.sp]]} message] $message [entries]
+} -cleanup clean -result [list 1 "$entry/sha256: file: cannot be read" $dividerHash]
+
+test runner-4.12 {an entry whose deck hashes to another name fails} -setup fresh -body {
+    set text [case_text divider.sp]
+    set other [plant_entry [string map {1k 2k} $text] "vb\t0.5\n"]
+    file rename [file join $build cache [file tail $other]] $entry
+    list [catch {lacet::runner::run [list [case_deck divider.sp]]} message] $message
+} -cleanup clean -result [list 1 "$entry: deck.sp: does not hash to the entry name"]
+
+test runner-4.13 {an entry whose log names another deck fails} -setup fresh -body {
+    plant_entry [case_text divider.sp] "vb\t0.5\n" "Circuit: [lacet::runner::title [string repeat 0 64]]\n"
+    list [catch {lacet::runner::run [list [case_deck divider.sp]]} message] $message
+} -cleanup clean -result [list 1 "$entry: ngspice.log: does not name the deck hash"]
+
+puts "run folders and write failures"
+
+test runner-7.1 {a failed run keeps its log in the folder of its own process} -setup fresh -body {
+    run_failure [list [case_deck bad_line.sp]]
+    list [file exists $log] [glob -tails -directory [file join $build run] *]
+} -cleanup clean -result [list 1 [pid]]
+
+# Each process runs one divider with an ngspice that waits 2 s first, so the
+# two runs overlap; in a shared run folder one would run the other's deck.
+test runner-7.2 {two processes running different decks in one build folder each cache their own} -setup {
+    fresh
+    stand_in slowed.sh
+    set ::env(LACET_REAL_NGSPICE) $realNgspice
+    set ::env(TCLLIBPATH) [list [file join [lacet::root] lib]]
+    write_file [file join $scratch three.sp] [string map {"r2 b 0 1k" "r2 b 0 3k"} [case_text divider.sp]]
+} -body {
+    set script [file join $cases two_process.tcl]
+    set first [open [list | [info nameofexecutable] $script one [file join $cases divider.sp] 2>@1] r]
+    set second [open [list | [info nameofexecutable] $script three [file join $scratch three.sp] 2>@1] r]
+    set outputs [list [string trim [read $first]] [string trim [read $second]]]
+    close $first
+    close $second
+    set threeHash [sha256sum [lacet::read_text [file join $scratch three.sp]]]
+    list [lindex [split [lindex $outputs 0] \n] end] [lindex [split [lindex $outputs 1] \n] end] \
+        [lacet::runner::read_cache $dividerHash] [lacet::runner::read_cache $threeHash] \
+        [glob -nocomplain -tails -directory [file join $build run] *]
+} -cleanup {
+    unset -nocomplain ::env(LACET_REAL_NGSPICE) ::env(TCLLIBPATH)
+    clean
+} -result {{one {vb 0.5}} {three {vb 0.75}} {vb 0.5} {vb 0.75} {}}
+
+# A write to /dev/full fails with no space left, as on a full disk.
+test runner-8.1 {a full disk while the log is collected fails at once naming the log} -setup {
+    fresh
+    set folder [file join $build run [pid] w0]
+    file mkdir $folder
+    file link -symbolic [file join $folder ngspice.log.tmp[pid]] /dev/full
+} -body {
+    run_failure [list [case_deck divider.sp]]
+} -cleanup clean -result "$log: write: cannot be written: no space left on device"
+
+test runner-8.2 {a full disk while an entry is stored fails naming the file and leaves no temporary folder} -setup {
+    fresh
+    set temporary [file join $build cache $dividerHash.tmp[pid]]
+    file mkdir $temporary
+    file link -symbolic [file join $temporary results.tsv.tmp[pid]] /dev/full
+} -body {
+    run_failure [list [case_deck divider.sp]]
+} -cleanup clean -result "$build/cache/$dividerHash.tmp[pid]/results.tsv: write: cannot be written: no space left on device"
+
+test runner-8.3 {a failing deck in one worker stops the other worker's run} -setup {
+    fresh
+    set ::env(LACET_JOBS) 2
+    stand_in slowed.sh
+    set ::env(LACET_REAL_NGSPICE) $realNgspice
+} -body {
+    set text [case_text divider.sp]
+    set slow [string map {"op" "tran 1n 20m"} $text]
+    set caught [catch {lacet::runner::run [list [case_deck bad_line.sp] [dict create name slow text $slow]]} message]
+    list $caught [string match "*bad_line line *" $message] [entries]
+} -cleanup {
+    unset -nocomplain ::env(LACET_REAL_NGSPICE)
+    clean
+} -result {1 1 {}}
 
 puts "LACET_JOBS"
 

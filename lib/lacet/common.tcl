@@ -34,19 +34,30 @@ proc ::lacet::read_text {path} {
 
 # Write under a temporary name and rename, so a stopped run leaves no half-written file
 proc ::lacet::write_atomic {path text} {
-    file mkdir [file dirname $path]
     set temporary $path.tmp[pid]
-    set channel [open $temporary w]
     try {
+        file mkdir [file dirname $path]
+        set channel [open $temporary w]
         puts -nonewline $channel $text
         close $channel
+        file rename -force $temporary $path
     } on error {message options} {
-        catch {close $channel}
+        if {[info exists channel]} {
+            catch {close $channel}
+        }
         file delete -force $temporary
-        return -options $options $message
+        fail $path write "cannot be written: [system_reason $options $message]"
     }
-    file rename -force $temporary $path
     return $path
+}
+
+# Give the system's words for a failed file operation, without Tcl's channel name
+proc ::lacet::system_reason {options message} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "POSIX" && [llength $code] >= 3} {
+        return [lindex $code 2]
+    }
+    return $message
 }
 
 proc ::lacet::sha256_file {path} {
@@ -92,11 +103,12 @@ proc ::lacet::progress {message} {
     flush stdout
 }
 
-# Check that a value is a finite number
+# Check that a value is a finite decimal number, so Inf, NaN, 1e999 and 0x10 all
+# fail, and read it with scan, because expr takes 010 for octal
 proc ::lacet::number {file item value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || [scan $value %g%c number extra] != 1 || abs($number) > 1.7976931348623157e308} {
         fail $file $item "not a finite number: '$value'"
     }
-    return [expr {double($value)}]
+    return $number
 }

@@ -146,8 +146,7 @@ proc ::lacet::report::budget {} {
         if {![regexp {let points = ([0-9]+)} $text -> count]} {
             ::lacet::fail $deckPath points "no point count in the arc deck"
         }
-        set seconds [::lacet::number [file join $entry seconds] seconds \
-            [string trim [::lacet::read_text [file join $entry seconds]]]]
+        set seconds [::lacet::runner::seconds $hash]
         dict lappend sample $cell [list $count $seconds $deckPath]
     }
     if {[dict size $sample] == 0} {
@@ -187,9 +186,7 @@ proc ::lacet::report::budget {} {
     set ngspiceTotal 0.0
     set deckCount 0
     foreach line [split [string trim [::lacet::read_text $list]] \n] {
-        set entry [::lacet::runner::cache_dir [lindex [split $line \t] 0]]
-        set ngspiceTotal [expr {$ngspiceTotal + [::lacet::number [file join $entry seconds] seconds \
-            [string trim [::lacet::read_text [file join $entry seconds]]]]}]
+        set ngspiceTotal [expr {$ngspiceTotal + [::lacet::runner::seconds [lindex [split $line \t] 0]]}]
         incr deckCount
     }
     return [join [list \
@@ -232,8 +229,7 @@ proc ::lacet::report::device_costs {} {
         if {![regexp {deck hash ([0-9a-f]{64})} $first -> hash]} {
             ::lacet::fail $sweepPath "line 1" "no deck hash"
         }
-        set secondsPath [file join [::lacet::runner::cache_dir $hash] seconds]
-        set sweepSeconds [::lacet::number $secondsPath seconds [string trim [::lacet::read_text $secondsPath]]]
+        set sweepSeconds [::lacet::runner::seconds $hash]
         set fit [::lacet::fit::read [::lacet::fit::path $name]]
         set joint [lindex [dict get $fit stages] end]
         lappend rows [list $name [format %.1f $sweepSeconds] [format %.1f [dict get $fit seconds]] \

@@ -6,6 +6,8 @@ namespace eval ::lacet::runner {
     variable used {}
     variable state
     array set state {}
+    # files of a cache entry, each held by a checksum in its sha256 file
+    variable entry_files {deck.sp ngspice.log results.tsv seconds}
 }
 
 proc ::lacet::runner::ngspice_version {} {
@@ -60,7 +62,7 @@ proc ::lacet::runner::parse_log {log name text} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp -nocase {^\s*error\b|\mfailed!|timestep too small|no such vector|is not available|singular matrix} $line]} {
+        if {[regexp -nocase {^\s*error\M|\mfailed!|timestep too small|no such vector|is not available|singular matrix} $line]} {
             ::lacet::fail $log "$name line $number" "ngspice reported: [string trim $line]"
         }
         if {![string match lacet_* $line]} continue
@@ -92,8 +94,65 @@ proc ::lacet::runner::format_results {results} {
     return "[join $lines \n]\n"
 }
 
+# Hash files with the system tool, because tcllib takes seconds for a sweep log
+proc ::lacet::runner::checksums {directory names} {
+    set paths [lmap name $names {file join $directory $name}]
+    foreach path $paths {
+        if {![file readable $path]} {
+            ::lacet::fail $path file "cannot be read"
+        }
+    }
+    if {[catch {exec sha256sum -- {*}$paths} output]} {
+        ::lacet::fail $directory checksum "sha256sum failed: $output"
+    }
+    set sums [dict create]
+    foreach line [split $output \n] name $names {
+        dict set sums $name [lindex $line 0]
+    }
+    return $sums
+}
+
+# Title line that ngspice echoes, so its log names the deck that it ran
+proc ::lacet::runner::title {hash} {
+    return "* lacet deck $hash"
+}
+
+proc ::lacet::runner::names_deck {log hash} {
+    return [regexp -line "^Circuit: [string map {* \\*} [title $hash]]\$" $log]
+}
+
+# Read an entry after checking every file against its checksum and its log against the hash
 proc ::lacet::runner::read_cache {hash} {
-    set path [file join [cache_dir $hash] results.tsv]
+    variable entry_files
+    set entry [cache_dir $hash]
+    set manifest [file join $entry sha256]
+    set stored [dict create]
+    set number 0
+    foreach line [split [string trimright [::lacet::read_text $manifest] \n] \n] {
+        incr number
+        if {![regexp {^([0-9a-f]{64})  (\S+)$} $line -> sum name] || $name ni $entry_files
+                || [dict exists $stored $name]} {
+            ::lacet::fail $manifest "line $number" "unparsable checksum line: $line"
+        }
+        dict set stored $name $sum
+    }
+    set found [checksums $entry $entry_files]
+    foreach name $entry_files {
+        if {![dict exists $stored $name]} {
+            ::lacet::fail $entry $name "has no checksum"
+        }
+        if {[dict get $stored $name] ne [dict get $found $name]} {
+            ::lacet::fail $entry $name "differs from its checksum"
+        }
+    }
+    if {[dict get $found deck.sp] ne $hash} {
+        ::lacet::fail $entry deck.sp "does not hash to the entry name"
+    }
+    if {![names_deck [::lacet::read_text [file join $entry ngspice.log]] $hash]} {
+        ::lacet::fail $entry ngspice.log "does not name the deck hash"
+    }
+
+    set path [file join $entry results.tsv]
     set results [dict create]
     set number 0
     foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
@@ -108,29 +167,45 @@ proc ::lacet::runner::read_cache {hash} {
     return $results
 }
 
+# Run time of a checked entry
+proc ::lacet::runner::seconds {hash} {
+    read_cache $hash
+    set path [file join [cache_dir $hash] seconds]
+    return [::lacet::number $path seconds [string trim [::lacet::read_text $path]]]
+}
+
 # Store a finished run, keeping the first entry when two workers finish the same deck
 proc ::lacet::runner::store {hash text results log seconds} {
+    variable entry_files
     set final [cache_dir $hash]
-    set temporary $final.tmp[pid].[clock clicks]
-    file mkdir $temporary
-    ::lacet::write_atomic [file join $temporary deck.sp] $text
-    ::lacet::write_atomic [file join $temporary ngspice.log] $log
-    ::lacet::write_atomic [file join $temporary seconds] $seconds\n
-    ::lacet::write_atomic [file join $temporary results.tsv] [format_results $results]
+    set temporary $final.tmp[pid]
+    try {
+        file mkdir $temporary
+        ::lacet::write_atomic [file join $temporary deck.sp] $text
+        ::lacet::write_atomic [file join $temporary ngspice.log] $log
+        ::lacet::write_atomic [file join $temporary seconds] $seconds\n
+        ::lacet::write_atomic [file join $temporary results.tsv] [format_results $results]
+        set sums [checksums $temporary $entry_files]
+        ::lacet::write_atomic [file join $temporary sha256] \
+            [join [lmap name $entry_files {format "%s  %s\n" [dict get $sums $name] $name}] ""]
+    } on error {message options} {
+        file delete -force $temporary
+        return -options $options $message
+    }
     # file rename moves a folder into an existing one, so an entry that is
     # already there is kept and the new copy is dropped
-    if {[file exists [file join $final results.tsv]]} {
+    if {[file exists $final]} {
         file delete -force $temporary
         return $final
     }
     if {[catch {file rename $temporary $final}]} {
         file delete -force $temporary
-        if {![file exists [file join $final results.tsv]]} {
+        if {![file exists [file join $final sha256]]} {
             ::lacet::fail $final cache "cannot be renamed into place"
         }
         return $final
     }
-    # another worker may have made the entry between the test and the rename
+    # another process may have made the entry between the test and the rename
     set nested [file join $final [file tail $temporary]]
     if {[file exists $nested]} {
         file delete -force $nested
@@ -138,8 +213,13 @@ proc ::lacet::runner::store {hash text results log seconds} {
     return $final
 }
 
+# Run folders are named by the process id, so two builds in one checkout never share one
+proc ::lacet::runner::run_dir {} {
+    return [::lacet::build_dir run [pid]]
+}
+
 proc ::lacet::runner::worker_dir {worker} {
-    set directory [::lacet::build_dir run w$worker]
+    set directory [file join [run_dir] w$worker]
     file mkdir $directory
     set init [file join $directory .spiceinit]
     if {![file exists $init]} {
@@ -174,10 +254,12 @@ proc ::lacet::runner::run {decks} {
         }
         dict lappend state(sharers) $hash $deck
     }
+
+    # Serve decks from checked cache entries, and never rerun over a bad one
     foreach deck $unique {
         set name [dict get $deck name]
         set hash [dict get $deck hash]
-        if {[file exists [file join [cache_dir $hash] results.tsv]]} {
+        if {[file exists [cache_dir $hash]]} {
             set results [read_cache $hash]
             check_sharers [file join [cache_dir $hash] results.tsv] $hash $results
             record $hash $results
@@ -187,6 +269,7 @@ proc ::lacet::runner::run {decks} {
         }
         lappend state(queue) $deck
     }
+
     set workers [expr {min($jobs, [llength $state(queue)])}]
     for {set worker 0} {$worker < $workers} {incr worker} {
         start $worker
@@ -196,6 +279,9 @@ proc ::lacet::runner::run {decks} {
     }
     if {$state(failure) ne ""} {
         return -code error -errorcode {LACET RUN} $state(failure)
+    }
+    if {$workers > 0} {
+        file delete -force [run_dir]
     }
     return $state(results)
 }
@@ -223,43 +309,80 @@ proc ::lacet::runner::start {worker} {
         return
     }
     set state(queue) [lassign $state(queue) deck]
-    set directory [worker_dir $worker]
-    set path [file join $directory deck.sp]
-    ::lacet::write_atomic $path [dict get $deck text]
-    set here [pwd]
-    cd $directory
     try {
-        # ngspice warnings go to stderr, and merged into stdout they can land
-        # inside a result line, so stderr is kept in a file of its own
-        file delete -force stderr.log
-        set channel [open [list | env OMP_NUM_THREADS=1 ngspice -b deck.sp 2> stderr.log] r]
-    } finally {
-        cd $here
+        set directory [worker_dir $worker]
+        ::lacet::write_atomic [file join $directory deck.sp] \
+            "[title [dict get $deck hash]]\n[dict get $deck text]"
+        set here [pwd]
+        cd $directory
+        try {
+            # ngspice warnings go to stderr, and merged into stdout they can land
+            # inside a result line, so stderr is kept in a file of its own
+            file delete -force stderr.log
+            set channel [open [list | env OMP_NUM_THREADS=1 ngspice -b deck.sp 2> stderr.log] r]
+        } finally {
+            cd $here
+        }
+    } on error {message} {
+        stop $message
+        return
     }
     fconfigure $channel -blocking 0
     set state(log,$worker) ""
     set state(start,$worker) [clock milliseconds]
+    set state(channel,$worker) $channel
     incr state(running)
     fileevent $channel readable [list ::lacet::runner::collect $worker $channel $deck]
 }
 
-proc ::lacet::runner::collect {worker channel deck} {
+# Keep the first failure and end the runs still going, so a failed build stops at once
+proc ::lacet::runner::stop {message} {
     variable state
-    append state(log,$worker) [read $channel]
-    if {![eof $channel]} {
+    if {$state(failure) ne ""} {
         return
     }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set seconds [expr {([clock milliseconds] - $state(start,$worker)) / 1000.0}]
-    set name [dict get $deck name]
-    set errors [file join [worker_dir $worker] stderr.log]
-    if {[file exists $errors]} {
-        append state(log,$worker) "\n" [::lacet::read_text $errors]
+    set state(failure) $message
+    ::lacet::progress "failed: $message"
+    foreach key [array names state channel,*] {
+        catch {exec kill {*}[pid $state($key)]}
     }
-    set log [file join [worker_dir $worker] ngspice.log]
-    ::lacet::write_atomic $log $state(log,$worker)
+}
+
+# Reason for a failed close of the ngspice pipe
+proc ::lacet::runner::exit_reason {options message} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDKILLED { return "ngspice was killed by [lindex $code 2]" }
+        CHILDSTATUS { return "ngspice exited with status [lindex $code 2]" }
+        default     { return "ngspice exited with an error" }
+    }
+}
+
+proc ::lacet::runner::collect {worker channel deck} {
+    variable state
+    if {[catch {append state(log,$worker) [read $channel]} message]} {
+        set eof 1
+    } else {
+        set eof [eof $channel]
+    }
+    if {!$eof} {
+        return
+    }
+    unset state(channel,$worker)
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    set stopped [expr {$state(failure) ne ""}]
     try {
+        set seconds [expr {([clock milliseconds] - $state(start,$worker)) / 1000.0}]
+        set name [dict get $deck name]
+        set hash [dict get $deck hash]
+        set directory [worker_dir $worker]
+        set errors [file join $directory stderr.log]
+        if {[file exists $errors]} {
+            append state(log,$worker) "\n" [::lacet::read_text $errors]
+        }
+        set log [file join $directory ngspice.log]
+        ::lacet::write_atomic $log $state(log,$worker)
         if {$status} {
             # quote the first error line, or the last line when there is none
             set lines [split [string trim $state(log,$worker)] \n]
@@ -267,20 +390,27 @@ proc ::lacet::runner::collect {worker channel deck} {
             if {$quoted eq ""} {
                 set quoted [lindex $lines end]
             }
-            ::lacet::fail $log $name "ngspice exited with an error ([string trim $quoted])"
+            set reason [exit_reason $options $message]
+            if {[string trim $quoted] ne ""} {
+                append reason " ([string trim $quoted])"
+            }
+            ::lacet::fail $log $name $reason
+        }
+        if {![names_deck $state(log,$worker) $hash]} {
+            ::lacet::fail $log $name "the log does not name the deck hash $hash"
         }
         set results [parse_log $log $name $state(log,$worker)]
-        check_sharers $log [dict get $deck hash] $results
-        store [dict get $deck hash] [dict get $deck text] $results $state(log,$worker) $seconds
-        record [dict get $deck hash] $results
+        check_sharers $log $hash $results
+        store $hash [dict get $deck text] $results $state(log,$worker) $seconds
+        record $hash $results
         set state(seconds) [expr {$state(seconds) + $seconds}]
         incr state(done)
         ::lacet::progress "\[$state(done)/$state(total)\] $name [format %.1f $seconds] s"
     } on error {message} {
-        if {$state(failure) eq ""} {
-            set state(failure) $message
+        # a run ended by stop has nothing more to say
+        if {!$stopped} {
+            stop $message
         }
-        ::lacet::progress "failed: $message"
     }
     incr state(running) -1
     start $worker

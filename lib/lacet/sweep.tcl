@@ -150,9 +150,7 @@ proc ::lacet::sweep::run {devices} {
         set name [dict get $device name]
         set hash [::lacet::runner::hash [dict get $deck text]]
         set entry [::lacet::runner::cache_dir $hash]
-        set seconds [::lacet::number [file join $entry seconds] seconds \
-            [string trim [::lacet::read_text [file join $entry seconds]]]]
-        dict set sweeps $name [dict create hash $hash seconds $seconds \
+        dict set sweeps $name [dict create hash $hash seconds [::lacet::runner::seconds $hash] \
             points [points $device [file join $entry results.tsv] [dict get $results $name]]]
     }
     return $sweeps

@@ -1,0 +1,3 @@
+#!/bin/sh
+# ngspice stand-in that is killed by a signal before it prints anything
+kill -KILL $$
