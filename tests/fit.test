@@ -146,5 +146,44 @@ test fit-read-6 {a missing file fails} -body {
     lacet::fit::read [file join $scratch none.params]
 } -returnCodes error -match glob -result {*none.params: file: cannot be read}
 
+# Device names on the command
+
+# The sweep file of the 4 um nfet is written with the device line of the 0.15 um one.
+test fit-device-1 {a sweep file whose device line names another DEVICE fails} -setup {
+    set savedBuild [expr {[info exists ::env(LACET_BUILD)] ? [list $::env(LACET_BUILD)] : {}}]
+    set ::env(LACET_BUILD) [file join $scratch build]
+    set short [dict create name nfet_01v8_l0p15_w1_t27 flavour nfet_01v8 type n \
+        l 0.15 w 1 temp 27 vdd 1.8 group datasheet]
+    set path [lacet::sweep::path nfet_01v8_l4_w1_t27]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    set points {}
+    foreach curve [lacet::sweep::plan $short] {
+        for {set index 0} {$index < [dict get $curve count]} {incr index} {
+            lappend points [list [dict get $curve curve] [dict get $curve kind] [dict get $curve step] \
+                $index 0.9 0.9 0.0 1e-6 1e-6]
+        }
+    }
+    puts -nonewline $channel [lacet::sweep::format_file $short 0123abcd $points]
+    close $channel
+} -body {
+    list [catch {lacet::fit::device nfet_01v8_l4_w1_t27} message] $message \
+        [file exists [lacet::fit::path nfet_01v8_l4_w1_t27]]
+} -cleanup {
+    if {[llength $savedBuild]} {
+        set ::env(LACET_BUILD) [lindex $savedBuild 0]
+    } else {
+        unset ::env(LACET_BUILD)
+    }
+} -result [list 1 "$scratch/build/sweeps/nfet_01v8_l4_w1_t27.tsv: device: names nfet_01v8_l0p15_w1_t27, not nfet_01v8_l4_w1_t27" 0]
+
+test fit-device-2 {a path in place of a DEVICE name fails before any file is read} -body {
+    lacet::fit::device ../other/nfet_01v8_l4_w1_t27
+} -returnCodes error -result {device: ../other/nfet_01v8_l4_w1_t27: not a device name (FLAVOUR_lL_wW_tT)}
+
+test fit-device-3 {a DEVICE name outside the set fails} -body {
+    lacet::fit::device nfet_01v8_l2_w1_t27
+} -returnCodes error -result {device: nfet_01v8_l2_w1_t27: is not in the device set}
+
 file delete -force $scratch
 cleanupTests

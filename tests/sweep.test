@@ -258,6 +258,12 @@ foreach {title change message} {
     {an infinite current}
         {set_field $lines 201 8 -Inf}
         {line 205 is: not a finite number: '-Inf'}
+    {a current past the largest double}
+        {set_field $lines 202 7 1e999}
+        {line 206 id: not a finite number: '1e999'}
+    {a hexadecimal voltage}
+        {set_field $lines 203 5 0x10}
+        {line 207 vd: not a finite number: '0x10'}
     {a word for a voltage}
         {set_field $lines 5 4 high}
         {line 9 vg: not a finite number: 'high'}
@@ -302,7 +308,7 @@ foreach {title change message} {
     } -cleanup clean -result [list 1 "$scratch/bad.tsv: $message"]
 }
 
-test sweep-4.18 {a missing file fails naming it} -body {
+test sweep-4.20 {a missing file fails naming it} -body {
     lacet::sweep::read [file join $scratch none.tsv]
 } -returnCodes error -result "$scratch/none.tsv: file: cannot be read"
 

@@ -215,9 +215,15 @@ proc ::lacet::fit::path {name} {
 # Fit one device from its sweep file and write its parameter file
 proc ::lacet::fit::device {name} {
     set started [clock milliseconds]
+
+    # Take only a DEVICE of the set, so a path never reaches the file names
+    ::lacet::devices::select [list $name]
     set sweepPath [::lacet::sweep::path $name]
     set sweep [::lacet::sweep::read $sweepPath]
     set device [dict get $sweep device]
+    if {[dict get $device name] ne $name} {
+        ::lacet::fail $sweepPath device "names [dict get $device name], not $name"
+    }
     set classified [::lacet::sweep::classify $device [dict get $sweep points]]
     set result [run $device $classified]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -1,0 +1,49 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require lacet
+
+set lacet [file join [lacet::root] bin lacet]
+set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $base lacet-cli-[pid]]
+
+# Run the command line and give its exit code and the first line of its standard error
+proc command {args} {
+    set channel [open [list | [info nameofexecutable] $::lacet {*}$args 2>@1] r]
+    set output [read $channel]
+    set code [expr {[catch {close $channel} message options] ?
+        [lindex [dict get $options -errorcode] 2] : 0}]
+    return [list $code [lindex [split $output \n] 0]]
+}
+
+puts "usage"
+
+set number 0
+foreach words {
+    {} {fit} {bench} {pending} {report} {build} {devices extra} {fit nfet_01v8_l4_w1_t27 extra}
+    {bench devices extra} {bench other} {pending signoff/pending extra} {report budget extra}
+    {report other} {build kit extra} {build other} {other}
+} {
+    incr number
+    test cli-1.$number "lacet $words prints its usage and exits with 2" -body {
+        command {*}$words
+    } -match glob -result {2 {usage: lacet *}}
+}
+
+puts "device names"
+
+test cli-2.1 {a path in place of a DEVICE name fails and writes nothing} -setup {
+    file mkdir $scratch
+    set saved [expr {[info exists ::env(LACET_BUILD)] ? [list $::env(LACET_BUILD)] : {}}]
+    set ::env(LACET_BUILD) [file join $scratch build]
+} -body {
+    list {*}[command fit ../other/x] [glob -nocomplain -tails -directory $scratch *]
+} -cleanup {
+    if {[llength $saved]} {
+        set ::env(LACET_BUILD) [lindex $saved 0]
+    } else {
+        unset ::env(LACET_BUILD)
+    }
+    file delete -force $scratch
+} -result [list 1 {lacet: device: ../other/x: not a device name (FLAVOUR_lL_wW_tT)} {}]
+
+cleanupTests
