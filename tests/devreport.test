@@ -11,6 +11,8 @@ proc rows {text} {
     regexp -all -inline {name = "[^"]+"} $text
 }
 
+puts "device rows"
+
 test devreport-toml-1 {a held-out row stands only for a device within its limit} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 4.99] \
         [entry long_miss nfet_01v8 4 5.01] [entry short_pass nfet_01v8 0.15 9.99] \
@@ -31,6 +33,70 @@ name = "sigma_sign"} {[[fault]]
 name = "qa_term_dropped"} {[[fault]]
 name = "n_forced_to_one"} {[[fault]]
 name = "plain_abs"}}
+
+test devreport-toml-4 {the six set rows stand once each with the side of their limit} -body {
+    set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 4.99] [entry high_pass nfet_g5v0d10v5 0.5 9.0]]]
+    lmap figure {oddness continuity_min continuity_max treetop_rising treetop_peak_mphit treetop_edges} {
+        set pattern "\\\[\\\[spec\\\]\\\]\nname = \"set_$figure\"\nfigure = \"devices.set_$figure\"\n(min|max) = (\[^\n\]+)\n"
+        set found [regexp -all -inline $pattern $text]
+        list $figure [expr {[llength $found] / 3}] [lindex $found 1] [lindex $found 2]
+    }
+} -result {{oddness 1 max 1e-9} {continuity_min 1 min 3} {continuity_max 1 max 5} {treetop_rising 1 min 5} {treetop_peak_mphit 1 max 0.99999} {treetop_edges 1 max 0}}
+
+puts "worst over the set"
+
+proc summary {name args} {
+    dict merge [dict create name $name oddness 1e-12 continuity_min 4.0 continuity_max 4.0 \
+        treetop_rising 6 treetop_peak_mphit 0.9 treetop_edges 0] $args
+}
+
+set number 0
+foreach {figure worse better} {
+    oddness            3e-10 2e-12
+    continuity_min     3.2   4.1
+    continuity_max     4.6   4.1
+    treetop_rising     5     7
+    treetop_peak_mphit 0.95  0.91
+    treetop_edges      2     1
+} {
+    incr number
+    test devreport-set-1.$number "set_$figure takes $worse over $better in either order" -body {
+        set first [lacet::devbench::set_worst [list [summary a $figure $worse] [summary b $figure $better]]]
+        set second [lacet::devbench::set_worst [list [summary a $figure $better] [summary b $figure $worse]]]
+        list [dict get $first $figure] [dict get $second $figure]
+    } -result [list $worse $worse]
+}
+
+test devreport-set-2 {a device without a figure fails by name} -body {
+    lacet::devbench::set_worst [list [summary a] [dict remove [summary late_device] treetop_edges]]
+} -returnCodes error -match glob -result {late_device: treetop_edges: *}
+
+test devreport-set-3 {a garbled figure fails by name} -body {
+    lacet::devbench::set_worst [list [summary garbled_device continuity_min 3.x] [summary b]]
+} -returnCodes error -result {garbled_device: continuity_min: not a finite number: '3.x'}
+
+test devreport-set-4 {an empty figure fails by name} -body {
+    lacet::devbench::set_worst [list [summary a] [summary empty_device oddness {}]]
+} -returnCodes error -result {empty_device: oddness: not a finite number: ''}
+
+test devreport-set-5 {an empty device set has no worst} -body {
+    lacet::devbench::set_worst {}
+} -returnCodes error -match glob -result {devices: set: *}
+
+test devreport-set-6 {a bench on an empty build fails by device and prints nothing} -setup {
+    set empty [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] devreport_build_[pid]]
+    file mkdir $empty
+    set saved [array get ::env LACET_BUILD]
+    set ::env(LACET_BUILD) $empty
+} -body {
+    lacet::devbench::print
+} -cleanup {
+    unset ::env(LACET_BUILD)
+    array set ::env $saved
+    file delete -force $empty
+} -returnCodes error -match glob -result {*_l*_w*_t*: figures: cannot be computed: *} -output {}
+
+puts "treetop steps"
 
 test devreport-rising-1 {rising steps are counted in either order of a fall} -body {
     set early [lmap value {30 29 32 33 34 35} {dict create peak $value}]

@@ -1,6 +1,19 @@
 # Device figures from the sweeps and fits
 
-namespace eval ::lacet::devbench {}
+namespace eval ::lacet::devbench {
+    # Printed figures of a device and their formats
+    variable formats {
+        held_out_pct %.4f sub_worst_decades %.4f sub_median_decades %.4f set_aside %d
+        oddness %.3g continuity_min %.4f continuity_max %.4f
+        treetop_rising %d treetop_peak_mphit %.5f treetop_edges %d
+    }
+
+    # Set-wide figures and the side that is worst
+    variable worst {
+        oddness max continuity_min min continuity_max max
+        treetop_rising min treetop_peak_mphit max treetop_edges max
+    }
+}
 
 # Every figure of one device, computed now on the evaluator
 proc ::lacet::devbench::figures {name} {
@@ -43,22 +56,78 @@ proc ::lacet::devbench::rising {peaks} {
     return $count
 }
 
-# Print the figures of every device as name = value lines
+# Printed figures of one device, keyed as in the bench lines
+proc ::lacet::devbench::summary {figures} {
+    set ratios [lmap entry [dict get $figures continuity] {dict get $entry ratio}]
+    set held [dict get $figures held_out]
+    return [dict create \
+        held_out_pct [dict get $held worst_pct] \
+        sub_worst_decades [dict get $held worst_decades] \
+        sub_median_decades [dict get $held median_decades] \
+        set_aside [dict get $figures set_aside] \
+        oddness [dict get $figures oddness] \
+        continuity_min [tcl::mathfunc::min {*}$ratios] \
+        continuity_max [tcl::mathfunc::max {*}$ratios] \
+        treetop_rising [rising [dict get $figures peaks]] \
+        treetop_peak_mphit [dict get $figures treetop highest_over_limit] \
+        treetop_edges [dict get $figures treetop edges]]
+}
+
+# Worst of each set-wide figure over a list of device summaries, each with its name
+proc ::lacet::devbench::set_worst {rows} {
+    variable worst
+    if {![llength $rows]} {
+        ::lacet::fail devices set "no devices to take the worst over"
+    }
+    set result [dict create]
+    foreach row $rows {
+        set name [dict get $row name]
+        foreach {figure side} $worst {
+            if {![dict exists $row $figure]} {
+                ::lacet::fail $name $figure "missing, so the set figure would leave this device out"
+            }
+            set value [dict get $row $figure]
+            set number [::lacet::number $name $figure $value]
+            if {![dict exists $result $figure]} {
+                dict set result $figure $value
+                continue
+            }
+            set standing [dict get $result $figure]
+            if {($side eq "max" && $number > $standing) || ($side eq "min" && $number < $standing)} {
+                dict set result $figure $value
+            }
+        }
+    }
+    return $result
+}
+
+# Print the figures of every device, then the worst over the set
 proc ::lacet::devbench::print {} {
+    variable formats
+    variable worst
+
+    # Compute every device before printing, so a failing one leaves no partial lines
+    set rows {}
     foreach device [::lacet::devices::set] {
         set name [dict get $device name]
-        set figures [figures $name]
-        set ratios [lmap entry [dict get $figures continuity] {dict get $entry ratio}]
-        set held [dict get $figures held_out]
-        puts [format "%s_held_out_pct = %.4f" $name [dict get $held worst_pct]]
-        puts [format "%s_sub_worst_decades = %.4f" $name [dict get $held worst_decades]]
-        puts [format "%s_sub_median_decades = %.4f" $name [dict get $held median_decades]]
-        puts [format "%s_set_aside = %d" $name [dict get $figures set_aside]]
-        puts [format "%s_oddness = %.3g" $name [dict get $figures oddness]]
-        puts [format "%s_continuity_min = %.4f" $name [tcl::mathfunc::min {*}$ratios]]
-        puts [format "%s_continuity_max = %.4f" $name [tcl::mathfunc::max {*}$ratios]]
-        puts [format "%s_treetop_rising = %d" $name [rising [dict get $figures peaks]]]
-        puts [format "%s_treetop_peak_mphit = %.5f" $name [dict get $figures treetop highest_over_limit]]
-        puts [format "%s_treetop_edges = %d" $name [dict get $figures treetop edges]]
+        try {
+            set row [summary [figures $name]]
+        } trap {LACET} {message} {
+            ::lacet::fail $name figures "cannot be computed: $message"
+        }
+        lappend rows [dict merge [dict create name $name] $row]
+    }
+    set setWorst [set_worst $rows]
+
+    # Per-device lines
+    foreach row $rows {
+        foreach {figure pattern} $formats {
+            puts [format "%s_%s = $pattern" [dict get $row name] $figure [dict get $row $figure]]
+        }
+    }
+
+    # Set lines
+    foreach {figure -} $worst {
+        puts [format "set_%s = [dict get $formats $figure]" $figure [dict get $setWorst $figure]]
     }
 }
