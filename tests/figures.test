@@ -161,6 +161,26 @@ test figures-treetop-4 {one peak is not a treetop} -body {
     lacet::figures::treetop_summary [list [dict create peak 30]] 0.0258
 } -returnCodes error -match glob -result {evaluator: treetop: fewer than two peaks}
 
+# Peak between grid points
+
+test figures-peak-2 {a peak half a grid step off the grid is found by the refinement} -body {
+    # the grid step is 1.8 V / 360 = 5 mV, so with c 2.5 mV off the grid the
+    # best grid point gives 30 - 100 * 0.0025^2 = 29.999375 /V and only the
+    # golden section reaches 30 /V
+    lmap centre {0.3025 1.5025} {
+        set body "expr {exp(30.0 * \$vg - 100.0 / 3.0 * pow(\$vg - $centre, 3))}"
+        lassign [double $body [list lacet::figures::peak $values 0.0 1.8 1.8]] peak vg edge
+        list [format %.5f $peak] [format %.4f $vg] $edge
+    }
+} -result {{30.00000 0.3025 0} {30.00000 1.5025 0}}
+
+# Treetop on 5 V
+
+test figures-treetop-7 {the V_S steps scale with VDD on the 5 V device} -body {
+    # 0.2 V * 5 / 1.8 = 0.555556 V a step
+    lmap entry [lacet::figures::treetop $values 5.0] {format %.6f [dict get $entry vs]}
+} -result {0.000000 0.555556 1.111111 1.666667 2.222222 2.777778}
+
 # Held-out errors
 
 test figures-held-1 {the worst error is found first or last} -body {

@@ -374,4 +374,17 @@ test table-garbled-20 {probe with unknown kind} -body {
     lacet::table::judge {0 1} {0 1} {{1 1} {1 1}} {{kind corner x 0 y 0}} {1}
 } -returnCodes error -result {table: probe 0: has unknown kind 'corner'}
 
+puts "grid limits"
+
+# Slew edge column limit
+
+test table-grid-1 {a slew edge probe just past the last column fails} -body {
+    lacet::table::plan {0 1} {0 1 2} {{kind slew_edge i 0 j 3 ratio 2 pass 0}} {}
+} -returnCodes error -result {table: judged probe 0: slew_edge at i 0 j 3 lies outside the 2 by 3 grid}
+
+test table-grid-2 {a slew edge miss on the last column bisects index_1} -body {
+    set plan [lacet::table::plan {0 1} {0 1 2} {{kind slew_edge i 0 j 2 ratio 2 pass 0}} {}]
+    list [dict get $plan index_1] [dict get $plan index_2]
+} -result {{0.0 0.5 1.0} {0.0 1.0 2.0}}
+
 cleanupTests
