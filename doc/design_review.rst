@@ -382,3 +382,104 @@ paper's.
      - medium
      - zeta_eq = zeta (mu/mu0)(L/L_eq), as in D5.
      - tests/acm.test acm-current-saturation.
+
+Probe of the runner and inputs
+------------------------------
+
+The runner and the fit were then driven with bad inputs and faults, as a
+user would meet them, on the build at commit 3885ab8, and found the cases
+P1 to P9 below. The new tests of P1, P2, P4 to P8 were run against the
+library of that commit and fail there, and all pass with the repair. The
+hang of P3 was not run again, and its tests cannot show it on that commit,
+because the run folders have moved. The P9 tests were each run against a
+copy with the mutant in place and fail there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A deck whose ``alter vnone dc = 2`` fails prints
+       ``Error: no such device or model name vnone``, yet the run was
+       cached with exit 0, because ``\b`` in a Tcl regular expression is a
+       backspace and the error pattern never matched. A failed alter of a
+       load or ramp would measure the previous point.
+     - high
+     - The pattern uses ``\M``. No other pattern of the project used ``\b``.
+     - tests/runner.test runner-2.12.
+   * - P2
+     - Two builds in one checkout shared build/run/wN/, so one process ran
+       the other's deck and cached its results under the wrong hash. With
+       ngspice slowed by 2 s, both entries held the 1k over 3k divider.
+     - high
+     - Run folders are build/run/PID/wN/ and are removed after a good run.
+       ngspice runs each deck under the title ``* lacet deck HASH``, so its
+       log names the deck, and a run or entry whose log names another
+       hash fails. No lock file is used.
+     - tests/runner.test runner-7.1, 7.2, 2.16 and 4.13.
+   * - P3
+     - A write error while a worker's log was collected (full disk) gave a
+       Tcl stack trace and the run never ended, and a failed store left
+       ``HASH.tmpPID.clicks/`` behind.
+     - high
+     - Collection and store fail inside the runner, the first failure
+       ends the other workers' runs, and a failed store removes its
+       temporary folder. A full disk is played by a link to /dev/full.
+     - tests/runner.test runner-8.1, 8.2 and 8.3.
+   * - P4
+     - A result file cut by four characters, or with an edited value, was
+       read as valid.
+     - high
+     - Each entry holds a sha256 file with the checksum of its deck, log,
+       results and run time. Every read checks them, that the deck hashes
+       to the entry name and that the log names it. A bad entry fails with
+       its name and is never run again over.
+     - tests/runner.test runner-4.1 to 4.13.
+   * - P5
+     - ``lacet fit NAME`` did not check NAME against the sweep file's
+       device line, and ``fit ../other/x`` wrote outside build/fits/.
+     - medium
+     - NAME must be a DEVICE of the set, and the sweep file must name it.
+     - tests/fit.test fit-device-1 to 3, tests/cli.test cli-2.1.
+   * - P6
+     - ``1e999`` was read as Inf and written as -inf into a sweep file, and
+       ``0x10`` was read as 16.
+     - medium
+     - Only decimal floating-point numbers with a finite value are read,
+       and they are read with scan, so 010 is ten.
+     - tests/runner.test runner-2.13 and 2.14, tests/sweep.test
+       sweep-4.6 and 4.7.
+   * - P7
+     - A full disk named a channel (``error writing "file4"``), a killed
+       ngspice was not named by its signal, and ``fit``, ``bench`` and
+       ``pending`` without an argument, or with extra ones, ran anyway.
+     - low
+     - Write errors name the file and the system's reason, a killed run
+       names its signal, and the command line checks its words first and
+       exits with 2 and its usage.
+     - tests/runner.test runner-2.15, 8.1 and 8.2, tests/cli.test cli-1.1
+       to 1.16.
+   * - P8
+     - A DEVICE added to the set would have no locked symmetry or treetop
+       row.
+     - medium
+     - The devices bench prints the worst of each figure over the set,
+       with the set_ rows beside the per-DEVICE rows, and fails when a
+       DEVICE lacks a figure. The kit's unseen-point and path rows now
+       come from the locked limits.
+     - tests/devreport.test devreport-set-1.1 to 6 and devreport-toml-4.
+   * - P9
+     - Three mutants survived the unit tests: min() for max() in the
+       treetop peak, ``columns + 1`` as the last slew_edge column, and the
+       treetop V_S steps divided by the supply scale.
+     - medium
+     - One test each. A ``>=`` for ``>`` in the peak search also survives
+       and is left, because it only changes which of two equal grid points
+       starts the refinement.
+     - tests/figures.test figures-peak-2 and figures-treetop-7,
+       tests/table.test table-grid-1 and 2.

@@ -25,9 +25,19 @@ The flow needs these tools on the PATH: tclsh 8.6 with tcllib, ngspice 45, OpenS
 
 Each cell netlist is read from the kit's sky130_fd_sc_hd.spice and copied to build/netlists/. A switch-level evaluation of the copy gives the function, the timing senses and the side states that sensitise each arc. The units, thresholds, slew derate, operating conditions and index grids come from the header of the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. No table value of that file is read. Cell areas come from the kit's LEF.
 
-One deck covers one arc, one output edge and one side state, and runs every grid point in one `.control` loop. Decks are filled from the templates in decks/ and begin with the SHA-256 of every file that they load and the ngspice version line. The runner runs `ngspice -b` on a pool of `LACET_JOBS` workers (the default is the number of cores), each in its own folder with one thread. A run that reports an error, fails a measurement or prints a value that cannot be parsed stops the flow, and nothing of it is cached. Results are kept in build/cache/ under the hash of the deck text.
+One deck covers one arc, one output edge and one side state, and runs every grid point in one `.control` loop. Decks are filled from the templates in decks/ and begin with the SHA-256 of every file that they load and the ngspice version line.
 
 After the shipped grid is filled, the centre and the edge midpoints of every grid cell are simulated and compared with OpenSTA's bilinear interpolation. An interval whose midpoints miss half the bound (2.5 % or 1 ps) is bisected in its own axis, at most three times. The centres of the final grid are the unseen points that the accuracy figures judge.
+
+## Runner and cache
+
+The runner runs `ngspice -b` on a pool of `LACET_JOBS` workers (the default is the number of cores), each with one thread. Each process runs its workers in folders of its own, build/run/PID/wN/, so two builds in one checkout never share one, and the folders are removed when all runs have succeeded. A failed run keeps its folder, and the message names its log. ngspice runs each deck under the title `* lacet deck HASH`, so the log names the deck that it ran.
+
+A run fails, and nothing of it is cached, when ngspice exits with an error or is killed (the message names the signal), when its log has an error line, a failed measurement, a missing vector or a singular matrix, when the log does not name the deck's hash, or when a result line is unparsable, printed twice, missing or not a finite decimal number (Inf, NaN, 1e999 and 0x10 all fail). The first failure ends the runs still going and stops the flow. A file that cannot be written, on a full disk for example, fails with its path and leaves no temporary file or folder.
+
+A good run is stored in build/cache/HASH/ with its deck, log, results and run time, and a sha256 file with the checksum of each. Every read of an entry checks the four checksums, that the deck hashes to the entry name and that the log names it. An entry that fails any check stops the flow with its name and is never run again over, so you remove it by hand. Entries written before these checks have no sha256 file and fail the same way, so remove build/cache/ once after an update. Two processes that run the same deck store the same entry, and the first one kept wins.
+
+The cache does not check the ngspice binary itself beyond its version line, and it does not see a change to a file that a deck loads without naming it in its header.
 
 ## Devices
 
@@ -37,7 +47,7 @@ The evaluator in lib/lacet/acm.tcl follows "Advanced Compact Model for Short-Cha
 
 The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plus and minus V_X/2). Oddness is read at V_G = VDD and VDD/2. The continuity ratio is read at the gate voltages that put the midpoint at q = 10 and 30, with the step h set from delta and held below an eighth of phi_t and of the saturation voltage, because in weak inversion the ratio says nothing of the smoothing. The treetop peaks are searched from V_G = V_S to V_S + VDD, and a peak on the edge of its search fails.
 
-`tclsh bin/lacet bench devices` prints every device figure, and doc/reports/device-fit.md lists the parameters, the held-out errors and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
+`tclsh bin/lacet bench devices` prints every device figure and then the worst of each symmetry and treetop figure over the whole device set, and it fails without printing when any DEVICE lacks a figure, and doc/reports/device-fit.md lists the parameters, the held-out errors and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
 
 ## Figures
 
@@ -45,11 +55,11 @@ The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plu
 |---|---|---|
 | kit Liberty against fresh ngspice runs | 5 % or 2 ps | signoff arcs |
 | median error against the shipped tt tables | 25 % | signoff reference |
-| worst unseen point per arc class, over the bound of 5 % or 2 ps | 1 | spec rows in signoff/lacet_kit.toml |
-| nor3_1 to buf_8 path, OpenSTA against ngspice | 10 % | spec row path_error_pct |
+| worst unseen point per arc class, over the bound of 5 % or 2 ps | 1 | locked spec rows in signoff/lacet_kit.limits.toml |
+| nor3_1 to buf_8 path, OpenSTA against ngspice | 10 % | locked spec row path_error_pct |
 | held-out worst current error above threshold | 5 % at 4 um, 10 % at minimum length | held_out spec rows in signoff/lacet_devices.toml |
-| symmetry: oddness, continuity ratio | 1e-9, 3 to 5 | oddness and continuity spec rows |
-| treetop: peak g_m/I_D at V_S = 0 to 1 V | rises at every step, below 1/phi_t | treetop spec rows |
+| symmetry: oddness, continuity ratio | 1e-9, 3 to 5 | oddness and continuity spec rows, per DEVICE and as set_ rows over the device set |
+| treetop: peak g_m/I_D at V_S = 0 to 1 V | rises at every step, below 1/phi_t | treetop spec rows, per DEVICE and as set_ rows |
 
 The measured figures are in doc/reports/kit.md, and the unit costs of the runs are in doc/reports/budget.md. Both are generated by `lacet report`, which names the run that made them.
 
