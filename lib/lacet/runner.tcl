@@ -349,7 +349,7 @@ proc ::lacet::runner::stop {message} {
 }
 
 # Reason for a failed close of the ngspice pipe
-proc ::lacet::runner::exit_reason {options message} {
+proc ::lacet::runner::exit_reason {options} {
     set code [dict get $options -errorcode]
     switch -- [lindex $code 0] {
         CHILDKILLED { return "ngspice was killed by [lindex $code 2]" }
@@ -390,7 +390,7 @@ proc ::lacet::runner::collect {worker channel deck} {
             if {$quoted eq ""} {
                 set quoted [lindex $lines end]
             }
-            set reason [exit_reason $options $message]
+            set reason [exit_reason $options]
             if {[string trim $quoted] ne ""} {
                 append reason " ([string trim $quoted])"
             }
