@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 TCLSH ?= tclsh
 
-.PHONY: all deps kit lmsolve sweeps devices views reports test check signoff-kit signoff-devices
+.PHONY: all deps kit lmsolve sweeps devices splits timing views reports test check signoff-kit signoff-devices
 
 all: deps kit devices
 
@@ -30,11 +30,28 @@ devices: sweeps lmsolve
 build/fits/%.params: build/sweeps/%.tsv lib/lacet/acm.tcl lib/lacet/fit.tcl lib/lacet/lm.tcl build/lmsolve/liblmsolve.so
 	$(TCLSH) bin/lacet fit $*
 
+# Fit each device again for its V_S-split figure, which only the report needs
+splits: sweeps lmsolve
+	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
+	$(MAKE) --no-print-directory -j$(JOBS) $$(printf 'build/fits/%s.split ' $$names)
+
+build/fits/%.split: build/sweeps/%.tsv lib/lacet/acm.tcl lib/lacet/fit.tcl lib/lacet/lm.tcl build/lmsolve/liblmsolve.so
+	$(TCLSH) bin/lacet split $*
+
 # Copy the built library into the committed sample
 views: kit
 	cp build/lib/kit/tt.lib views/kit_tt.lib
 
-reports: kit devices
+# Time the fits and the V_S-split fits afresh on two cores for the budget report
+timing: sweeps lmsolve
+	rm -f build/fits/*.params build/fits/*.split build/fits/timing.txt
+	start=$$(date +%s.%N) && taskset -c 0,1 $(MAKE) --no-print-directory devices JOBS=2 && \
+	middle=$$(date +%s.%N) && taskset -c 0,1 $(MAKE) --no-print-directory splits JOBS=2 && \
+	end=$$(date +%s.%N) && \
+	awk -v a=$$start -v b=$$middle -v c=$$end \
+		'BEGIN { printf "fits %.1f\nsplits %.1f\n", b - a, c - b }' > build/fits/timing.txt
+
+reports: kit timing
 	$(TCLSH) bin/lacet report kit
 	$(TCLSH) bin/lacet report budget
 	$(TCLSH) bin/lacet report devices

@@ -483,3 +483,205 @@ copy with the mutant in place and fail there.
        starts the refinement.
      - tests/figures.test figures-peak-2 and figures-treetop-7,
        tests/table.test table-grid-1 and 2.
+
+The fit on a copy of the evaluator
+----------------------------------
+
+The fit-accuracy work added a minimax stage and a V_S-split fit, and with
+the Tcl evaluator (about 70 us a bias point) one DEVICE took 156 s on one
+core against its limit of 60 s. The fit's currents, residuals, cost and
+Jacobian differences therefore moved into the lmsolve extension, and the
+Tcl evaluator stayed the model of every figure. That change to the plan was
+read by three fresh reviewers in turn: the first read the C++ copy of the
+current (rows C1 to C4), the second the residual formula in C++ and the
+power-norm minimax (rows A1 to A5), and the third the plan as it stood after
+both were fixed (rows B1 to B5). Each row gives what the reviewer ran or
+read, and the fix that is now in the tree. Rows A1 and B1 pull against each
+other, and the section after the table says how they were settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A comparison of the two copies on the final set alone cannot see a
+       term that a bound switched off. The sigma sign flipped in acm.cpp
+       only, nfet_01v8_l0p15_w1_t27: the joint stage drove sigma to its
+       bound 0, the final comparison found no difference, and the file was
+       written without DIBL (reviewer's run).
+     - high
+     - The copies are compared at the start set and after every stage of
+       both fits, on every kept sweep point. A planted fault patches the C++
+       copy, and signoff rebuilds the extension in its copy of the project.
+       acm.cpp and lmsolve.cpp build as separate objects.
+     - tests/acm.test acm-fast-1, [[fault]] sigma_sign_fast in
+       signoff/lacet_devices.toml.
+   * - C2
+     - A tolerance of 1e-12 admits drift that changes the fit. With
+       -mfma -ffp-contract=fast, -Ofast or four Newton steps in place of
+       five, the copy differed by at most 1.2e-14, yet gamma moved from
+       0.436 to 0.367 and the held-out median from 9.32 to 10.46 %
+       (reviewer's runs).
+     - high
+     - The copies must agree to the bit (0 ulp). Both call the same libm in
+       one process, and the copy is compiled with -ffp-contract=off. The
+       count of currents compared is written into the parameter file and
+       the device fit report.
+     - tests/fit.test fit-agreement-1 to 6 (one ulp off fails, the larger
+       of two differences named in both orders, lists of unequal length,
+       a non-number, signed zeros).
+   * - C3
+     - The comparison had no tests of its own and its message did not name
+       the DEVICE, so a failure among 15 parallel fits could not be placed.
+     - medium
+     - The comparison takes the two current lists and names the DEVICE and
+       the point of the largest difference.
+     - tests/fit.test fit-agreement-2 to 5.
+   * - C4
+     - The move of model arithmetic into C++ was recorded nowhere.
+     - low
+     - This section and the README section Devices. Measured by the
+       reviewer on nfet_01v8_l0p15_w1_t27: 160.4 s for the fit on the Tcl
+       evaluator, 15.65 s on the copy, with equal parameters.
+     - this record.
+   * - A1
+     - The points below threshold, kept in a least-squares term beside the
+       power norm, still moved the answer above threshold. A model I = phi
+       with kit points 1.0 and 1.5 above threshold (minimax phi = 1.2) and
+       0.3 below ended at phi = 1.041, a worst error of 30.6 %, and on
+       nfet_01v8_l0p15_w1_t27 the training worst and the subthreshold sum
+       were traded against each other pass by pass.
+     - high
+     - The raised residual of a point above threshold is (|r|/L)^(p/2),
+       not L (|r|/L)^(p/2), so the worst points weigh about one each at
+       every pass whatever the level L, and the least-squares term below
+       threshold no longer outweighs them as L falls. The same case now
+       ends within 0.1 % of phi = 1.2. A two-phase stage (power norm alone,
+       then the points below threshold inside a band) was built and then
+       dropped under B2.
+     - tests/fit.test fit-minimax-3, 8 and 9.
+   * - A2
+     - Most minimax stages ended on their pass count while the worst was
+       still falling, because the subthreshold term pulled against it, so
+       the pass count set the gated figure.
+     - high
+     - With the fix of A1 the worst settles, by the rule of 0.1 % over five
+       passes, on 13 of the 15 DEVICEs within 20 passes. The report gives
+       the passes and the stop reason of every stage.
+     - tests/fit.test fit-minimax-4, 5 and 10, fit-settled-1, and the stop
+       reasons in the device fit report.
+   * - A3
+     - A raised residual overflowed at 256 times its level and power 256,
+       and a near-exact start let the level fall to 1e-12, so a Jacobian
+       step overflowed the normal equations. Both ended the fit.
+     - medium
+     - A raised residual is capped at 1e100, so such a trial step is
+       rejected. The level has a floor of 1e-4. Normal equations that
+       overflow (LMSOLVE RANGE) count as a rejected step.
+     - tests/fit.test fit-residual-5.
+   * - A4
+     - With the residuals in C++ one DEVICE still took 44 to 108 s with
+       the split, because the Tcl finite check of each residual list cost
+       up to 4 ms a call, and the plan's CI budget totals 53 min, past the
+       45-minute trigger of the fit-accuracy issue.
+     - high
+     - lmsolve::cost checks and sums the residuals, and lmsolve::differences
+       forms the Jacobian rows. The V_S-split fits moved to make reports
+       (``lacet split DEVICE``). The measured times are in the budget
+       report.
+     - tests/lm.test lm-differences-1, 2 and bad input, lm-minimize-bad-1
+       and 2.
+   * - A5
+     - A sweep point with a drain current of zero would enter the fit as a
+       constant residual with no gradient.
+     - medium
+     - A sweep file with a zero drain current fails, naming file and line.
+     - tests/sweep.test, the case "a drain current of zero".
+   * - B1
+     - A band of points below threshold down to half of it, let into the
+       power norm by their relative error, broke the rule that the minimax
+       runs over the points above threshold. With the far point of
+       fit-minimax-3 at weight 0.5 to 0.9 the stage reported a worst of
+       0.995 and left the line at a worst of 0.209 above threshold.
+     - high
+     - The band is gone. The minimax runs over the points above threshold
+       only, and the points below are in the least-squares term beside it.
+     - tests/fit.test fit-minimax-8 (the far point at weight 0.1, 0.5 and
+       0.99 leaves the line at 0.800, 0.200).
+   * - B2
+     - The second phase of the two-phase stage did nothing. Its band was
+       so narrow that the subthreshold figure moved by less than 0.001
+       decade on every DEVICE, it was rejected outright on three, and its
+       outcome was written nowhere.
+     - high
+     - The two-phase stage was replaced by the single power norm with the
+       least-squares term beside it (row A1).
+     - tests/fit.test fit-minimax-9.
+   * - B3
+     - Nine mutants survived the suite: three in the settle rule, the
+       best-pass choice, the acceptance of phase two, the kind list of the
+       split check, and three in the band residual.
+     - medium
+     - Tests of the settle rule just inside and just past 0.1 % in both
+       directions, a scripted stage whose last pass is not its best, and a
+       sweep without one linear curve. The band code is gone with B2. A
+       change of ``<=`` to ``<`` in the settle rule still survives, because
+       it only matters when a change is exactly 0.1 %.
+     - tests/fit.test fit-settled-1, fit-minimax-10, fit-split-6.
+   * - B4
+     - The report said the stage ended after 12 passes while fit.tcl set
+       20, and the committed signoff configuration lacked the new fault.
+     - medium
+     - The stage text is built from the fit's own settings, and the
+       configuration is regenerated with the report.
+     - tests/devreport.test devreport-stages-1 and devreport-toml-3.
+   * - B5
+     - The two-core time was the sum of one-core times over two, from fits
+       that ran eight side by side.
+     - low
+     - ``make timing`` runs the fits and the V_S-split fits afresh on cores
+       0 and 1 with two jobs, and the budget report gives both wall times.
+     - tests/report.test report-9.1 and the bad timing files.
+
+The minimax set and the threshold
+---------------------------------
+
+The held-out worst of several DEVICEs sits on the first point above
+threshold of its curve, where no training point holds the model. On
+pfet_01v8_l4_w1_t27 (transfer_linear, V_S = 0.6 V) the held-out point at
+V_G = 1.72 V was 6.9 % low while its training neighbours were 4.4 % low
+above threshold and 10.2 % low below it. A band that let the points below
+threshold down to half of it into the minimax lowered the held-out worst on
+7 of the 15 DEVICEs (nfet_01v8_l0p15_w1_t27 from 16.13 to 13.48 %,
+nfet_01v8_lvt_l4_w1_t27 from 7.73 to 4.39 %) and raised it on 3
+(nfet_01v8_l4_w1_t27 from 6.67 to 7.41 %, pfet_01v8_l4_w1_t27 from 6.91 to
+7.63 %, pfet_01v8_hvt_l4_w1_t27 from 5.37 to 6.59 %), with the other 5
+within 0.1 %. These were main fits only, of a two-phase stage at 12
+passes, on this host. The band was dropped under B1, because it breaks the
+rule of the fit-accuracy issue that the minimax runs over the points above
+threshold, so the cause stands on signoff/pending as
+lacet:devices:threshold_edge.
+
+Model terms tried and not kept
+------------------------------
+
+An ideality that follows the pinch-off voltage, m = m0 exp(a V_P) with a
+bounded to -1 to 1 per volt, keeps the current exactly odd in V_DS, because
+V_P is the same for both ends. It was added to both copies of the evaluator
+and the fit of this section, and all 15 DEVICEs were fitted and split with
+it on this host. It lowered the held-out worst on 5 DEVICEs
+(nfet_01v8_l0p15_w0p42_t25 from 14.61 to 11.54 %, nfet_01v8_lvt_l4_w1_t27
+from 7.73 to 6.39 %) and raised it on 10 (nfet_01v8_l0p15_w1_t27 from
+13.46 to 15.52 %, nfet_01v8_l0p15_w0p65_t25 from 13.69 to 15.71 %), and it
+raised the V_S-split worst on 7 (nfet_g5v0d10v5_l0p5_w1_t27 from 25.40 to
+26.10 %). A change is kept only when it lowers both figures, so it was not
+kept, and no fresh review of it against the paper was needed. With the
+band of the section above in place, the same term had lowered the
+held-out worst of the three nfet_01v8 DEVICEs at L = 0.15 um by 0.25 to 2.05
+points but raised the V_S-split worst of nfet_g5v0d10v5_l0p5_w1_t27 from
+17.94 to 28.65 %.

@@ -168,4 +168,44 @@ test acm-smax-2 {the smooth maximum keeps relative accuracy in weak inversion} -
     near [lacet::acm::smax 1e-30 5e-31] 1e-30 1e-5
 } -result 1
 
+# Fast evaluator of the fit
+
+# A second set with the 5 V device's lower thermal voltage and a larger V_T0
+set highVoltage [lacet::acm::pack {vt0 0.85 gamma 0.6 phi 0.78 is 3e-7 sigma 0.028 zeta 0.036
+    lambda 0.12 theta 1.0 ideality 1.6 phit 0.025693}]
+
+test acm-fast-1 {the fast evaluator gives the Tcl currents to the bit in every region} -body {
+    lacet::lm::require
+    set unequal 0
+    set count 0
+    foreach set [list $values $highVoltage] scale {1.0 2.7778} {
+        set biases {}
+        foreach vg {0 0.3 0.6 0.9 1.2 1.8} {
+            foreach {vd vs} {0.05 0 1.8 0 0 1.8 0.4 0.4 0.9 0.2 0.2 0.9 0 0.6} {
+                lappend biases [lmap voltage [list $vg $vd $vs] {expr {$voltage * $scale}}]
+            }
+        }
+        foreach fast [lmsolve::currents $set $biases] bias $biases {
+            incr count
+            if {$fast != [lacet::acm::current $set {*}$bias]} {
+                incr unequal
+            }
+        }
+    }
+    list $count $unequal
+} -result {84 0}
+
+foreach {name set points message} {
+    nine-values {0.45 0.7 0.85 2e-6 0.04 0.5 0.1 0.2 1.2} {{1 1 0}} {9 values, expected 10}
+    word-value {0.45 0.7 0.85 2e-6 sigma 0.5 0.1 0.2 1.2 0.0258} {{1 1 0}} {value 5 is not a finite number: sigma}
+    two-voltages {0.45 0.7 0.85 2e-6 0.04 0.5 0.1 0.2 1.2 0.0258} {{1 1}} {point 1 is not three voltages: 1 1}
+    word-voltage {0.45 0.7 0.85 2e-6 0.04 0.5 0.1 0.2 1.2 0.0258} {{1 1 0} {1 x 0}} {point 2 holds a value that is not a finite number: 1 x 0}
+    negative-ideality {0.45 0.7 0.85 2e-6 0.04 0.5 0.1 0.2 -1.2 0.0258} {{1 1 0}} {point 1 (1 1 0) gives no finite current}
+} {
+    test acm-fast-bad-$name "bad input to the fast evaluator fails: $name" -body {
+        lacet::lm::require
+        lmsolve::currents $set $points
+    } -returnCodes error -result "lmsolve::currents: $message"
+}
+
 cleanupTests

@@ -25,14 +25,15 @@ test devreport-toml-2 {symmetry and treetop rows stand for every device} -body {
     list [llength [lsearch -all [rows $text] *long_miss_*]] [llength [lsearch -all [rows $text] *high_pass_*]]
 } -result {6 7}
 
-test devreport-toml-3 {the four evaluator faults are listed} -body {
+test devreport-toml-3 {the four evaluator faults and the fast-evaluator fault are listed} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
     regexp -all -inline {\[\[fault\]\]\nname = "[a-z_]+"} $text
 } -result {{[[fault]]
 name = "sigma_sign"} {[[fault]]
 name = "qa_term_dropped"} {[[fault]]
 name = "n_forced_to_one"} {[[fault]]
-name = "plain_abs"}}
+name = "plain_abs"} {[[fault]]
+name = "sigma_sign_fast"}}
 
 test devreport-toml-4 {the six set rows stand once each with the side of their limit} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 4.99] [entry high_pass nfet_g5v0d10v5 0.5 9.0]]]
@@ -104,5 +105,15 @@ test devreport-rising-1 {rising steps are counted in either order of a fall} -bo
     set flat [lmap value {30 30 30 30 30 30} {dict create peak $value}]
     lmap peaks [list $early $late $flat] {lacet::devbench::rising $peaks}
 } -result {4 4 0}
+
+test devreport-stages-1 {the stage text names the fit's own counts and follows a change to them} -body {
+    set text [lacet::report::stage_text]
+    set saved $lacet::fit::passes
+    set lacet::fit::passes 7
+    set changed [lacet::report::stage_text]
+    set lacet::fit::passes $saved
+    list [string match "*after $saved passes (count)*" $text] [string match "*after 7 passes (count)*" $changed] \
+        [string match "*[join $lacet::fit::powers {, }]*" $text]
+} -result {1 1 1}
 
 cleanupTests

@@ -203,6 +203,20 @@ test figures-held-2 {subthreshold errors are in decades, largest and median} -bo
     list [format %.4f [dict get $figures worst_decades]] [format %.4f [dict get $figures median_decades]]
 } -result {1.0000 0.3010}
 
+# Errors of 1, 4 and 2 % give a median of 2 %, and a fourth of 3 % gives
+# the mean of 2 and 3 %. The worst point names its curve kind.
+test figures-held-4 {the median above threshold, odd and even counts, in either order} -body {
+    set model [lacet::acm::current $values 1.8 1.8 0.0]
+    set points [lmap error {1.01 1.04 1.02} kind {transfer_linear output_forward transfer_saturation} {
+        list 1.8 1.8 0.0 [expr {$model / $error}] 1 $kind
+    }]
+    set four [concat $points [list [list 1.8 1.8 0.0 [expr {$model / 1.03}] 1 output_reverse]]]
+    lmap list [list $points [lreverse $points] $four [lreverse $four]] {
+        set figures [lacet::figures::held_out $values $list]
+        list [format %.4f [dict get $figures median_pct]] [lindex [dict get $figures worst_at] 3]
+    }
+} -result {{2.0000 output_forward} {2.0000 output_forward} {2.5000 output_forward} {2.5000 output_forward}}
+
 test figures-held-3 {no held-out point above threshold fails} -body {
     lacet::figures::held_out $values [list [list 0.2 1.0 0.0 1e-12 0]]
 } -returnCodes error -match glob -result {evaluator: held_out: no held-out point*}

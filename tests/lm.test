@@ -262,4 +262,49 @@ test lm-minimize-bad-8 {bounds of the wrong length} -body {
     lacet::lm::minimize rosenbrock {-1.2 1} -bounds {{-2 2}}
 } -returnCodes error -result {lacet::lm::minimize: -bounds: has 1 pairs for 2 parameters}
 
+# Jacobian differences
+
+# Residuals {1 2 4} at the start; a step of 0.5 in the first parameter gives
+# {2 2 3}, and a step of -0.25 in the second gives {1 3 4}, so the rows are
+# {2 -0} {0 -4} {-2 -0}.
+test lm-differences-1 {the rows are the forward differences over each step} -body {
+    lacet::lm::require
+    lmsolve::differences {{2 2 3} {1 3 4}} {1 2 4} {0.5 -0.25}
+} -result {{2.0 -0.0} {0.0 -4.0} {-2.0 -0.0}}
+
+test lm-differences-2 {the jacobian of a fit equals the Tcl differences to the bit} -body {
+    lacet::lm::require
+    set parameters {0.7 -1.3}
+    set residuals [exponential $xs $parameters]
+    set rows [lacet::lm::jacobian [list exponential $xs] $parameters $residuals {} 1e-6 1]
+    set expected {}
+    set columns {}
+    foreach index {0 1} {
+        set value [lindex $parameters $index]
+        set step [expr {max(1e-6 * abs($value), 1e-9)}]
+        set shifted [exponential $xs [lreplace $parameters $index $index [expr {$value + $step}]]]
+        lappend columns [lmap new $shifted old $residuals {expr {($new - $old) / $step}}]
+    }
+    set same 1
+    foreach row $rows first [lindex $columns 0] second [lindex $columns 1] {
+        if {$row ne [list $first $second]} {
+            set same 0
+        }
+    }
+    list [llength $rows] $same
+} -result {21 1}
+
+foreach {name shifted residuals steps message} {
+    count {{1 2}} {1 2} {0.1 0.2} {1 shifted lists, 2 steps and 2 residuals}
+    short-list {{1 2} {3}} {1 2} {0.1 0.2} {shifted list 2 does not hold 2 values}
+    zero-step {{1 2}} {1 2} {0} {step 1 is not a finite non-zero number: 0}
+    word {{1 x}} {1 2} {0.1} {shifted list 1 value 2 is not a finite number: x}
+    nan-residual {{1 2}} {1 NaN} {0.1} {residual 2 is not a finite number: NaN}
+} {
+    test lm-differences-bad-$name "bad input to the differences fails: $name" -body {
+        lacet::lm::require
+        lmsolve::differences $shifted $residuals $steps
+    } -returnCodes error -result "lmsolve::differences: $message"
+}
+
 cleanupTests

@@ -214,5 +214,35 @@ test report-4.6 {a missing path table fails} -setup {
     lacet::bench::print kit
 } -cleanup clean -returnCodes error -result "[file join $figures path.tsv]: file: cannot be read"
 
+# Two-core timing
+
+proc timing_file {text} {
+    file mkdir $::scratch
+    set path [file join $::scratch timing.txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test report-9.1 {the two-core wall times read back} -body {
+    lacet::report::two_core_timing [timing_file "fits 95.5\nsplits 88.0\n"]
+} -cleanup clean -result {fits 95.5 splits 88.0}
+
+foreach {name text message} {
+    missing-splits "fits 95.5\n" {splits: missing, run make timing}
+    garbled "fits 95.5\nsplits soon\n" {line 2: not a finite number: 'soon'}
+    repeated "fits 95.5\nfits 90\nsplits 1\n" {line 2: unparsable line: fits 90}
+    unknown "fits 95.5\nsweeps 3\nsplits 1\n" {line 2: unparsable line: sweeps 3}
+} {
+    test report-9.$name "a bad timing file fails: $name" -body {
+        lacet::report::two_core_timing [timing_file $text]
+    } -cleanup clean -returnCodes error -match glob -result "*timing.txt: $message"
+}
+
+test report-9.absent {a missing timing file fails} -body {
+    lacet::report::two_core_timing [file join $scratch none.txt]
+} -returnCodes error -match glob -result {*none.txt: file: cannot be read}
+
 clean
 cleanupTests

@@ -261,6 +261,9 @@ foreach {title change message} {
     {a current past the largest double}
         {set_field $lines 202 7 1e999}
         {line 206 id: not a finite number: '1e999'}
+    {a drain current of zero}
+        {set_field $lines 204 7 0}
+        {line 208 id: a drain current of zero, which no swept point carries}
     {a hexadecimal voltage}
         {set_field $lines 203 5 0x10}
         {line 207 vd: not a finite number: '0x10'}

@@ -191,16 +191,18 @@ proc ::lacet::figures::held_out {values points} {
     set worst 0.0
     set worstAt ""
     set decades {}
+    set errors {}
     set above 0
     foreach point $points {
-        lassign $point vg vd vs id isAbove
+        lassign $point vg vd vs id isAbove kind
         set model [::lacet::acm::current $values $vg $vd $vs]
         if {$isAbove} {
             incr above
             set error [expr {abs($model - $id) / abs($id)}]
+            lappend errors $error
             if {$error > $worst || $worstAt eq ""} {
                 set worst $error
-                set worstAt [list $vg $vd $vs]
+                set worstAt [list $vg $vd $vs $kind]
             }
         } else {
             lappend decades [expr {$model * $id > 0 ? abs(log10($model / $id)) : Inf}]
@@ -209,19 +211,24 @@ proc ::lacet::figures::held_out {values points} {
     if {$above == 0} {
         ::lacet::fail evaluator held_out "no held-out point above threshold"
     }
-    set sorted [lsort -real $decades]
-    set count [llength $sorted]
+    set count [llength $decades]
     if {$count == 0} {
         set largest 0.0
         set median 0.0
     } else {
-        set largest [lindex $sorted end]
-        set middle [expr {$count / 2}]
-        set median [expr {$count % 2 ? [lindex $sorted $middle]
-            : ([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+        set largest [tcl::mathfunc::max {*}$decades]
+        set median [median $decades]
     }
     return [dict create worst_pct [expr {100.0 * $worst}] worst_at $worstAt above $above \
-        below $count worst_decades $largest median_decades $median]
+        median_pct [expr {100.0 * [median $errors]}] below $count worst_decades $largest \
+        median_decades $median]
+}
+
+proc ::lacet::figures::median {values} {
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    return [expr {[llength $sorted] % 2 ? [lindex $sorted $middle]
+        : ([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
 # Limit of the held-out worst error: 10 % at the flavour's minimum length, else 5 %

@@ -14,11 +14,21 @@ namespace eval ::lacet::fit {
         ideality {1.0 3.0}
     }
     variable iterations 200
+    # The minimax stage raises the power of the residuals above threshold
+    # each pass, up to the last power, and stops on a 0.1 % change of the
+    # worst training residual over five passes or on its pass count.
+    variable powers {4 8 16 32 64 128 256}
+    variable passes 20
+    variable pass_iterations 20
+    variable settle 0.001
+    variable settle_passes 5
+    # least level of the raised residuals, so a near-exact fit cannot blow up its scale
+    variable floor 1e-4
+    # current evaluator of the fit, given a parameter list and bias triples
+    variable evaluator lmsolve::currents
     # measured on nfet_01v8 at L = 4 um: tolerances of 1e-4, 1e-6 and 1e-12
     # end with the same held-out worst error to four digits
     variable tolerance 1e-6
-    # residual of a model current of the wrong sign, in natural-log units
-    variable wrong_sign 10.0
     variable context
 }
 
@@ -28,20 +38,18 @@ proc ::lacet::fit::thermal {temp} {
     return [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
 }
 
-# Residual of one point: relative above threshold, log ratio below
-proc ::lacet::fit::residual {model measured above} {
-    variable wrong_sign
-    if {$above} {
-        return [expr {($model - $measured) / $measured}]
-    }
-    if {$model * $measured <= 0} {
-        return $wrong_sign
-    }
-    return [expr {log($model / $measured)}]
+# Weight of a log residual below threshold, so it meets the relative one at the threshold
+proc ::lacet::fit::weight {current threshold} {
+    return [expr {max(0.1, min(1.0, abs($current) / $threshold))}]
 }
 
-# Residuals of the points in the context for a vector of free values
-proc ::lacet::fit::residuals {free} {
+# Bias triples of a point list, as the fast evaluator takes them
+proc ::lacet::fit::biases {points} {
+    return [lmap point $points {lrange $point 0 2}]
+}
+
+# Parameter list with the free values put in
+proc ::lacet::fit::values_of {free} {
     variable context
     set values [dict get $context values]
     foreach index [dict get $context free] value $free {
@@ -51,20 +59,27 @@ proc ::lacet::fit::residuals {free} {
         }
         lset values $index $value
     }
-    set result {}
-    foreach point [dict get $context points] {
-        lassign $point vg vd vs id above
-        lappend result [residual [::lacet::acm::current $values $vg $vd $vs] $id $above]
-    }
-    return $result
+    return $values
+}
+
+# Residuals of the points in the context
+proc ::lacet::fit::residuals {free} {
+    variable context
+    variable evaluator
+    set models [{*}$evaluator [values_of $free] [dict get $context biases]]
+    return [lmsolve::residuals $models [dict get $context points] [dict get $context level] \
+        [dict get $context power]]
 }
 
 # Run one LM stage with some parameters free
-proc ::lacet::fit::stage {values names points} {
+proc ::lacet::fit::stage {values names points {count ""} {level 1.0} {power 2}} {
     variable context
     variable bounds
     variable iterations
     variable tolerance
+    if {$count eq ""} {
+        set count $iterations
+    }
     set free {}
     set start {}
     set limits {}
@@ -84,15 +99,127 @@ proc ::lacet::fit::stage {values names points} {
     if {[llength $points] < [llength $names]} {
         ::lacet::fail fit stage "[llength $points] points for [llength $names] parameters ($names)"
     }
-    set context [dict create values $values free $free points $points]
+    set context [dict create values $values free $free points $points biases [biases $points] \
+        level $level power $power]
     set result [::lacet::lm::minimize ::lacet::fit::residuals $start \
-        -iterations $iterations -tolerance $tolerance -bounds $limits]
-    foreach index $free value [dict get $result parameters] {
-        set name [lindex [::lacet::acm::names] $index]
-        lset values $index [expr {$name in $::lacet::acm::positive ? exp($value) : $value}]
-    }
-    dict set result values $values
+        -iterations $count -tolerance $tolerance -bounds $limits]
+    dict set result values [values_of [dict get $result parameters]]
     return $result
+}
+
+# Largest relative error above threshold
+proc ::lacet::fit::worst_above {values points} {
+    variable evaluator
+    set worst 0.0
+    foreach model [{*}$evaluator $values [biases $points]] point $points {
+        lassign $point - - - measured above
+        if {$above} {
+            set worst [expr {max($worst, abs(($model - $measured) / $measured))}]
+        }
+    }
+    return $worst
+}
+
+# Minimise the worst relative error above threshold by a power norm raised
+# each pass, with the points below threshold in a weighted least-squares term
+# beside it
+proc ::lacet::fit::minimax {values names points} {
+    variable powers
+    variable passes
+    variable pass_iterations
+    variable floor
+    set above [lmap point $points {
+        if {![lindex $point 4]} continue
+        set point
+    }]
+    if {![llength $above]} {
+        ::lacet::fail fit minimax "no training point above threshold"
+    }
+
+    set best $values
+    set worst [worst_above $values $above]
+    set bestWorst $worst
+    set history [list $worst]
+    set iterations 0
+    set reason count
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        # Scale by the worst error so far, so the raised terms stay near one
+        set power [lindex $powers [expr {min($pass, [llength $powers]) - 1}]]
+        set result [stage $values $names $points $pass_iterations [expr {max($worst, $floor)}] $power]
+        set values [dict get $result values]
+        incr iterations [dict get $result iterations]
+        set worst [worst_above $values $above]
+        if {$worst < $bestWorst} {
+            set best $values
+            set bestWorst $worst
+        }
+        lappend history $worst
+        if {[settled $history]} {
+            set reason settled
+            break
+        }
+    }
+    return [dict create values $best worst $bestWorst passes [expr {min($pass, $passes)}] \
+        iterations $iterations reason $reason]
+}
+
+# Whether the worst residual has changed by at most the settle fraction over the last passes
+proc ::lacet::fit::settled {history} {
+    variable settle
+    variable settle_passes
+    if {[llength $history] <= $settle_passes} {
+        return 0
+    }
+    set earlier [lindex $history end-$settle_passes]
+    return [expr {abs([lindex $history end] - $earlier) <= $settle * $earlier}]
+}
+
+# Distance of two doubles in units in the last place
+proc ::lacet::fit::ulps {name first second} {
+    foreach value [list $first $second] {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            ::lacet::fail $name agreement "not a number: '$value'"
+        }
+    }
+    set ordered {}
+    foreach value [list $first $second] {
+        binary scan [binary format d $value] w bits
+        lappend ordered [expr {$bits < 0 ? -9223372036854775808 - $bits : $bits}]
+    }
+    return [expr {abs([lindex $ordered 0] - [lindex $ordered 1])}]
+}
+
+# Check that the fast currents equal the Tcl ones to the bit, and count them
+proc ::lacet::fit::compare {name fast slow points} {
+    if {[llength $fast] != [llength $points] || [llength $slow] != [llength $points]} {
+        ::lacet::fail $name agreement \
+            "[llength $fast] fast and [llength $slow] Tcl currents for [llength $points] points"
+    }
+    set worst 0
+    set worstAt {}
+    foreach first $fast second $slow point $points {
+        set distance [ulps $name $first $second]
+        if {$distance > $worst} {
+            set worst $distance
+            set worstAt [lrange $point 0 2]
+        }
+    }
+    if {$worst > 0} {
+        ::lacet::fail $name agreement "the fast evaluator differs from the Tcl one by $worst ulp at\
+V_G = [lindex $worstAt 0] V, V_D = [lindex $worstAt 1] V, V_S = [lindex $worstAt 2] V"
+    }
+    return [llength $points]
+}
+
+# Compare the fast evaluator with the Tcl one at one parameter set
+proc ::lacet::fit::agreement {name values points} {
+    variable evaluator
+    set fast [{*}$evaluator $values [biases $points]]
+    set slow [lmap point $points {
+        lassign $point vg vd vs
+        ::lacet::acm::current $values $vg $vd $vs
+    }]
+    return [compare $name $fast $slow $points]
 }
 
 # Slopes of ln I_D against V_G between neighbouring points of a curve
@@ -146,8 +273,8 @@ proc ::lacet::fit::start {device curve} {
         sigma 0.02 zeta 0.1 lambda 0.05 theta 0.1 ideality 1.1 phit $phit]]
 }
 
-# Fit points of the given kinds: {vg vd vs id above}, the held-out ones left out
-proc ::lacet::fit::training {classified kinds {low 0} {high Inf}} {
+# Fit points of the given kinds, the held-out ones left out: {vg vd vs id above weight}
+proc ::lacet::fit::training {classified kinds threshold {low 0} {high Inf}} {
     set points {}
     foreach point $classified {
         if {[dict get $point held] || ![dict get $point kept] || [dict get $point kind] ni $kinds} {
@@ -157,25 +284,83 @@ proc ::lacet::fit::training {classified kinds {low 0} {high Inf}} {
         if {abs($id) < $low || abs($id) > $high} {
             continue
         }
-        lappend points [list [dict get $point vg] [dict get $point vd] [dict get $point vs] $id [dict get $point above]]
+        set above [dict get $point above]
+        lappend points [list [dict get $point vg] [dict get $point vd] [dict get $point vs] $id $above \
+            [expr {$above ? 1.0 : [weight $id $threshold]}]]
     }
     return $points
 }
 
-# Held-out points of every kind, for the figures
+# Held-out points of every kind, for the figures: {vg vd vs id above kind}
 proc ::lacet::fit::held {classified} {
     set points {}
     foreach point $classified {
         if {[dict get $point held] && [dict get $point kept]} {
             lappend points [list [dict get $point vg] [dict get $point vd] [dict get $point vs] \
-                [dict get $point id] [dict get $point above]]
+                [dict get $point id] [dict get $point above] [dict get $point kind]]
         }
     }
     return $points
 }
 
-# Fit one device in stages, then jointly
+# V_S steps of the split: the first, middle and last to fit, the other two to judge
+proc ::lacet::fit::split_steps {device classified} {
+    set scale [expr {[dict get $device vdd] / $::lacet::sweep::nominal}]
+    set steps [lmap vs $::lacet::sweep::sources {expr {$vs * $scale}}]
+
+    # Check that every transfer curve of the plan is in the sweep
+    foreach kind {transfer_linear transfer_saturation} {
+        set found [lsort -real -unique [lmap point $classified {
+            if {[dict get $point kind] ne $kind} continue
+            dict get $point step
+        }]]
+        foreach vs $steps {
+            if {![llength [lmap step $found {expr {abs($step - $vs) < 1e-9 ? 1 : [continue]}}]]} {
+                ::lacet::fail [::lacet::sweep::path [dict get $device name]] "V_S steps" \
+                    "no $kind curve at V_S = [format %g $vs] V"
+            }
+        }
+    }
+    return [dict create fitted [lmap index {0 2 4} {lindex $steps $index}] \
+        judged [lmap index {1 3} {lindex $steps $index}]]
+}
+
+# Whether a point lies on a transfer curve at one of the V_S steps
+proc ::lacet::fit::on_steps {point steps} {
+    if {[dict get $point kind] ni {transfer_linear transfer_saturation}} {
+        return 0
+    }
+    foreach vs $steps {
+        if {abs([dict get $point step] - $vs) < 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Points of a sweep with the transfer curves at some V_S steps left out
+proc ::lacet::fit::without_steps {classified steps} {
+    return [lmap point $classified {
+        if {[on_steps $point $steps]} continue
+        set point
+    }]
+}
+
+# Every point above threshold of the transfer curves at some V_S steps, held out or not
+proc ::lacet::fit::judged_steps {classified steps} {
+    set points {}
+    foreach point $classified {
+        if {[on_steps $point $steps] && [dict get $point above]} {
+            lappend points [list [dict get $point vg] [dict get $point vd] [dict get $point vs] \
+                [dict get $point id] 1 [dict get $point kind]]
+        }
+    }
+    return $points
+}
+
+# Fit one device in stages, then jointly, then to the worst point
 proc ::lacet::fit::run {device classified} {
+    ::lacet::lm::require
     set name [dict get $device name]
     set threshold [::lacet::sweep::threshold $device]
     set curve {}
@@ -188,34 +373,62 @@ proc ::lacet::fit::run {device classified} {
     set values [start $device $curve]
     set stages [list [dict create name start values $values]]
 
+    # Compare the two evaluators on every kept point at the start and after each stage
+    set kept {}
+    foreach point $classified {
+        if {[dict get $point kept]} {
+            lappend kept [list [dict get $point vg] [dict get $point vd] [dict get $point vs]]
+        }
+    }
+    set compared [agreement $name $values $kept]
+
     set linear {transfer_linear}
     set saturation {transfer_saturation}
     set output {output_forward output_reverse}
+    set all [free_parameters]
     set plan [list \
-        threshold [list {vt0 gamma phi is ideality} [training $classified $linear 0 [expr {$threshold * 10}]]] \
-        mobility [list {is theta} [training $classified $linear $threshold]] \
-        dibl [list {sigma vt0} [training $classified $saturation]] \
-        output [list {zeta lambda} [training $classified $output]] \
-        joint [list {vt0 gamma phi is sigma zeta lambda theta ideality} [training $classified [concat $linear $saturation $output]]]]
+        threshold [list {vt0 gamma phi is ideality} [training $classified $linear $threshold 0 [expr {$threshold * 10}]]] \
+        mobility [list {is theta} [training $classified $linear $threshold $threshold]] \
+        dibl [list {sigma vt0} [training $classified $saturation $threshold]] \
+        output [list {zeta lambda} [training $classified $output $threshold]] \
+        joint [list $all [training $classified [concat $linear $saturation $output] $threshold]]]
     foreach {stage setting} $plan {
         lassign $setting free points
         ::lacet::progress "$name: stage $stage, [llength $free] parameters on [llength $points] points"
         set result [stage $values $free $points]
         set values [dict get $result values]
+        incr compared [agreement $name $values $kept]
         lappend stages [dict create name $stage values $values cost [dict get $result cost] \
             iterations [dict get $result iterations] reason [dict get $result reason] points [llength $points]]
     }
-    return [dict create device $device values $values stages $stages]
+
+    # Minimise the worst point on the joint stage's points
+    ::lacet::progress "$name: stage minimax, [llength $all] parameters on [llength $points] points"
+    set result [minimax $values $all $points]
+    set values [dict get $result values]
+    lappend stages [dict create name minimax values $values cost [dict get $result worst] \
+        iterations [dict get $result iterations] reason [dict get $result reason] points [llength $points] \
+        passes [dict get $result passes]]
+    incr compared [agreement $name $values $kept]
+    return [dict create device $device values $values stages $stages parameters [llength $all] \
+        compared $compared]
+}
+
+# Parameters of the joint and minimax stages, every one but the thermal voltage
+proc ::lacet::fit::free_parameters {} {
+    return [lrange [::lacet::acm::names] 0 end-1]
 }
 
 proc ::lacet::fit::path {name} {
     return [::lacet::build_dir fits $name.params]
 }
 
-# Fit one device from its sweep file and write its parameter file
-proc ::lacet::fit::device {name} {
-    set started [clock milliseconds]
+proc ::lacet::fit::split_path {name} {
+    return [::lacet::build_dir fits $name.split]
+}
 
+# Read a DEVICE's sweep file and classify its points
+proc ::lacet::fit::load {name} {
     # Take only a DEVICE of the set, so a path never reaches the file names
     ::lacet::devices::select [list $name]
     set sweepPath [::lacet::sweep::path $name]
@@ -224,28 +437,93 @@ proc ::lacet::fit::device {name} {
     if {[dict get $device name] ne $name} {
         ::lacet::fail $sweepPath device "names [dict get $device name], not $name"
     }
-    set classified [::lacet::sweep::classify $device [dict get $sweep points]]
+    return [dict create path $sweepPath device $device \
+        classified [::lacet::sweep::classify $device [dict get $sweep points]]]
+}
+
+# Fit one device from its sweep file and write its parameter file
+proc ::lacet::fit::device {name} {
+    set started [clock milliseconds]
+    set sweep [load $name]
+    set device [dict get $sweep device]
+    set classified [dict get $sweep classified]
+    split_steps $device $classified
     set result [run $device $classified]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    set lines [list "# generated by lacet fit $name from its sweep file, sha256 [::lacet::sha256_file $sweepPath]"]
+    set lines [list "# generated by lacet fit $name from its sweep file, sha256 [::lacet::sha256_file [dict get $sweep path]]"]
     lappend lines "device $name"
     lappend lines "seconds $seconds"
     foreach parameter [::lacet::acm::names] value [dict get $result values] {
         lappend lines [format "parameter %s %.17g" $parameter $value]
     }
     foreach stage [lrange [dict get $result stages] 1 end] {
-        lappend lines [format "stage %s cost %.10g iterations %d reason %s points %d" [dict get $stage name] \
+        set line [format "stage %s cost %.10g iterations %d reason %s points %d" [dict get $stage name] \
             [dict get $stage cost] [dict get $stage iterations] [dict get $stage reason] [dict get $stage points]]
+        if {[dict exists $stage passes]} {
+            append line " passes [dict get $stage passes]"
+        }
+        lappend lines $line
     }
+    lappend lines "agreement currents [dict get $result compared] worst_ulp 0"
     ::lacet::write_atomic [path $name] "[join $lines \n]\n"
     set last [lindex [dict get $result stages] end]
-    ::lacet::progress "$name: fitted in [format %.1f $seconds] s, joint stage ended on [dict get $last reason] after [dict get $last iterations] iterations"
+    ::lacet::progress "$name: fitted in [format %.1f $seconds] s, minimax ended on [dict get $last reason]\
+after [dict get $last passes] passes"
     return [path $name]
 }
 
+# Fit a device again without the transfer curves at two V_S steps, judge it
+# on them and write its split file
+proc ::lacet::fit::split_device {name} {
+    set started [clock milliseconds]
+    set sweep [load $name]
+    set device [dict get $sweep device]
+    set classified [dict get $sweep classified]
+    set judged [dict get [split_steps $device $classified] judged]
+    ::lacet::progress "$name: V_S split, judged on the transfer curves at V_S = [join $judged { and }] V"
+    set split [run $device [without_steps $classified $judged]]
+    set figure [::lacet::figures::held_out [dict get $split values] [judged_steps $classified $judged]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    set lines [list "# generated by lacet split $name from its sweep file, sha256 [::lacet::sha256_file [dict get $sweep path]]"]
+    lappend lines "device $name"
+    lappend lines "seconds $seconds"
+    lassign [dict get $figure worst_at] vg vd vs kind
+    set last [lindex [dict get $split stages] end]
+    lappend lines [format "split worst_pct %.6g median_pct %.6g kind %s vg %.6g vd %.6g vs %.6g points %d reason %s passes %d" \
+        [dict get $figure worst_pct] [dict get $figure median_pct] $kind $vg $vd $vs [dict get $figure above] \
+        [dict get $last reason] [dict get $last passes]]
+    lappend lines "agreement currents [dict get $split compared] worst_ulp 0"
+    ::lacet::write_atomic [split_path $name] "[join $lines \n]\n"
+    ::lacet::progress "$name: V_S split fitted in [format %.1f $seconds] s, worst [format %.2f [dict get $figure worst_pct]] %"
+    return [split_path $name]
+}
+
+# Read a V_S-split file strictly
+proc ::lacet::fit::read_split {path} {
+    return [read $path {device seconds split agreement}]
+}
+
+# Key and value pairs of a line, in a fixed key order, some of them numbers
+proc ::lacet::fit::fields {path number line keys words numeric} {
+    if {[llength $words] != 2 * [llength $keys] || [lmap {key -} $words {set key}] ne $keys} {
+        ::lacet::fail $path "line $number" "unparsable line: $line"
+    }
+    foreach {key value} $words {
+        if {$key in $numeric} {
+            ::lacet::number $path "line $number $key" $value
+        }
+    }
+    return $words
+}
+
 # Read a parameter file strictly
-proc ::lacet::fit::read {path} {
+proc ::lacet::fit::read {path {required {device seconds agreement}}} {
+    set stageKeys {cost iterations reason points}
+    set minimaxKeys {cost iterations reason points passes}
+    set splitKeys {worst_pct median_pct kind vg vd vs points reason passes}
+    set agreementKeys {currents worst_ulp}
     set result [dict create parameters [dict create] stages {}]
     set number 0
     foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
@@ -269,20 +547,40 @@ proc ::lacet::fit::read {path} {
                 dict set result parameters $parameter [::lacet::number $path "line $number $parameter" $value]
             }
             stage {
-                if {[llength $words] != 10} {
-                    ::lacet::fail $path "line $number" "unparsable stage line: $line"
+                set keys [expr {[lindex $words 1] eq "minimax" ? $minimaxKeys : $stageKeys}]
+                set fields [fields $path $number $line $keys [lrange $words 2 end] {cost iterations points passes}]
+                dict lappend result stages [dict create name [lindex $words 1] {*}$fields]
+            }
+            split {
+                dict set result split [fields $path $number $line $splitKeys [lrange $words 1 end] \
+                    {worst_pct median_pct vg vd vs points passes}]
+            }
+            agreement {
+                set agreement [fields $path $number $line $agreementKeys [lrange $words 1 end] \
+                    {currents worst_ulp}]
+                if {[dict get $agreement worst_ulp] != 0} {
+                    ::lacet::fail $path "line $number" "the two evaluators differed: $line"
                 }
-                dict lappend result stages [dict create name [lindex $words 1] {*}[lrange $words 2 end]]
+                dict set result agreement $agreement
             }
             default {
                 ::lacet::fail $path "line $number" "unparsable line: $line"
             }
         }
     }
-    foreach key {device seconds} {
+    foreach key $required {
         if {![dict exists $result $key]} {
             ::lacet::fail $path $key "missing"
         }
+    }
+    if {"split" ni $required && [dict exists $result split]} {
+        ::lacet::fail $path split "a parameter file holds no split line"
+    }
+    if {"split" in $required} {
+        if {[llength [dict get $result stages]] || [dict size [dict get $result parameters]]} {
+            ::lacet::fail $path split "a split file holds no parameter or stage line"
+        }
+        return $result
     }
     if {[llength [dict get $result stages]] == 0} {
         ::lacet::fail $path stage "no stage lines"

@@ -42,23 +42,17 @@ proc ::lacet::lm::check {values count iteration} {
         ::lacet::fail $who "iteration $iteration" \
             "the residual list has [llength $values] values, expected $count"
     }
-    set index 0
-    foreach value $values {
-        incr index
-        if {![string is double -strict $value] || [catch {expr {double($value)}} number]
-                || abs($number) == Inf} {
-            ::lacet::fail $who "iteration $iteration" "residual $index is not a finite number: '$value'"
-        }
-    }
+    cost $values $iteration
     return $values
 }
 
-proc ::lacet::lm::cost {residuals} {
-    set sum 0.0
-    foreach value $residuals {
-        set sum [expr {$sum + $value * $value}]
+# Half the sum of squares, which fails on a value that is not a finite number
+proc ::lacet::lm::cost {residuals {iteration 0}} {
+    variable who
+    if {[catch {lmsolve::cost $residuals} result]} {
+        ::lacet::fail $who "iteration $iteration" [regsub {^lmsolve::cost: } $result ""]
     }
-    return [expr {$sum / 2.0}]
+    return $result
 }
 
 # Clamp a parameter list into its bounds
@@ -77,7 +71,8 @@ proc ::lacet::lm::clamp {parameters bounds} {
 # Build the jacobian by forward differences, stepping backward at an upper bound
 proc ::lacet::lm::jacobian {command parameters residuals bounds relative iteration} {
     set count [llength $residuals]
-    set columns {}
+    set shifted {}
+    set steps {}
     set index 0
     foreach value $parameters {
         set step [expr {max($relative * abs($value), 1e-9)}]
@@ -85,25 +80,11 @@ proc ::lacet::lm::jacobian {command parameters residuals bounds relative iterati
             set step [expr {-$step}]
         }
         set trial [lreplace $parameters $index $index [expr {$value + $step}]]
-        set shifted [residuals $command $trial $count $iteration]
-        set column {}
-        foreach new $shifted old $residuals {
-            lappend column [expr {($new - $old) / $step}]
-        }
-        lappend columns $column
+        lappend shifted [residuals $command $trial $count $iteration]
+        lappend steps $step
         incr index
     }
-
-    # Turn the columns into rows
-    set rows {}
-    for {set row 0} {$row < $count} {incr row} {
-        set line {}
-        foreach column $columns {
-            lappend line [lindex $column $row]
-        }
-        lappend rows $line
-    }
-    return $rows
+    return [lmsolve::differences $shifted $residuals $steps]
 }
 
 proc ::lacet::lm::minimize {residualCommand start args} {
@@ -179,7 +160,7 @@ proc ::lacet::lm::minimize {residualCommand start args} {
         ::lacet::fail $who "iteration 0" "the residual command gave no values"
     }
     check $residuals $count 0
-    set cost [cost $residuals]
+    set cost [cost $residuals 0]
 
     set iteration 0
     set history {}
@@ -200,8 +181,9 @@ proc ::lacet::lm::minimize {residualCommand start args} {
         # Try steps until one lowers the cost
         while 1 {
             if {[catch {lmsolve::step $rows $residuals $lambda} delta options]} {
-                # A rank-deficient jacobian with a small lambda counts as a rejected step
-                if {[lrange [dict get $options -errorcode] 0 1] ne {LMSOLVE SINGULAR}} {
+                # A rank-deficient jacobian with a small lambda, or normal equations that
+                # overflow, count as a rejected step
+                if {[lrange [dict get $options -errorcode] 0 1] ni {{LMSOLVE SINGULAR} {LMSOLVE RANGE}}} {
                     return -options $options $delta
                 }
                 set trial $parameters
@@ -219,7 +201,7 @@ proc ::lacet::lm::minimize {residualCommand start args} {
                     break
                 }
                 set trialResiduals [residuals $residualCommand $trial $count $iteration]
-                set trialCost [cost $trialResiduals]
+                set trialCost [cost $trialResiduals $iteration]
             }
 
             if {$trialCost < $cost} {

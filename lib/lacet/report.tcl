@@ -211,10 +211,30 @@ core, as timed when they ran. The last build took $total s of wall time on the c
 decks that it found in the cache were not run again." "" \
         "## Device sweeps and fits" "" \
         "Each sweep deck loads the kit library once and runs 1810 operating points. The ngspice time is the\
-one recorded in the cache when the deck ran. The fit time is that of the whole staged fit of one device\
-in one process, as written in its parameter file." "" \
-        [table {device "sweep ngspice (s)" "fit (s)" "joint iterations" "joint stop"} $fitRows] "" \
+one recorded in the cache when the deck ran. The fit and the V_S-split fit of a device each ran in a\
+process of its own, and their times are those written in its parameter and split files. CI runs the fits\
+only, and make reports runs the V_S-split fits." "" \
+        [table {device "sweep ngspice (s)" "fit (s)" "V_S-split fit (s)" "joint iterations" "minimax passes"} $fitRows] "" \
         $sweepRows ""] \n]
+}
+
+# Wall times of the fits and the V_S-split fits on two cores, as make timing wrote them
+proc ::lacet::report::two_core_timing {path} {
+    set result [dict create]
+    set number 0
+    foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
+        incr number
+        if {[llength $line] != 2 || [lindex $line 0] ni {fits splits} || [dict exists $result [lindex $line 0]]} {
+            ::lacet::fail $path "line $number" "unparsable line: $line"
+        }
+        dict set result [lindex $line 0] [::lacet::number $path "line $number" [lindex $line 1]]
+    }
+    foreach key {fits splits} {
+        if {![dict exists $result $key]} {
+            ::lacet::fail $path $key "missing, run make timing"
+        }
+    }
+    return $result
 }
 
 # Sweep and fit times of every device, from the cache and the parameter files
@@ -222,6 +242,7 @@ proc ::lacet::report::device_costs {} {
     set rows {}
     set sweepTotal 0.0
     set fitTotal 0.0
+    set ciTotal 0.0
     foreach device [::lacet::devices::set] {
         set name [dict get $device name]
         set sweepPath [::lacet::sweep::path $name]
@@ -231,15 +252,34 @@ proc ::lacet::report::device_costs {} {
         }
         set sweepSeconds [::lacet::runner::seconds $hash]
         set fit [::lacet::fit::read [::lacet::fit::path $name]]
-        set joint [lindex [dict get $fit stages] end]
+        set stages [dict create]
+        foreach stage [dict get $fit stages] {
+            dict set stages [dict get $stage name] $stage
+        }
+        foreach stage {joint minimax} {
+            if {![dict exists $stages $stage]} {
+                ::lacet::fail [::lacet::fit::path $name] stage "no $stage stage"
+            }
+        }
+        set joint [dict get $stages joint]
+        set minimax [dict get $stages minimax]
+        set split [::lacet::fit::read_split [::lacet::fit::split_path $name]]
+        set seconds [expr {[dict get $fit seconds] + [dict get $split seconds]}]
         lappend rows [list $name [format %.1f $sweepSeconds] [format %.1f [dict get $fit seconds]] \
-            [dict get $joint iterations] [dict get $joint reason]]
+            [format %.1f [dict get $split seconds]] \
+            "[dict get $joint iterations] ([dict get $joint reason])" \
+            "[dict get $minimax passes] ([dict get $minimax reason])"]
         set sweepTotal [expr {$sweepTotal + $sweepSeconds}]
-        set fitTotal [expr {$fitTotal + [dict get $fit seconds]}]
+        set fitTotal [expr {$fitTotal + $seconds}]
+        set ciTotal [expr {$ciTotal + [dict get $fit seconds]}]
     }
-    set summary "The [llength $rows] sweep decks took [format %.0f $sweepTotal] s of ngspice time and the fits\
-[format %.0f $fitTotal] s, each on one core, so on 2 cores the two steps need about\
-[format %.1f [expr {($sweepTotal + $fitTotal) / 2.0 / 60.0}]] min."
+    set timing [two_core_timing [::lacet::build_dir fits timing.txt]]
+    set summary "The [llength $rows] sweep decks took [format %.0f $sweepTotal] s of ngspice time, the fits\
+[format %.0f $ciTotal] s and the V_S-split fits [format %.0f [expr {$fitTotal - $ciTotal}]] s, each on one core.\
+On 2 cores the sweeps and fits that CI runs need about [format %.1f [expr {($sweepTotal + $ciTotal) / 2.0 / 60.0}]] min,\
+and make reports adds about [format %.1f [expr {($fitTotal - $ciTotal) / 2.0 / 60.0}]] min. Measured by\
+make timing on cores 0 and 1 with two jobs, the fits took [format %.0f [dict get $timing fits]] s of wall time\
+and the V_S-split fits [format %.0f [dict get $timing splits]] s."
     return [list $summary $rows]
 }
 
@@ -247,6 +287,7 @@ proc ::lacet::report::device_costs {} {
 proc ::lacet::report::devices {figures} {
     set parameterRows {}
     set figureRows {}
+    set splitRows {}
     set stageRows {}
     foreach entry $figures {
         set device [dict get $entry device]
@@ -264,35 +305,71 @@ proc ::lacet::report::devices {figures} {
         set held [dict get $entry held_out]
         set limit [::lacet::figures::limit_pct $device]
         set misses [dict get $entry misses]
-        lappend figureRows [list $name [format %.2f [dict get $held worst_pct]] [format %g $limit] \
+        lassign [dict get $held worst_at] vg vd vs kind
+        set splitFile [::lacet::fit::read_split [::lacet::fit::split_path $name]]
+        set split [dict get $splitFile split]
+        lappend figureRows [list $name [format %.2f [dict get $held worst_pct]] [format %.2f [dict get $held median_pct]] \
+            [format %g $limit] [format "%s, %g, %g, %g" $kind $vg $vd $vs] \
             [format %.3f [dict get $held worst_decades]] [format %.3f [dict get $held median_decades]] \
             [dict get $entry set_aside] [expr {[llength $misses] ? "misses" : "passes"}]]
+        lappend splitRows [list $name [format %.2f [dict get $split worst_pct]] [format %.2f [dict get $split median_pct]] \
+            [format "%s, %g, %g, %g" [dict get $split kind] [dict get $split vg] [dict get $split vd] [dict get $split vs]] \
+            [dict get $split points] "[dict get $split passes] ([dict get $split reason])"]
         set stages {}
         foreach stage [dict get $entry fit stages] {
-            lappend stages "[dict get $stage name] [dict get $stage iterations] ([dict get $stage reason])"
+            set text "[dict get $stage name] [dict get $stage iterations] ([dict get $stage reason])"
+            if {[dict exists $stage passes]} {
+                set text "[dict get $stage name] [dict get $stage passes] passes, [dict get $stage iterations] iterations ([dict get $stage reason])"
+            }
+            lappend stages $text
         }
-        lappend stageRows [list $name [join $stages ", "] [format %.1f [dict get $entry fit seconds]]]
+        lappend stageRows [list $name [llength [::lacet::fit::free_parameters]] [join $stages ", "] \
+            [expr {[dict get $entry fit agreement currents] + [dict get $splitFile agreement currents]}] \
+            [format %.1f [dict get $entry fit seconds]] [format %.1f [dict get $splitFile seconds]]]
     }
     return [join [list \
         "<!-- Generated by lacet report devices; do not edit. -->" \
         "# Device fits" "" \
         "Run: [run_line]." "" \
-        "Every DEVICE of the device set was swept by its own deck and fitted to the ACM model in stages,\
-then jointly, by Levenberg-Marquardt. The figures below are taken on held-out points only (every third\
-point of each curve), which the fit never used. A point is above threshold when its kit drain current\
-is at least 100 nA times W/L. The limit of the held-out worst error is 10 % at the flavour's minimum\
-length and 5 % at 4 um. A DEVICE that misses stands on signoff/pending with its error, and the cells\
-that use it stay out of the ACM library." "" \
+        "Every DEVICE of the device set was swept by its own deck and fitted to the ACM model by\
+Levenberg-Marquardt in stages, then jointly, and last in a minimax stage that lowers the worst training\
+error above threshold. The held-out figures are taken on held-out points only (every third point of each\
+curve), which the fit never used. A point is above threshold when its kit drain current is at least\
+100 nA times W/L. The limit of the held-out worst error is 10 % at the flavour's minimum length and 5 %\
+at 4 um. A DEVICE that misses stands on signoff/pending with its error, and the cells that use it stay\
+out of the ACM library." "" \
         "## Parameters" "" \
         "n is the slope factor at pinch-off for V_S = 0, and m the subthreshold ideality of equation 1." "" \
         [table {DEVICE "V_T0 (V)" "gamma (V^0.5)" "phi (V)" n "I_S (A)" sigma zeta "lambda (1/V)" "theta" m "phi_t (V)"} $parameterRows] "" \
         "## Held-out figures" "" \
-        "Points set aside are those below threshold whose drain and source currents differ by more than 1 %." "" \
-        [table {DEVICE "worst error above threshold (%)" "limit (%)" "worst below (decades)" "median below (decades)" "points set aside" verdict} $figureRows] "" \
+        "The worst point is given by its curve kind and its V_G, V_D and V_S in volts. Below threshold the\
+error is that of log10 of the current. Points set aside are those below threshold whose drain and source\
+currents differ by more than 1 %." "" \
+        [table {DEVICE "worst above (%)" "median above (%)" "limit (%)" "worst at" "worst below (decades)" "median below (decades)" "points set aside" verdict} $figureRows] "" \
+        "## V_S split" "" \
+        "The same fit was run again without the transfer curves at V_S = 0.2 and 0.6 V (scaled by 5/1.8\
+for the 5 V device) and judged on every point above threshold of those curves, held out or not. This\
+shows how the model bends between the V_S steps, which the every-third-point hold-out cannot see. It is\
+a report, not a gate, and its design target is the held-out limit." "" \
+        [table {DEVICE "worst (%)" "median (%)" "worst at" "points judged" "minimax passes"} $splitRows] "" \
         "## Fit stages" "" \
-        "Each stage gives its Levenberg-Marquardt iterations and what ended it: the relative cost change\
-fell below the tolerance, or the count of 200 was reached." "" \
-        [table {DEVICE "stages" "fit time (s)"} $stageRows] ""] \n]
+        [stage_text] "" \
+        [table {DEVICE "free parameters" "stages" "currents compared" "fit time (s)" "V_S-split fit time (s)"} $stageRows] ""] \n]
+}
+
+# What the fit stages of the device fit report did, from the fit's own settings
+proc ::lacet::report::stage_text {} {
+    return "Each stage gives its Levenberg-Marquardt iterations and what ended it: the relative cost change fell\
+below the tolerance, or the count of $::lacet::fit::iterations was reached. The minimax stage raises the\
+relative errors above threshold to a power norm that grows each pass ([join $::lacet::fit::powers {, }]\
+and then the last again), with at most $::lacet::fit::pass_iterations iterations a pass and the points below\
+threshold in a weighted least-squares term beside it. It ends when its worst training error above\
+threshold changes by at most [format %g [expr {100.0 * $::lacet::fit::settle}]] % over\
+$::lacet::fit::settle_passes passes (settled) or after $::lacet::fit::passes passes (count). The fit runs on a\
+C++ copy of the evaluator, and at the start and after every stage of both fits its currents at every kept\
+sweep point are compared with the Tcl evaluator's. The count of currents compared is given, and every one\
+of them was equal to the bit, or the fit would have failed. Each fit ran in a process of its own on one\
+core."
 }
 
 # Signoff configuration of the device figures, one set of rows a device
@@ -353,6 +430,8 @@ proc ::lacet::report::devices_toml {figures} {
     }
     lappend lines {[[fault]]} {name = "plain_abs"} {patch = "tests/faults/plain_abs.patch"} \
         "fails = \"spec:${sample}_continuity_min\"" ""
+    lappend lines {[[fault]]} {name = "sigma_sign_fast"} {patch = "tests/faults/sigma_sign_fast.patch"} \
+        {build = "make -C src/lmsolve"} {command = "tclsh tests/all.tcl acm"} {says = "failed: acm-fast-1"} ""
     return [join $lines \n]
 }
 

@@ -260,6 +260,11 @@ proc ::lacet::sweep::read_lines {path} {
         foreach key [lrange $columns 4 end] value [lrange $fields 4 end] {
             lappend point [::lacet::number $path "$item $key" $value]
         }
+
+        # Refuse a zero drain current, whose log residual would have no gradient
+        if {[lindex $point 7] == 0} {
+            ::lacet::fail $path "$item id" "a drain current of zero, which no swept point carries"
+        }
         lappend points $point
     }
     if {$device eq ""} {

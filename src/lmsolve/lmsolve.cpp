@@ -1,5 +1,7 @@
 // Levenberg-Marquardt step solver
 
+#include "acm.h"
+
 #include <tcl.h>
 
 #include <Eigen/Dense>
@@ -8,6 +10,7 @@
 #include <cmath>
 #include <cstdio>
 #include <string>
+#include <vector>
 
 namespace {
 
@@ -16,8 +19,9 @@ namespace {
 const double minimumReciprocalCondition = 1e-14;
 
 // Set an error that begins with the command name
-int fail(Tcl_Interp *interp, const std::string &message, const char *kind = "INPUT") {
-    std::string text = "lmsolve::step: " + message;
+int fail(Tcl_Interp *interp, const std::string &message, const char *kind = "INPUT",
+         const char *command = "lmsolve::step") {
+    std::string text = std::string(command) + ": " + message;
     Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
     Tcl_SetErrorCode(interp, "LMSOLVE", kind, static_cast<char *>(nullptr));
     return TCL_ERROR;
@@ -152,13 +156,109 @@ int step(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
     return TCL_OK;
 }
 
+// Forward-difference jacobian rows from the residuals at shifted parameters
+int differences(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+    const char *who = "lmsolve::differences";
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "shifted residuals steps");
+        Tcl_SetErrorCode(interp, "LMSOLVE", "USAGE", static_cast<char *>(nullptr));
+        return TCL_ERROR;
+    }
+    int columnCount, rowCount, stepCount;
+    Tcl_Obj **columns, **base, **steps;
+    if (Tcl_ListObjGetElements(nullptr, objv[1], &columnCount, &columns) != TCL_OK
+            || Tcl_ListObjGetElements(nullptr, objv[2], &rowCount, &base) != TCL_OK
+            || Tcl_ListObjGetElements(nullptr, objv[3], &stepCount, &steps) != TCL_OK) {
+        return fail(interp, "an argument is not a list", "INPUT", who);
+    }
+    if (columnCount < 1 || rowCount < 1 || stepCount != columnCount) {
+        return fail(interp, std::to_string(columnCount) + " shifted lists, "
+            + std::to_string(stepCount) + " steps and " + std::to_string(rowCount) + " residuals", "INPUT", who);
+    }
+
+    // Read the base residuals and the steps
+    std::vector<double> residuals(rowCount), sizes(columnCount);
+    for (int row = 0; row < rowCount; ++row) {
+        if (!finite(base[row], residuals[row])) {
+            return fail(interp, notFinite("residual " + std::to_string(row + 1), base[row]), "INPUT", who);
+        }
+    }
+    for (int column = 0; column < columnCount; ++column) {
+        if (!finite(steps[column], sizes[column]) || sizes[column] == 0) {
+            return fail(interp, "step " + std::to_string(column + 1) + " is not a finite non-zero number: "
+                + Tcl_GetString(steps[column]), "INPUT", who);
+        }
+    }
+
+    // Difference each shifted list against the base
+    Eigen::MatrixXd jacobian(rowCount, columnCount);
+    for (int column = 0; column < columnCount; ++column) {
+        int count;
+        Tcl_Obj **values;
+        if (Tcl_ListObjGetElements(nullptr, columns[column], &count, &values) != TCL_OK || count != rowCount) {
+            return fail(interp, "shifted list " + std::to_string(column + 1) + " does not hold "
+                + std::to_string(rowCount) + " values", "INPUT", who);
+        }
+        for (int row = 0; row < rowCount; ++row) {
+            double value;
+            if (!finite(values[row], value)) {
+                return fail(interp, notFinite("shifted list " + std::to_string(column + 1) + " value "
+                    + std::to_string(row + 1), values[row]), "INPUT", who);
+            }
+            jacobian(row, column) = (value - residuals[row]) / sizes[column];
+        }
+    }
+
+    Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+    for (int row = 0; row < rowCount; ++row) {
+        Tcl_Obj *line = Tcl_NewListObj(0, nullptr);
+        for (int column = 0; column < columnCount; ++column) {
+            Tcl_ListObjAppendElement(nullptr, line, Tcl_NewDoubleObj(jacobian(row, column)));
+        }
+        Tcl_ListObjAppendElement(nullptr, result, line);
+    }
+    Tcl_SetObjResult(interp, result);
+    return TCL_OK;
+}
+
+// Half the sum of squares of a residual list, each value checked
+int cost(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+    const char *who = "lmsolve::cost";
+    if (objc != 2) {
+        Tcl_WrongNumArgs(interp, 1, objv, "residuals");
+        Tcl_SetErrorCode(interp, "LMSOLVE", "USAGE", static_cast<char *>(nullptr));
+        return TCL_ERROR;
+    }
+    int count;
+    Tcl_Obj **values;
+    if (Tcl_ListObjGetElements(nullptr, objv[1], &count, &values) != TCL_OK) {
+        return fail(interp, "the residuals are not a list", "INPUT", who);
+    }
+    double sum = 0.0;
+    for (int index = 0; index < count; ++index) {
+        double value;
+        if (!finite(values[index], value)) {
+            return fail(interp, "residual " + std::to_string(index + 1) + " is not a finite number: '"
+                + Tcl_GetString(values[index]) + "'", "INPUT", who);
+        }
+        sum += value * value;
+    }
+    Tcl_SetObjResult(interp, Tcl_NewDoubleObj(sum / 2.0));
+    return TCL_OK;
+}
+
 }  // namespace
 
 extern "C" int Lmsolve_Init(Tcl_Interp *interp) {
     if (Tcl_InitStubs(interp, "8.6", 0) == nullptr) {
         return TCL_ERROR;
     }
-    if (Tcl_CreateObjCommand(interp, "::lmsolve::step", step, nullptr, nullptr) == nullptr) {
+    if (Tcl_CreateObjCommand(interp, "::lmsolve::step", step, nullptr, nullptr) == nullptr
+            || Tcl_CreateObjCommand(interp, "::lmsolve::differences", differences, nullptr, nullptr) == nullptr
+            || Tcl_CreateObjCommand(interp, "::lmsolve::cost", cost, nullptr, nullptr) == nullptr) {
+        return TCL_ERROR;
+    }
+    if (acmInit(interp) != TCL_OK) {
         return TCL_ERROR;
     }
     return Tcl_PkgProvide(interp, "lmsolve", "0.1");

@@ -11,7 +11,7 @@ This release holds the first two build steps: the deck runner with its cache and
 | `make` | runs the flow on the built-in cell and device sets, writes build/lib/kit/tt.lib, the sweeps in build/sweeps/ and the fitted parameter sets in build/fits/ |
 | `make check` | runs the unit tests, `signoff run signoff/lacet_kit.toml` and `signoff run signoff/lacet_devices.toml` |
 
-Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++). Other targets are `make views`, which copies the built library into views/kit_tt.lib, and `make reports`, which regenerates doc/reports/.
+Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++). Other targets are `make views`, which copies the built library into views/kit_tt.lib, and `make reports`, which runs the V_S-split fits and regenerates doc/reports/.
 
 `make check` is the test command. Its unit-test runner prints `N passed, N failed` as its last line, and a test that is known to fail is listed in tests/misses.txt with its reason.
 
@@ -43,11 +43,15 @@ The cache does not check the ngspice binary itself beyond its version line, and 
 
 A DEVICE is one flavour at one length, width and temperature, named like `nfet_01v8_l0p15_w0p65_t25`. The datasheet group holds the five flavours at their minimum length and at 4 um with W = 1 um and 27 C, and the cell group holds every width and length that the eight cells use, at 25 C. Each DEVICE gets one deck that loads the kit library once and runs 1810 operating points in four sweeps (transfer curves in the linear region and in saturation at five source voltages, and output curves forward and reverse at five gate voltages). A p-channel device is swept with every node voltage negated, and its sweep file is written in the n-channel convention.
 
-The evaluator in lib/lacet/acm.tcl follows "Advanced Compact Model for Short-Channel MOS Transistors": equation 1 solved for the source and drain charges, DIBL through sigma (equation 2), velocity saturation in equation 4a with a smooth function in place of |Q'_F - Q'_R|, and the saturation charge of equation 6 applied to each end by a smooth maximum, so the current is exactly odd in V_DS. Equation 1 carries a subthreshold ideality m (1 in the paper), and the mobility falls with the mean channel charge. The fit is staged and then joint, by Levenberg-Marquardt with the step solved by the lmsolve extension (src/lmsolve/, built by `make` against Eigen). Every third point of each curve is held out of the fit and only judges it. Below threshold a point counts only when its drain and source currents agree within 1 %.
+The evaluator in lib/lacet/acm.tcl follows "Advanced Compact Model for Short-Channel MOS Transistors": equation 1 solved for the source and drain charges, DIBL through sigma (equation 2), velocity saturation in equation 4a with a smooth function in place of |Q'_F - Q'_R|, and the saturation charge of equation 6 applied to each end by a smooth maximum, so the current is exactly odd in V_DS. Equation 1 carries a subthreshold ideality m (1 in the paper), and the mobility falls with the mean channel charge. The fit is staged and then joint, by Levenberg-Marquardt with the step solved by the lmsolve extension (src/lmsolve/, built by `make` against Eigen), and it ends in a minimax stage, because the gated figure is the worst held-out point. That stage raises the relative errors to a power norm that grows each pass (4, 8 and so on to 256), on the points above threshold and those below it down to half the threshold, and then fits the other points below threshold with those held within 0.1 % of the worst. Every third point of each curve is held out of the fit and only judges it. Below threshold a point counts only when its drain and source currents agree within 1 %, and its log error is weighted by |I|/I_threshold, at least 0.1.
+
+The fit runs on a C++ copy of the evaluator's current in the lmsolve extension, which also holds the residual formula, the cost and the Jacobian differences, because the Tcl evaluator made one fit take minutes. At the start and after every stage the copy's current at every kept sweep point must equal the Tcl evaluator's to the bit, or the fit fails, and the parameter file gives the count compared. Every figure is taken on the Tcl evaluator.
+
+The V_S-split figure fits each DEVICE again without the transfer curves at V_S = 0.2 and 0.6 V (scaled for 5 V) and judges it on every point above threshold of those curves. It shows how the model bends between the V_S steps, which the every-third-point hold-out cannot see, and it is reported, not gated. `tclsh bin/lacet split DEVICE` writes build/fits/DEVICE.split, and only `make reports` runs it, to keep CI inside its time budget.
 
 The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plus and minus V_X/2). Oddness is read at V_G = VDD and VDD/2. The continuity ratio is read at the gate voltages that put the midpoint at q = 10 and 30, with the step h set from delta and held below an eighth of phi_t and of the saturation voltage, because in weak inversion the ratio says nothing of the smoothing. The treetop peaks are searched from V_G = V_S to V_S + VDD, and a peak on the edge of its search fails.
 
-`tclsh bin/lacet bench devices` prints every device figure and then the worst of each symmetry and treetop figure over the whole device set, and it fails without printing when any DEVICE lacks a figure, and doc/reports/device-fit.md lists the parameters, the held-out errors and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
+`tclsh bin/lacet bench devices` prints every device figure and then the worst of each symmetry and treetop figure over the whole device set, and it fails without printing when any DEVICE lacks a figure, and doc/reports/device-fit.md lists the parameters, the held-out errors, the V_S-split figures and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
 
 ## Figures
 
@@ -60,6 +64,7 @@ The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plu
 | held-out worst current error above threshold | 5 % at 4 um, 10 % at minimum length | held_out spec rows in signoff/lacet_devices.toml |
 | symmetry: oddness, continuity ratio | 1e-9, 3 to 5 | oddness and continuity spec rows, per DEVICE and as set_ rows over the device set |
 | treetop: peak g_m/I_D at V_S = 0 to 1 V | rises at every step, below 1/phi_t | treetop spec rows, per DEVICE and as set_ rows |
+| V_S split: worst error on the curves at V_S = 0.2 and 0.6 V of a fit without them | reported, design target the held-out limit | doc/reports/device-fit.md |
 
 The measured figures are in doc/reports/kit.md, and the unit costs of the runs are in doc/reports/budget.md. Both are generated by `lacet report`, which names the run that made them.
 
@@ -69,7 +74,7 @@ The measured figures are in doc/reports/kit.md, and the unit costs of the runs a
 |---|---|
 | bin/lacet | command-line entry |
 | lib/lacet/ | the Tcl package, one file per stage |
-| src/lmsolve/ | the C++ extension that solves the Levenberg-Marquardt step with Eigen |
+| src/lmsolve/ | the C++ extension: the Levenberg-Marquardt step solved with Eigen, and the fit's copy of the ACM current with its residuals and cost |
 | decks/ | SPICE deck templates |
 | signoff/ | signoff configurations, their locked limits, and the pending list |
 | tests/ | tcltest files, their cases, and the planted faults in tests/faults/ |
