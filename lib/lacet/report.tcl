@@ -5,9 +5,11 @@ namespace eval ::lacet::report {
     variable accuracy {arcs reference unseen path_error held_out median}
 }
 
+# Commit, time and machine of a run; the generated reports themselves do not count as changes
 proc ::lacet::report::run_line {} {
     if {[catch {exec git -C [::lacet::root] rev-parse --short HEAD} commit]
-            || [catch {exec git -C [::lacet::root] status --porcelain --untracked-files=no} status]} {
+            || [catch {exec git -C [::lacet::root] status --porcelain --untracked-files=no -- . \
+                    :!doc/reports :!signoff/lacet_devices.toml} status]} {
         ::lacet::fail [::lacet::root] git "cannot name the commit of this run"
     }
     set dirty [expr {$status ne "" ? " with uncommitted changes" : ""}]
