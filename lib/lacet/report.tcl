@@ -311,7 +311,7 @@ proc ::lacet::report::devices {figures} {
         set splitFile [::lacet::fit::read_split [::lacet::fit::split_path $name]]
         set split [dict get $splitFile split]
         lappend figureRows [list $name [format %.2f [dict get $held worst_pct]] [format %.2f [dict get $held median_pct]] \
-            [format %g $limit] [format "%s, %g, %g, %g" $kind $vg $vd $vs] \
+            [format %g $limit] [format %.2f [dict get $split worst_pct]] [format "%s, %g, %g, %g" $kind $vg $vd $vs] \
             [format %.3f [dict get $held worst_decades]] [format %.3f [dict get $held median_decades]] \
             [dict get $entry set_aside] [expr {[llength $misses] ? "misses" : "passes"}]]
         lappend splitRows [list $name [format %.2f [dict get $split worst_pct]] [format %.2f [dict get $split median_pct]] \
@@ -344,10 +344,10 @@ out of the ACM library." "" \
         "n is the slope factor at pinch-off for V_S = 0, and m the subthreshold ideality of equation 1." "" \
         [table {DEVICE "V_T0 (V)" "gamma (V^0.5)" "phi (V)" n "I_S (A)" sigma zeta "lambda (1/V)" "theta" m "phi_t (V)"} $parameterRows] "" \
         "## Held-out figures" "" \
-        "The worst point is given by its curve kind and its V_G, V_D and V_S in volts. Below threshold the\
-error is that of log10 of the current. Points set aside are those below threshold whose drain and source\
+        "The worst point is given by its curve kind and its V_G, V_D and V_S in volts. The V_S-split worst of\
+the next section stands beside it. Below threshold the error is that of log10 of the current. Points set aside are those below threshold whose drain and source\
 currents differ by more than 1 %." "" \
-        [table {DEVICE "worst above (%)" "median above (%)" "limit (%)" "worst at" "worst below (decades)" "median below (decades)" "points set aside" verdict} $figureRows] "" \
+        [table {DEVICE "worst above (%)" "median above (%)" "limit (%)" "V_S split worst (%)" "worst at" "worst below (decades)" "median below (decades)" "points set aside" verdict} $figureRows] "" \
         "## V_S split" "" \
         "The same fit was run again without the transfer curves at V_S = 0.2 and 0.6 V (scaled by 5/1.8\
 for the 5 V device) and judged on every point above threshold of those curves, held out or not. This\
