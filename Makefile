@@ -27,7 +27,7 @@ devices: sweeps lmsolve
 	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
 	$(MAKE) --no-print-directory -j$(JOBS) $$(printf 'build/fits/%s.params ' $$names)
 
-build/fits/%.params: build/sweeps/%.tsv lib/lacet/acm.tcl lib/lacet/fit.tcl lib/lacet/lm.tcl build/lmsolve/liblmsolve.so
+build/fits/%.params: build/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
 	$(TCLSH) bin/lacet fit $*
 
 # Fit each device again for its V_S-split figure, which only the report needs
@@ -35,7 +35,7 @@ splits: sweeps lmsolve
 	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
 	$(MAKE) --no-print-directory -j$(JOBS) $$(printf 'build/fits/%s.split ' $$names)
 
-build/fits/%.split: build/sweeps/%.tsv lib/lacet/acm.tcl lib/lacet/fit.tcl lib/lacet/lm.tcl build/lmsolve/liblmsolve.so
+build/fits/%.split: build/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
 	$(TCLSH) bin/lacet split $*
 
 # Copy the built library into the committed sample

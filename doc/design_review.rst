@@ -43,7 +43,7 @@ Findings of the review
        capacitance. The convention is checked at one point against signoff's
        arcs item and against OpenSTA timing ebufn_2 into inv_1.
      - Not built yet: build step 5, with the ebufn_2 views (load-convention
-       test). The subtraction is in lib/lacet/char.tcl, but nor3_1 and buf_8
+       test). The subtraction is in lib/lacet/cell/char.tcl, but nor3_1 and buf_8
        have no output capacitance, so it is not exercised yet.
    * - R3
      - When the nfet_01v8 W = 0.42 um fit misses, ebufn_2 leaves the ACM
@@ -58,7 +58,7 @@ Findings of the review
      - Not built yet: build steps 5 and 6 (test that removes one cell from a
        library and runs the chain and the mapping). The nor3_1 to buf_8
        chain is already written from the library's cell list in
-       lib/lacet/path.tcl.
+       lib/lacet/cell/path.tcl.
    * - R4
      - With the first kit views built, the unseen-point and timed-path
        figures would stand on the pending list for six build steps while CI
@@ -78,7 +78,7 @@ Findings of the review
      - medium
      - The temperature is part of the DEVICE name
        (for example ``nfet_01v8_l0p15_w0p65_t25``).
-     - tests/devices.test (naming round trip, the two names of the R5
+     - tests/device/devices.test (naming round trip, the two names of the R5
        pair, the cell group derived from the eight cells), and the sweep
        file list printed by ``lacet build sweeps``.
    * - R6
@@ -91,7 +91,7 @@ Findings of the review
      - A point counts only when its drain and source currents agree within
        1 %, and the number set aside is printed per curve. S3 limits this
        test to points below threshold.
-     - tests/sweep.test on the recorded curve
+     - tests/device/sweep.test on the recorded curve
        tests/cases/sweep/nfet_01v8_vs0p8_linear.tsv (the project's own run,
        so it is a case, not a fixture). The filter sets aside 65 of its 91
        points: the flat 0.860 pA drain and 0.810 pA source currents up to
@@ -106,7 +106,7 @@ Findings of the review
        sigma/n (V_D + V_S) with n near 1.3. The symmetry and treetop figures
        are computed on the Tcl evaluator.
      - The [[fault]] entries sigma_sign, qa_term_dropped and n_forced_to_one
-       in signoff/lacet_devices.toml run tests/acm.test, whose
+       in signoff/lacet_devices.toml run tests/device/acm.test, whose
        acm-dibl-shift test holds the shift to the hand value with n = 1.284.
        The symmetry and treetop figures are computed on the Tcl evaluator by
        ``lacet bench devices``. The agreement with the OSDI model is build
@@ -120,7 +120,7 @@ Findings of the review
      - One symmetric expression for the saturation bound, I(0) in the
        oddness figure, h set at each bias from delta, and a ratio window of
        3 to 5, all in Tcl doubles.
-     - tests/figures.test figures-continuity-1 to 3 (the smooth model in
+     - tests/device/figures.test figures-continuity-1 to 3 (the smooth model in
        the window, plain abs() near 1, h from 10 delta below 2) and
        figures-odd-1 to 3, and the plain_abs [[fault]] entry, which the
        continuity spec row catches. D1 caps h further.
@@ -152,8 +152,8 @@ Findings of the review
      - high
      - An interval is bisected at most three times, and only in the axis
        whose edge midpoints miss.
-     - The refinement in lib/lacet/char.tcl (``lacet::char::run_chains``
-       through ``lacet::table::plan``), with tests/table.test table-plan-1 to
+     - The refinement in lib/lacet/cell/char.tcl (``lacet::char::run_chains``
+       through ``lacet::table::plan``), with tests/cell/table.test table-plan-1 to
        table-plan-9. The final centres are judged by the unseen-point spec
        rows in signoff/lacet_kit.toml.
    * - R12
@@ -164,7 +164,7 @@ Findings of the review
      - The thermal voltage is written into each parameter set, and the
        evaluator and the Verilog-A model both use it.
      - The thermal voltage is a parameter of every set
-       (``lacet::fit::thermal``, tests/fit.test fit-thermal-1). The
+       (``lacet::fit::thermal``, tests/device/fit.test fit-thermal-1). The
        agreement test at a 1 pA point is build step 3.
    * - R13
      - Refined chains of up to 200 points at 0.09 to 0.2 s each, with 3 s
@@ -233,7 +233,7 @@ calculation. S3 was measured on the sweeps of build step 2.
      - For build step 2, the 1 % agreement test applies only below the
        constant-current threshold, and every held-out point above it stays
        in the worst-error figure.
-     - ``lacet::sweep::classify``, with the tests/sweep.test case of an
+     - ``lacet::sweep::classify``, with the tests/device/sweep.test case of an
        above-threshold point with a 3 % mismatch that stays kept. Measured on
        nfet_g5v0d10v5 at L = 0.5 um and V_D = 5 V: the drain and source
        currents differ by 10.6 % at V_G = 0.667 V and by 4.0 % near 2 V,
@@ -268,7 +268,7 @@ of that reading.
      - high
      - h is also held to an eighth of phi_t and of the saturation voltage
        at V_X = 0. Plain abs() still scores about 1 at V_G = VDD.
-     - tests/figures.test figures-continuity-1. M1 then moved the biases
+     - tests/device/figures.test figures-continuity-1. M1 then moved the biases
        to fixed charge levels.
    * - D2
      - With the fitted V_T0, gamma and phi of the short devices, the closed
@@ -277,7 +277,7 @@ of that reading.
      - high
      - V_G' passes through a softplus of width 4 phi_t, so V_P0 stays above
        -phi and rises with V_G.
-     - tests/acm.test acm-pinchoff-1.
+     - tests/device/acm.test acm-pinchoff-1.
    * - D3
      - The saturation charge of equation 6 written as a difference cancels
        at long L and in weak inversion (zeta = 0.002, q = 1e-20) and can
@@ -285,7 +285,7 @@ of that reading.
      - high
      - Equation 6 is evaluated as the exact quotient
        q (q + 2)/(1/zeta + q + 1 + sqrt(...)).
-     - tests/acm.test acm-saturation-1.
+     - tests/device/acm.test acm-saturation-1.
    * - D4
      - On nfet_g5v0d10v5 at V_D = 5 V, impact ionisation keeps I_B/I_D near
        10.7 % below threshold, so the 1 % filter sets aside every
@@ -302,7 +302,7 @@ of that reading.
        leaves 3 to 6 % of error from the form alone.
      - medium
      - zeta_eq = zeta (mu/mu0)(L/L_eq), also in the saturation voltage.
-     - tests/acm.test acm-current-saturation (hand value with theta = 0.2).
+     - tests/device/acm.test acm-current-saturation (hand value with theta = 0.2).
 
 Review of the model changes
 ---------------------------
@@ -343,7 +343,7 @@ paper's.
      - The two biases are set by inversion level, q = 10 and 30 at the
        Gummel midpoint, and may lie above VDD. Oddness stays at V_G = VDD
        and VDD/2.
-     - tests/figures.test figures-continuity-4 to 7. Every DEVICE scores
+     - tests/device/figures.test figures-continuity-4 to 7. Every DEVICE scores
        3.73 to 3.75 in the run of the device fit report.
    * - M2
      - The treetop search stopped at V_G = VDD, so with V_T0 = 1.1 and
@@ -352,14 +352,14 @@ paper's.
      - medium
      - V_G is searched from V_S to V_S + VDD, and a peak on the edge of its
        search fails the treetop_edges row.
-     - tests/figures.test figures-treetop-5 and 6, figures-limit-4.
+     - tests/device/figures.test figures-treetop-5 and 6, figures-limit-4.
    * - M3
      - With m = 0.8 and gamma = 0.4 the treetop peak reaches 1.081/phi_t.
        With m > 1 the tops approach 1/(m phi_t), not 1/phi_t.
      - medium
      - m is bounded to 1..3, and the highest peak is judged against
        1/(m phi_t).
-     - tests/figures.test figures-treetop-1 and figures-limit-4, the
+     - tests/device/figures.test figures-treetop-1 and figures-limit-4, the
        treetop_peak rows.
    * - M4
      - With m in equation 1 the weak-inversion V_DS dependence becomes
@@ -381,7 +381,7 @@ paper's.
        charge-dependent mobility moved I_D by 14.7 % at V_G = V_D = 1.8 V.
      - medium
      - zeta_eq = zeta (mu/mu0)(L/L_eq), as in D5.
-     - tests/acm.test acm-current-saturation.
+     - tests/device/acm.test acm-current-saturation.
 
 Probe of the runner and inputs
 ------------------------------
@@ -445,14 +445,14 @@ copy with the mutant in place and fail there.
        device line, and ``fit ../other/x`` wrote outside build/fits/.
      - medium
      - NAME must be a DEVICE of the set, and the sweep file must name it.
-     - tests/fit.test fit-device-1 to 3, tests/cli.test cli-2.1.
+     - tests/device/fit.test fit-device-1 to 3, tests/cli.test cli-2.1.
    * - P6
      - ``1e999`` was read as Inf and written as -inf into a sweep file, and
        ``0x10`` was read as 16.
      - medium
      - Only decimal floating-point numbers with a finite value are read,
        and they are read with scan, so 010 is ten.
-     - tests/runner.test runner-2.13 and 2.14, tests/sweep.test
+     - tests/runner.test runner-2.13 and 2.14, tests/device/sweep.test
        sweep-4.6 and 4.7.
    * - P7
      - A full disk named a channel (``error writing "file4"``), a killed
@@ -472,7 +472,7 @@ copy with the mutant in place and fail there.
        with the set_ rows beside the per-DEVICE rows, and fails when a
        DEVICE lacks a figure. The kit's unseen-point and path rows now
        come from the locked limits.
-     - tests/devreport.test devreport-set-1.1 to 6 and devreport-toml-4.
+     - tests/device/devreport.test devreport-set-1.1 to 6 and devreport-toml-4.
    * - P9
      - Three mutants survived the unit tests: min() for max() in the
        treetop peak, ``columns + 1`` as the last slew_edge column, and the
@@ -481,8 +481,8 @@ copy with the mutant in place and fail there.
      - One test each. A ``>=`` for ``>`` in the peak search also survives
        and is left, because it only changes which of two equal grid points
        starts the refinement.
-     - tests/figures.test figures-peak-2 and figures-treetop-7,
-       tests/table.test table-grid-1 and 2.
+     - tests/device/figures.test figures-peak-2 and figures-treetop-7,
+       tests/cell/table.test table-grid-1 and 2.
 
 The fit on a copy of the evaluator
 ----------------------------------
@@ -519,7 +519,7 @@ other, and the section after the table says how they were settled.
        both fits, on every kept sweep point. A planted fault patches the C++
        copy, and signoff rebuilds the extension in its copy of the project.
        acm.cpp and lmsolve.cpp build as separate objects.
-     - tests/acm.test acm-fast-1, [[fault]] sigma_sign_fast in
+     - tests/device/acm.test acm-fast-1, [[fault]] sigma_sign_fast in
        signoff/lacet_devices.toml.
    * - C2
      - A tolerance of 1e-12 admits drift that changes the fit. With
@@ -532,7 +532,7 @@ other, and the section after the table says how they were settled.
        one process, and the copy is compiled with -ffp-contract=off. The
        count of currents compared is written into the parameter file and
        the device fit report.
-     - tests/fit.test fit-agreement-1 to 6 (one ulp off fails, the larger
+     - tests/device/fit.test fit-agreement-1 to 6 (one ulp off fails, the larger
        of two differences named in both orders, lists of unequal length,
        a non-number, signed zeros).
    * - C3
@@ -541,7 +541,7 @@ other, and the section after the table says how they were settled.
      - medium
      - The comparison takes the two current lists and names the DEVICE and
        the point of the largest difference.
-     - tests/fit.test fit-agreement-2 to 5.
+     - tests/device/fit.test fit-agreement-2 to 5.
    * - C4
      - The move of model arithmetic into C++ was recorded nowhere.
      - low
@@ -564,7 +564,7 @@ other, and the section after the table says how they were settled.
        ends within 0.1 % of phi = 1.2. A two-phase stage (power norm alone,
        then the points below threshold inside a band) was built and then
        dropped under B2.
-     - tests/fit.test fit-minimax-3, 8 and 9.
+     - tests/device/fit.test fit-minimax-3, 8 and 9.
    * - A2
      - Most minimax stages ended on their pass count while the worst was
        still falling, because the subthreshold term pulled against it, so
@@ -573,7 +573,7 @@ other, and the section after the table says how they were settled.
      - With the fix of A1 the worst settles, by the rule of 0.1 % over five
        passes, on 13 of the 15 DEVICEs within 20 passes. The report gives
        the passes and the stop reason of every stage.
-     - tests/fit.test fit-minimax-4, 5 and 10, fit-settled-1, and the stop
+     - tests/device/fit.test fit-minimax-4, 5 and 10, fit-settled-1, and the stop
        reasons in the device fit report.
    * - A3
      - A raised residual overflowed at 256 times its level and power 256,
@@ -583,7 +583,7 @@ other, and the section after the table says how they were settled.
      - A raised residual is capped at 1e100, so such a trial step is
        rejected. The level has a floor of 1e-4. Normal equations that
        overflow (LMSOLVE RANGE) count as a rejected step.
-     - tests/fit.test fit-residual-5.
+     - tests/device/fit.test fit-residual-5.
    * - A4
      - With the residuals in C++ one DEVICE still took 44 to 108 s with
        the split, because the Tcl finite check of each residual list cost
@@ -594,14 +594,14 @@ other, and the section after the table says how they were settled.
        forms the Jacobian rows. The V_S-split fits moved to make reports
        (``lacet split DEVICE``). The measured times are in the budget
        report.
-     - tests/lm.test lm-differences-1, 2 and bad input, lm-minimize-bad-1
+     - tests/device/lm.test lm-differences-1, 2 and bad input, lm-minimize-bad-1
        and 2.
    * - A5
      - A sweep point with a drain current of zero would enter the fit as a
        constant residual with no gradient.
      - medium
      - A sweep file with a zero drain current fails, naming file and line.
-     - tests/sweep.test, the case "a drain current of zero".
+     - tests/device/sweep.test, the case "a drain current of zero".
    * - B1
      - A band of points below threshold down to half of it, let into the
        power norm by their relative error, broke the rule that the minimax
@@ -611,7 +611,7 @@ other, and the section after the table says how they were settled.
      - high
      - The band is gone. The minimax runs over the points above threshold
        only, and the points below are in the least-squares term beside it.
-     - tests/fit.test fit-minimax-8 (the far point at weight 0.1, 0.5 and
+     - tests/device/fit.test fit-minimax-8 (the far point at weight 0.1, 0.5 and
        0.99 leaves the line at 0.800, 0.200).
    * - B2
      - The second phase of the two-phase stage did nothing. Its band was
@@ -621,7 +621,7 @@ other, and the section after the table says how they were settled.
      - high
      - The two-phase stage was replaced by the single power norm with the
        least-squares term beside it (row A1).
-     - tests/fit.test fit-minimax-9.
+     - tests/device/fit.test fit-minimax-9.
    * - B3
      - Nine mutants survived the suite: three in the settle rule, the
        best-pass choice, the acceptance of phase two, the kind list of the
@@ -632,14 +632,14 @@ other, and the section after the table says how they were settled.
        sweep without one linear curve. The band code is gone with B2. A
        change of ``<=`` to ``<`` in the settle rule still survives, because
        it only matters when a change is exactly 0.1 %.
-     - tests/fit.test fit-settled-1, fit-minimax-10, fit-split-6.
+     - tests/device/fit.test fit-settled-1, fit-minimax-10, fit-split-6.
    * - B4
      - The report said the stage ended after 12 passes while fit.tcl set
        20, and the committed signoff configuration lacked the new fault.
      - medium
      - The stage text is built from the fit's own settings, and the
        configuration is regenerated with the report.
-     - tests/devreport.test devreport-stages-1 and devreport-toml-3.
+     - tests/device/devreport.test devreport-stages-1 and devreport-toml-3.
    * - B5
      - The two-core time was the sum of one-core times over two, from fits
        that ran eight side by side.

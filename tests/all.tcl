@@ -23,8 +23,22 @@ set passed 0
 set failed 0
 set skipped 0
 set failedNames {}
-foreach file [lsort [glob -directory $here $pattern.test]] {
-    set name [file tail $file]
+# Find every test file in the tree, so a file that moves stays in the count
+proc test_files {folder pattern} {
+    set files [glob -nocomplain -directory $folder -types f $pattern.test]
+    foreach child [glob -nocomplain -directory $folder -types d *] {
+        lappend files {*}[test_files $child $pattern]
+    }
+    return $files
+}
+set files [lsort [test_files $here $pattern]]
+if {![llength $files]} {
+    puts "no test file matches '$pattern'"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+foreach file $files {
+    set name [string range $file [string length $here/] end]
     puts "== $name"
     flush stdout
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
@@ -67,6 +81,7 @@ if {$pattern eq "*"} {
     }
 }
 set failed [expr {$failed - $listed}]
+puts "test files run: [llength $files]"
 puts "listed misses: $listed, skipped: $skipped"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

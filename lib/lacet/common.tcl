@@ -112,3 +112,31 @@ proc ::lacet::number {file item value} {
     }
     return $number
 }
+
+# Integers from 0 below a count
+proc ::lacet::iota {count} {
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend values $k
+    }
+    return $values
+}
+
+# Rise or fall, the word of an edge
+proc ::lacet::edge_word {edge} {
+    return [expr {[string match rise* $edge] ? "rise" : "fall"}]
+}
+
+# Thresholds in volts for one edge
+proc ::lacet::levels {header edge} {
+    set vdd [dict get $header vdd]
+    set word [::lacet::edge_word $edge]
+    set lower [dict get $header slew_lower_threshold_pct_$word]
+    set upper [dict get $header slew_upper_threshold_pct_$word]
+    return [dict create \
+        input [expr {$vdd * [dict get $header input_threshold_pct_$word] / 100.0}] \
+        output [expr {$vdd * [dict get $header output_threshold_pct_$word] / 100.0}] \
+        lower [expr {$vdd * $lower / 100.0}] \
+        upper [expr {$vdd * $upper / 100.0}] \
+        span [expr {($upper - $lower) / 100.0}]]
+}

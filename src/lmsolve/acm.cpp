@@ -9,7 +9,7 @@
 #include <vector>
 
 // Each function below follows the procedure of the same name in
-// lib/lacet/acm.tcl, with the same constants and order of operations, so the
+// lib/lacet/device/acm.tcl, with the same constants and order of operations, so the
 // two round alike. Tcl fails on a NaN, so every point is checked for one.
 
 namespace {

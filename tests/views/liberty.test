@@ -52,7 +52,7 @@ test liberty-1.1 {a falling output chain is written as cell_fall, a rising one a
     set chains [lacet::char::chains $data]
     set result {}
     foreach chain [lrange $chains 0 1] {
-        set kind cell_[lacet::char::edge_word [dict get $chain output]]
+        set kind cell_[lacet::edge_word [dict get $chain output]]
         lappend result [dict get $chain related_pin] [dict get $chain output] \
             [lindex [regexp -inline {values\("([0-9.]+)} [group_text $text A $kind]] 1]
     }

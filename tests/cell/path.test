@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 package require lacet
 
-set here [file dirname [file normalize [info script]]]
+set here [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $here cases path]
 
 puts "OpenSTA arrivals against a hand calculation"

@@ -1,7 +1,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 package require lacet
-source [file join [file dirname [file normalize [info script]]] faults series_pfet.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] faults series_pfet.tcl]
 
 # Keep the test runs apart from the flow's build folder
 set ::env(LACET_BUILD) [makeDirectory lacet-char-build]

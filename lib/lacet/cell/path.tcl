@@ -104,8 +104,8 @@ proc ::lacet::path::spice_decks {stages header slew load} {
     set decks {}
     foreach input {rise fall} {
         set output [output_edge $stages $input]
-        set in [::lacet::char::levels $header $input]
-        set out [::lacet::char::levels $header $output]
+        set in [::lacet::levels $header $input]
+        set out [::lacet::levels $header $output]
         set full [expr {$slew * 1e-9 * $derate / [dict get $in span]}]
         set stop [expr {20e-12 + 4 * $full + 40e3 * $load * 1e-12 + 2e-9}]
         set settled [expr {$output eq "rise" ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 package require lacet
 
-set here [file dirname [file normalize [info script]]]
+set here [file dirname [file dirname [file normalize [info script]]]]
 
 # One parameter set for every hand calculation below
 set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
@@ -17,14 +17,14 @@ proc near {value expected relative} {
 proc patched {patch script} {
     set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lacet-acm-[pid]]
     file delete -force $scratch
-    file mkdir [file join $scratch lib lacet]
-    file copy [file join $::here .. lib lacet acm.tcl] [file join $scratch lib lacet acm.tcl]
+    file mkdir [file join $scratch lib lacet device]
+    file copy [file join $::here .. lib lacet device acm.tcl] [file join $scratch lib lacet device acm.tcl]
     exec patch -s -d $scratch -p1 -i [file join $::here faults $patch]
     set child [interp create]
     try {
         $child eval [list set auto_path $::auto_path]
         $child eval {package require lacet}
-        $child eval [list source [file join $scratch lib lacet acm.tcl]]
+        $child eval [list source [file join $scratch lib lacet device acm.tcl]]
         return [$child eval $script]
     } finally {
         interp delete $child

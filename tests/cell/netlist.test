@@ -1,9 +1,9 @@
 package require tcltest 2
 namespace import ::tcltest::*
 package require lacet
-source [file join [file dirname [file normalize [info script]]] faults series_pfet.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] faults series_pfet.tcl]
 
-set here [file dirname [file normalize [info script]]]
+set here [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $here cases netlist]
 set spice [lacet::kit::path spice]
 set cells {inv_1 nand2_1 a21oi_2 nor3_1 mux2i_1 xnor2_1 ebufn_2 buf_8}

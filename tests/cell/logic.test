@@ -1,9 +1,9 @@
 package require tcltest 2
 namespace import ::tcltest::*
 package require lacet
-source [file join [file dirname [file normalize [info script]]] faults series_pfet.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] faults series_pfet.tcl]
 
-set here [file dirname [file normalize [info script]]]
+set here [file dirname [file dirname [file normalize [info script]]]]
 set spice [lacet::kit::path spice]
 
 # Read a hand-written truth table: a header of inputs | outputs, then one row a vector

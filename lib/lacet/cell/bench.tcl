@@ -7,7 +7,7 @@ namespace eval ::lacet::bench {
 
 # Arc class of one chain table, as the kit's table names go
 proc ::lacet::bench::class {chain quantity} {
-    set edge [::lacet::char::edge_word [dict get $chain output]]
+    set edge [::lacet::edge_word [dict get $chain output]]
     set prefix [expr {[dict get $chain timing_type] eq "combinational" ? "" : "three_state_"}]
     return $prefix[expr {$quantity eq "delay" ? "cell_$edge" : "${edge}_transition"}]
 }

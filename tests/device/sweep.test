@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 package require lacet
 
-set here [file dirname [file normalize [info script]]]
+set here [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $here cases sweep]
 set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
 set scratch [file join $base lacet-sweep-[pid]]

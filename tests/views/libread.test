@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 package require lacet
 
-set cases [file join [file dirname [file normalize [info script]]] cases libread]
+set cases [file join [file dirname [file dirname [file normalize [info script]]]] cases libread]
 testConstraint kit [expr {![catch {lacet::kit::path liberty}] && ![catch {lacet::kit::path lef}]}]
 if {[testConstraint kit]} {
     set liberty [lacet::kit::path liberty]

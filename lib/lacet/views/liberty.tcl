@@ -29,7 +29,7 @@ proc ::lacet::liberty::groups {chains} {
     foreach chain $chains {
         set key [list [dict get $chain pin] [dict get $chain related_pin] \
             [dict get $chain timing_type] [dict get $chain timing_sense]]
-        dict set groups $key [::lacet::char::edge_word [dict get $chain output]] $chain
+        dict set groups $key [::lacet::edge_word [dict get $chain output]] $chain
     }
     return $groups
 }
@@ -82,19 +82,11 @@ proc ::lacet::liberty::template_lines {library} {
         lappend lines "    lu_table_template (\"del_${rows}_$columns\") \{" \
             "        variable_1 : input_net_transition;" \
             "        variable_2 : total_output_net_capacitance;" \
-            "        index_1(\"[join [lmap k [iota $rows] {expr {$k + 1}}] {, }]\");" \
-            "        index_2(\"[join [lmap k [iota $columns] {expr {$k + 1}}] {, }]\");" \
+            "        index_1(\"[join [lmap k [::lacet::iota $rows] {expr {$k + 1}}] {, }]\");" \
+            "        index_2(\"[join [lmap k [::lacet::iota $columns] {expr {$k + 1}}] {, }]\");" \
             "    \}"
     }
     return $lines
-}
-
-proc ::lacet::liberty::iota {count} {
-    set values {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend values $k
-    }
-    return $values
 }
 
 proc ::lacet::liberty::cell_lines {name cell} {

@@ -67,24 +67,6 @@ proc ::lacet::char::static_sources {side vdd} {
     return [join $lines \n]
 }
 
-proc ::lacet::char::edge_word {edge} {
-    return [expr {[string match rise* $edge] ? "rise" : "fall"}]
-}
-
-# Thresholds in volts for one edge
-proc ::lacet::char::levels {header edge} {
-    set vdd [dict get $header vdd]
-    set word [edge_word $edge]
-    set lower [dict get $header slew_lower_threshold_pct_$word]
-    set upper [dict get $header slew_upper_threshold_pct_$word]
-    return [dict create \
-        input [expr {$vdd * [dict get $header input_threshold_pct_$word] / 100.0}] \
-        output [expr {$vdd * [dict get $header output_threshold_pct_$word] / 100.0}] \
-        lower [expr {$vdd * $lower / 100.0}] \
-        upper [expr {$vdd * $upper / 100.0}] \
-        span [expr {($upper - $lower) / 100.0}]]
-}
-
 # Build one arc deck over a list of {slew load} points in ns and pF
 proc ::lacet::char::arc_deck {data chain points header} {
     variable resistance_high
@@ -94,10 +76,10 @@ proc ::lacet::char::arc_deck {data chain points header} {
     variable options
     set vdd [dict get $header vdd]
     set derate [dict get $header slew_derate_from_library]
-    set in [levels $header [dict get $chain input]]
-    set out [levels $header [dict get $chain output]]
+    set in [::lacet::levels $header [dict get $chain input]]
+    set out [::lacet::levels $header [dict get $chain output]]
     set rising_in [expr {[dict get $chain input] eq "rise"}]
-    set rising_out [expr {[edge_word [dict get $chain output]] eq "rise"}]
+    set rising_out [expr {[::lacet::edge_word [dict get $chain output]] eq "rise"}]
     set own [dict get $chain own_capacitance]
 
     # Size stop times and steps from the load and the input ramp
@@ -139,7 +121,7 @@ proc ::lacet::char::arc_deck {data chain points header} {
         RAMP [expr {$derate / [dict get $in span]}] T0 [format %.3e $start_time] \
         STEPS $steps SETTLED $settled \
         VIN_MID [dict get $in input] IN_EDGE [dict get $chain input] \
-        VOUT_MID [dict get $out output] OUT_EDGE [edge_word [dict get $chain output]] \
+        VOUT_MID [dict get $out output] OUT_EDGE [::lacet::edge_word [dict get $chain output]] \
         VOUT_LOWER [dict get $out lower] VOUT_UPPER [dict get $out upper] DERATE $derate]
     set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]]"
     set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
@@ -337,7 +319,7 @@ proc ::lacet::char::pin_decks {data header} {
         set slew [expr {[lindex [dict get $grid index_1] 2] * 1e-9}]
         set load [expr {[lindex [dict get $grid index_2] 1] * 1e-12}]
         foreach input {rise fall} {
-            set in [levels $header $input]
+            set in [::lacet::levels $header $input]
             set full [expr {$slew * $derate / [dict get $in span]}]
             set side [dict get $chain side]
             set outEdge [dict get $chain output]
@@ -371,7 +353,7 @@ proc ::lacet::char::first_chain {data pin} {
             if {[dict get $arc related_pin] ne $pin} continue
             set edge [lindex [dict get $arc edges] 0]
             return [dict create pin $output side [dict get $edge side] input [dict get $edge input] \
-                output [edge_word [dict get $edge output]] \
+                output [::lacet::edge_word [dict get $edge output]] \
                 grid_key [list $output $pin [dict get $arc timing_type] [dict get $arc timing_sense]]]
         }
     }
@@ -455,7 +437,7 @@ proc ::lacet::char::ac_capacitance {data pin side output load header {count 19}}
         LOAD [format %.6e [expr {$load * 1e-12}]] BIASES $biases FREQUENCY 1e6]
     set title "[dict get $data name] $pin small-signal capacitance"
     set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
-    set expect [lmap k [::lacet::liberty::iota $count] {string cat capacitance_ $k}]
+    set expect [lmap k [::lacet::iota $count] {string cat capacitance_ $k}]
     set results [::lacet::runner::run [list [dict create name $title expect $expect \
         text [::lacet::runner::deck acpin.sp $title $substitutions $loaded]]]]
     set values [lmap key $expect {dict get $results $title $key}]

@@ -43,7 +43,7 @@ The cache does not check the ngspice binary itself beyond its version line, and 
 
 A DEVICE is one flavour at one length, width and temperature, named like `nfet_01v8_l0p15_w0p65_t25`. The datasheet group holds the five flavours at their minimum length and at 4 um with W = 1 um and 27 C, and the cell group holds every width and length that the eight cells use, at 25 C. Each DEVICE gets one deck that loads the kit library once and runs 1810 operating points in four sweeps (transfer curves in the linear region and in saturation at five source voltages, and output curves forward and reverse at five gate voltages). A p-channel device is swept with every node voltage negated, and its sweep file is written in the n-channel convention.
 
-The evaluator in lib/lacet/acm.tcl follows "Advanced Compact Model for Short-Channel MOS Transistors": equation 1 solved for the source and drain charges, DIBL through sigma (equation 2), velocity saturation in equation 4a with a smooth function in place of |Q'_F - Q'_R|, and the saturation charge of equation 6 applied to each end by a smooth maximum, so the current is exactly odd in V_DS. Equation 1 carries a subthreshold ideality m (1 in the paper), and the mobility falls with the mean channel charge. The fit is staged and then joint, by Levenberg-Marquardt with the step solved by the lmsolve extension (src/lmsolve/, built by `make` against Eigen), and it ends in a minimax stage, because the gated figure is the worst held-out point. That stage raises the relative errors above threshold to a power norm that grows each pass (4, 8 and so on to 256), with the points below threshold in a weighted least-squares term beside it, and it keeps the pass with the least worst error. Every third point of each curve is held out of the fit and only judges it. Below threshold a point counts only when its drain and source currents agree within 1 %, and its log error is weighted by |I|/I_threshold, at least 0.1.
+The evaluator in lib/lacet/device/acm.tcl follows "Advanced Compact Model for Short-Channel MOS Transistors": equation 1 solved for the source and drain charges, DIBL through sigma (equation 2), velocity saturation in equation 4a with a smooth function in place of |Q'_F - Q'_R|, and the saturation charge of equation 6 applied to each end by a smooth maximum, so the current is exactly odd in V_DS. Equation 1 carries a subthreshold ideality m (1 in the paper), and the mobility falls with the mean channel charge. The fit is staged and then joint, by Levenberg-Marquardt with the step solved by the lmsolve extension (src/lmsolve/, built by `make` against Eigen), and it ends in a minimax stage, because the gated figure is the worst held-out point. That stage raises the relative errors above threshold to a power norm that grows each pass (4, 8 and so on to 256), with the points below threshold in a weighted least-squares term beside it, and it keeps the pass with the least worst error. Every third point of each curve is held out of the fit and only judges it. Below threshold a point counts only when its drain and source currents agree within 1 %, and its log error is weighted by |I|/I_threshold, at least 0.1.
 
 The fit runs on a C++ copy of the evaluator's current in the lmsolve extension, which also holds the residual formula, the cost and the Jacobian differences, because the Tcl evaluator made one fit take minutes. At the start and after every stage the copy's current at every kept sweep point must equal the Tcl evaluator's to the bit, or the fit fails, and the parameter file gives the count compared. Every figure is taken on the Tcl evaluator.
 
@@ -73,11 +73,14 @@ The measured figures are in doc/reports/kit.md, and the unit costs of the runs a
 | Path | Content |
 |---|---|
 | bin/lacet | command-line entry |
-| lib/lacet/ | the Tcl package, one file per stage |
+| lib/lacet/ | the Tcl package: the common helpers, kit paths, runner and reports, and one sub-package per subsystem |
+| lib/lacet/device/ | the device set, sweeps, evaluator, fit and device figures |
+| lib/lacet/cell/ | cell netlists, logic, characterisation, tables, timed paths and the kit bench |
+| lib/lacet/views/ | the Liberty reader and writer |
 | src/lmsolve/ | the C++ extension: the Levenberg-Marquardt step solved with Eigen, and the fit's copy of the ACM current with its residuals and cost |
 | decks/ | SPICE deck templates |
 | signoff/ | signoff configurations, their locked limits, and the pending list |
-| tests/ | tcltest files, their cases, and the planted faults in tests/faults/ |
+| tests/ | tcltest files in folders that mirror lib/lacet/, their cases, and the planted faults in tests/faults/ |
 | doc/ | design review table and generated reports |
 | shared/reference/ | the reference paper and its index, copied unchanged |
 | views/ | the committed Liberty sample, held to the built one by signoff's rebuilt check |
