@@ -4,9 +4,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 TCLSH ?= tclsh
 
-.PHONY: all deps kit lmsolve sweeps devices splits timing views reports test check signoff-kit signoff-devices
+.PHONY: all deps kit lmsolve osdi sweeps devices splits timing views reports test check signoff-kit signoff-devices
 
-all: deps kit devices
+all: deps kit devices osdi
 
 deps:
 	@bash tools/deps.sh
@@ -17,6 +17,13 @@ kit: deps lmsolve
 # Build the step solver extension
 lmsolve: deps
 	$(MAKE) --no-print-directory -C src/lmsolve
+
+# Compile the Verilog-A device for ngspice
+osdi: deps build/osdi/acm.osdi
+
+build/osdi/acm.osdi: veriloga/acm.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 sweeps: deps
 	$(TCLSH) bin/lacet build sweeps
@@ -65,7 +72,7 @@ signoff-kit: kit
 	signoff run signoff/lacet_kit.toml | tee build/signoff-kit.txt
 	tail -n 1 build/signoff-kit.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-signoff-devices: devices
+signoff-devices: devices osdi
 	mkdir -p build
 	signoff run signoff/lacet_devices.toml | tee build/signoff-devices.txt
 	tail -n 1 build/signoff-devices.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -685,3 +685,18 @@ band of the section above in place, the same term had lowered the
 held-out worst of the three nfet_01v8 DEVICEs at L = 0.15 um by 0.25 to 2.05
 points but raised the V_S-split worst of nfet_g5v0d10v5_l0p5_w1_t27 from
 17.94 to 28.65 %.
+
+The Verilog-A current
+---------------------
+
+veriloga/acm.va holds the drain current of the evaluator, and the devices
+bench compares the OSDI device with the Tcl evaluator at every sweep bias
+of every DEVICE with at least 1 pA. On the fits of this commit the largest
+difference was 4.13e-14 (nfet_g5v0d10v5_l4_w1_t27), against the limit of
+1e-6, over 1291 to 1625 biases a DEVICE. The four evaluator faults each have
+a second patch to acm.va that signoff compiles in its copy, and each fails
+the current agreement row: sigma's sign flipped gave 0.87, Q'_A dropped 2.0,
+plain abs() 2.8e-3 and n forced to 1 0.23 on nfet_01v8_l0p15_w0p42_t25. This
+covers the current half of R7 for the second implementation. The charges,
+the capacitance fit to the kit and the gate-edge junction capacitance of S2
+are not built yet and stand on signoff/pending.

@@ -400,6 +400,8 @@ proc ::lacet::report::devices_toml {figures} {
             "highest g_m/I_D peak times m phi_t, below its weak-inversion limit 1/(m phi_t)"
         treetop_edges treetop_edges max 0
             "treetop peaks that sit on the edge of the V_G search from V_S to V_S + VDD"
+        va_current va_current max 1e-6
+            "largest relative difference of the OSDI device's current from the Tcl evaluator's, every sweep bias with at least 1 pA"
     }
     foreach entry $figures {
         set device [dict get $entry device]
@@ -434,6 +436,10 @@ proc ::lacet::report::devices_toml {figures} {
         "fails = \"spec:${sample}_continuity_min\"" ""
     lappend lines {[[fault]]} {name = "sigma_sign_fast"} {patch = "tests/faults/sigma_sign_fast.patch"} \
         {build = "make -C src/lmsolve"} {command = "tclsh tests/all.tcl acm"} {says = "failed: acm-fast-1"} ""
+    foreach fault {sigma_sign_va qa_term_dropped_va plain_abs_va n_forced_to_one_va} {
+        lappend lines {[[fault]]} "name = \"$fault\"" "patch = \"tests/faults/$fault.patch\"" \
+            {build = "make osdi"} "fails = \"spec:${sample}_va_current\"" ""
+    }
     return [join $lines \n]
 }
 

@@ -5,13 +5,13 @@ namespace eval ::lacet::devbench {
     variable formats {
         held_out_pct %.4f sub_worst_decades %.4f sub_median_decades %.4f set_aside %d
         oddness %.3g continuity_min %.4f continuity_max %.4f
-        treetop_rising %d treetop_peak_mphit %.5f treetop_edges %d
+        treetop_rising %d treetop_peak_mphit %.5f treetop_edges %d va_current %.3g
     }
 
     # Set-wide figures and the side that is worst
     variable worst {
         oddness max continuity_min min continuity_max max
-        treetop_rising min treetop_peak_mphit max treetop_edges max
+        treetop_rising min treetop_peak_mphit max treetop_edges max va_current max
     }
 }
 
@@ -108,15 +108,23 @@ proc ::lacet::devbench::print {} {
 
     # Compute every device before printing, so a failing one leaves no partial lines
     set rows {}
+    set entries {}
     foreach device [::lacet::devices::set] {
         set name [dict get $device name]
         try {
-            set row [summary [figures $name]]
+            set figures [figures $name]
         } trap {LACET} {message} {
             ::lacet::fail $name figures "cannot be computed: $message"
         }
-        lappend rows [dict merge [dict create name $name] $row]
+        lappend rows [dict merge [dict create name $name] [summary $figures]]
+        lappend entries [dict create device $device values [dict get $figures fit values]]
     }
+
+    # Run every DEVICE's fitted set on the OSDI device at its sweep biases
+    set agreement [::lacet::veriloga::agreement $entries]
+    set rows [lmap row $rows {
+        dict set row va_current [dict get $agreement [dict get $row name] worst]
+    }]
     set setWorst [set_worst $rows]
 
     # Per-device lines

@@ -79,10 +79,9 @@ proc ::lacet::sweep::count {plan} {
 }
 
 # Fill the sweep template for one device
-proc ::lacet::sweep::deck {device} {
-    variable results
+# Template fields of the bias loop of a device's plan
+proc ::lacet::sweep::loop_fields {device} {
     set plan [plan $device]
-    set sign [sign $device]
     set vectors [dict create COUNTS {} GATE_START {} GATE_STEP {} \
         DRAIN_START {} DRAIN_STEP {} SOURCE_START {} SOURCE_STEP {}]
     foreach curve $plan {
@@ -93,20 +92,31 @@ proc ::lacet::sweep::deck {device} {
             dict lappend vectors [string toupper $node]_STEP [expr {double($step)}]
         }
     }
-    set substitutions [dict create MODELS [::lacet::kit::path models] \
-        TEMP [dict get $device temp] FLAVOUR [dict get $device flavour] SIGN $sign \
-        W [dict get $device w] L [dict get $device l] CURVES [llength $plan]]
+    set fields [dict create SIGN [sign $device] CURVES [llength $plan]]
     dict for {key values} $vectors {
-        dict set substitutions $key [join $values " "]
+        dict set fields $key [join $values " "]
     }
+    return $fields
+}
+
+# Result names that a deck of a device's plan prints
+proc ::lacet::sweep::expected {device} {
+    variable results
     set expect {}
-    for {set n 0} {$n < [count $plan]} {incr n} {
+    for {set n 0} {$n < [count [plan $device]]} {incr n} {
         foreach key $results {
             lappend expect ${key}_$n
         }
     }
+    return $expect
+}
+
+proc ::lacet::sweep::deck {device} {
+    set substitutions [dict merge [loop_fields $device] [dict create MODELS [::lacet::kit::path models] \
+        TEMP [dict get $device temp] FLAVOUR [dict get $device flavour] \
+        W [dict get $device w] L [dict get $device l]]]
     set name [dict get $device name]
-    return [dict create name $name expect $expect \
+    return [dict create name $name expect [expected $device] \
         text [::lacet::runner::deck sweep.sp "sweep $name" $substitutions [::lacet::kit::model_files]]]
 }
 
