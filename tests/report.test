@@ -244,5 +244,91 @@ test report-9.absent {a missing timing file fails} -body {
     lacet::report::two_core_timing [file join $scratch none.txt]
 } -returnCodes error -match glob -result {*none.txt: file: cannot be read}
 
+# Cost of the ACM device against BSIM4
+
+test report-10.1 {the kit inverter loads the kit and the ACM one loads OSDI with cards and no geometry} -setup {
+    fresh
+    file mkdir [file join $build osdi]
+    close [open [file join $build osdi acm.osdi] w]
+    file mkdir [file join $build fits]
+    foreach name {nfet_01v8_l0p15_w1_t27 pfet_01v8_hvt_l0p15_w1_t27} {
+        set text "device $name\nseconds 1\n"
+        foreach parameter [lacet::acm::names] value {0.7 0.5 0.9 1e-6 0.03 0.05 0.2 0.5 1.3 0.025865} {
+            append text "parameter $parameter $value\n"
+        }
+        append text "stage joint cost 1 iterations 3 reason tolerance points 900\nagreement currents 10 worst_ulp 0\n"
+        set channel [open [file join $build fits $name.params] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+} -body {
+    set kit [lacet::report::cost_deck kit 20 2n]
+    set acm [lacet::report::cost_deck acm 20 ""]
+    list [regexp -all -line {^x[np] .* sky130_fd_pr__\S+ w=1 l=0.15$} $kit] [regexp -all {pre_osdi} $kit] \
+        [regexp -all -line {^N[np] y a \S+ \S+ card_\S+$} $acm] [regexp -all -line {^\.model card_\S+ acm type=(1|-1) } $acm] \
+        [regexp -line -inline {^tran .*$} $kit] [regexp -all {^tran} $acm]
+} -cleanup clean -result {2 0 2 2 {{tran 1p 2n}} 0}
+
+test report-10.2 {the ACM inverter without its OSDI file fails} -setup fresh -body {
+    lacet::report::cost_deck acm 20 ""
+} -cleanup clean -returnCodes error -match glob -result {*osdi/acm.osdi: file: the OSDI device is missing, run make osdi}
+
+test report-10.3 {a run that prints no point count fails} -setup {
+    fresh
+    rename lacet::report::raw saved_raw
+    proc lacet::report::raw {directory deck} {
+        set channel [open [file join $directory [file rootname $deck].out] w]
+        puts $channel "no count here"
+        close $channel
+        return 1.0
+    }
+} -body {
+    lacet::report::cost $scratch kit
+} -cleanup {
+    rename lacet::report::raw {}
+    rename saved_raw lacet::report::raw
+    clean
+} -returnCodes error -match glob -result {*cost_kit_op_short.sp: points: no transient point count in the output}
+
+test report-10.4 {a long transient with no more points than the short one fails} -setup {
+    fresh
+    rename lacet::report::raw saved_raw
+    proc lacet::report::raw {directory deck} {
+        set channel [open [file join $directory [file rootname $deck].out] w]
+        puts $channel "lacet_points = 2.032000e+03"
+        close $channel
+        return 1.0
+    }
+} -body {
+    lacet::report::cost $scratch kit
+} -cleanup {
+    rename lacet::report::raw {}
+    rename saved_raw lacet::report::raw
+    clean
+} -returnCodes error -match glob -result {*: kit: the long transient took no more points than the short one}
+
+# Runs of 1 s and 3 s over 2000 more operating points give 1 ms each, and
+# runs of 1 s and 2 s over 1000 more transient points give 1 ms each
+test report-10.5 {the costs are the differences of the long and short runs over their points} -setup {
+    fresh
+    rename lacet::report::raw saved_raw
+    proc lacet::report::raw {directory deck} {
+        set times {op_short 1.0 op_long 3.0 tran_short 1.0 tran_long 2.0}
+        set counts {op_short 0 op_long 0 tran_short 500 tran_long 1500}
+        regexp {cost_kit_(\w+)\.sp} $deck -> key
+        set channel [open [file join $directory [file rootname $deck].out] w]
+        puts $channel "lacet_points = [dict get $counts $key]"
+        close $channel
+        return [dict get $times $key]
+    }
+} -body {
+    set figures [lacet::report::cost $scratch kit]
+    list [format %.4g [dict get $figures op]] [format %.4g [dict get $figures tran]] [dict get $figures steps]
+} -cleanup {
+    rename lacet::report::raw {}
+    rename saved_raw lacet::report::raw
+    clean
+} -result {0.001 0.001 1000}
+
 clean
 cleanupTests

@@ -185,6 +185,14 @@ proc ::lacet::report::budget {} {
     }
     set total [string trim [::lacet::read_text [::lacet::build_dir figures kit seconds]]]
     lassign [device_costs] sweepRows fitRows
+
+    # ACM device on OSDI against the kit's BSIM4 in one inverter
+    set costRows {}
+    foreach model {kit acm} label {"kit BSIM4 (sky130_fd_pr subcircuits)" "ACM on OSDI (veriloga/acm.va)"} {
+        set figures [cost $directory $model]
+        lappend costRows [list $label [format %.2f [expr {1e3 * [dict get $figures op]}]] \
+            [format %.1f [expr {1e6 * [dict get $figures tran]}]] [dict get $figures steps]]
+    }
     set ngspiceTotal 0.0
     set deckCount 0
     foreach line [split [string trim [::lacet::read_text $list]] \n] {
@@ -211,6 +219,14 @@ that the decks ran, as listed by the last build." "" \
 timed path) ran $deckCount decks that took [format %.0f $ngspiceTotal] s of ngspice time in all, each on one\
 core, as timed when they ran. The last build took $total s of wall time on the cores named above;\
 decks that it found in the cache were not run again." "" \
+        "## ACM device against BSIM4" "" \
+        "One inverter (nfet_01v8 and pfet_01v8_hvt at L = 0.15 um, W = 1 um, 10 fF load) was run with the\
+kit's devices and with the ACM devices of the fitted sets of nfet_01v8_l0p15_w1_t27 and\
+pfet_01v8_hvt_l0p15_w1_t27 on OSDI. Each figure is the difference of a short and a long direct ngspice\
+run over the difference in their points (2000 operating points at stepped inputs, and the transient\
+points of 20 ns more of a 1 GHz input with a 1 ps step), so the library load cancels. The ACM device has\
+no charges yet, so its transient points see only the load capacitor." "" \
+        [table {devices "operating point (ms)" "transient point (us)" "transient points compared"} $costRows] "" \
         "## Device sweeps and fits" "" \
         "Each sweep deck loads the kit library once and runs 1810 operating points. The ngspice time is the\
 one recorded in the cache when the deck ran. The fit and the V_S-split fit of a device each ran in a\
@@ -441,6 +457,69 @@ proc ::lacet::report::devices_toml {figures} {
             {build = "make osdi"} "fails = \"spec:${sample}_va_current\"" ""
     }
     return [join $lines \n]
+}
+
+# One inverter deck of the kit's BSIM4 devices or of the ACM devices on OSDI
+proc ::lacet::report::cost_deck {model points stop} {
+    set tran "let lacet_points = 0\nprint lacet_points"
+    if {$stop ne ""} {
+        set tran "tran 1p $stop\nlet lacet_points = length(time)\nprint lacet_points"
+    }
+    set fields [dict create POINTS $points TRAN $tran]
+    set pair {nfet_01v8_l0p15_w1_t27 pfet_01v8_hvt_l0p15_w1_t27}
+    if {$model eq "kit"} {
+        dict set fields MODEL "kit BSIM4"
+        dict set fields LOAD ".lib \"[::lacet::kit::path models]\" tt"
+        dict set fields PRELOAD ""
+        dict set fields DEVICES [join [list \
+            "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+            "xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"] \n]
+        set loaded [::lacet::kit::model_files]
+    } else {
+        set osdi [::lacet::veriloga::osdi]
+        if {![file exists $osdi]} {
+            ::lacet::fail $osdi file "the OSDI device is missing, run make osdi"
+        }
+        dict set fields MODEL "ACM on OSDI"
+        dict set fields LOAD ""
+        dict set fields PRELOAD "pre_osdi [file normalize $osdi]"
+        set lines {}
+        foreach name $pair node {"y a 0 0" "y a vdd vdd"} {
+            set device [lindex [::lacet::devices::select [list $name]] 0]
+            set values [dict get [::lacet::fit::read [::lacet::fit::path $name]] values]
+            lappend lines "N[string index $name 0] $node card_$name" \
+                ".model card_$name acm [::lacet::veriloga::card $device $values]"
+        }
+        dict set fields DEVICES [join $lines \n]
+        set loaded [list $osdi]
+    }
+    return [::lacet::runner::deck cost.sp "cost $model $points $stop" $fields $loaded]
+}
+
+# Seconds per operating point and per transient point of one model, each
+# from the difference of a short and a long run, so the load cancels
+proc ::lacet::report::cost {directory model} {
+    set runs [dict create]
+    foreach {key points stop} {op_short 20 "" op_long 2020 "" tran_short 0 2n tran_long 0 22n} {
+        set name cost_${model}_$key.sp
+        ::lacet::write_atomic [file join $directory $name] [cost_deck $model $points $stop]
+        set seconds [raw $directory $name]
+        set output [::lacet::read_text [file join $directory [file rootname $name].out]]
+        if {![regexp -line {^lacet_points = ([0-9.e+]+)$} $output -> count]} {
+            ::lacet::fail [file join $directory $name] points "no transient point count in the output"
+        }
+        dict set runs $key [list [::lacet::number $name points $count] $seconds]
+    }
+    lassign [dict get $runs op_short] - opShort
+    lassign [dict get $runs op_long] - opLong
+    lassign [dict get $runs tran_short] stepsShort tranShort
+    lassign [dict get $runs tran_long] stepsLong tranLong
+    if {$stepsLong <= $stepsShort} {
+        ::lacet::fail $directory $model "the long transient took no more points than the short one"
+    }
+    return [dict create op [expr {($opLong - $opShort) / 2000.0}] \
+        tran [expr {($tranLong - $tranShort) / ($stepsLong - $stepsShort)}] \
+        steps [expr {int($stepsLong - $stepsShort)}]]
 }
 
 proc ::lacet::report::raw {directory deck} {
