@@ -13,7 +13,7 @@ This release holds the first two build steps: the deck runner with its cache and
 
 Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++). Other targets are `make views`, which copies the built library into views/kit_tt.lib, and `make reports`, which runs the V_S-split fits and regenerates doc/reports/.
 
-`make check` is the test command. Its unit-test runner prints `N passed, N failed` as its last line, and a test that is known to fail is listed in tests/misses.txt with its reason.
+`make check` is the test command. Its unit-test runner runs every .test file under tests/, prints how many files it ran and then `N passed, N failed` as its last line, and a test that is known to fail is listed in tests/misses.txt with its reason. `tclsh tests/all.tcl NAME` runs the test files called NAME.test wherever they are in the tree.
 
 ## Tools
 
