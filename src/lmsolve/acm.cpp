@@ -91,11 +91,22 @@ double current(const double *values, double vg, double vd, double vs) {
         * difference * (qse + qde + 2.0) / (1.0 + zetaEq * smooth);
 }
 
-int fail(Tcl_Interp *interp, const std::string &message) {
-    std::string text = "lmsolve::currents: " + message;
+// Set an error that begins with the command name
+int fail(Tcl_Interp *interp, const char *command, const std::string &message) {
+    std::string text = std::string(command) + ": " + message;
     Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
     Tcl_SetErrorCode(interp, "LMSOLVE", "INPUT", static_cast<char *>(nullptr));
     return TCL_ERROR;
+}
+
+// Give a list of doubles as the command's result
+int answer(Tcl_Interp *interp, const std::vector<double> &values) {
+    Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
+    for (double value : values) {
+        Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(value));
+    }
+    Tcl_SetObjResult(interp, list);
+    return TCL_OK;
 }
 
 bool finite(Tcl_Obj *object, double &value) {
@@ -103,6 +114,7 @@ bool finite(Tcl_Obj *object, double &value) {
 }
 
 int currents(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+    const char *who = "lmsolve::currents";
     if (objc != 3) {
         Tcl_WrongNumArgs(interp, 1, objv, "values points");
         Tcl_SetErrorCode(interp, "LMSOLVE", "USAGE", static_cast<char *>(nullptr));
@@ -113,15 +125,15 @@ int currents(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
     int count;
     Tcl_Obj **items;
     if (Tcl_ListObjGetElements(nullptr, objv[1], &count, &items) != TCL_OK) {
-        return fail(interp, "the values are not a list");
+        return fail(interp, who, "the values are not a list");
     }
     if (count != parameterCount) {
-        return fail(interp, std::to_string(count) + " values, expected " + std::to_string(parameterCount));
+        return fail(interp, who, std::to_string(count) + " values, expected " + std::to_string(parameterCount));
     }
     double values[parameterCount];
     for (int index = 0; index < parameterCount; ++index) {
         if (!finite(items[index], values[index])) {
-            return fail(interp, "value " + std::to_string(index + 1) + " is not a finite number: "
+            return fail(interp, who, "value " + std::to_string(index + 1) + " is not a finite number: "
                 + Tcl_GetString(items[index]));
         }
     }
@@ -130,7 +142,7 @@ int currents(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
     int pointCount;
     Tcl_Obj **points;
     if (Tcl_ListObjGetElements(nullptr, objv[2], &pointCount, &points) != TCL_OK) {
-        return fail(interp, "the points are not a list");
+        return fail(interp, who, "the points are not a list");
     }
     std::vector<double> result;
     result.reserve(pointCount);
@@ -138,25 +150,20 @@ int currents(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
         std::string name = "point " + std::to_string(index + 1);
         Tcl_Obj **bias;
         if (Tcl_ListObjGetElements(nullptr, points[index], &count, &bias) != TCL_OK || count != 3) {
-            return fail(interp, name + " is not three voltages: " + Tcl_GetString(points[index]));
+            return fail(interp, who, name + " is not three voltages: " + Tcl_GetString(points[index]));
         }
         double vg, vd, vs;
         if (!finite(bias[0], vg) || !finite(bias[1], vd) || !finite(bias[2], vs)) {
-            return fail(interp, name + " holds a value that is not a finite number: " + Tcl_GetString(points[index]));
+            return fail(interp, who, name + " holds a value that is not a finite number: " + Tcl_GetString(points[index]));
         }
         std::feclearexcept(FE_INVALID);
         double value = current(values, vg, vd, vs);
         if (std::fetestexcept(FE_INVALID) || !std::isfinite(value)) {
-            return fail(interp, name + " (" + Tcl_GetString(points[index]) + ") gives no finite current");
+            return fail(interp, who, name + " (" + Tcl_GetString(points[index]) + ") gives no finite current");
         }
         result.push_back(value);
     }
-    Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
-    for (double value : result) {
-        Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(value));
-    }
-    Tcl_SetObjResult(interp, list);
-    return TCL_OK;
+    return answer(interp, result);
 }
 
 // Residual of a model current of the wrong sign, in natural-log units
@@ -166,18 +173,12 @@ const double wrongSign = 10.0;
 // cost and is rejected, where an overflow would end the fit.
 const double raisedLimit = 1e100;
 
-int residualsFail(Tcl_Interp *interp, const std::string &message) {
-    std::string text = "lmsolve::residuals: " + message;
-    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
-    Tcl_SetErrorCode(interp, "LMSOLVE", "INPUT", static_cast<char *>(nullptr));
-    return TCL_ERROR;
-}
-
 // Relative error above threshold, raised to the power norm as
 // (|r|/level)^(power/2) with the sign of r, and the weighted log ratio below.
 // The raised terms of the worst points stay near one whatever the level, so
 // the term below threshold weighs the same at every pass.
 int residuals(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+    const char *who = "lmsolve::residuals";
     if (objc != 5) {
         Tcl_WrongNumArgs(interp, 1, objv, "models points level power");
         Tcl_SetErrorCode(interp, "LMSOLVE", "USAGE", static_cast<char *>(nullptr));
@@ -186,21 +187,21 @@ int residuals(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
     int modelCount, pointCount;
     Tcl_Obj **models, **points;
     if (Tcl_ListObjGetElements(nullptr, objv[1], &modelCount, &models) != TCL_OK) {
-        return residualsFail(interp, "the models are not a list");
+        return fail(interp, who, "the models are not a list");
     }
     if (Tcl_ListObjGetElements(nullptr, objv[2], &pointCount, &points) != TCL_OK) {
-        return residualsFail(interp, "the points are not a list");
+        return fail(interp, who, "the points are not a list");
     }
     if (modelCount != pointCount) {
-        return residualsFail(interp, std::to_string(modelCount) + " models for "
+        return fail(interp, who, std::to_string(modelCount) + " models for "
             + std::to_string(pointCount) + " points");
     }
     double level, power;
     if (!finite(objv[3], level) || level <= 0) {
-        return residualsFail(interp, std::string("the level must be a positive number, not ") + Tcl_GetString(objv[3]));
+        return fail(interp, who, std::string("the level must be a positive number, not ") + Tcl_GetString(objv[3]));
     }
     if (!finite(objv[4], power) || power < 2) {
-        return residualsFail(interp, std::string("the power must be a number of at least 2, not ") + Tcl_GetString(objv[4]));
+        return fail(interp, who, std::string("the power must be a number of at least 2, not ") + Tcl_GetString(objv[4]));
     }
     double half = power / 2.0;
 
@@ -211,23 +212,23 @@ int residuals(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
         int count;
         Tcl_Obj **fields;
         if (Tcl_ListObjGetElements(nullptr, points[index], &count, &fields) != TCL_OK || count != 6) {
-            return residualsFail(interp, name + " is not six values: " + Tcl_GetString(points[index]));
+            return fail(interp, who, name + " is not six values: " + Tcl_GetString(points[index]));
         }
         double model, measured, weight;
         int above;
         if (!finite(models[index], model)) {
-            return residualsFail(interp, "model " + std::to_string(index + 1) + " is not a finite number: "
+            return fail(interp, who, "model " + std::to_string(index + 1) + " is not a finite number: "
                 + Tcl_GetString(models[index]));
         }
         if (!finite(fields[3], measured) || Tcl_GetBooleanFromObj(nullptr, fields[4], &above) != TCL_OK
                 || !finite(fields[5], weight)) {
-            return residualsFail(interp, name + " holds a value that is not a number: " + Tcl_GetString(points[index]));
+            return fail(interp, who, name + " holds a value that is not a number: " + Tcl_GetString(points[index]));
         }
 
         double value;
         if (above) {
             if (measured == 0) {
-                return residualsFail(interp, name + " is above threshold with a kit current of zero");
+                return fail(interp, who, name + " is above threshold with a kit current of zero");
             }
             double relative = (model - measured) / measured;
             if (power == 2) {
@@ -242,17 +243,11 @@ int residuals(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
             value = weight * std::log(model / measured);
         }
         if (!std::isfinite(value)) {
-            return residualsFail(interp, name + " gives a residual that is not finite: " + Tcl_GetString(points[index]));
+            return fail(interp, who, name + " gives a residual that is not finite: " + Tcl_GetString(points[index]));
         }
         result.push_back(value);
     }
-
-    Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
-    for (double value : result) {
-        Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(value));
-    }
-    Tcl_SetObjResult(interp, list);
-    return TCL_OK;
+    return answer(interp, result);
 }
 
 }  // namespace
