@@ -2,7 +2,7 @@
 
 LACET characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is written in Tcl 8.6. Its goal is the short-channel ACM MOSFET model fitted to every sky130_fd_pr flavour, proven by timing real cells with the fitted devices in place of the kit transistors. The requirements are in the LACET specification, and the plan is the LACET architecture.
 
-This release holds the first two build steps: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C, and the device sweeps with the ACM model fitted to every device of the device set. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
+This release holds the first two build steps and the first part of the third: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C, the device sweeps with the ACM model fitted to every device of the device set, and the ACM drain current in Verilog-A with its agreement figure. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
 
 ## Commands
 
@@ -53,7 +53,7 @@ veriloga/acm.va holds the same drain current in Verilog-A, one module for both c
 
 The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plus and minus V_X/2). Oddness is read at V_G = VDD and VDD/2. The continuity ratio is read at the gate voltages that put the midpoint at q = 10 and 30, with the step h set from delta and held below an eighth of phi_t and of the saturation voltage, because in weak inversion the ratio says nothing of the smoothing. The treetop peaks are searched from V_G = V_S to V_S + VDD, and a peak on the edge of its search fails.
 
-`tclsh bin/lacet bench devices` prints every device figure and then the worst of each symmetry and treetop figure over the whole device set, and it fails without printing when any DEVICE lacks a figure, and doc/reports/device-fit.md lists the parameters, the held-out errors, the V_S-split figures and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
+`tclsh bin/lacet bench devices` prints every device figure and then the worst of each symmetry, treetop and Verilog-A agreement figure over the whole device set, and it fails without printing when any DEVICE lacks a figure, and doc/reports/device-fit.md lists the parameters, the held-out errors, the V_S-split figures and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
 
 ## Figures
 
