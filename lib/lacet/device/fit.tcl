@@ -310,12 +310,15 @@ proc ::lacet::fit::split_steps {device classified} {
 
     # Check that every transfer curve of the plan is in the sweep
     foreach kind {transfer_linear transfer_saturation} {
-        set found [lsort -real -unique [lmap point $classified {
-            if {[dict get $point kind] ne $kind} continue
-            dict get $point step
-        }]]
         foreach vs $steps {
-            if {![llength [lmap step $found {expr {abs($step - $vs) < 1e-9 ? 1 : [continue]}}]]} {
+            set found 0
+            foreach point $classified {
+                if {[dict get $point kind] eq $kind && [on_steps $point [list $vs]]} {
+                    set found 1
+                    break
+                }
+            }
+            if {!$found} {
                 ::lacet::fail [::lacet::sweep::path [dict get $device name]] "V_S steps" \
                     "no $kind curve at V_S = [format %g $vs] V"
             }
