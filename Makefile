@@ -4,9 +4,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 TCLSH ?= tclsh
 
-.PHONY: all deps kit lmsolve osdi sweeps devices splits timing views reports test check signoff-kit signoff-devices
+.PHONY: all deps kit lmsolve osdi sweeps devices capacitances splits timing views reports test check signoff-kit signoff-devices
 
-all: deps kit devices osdi
+all: deps kit devices capacitances osdi
 
 deps:
 	@bash tools/deps.sh
@@ -37,6 +37,15 @@ devices: sweeps lmsolve
 build/fits/%.params: build/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
 	$(TCLSH) bin/lacet fit $*
 
+# Measure the kit devices' capacitances, then fit each device's in a process of its own
+capacitances: devices
+	$(TCLSH) bin/lacet build capacitances
+	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
+	$(MAKE) --no-print-directory -j$(JOBS) $$(printf 'build/fits/%s.caps ' $$names)
+
+build/fits/%.caps: build/sweeps/%.cap build/fits/%.params lib/lacet/device/acm.tcl lib/lacet/device/capacitance.tcl
+	$(TCLSH) bin/lacet capacitance $*
+
 # Fit each device again for its V_S-split figure, which only the report needs
 splits: sweeps lmsolve
 	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
@@ -58,7 +67,7 @@ timing: sweeps lmsolve
 	awk -v a=$$start -v b=$$middle -v c=$$end \
 		'BEGIN { printf "fits %.1f\nsplits %.1f\n", b - a, c - b }' > build/fits/timing.txt
 
-reports: kit timing
+reports: kit capacitances timing
 	$(TCLSH) bin/lacet report kit
 	$(TCLSH) bin/lacet report budget
 	$(TCLSH) bin/lacet report devices
@@ -72,7 +81,7 @@ signoff-kit: kit
 	signoff run signoff/lacet_kit.toml | tee build/signoff-kit.txt
 	tail -n 1 build/signoff-kit.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-signoff-devices: devices osdi
+signoff-devices: devices capacitances osdi
 	mkdir -p build
 	signoff run signoff/lacet_devices.toml | tee build/signoff-devices.txt
 	tail -n 1 build/signoff-devices.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

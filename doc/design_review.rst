@@ -109,8 +109,10 @@ Findings of the review
        in signoff/lacet_devices.toml run tests/device/acm.test, whose
        acm-dibl-shift test holds the shift to the hand value with n = 1.284.
        The symmetry and treetop figures are computed on the Tcl evaluator by
-       ``lacet bench devices``. The agreement with the OSDI model is build
-       step 3.
+       ``lacet bench devices``. Each of the four faults has a second patch
+       to veriloga/acm.va that fails the va_current spec row. The charges
+       have partition_coefficient (tests/device/acm.test acm-partition-2)
+       and charge_partition_va (the va_charge spec row).
    * - R8
      - Choosing the lower charge by a branch puts an odd step into I_D at
        V_DS = 0, which passes the oddness figure and gives a continuity
@@ -132,8 +134,10 @@ Findings of the review
      - W and L are given in metres in the model card and not on the N line.
        The agreement figure compares C_gg, C_gd and C_gs of the device as
        the substitution writes it.
-     - Not built yet: build step 3 (charge agreement figure) and build step 6
-       (substitution test).
+     - The va_charge spec rows compare the OSDI device's own C_gg, C_gd,
+       C_gs, C_dd and C_dg, with W and L in metres in its card and no
+       geometry on the N line (tests/device/veriloga.test veriloga-2.1 and
+       3.4). The substitution test of the cell netlists is build step 6.
    * - R10
      - On a21oi_2 A1 to Y fall, an interpolation error of about -4.6 % at
        half-bound refinement plus a 7 % device error that passes the
@@ -165,7 +169,8 @@ Findings of the review
        evaluator and the Verilog-A model both use it.
      - The thermal voltage is a parameter of every set
        (``lacet::fit::thermal``, tests/device/fit.test fit-thermal-1). The
-       agreement test at a 1 pA point is build step 3.
+       OSDI current agrees with the evaluator within 1e-6 at a 1 pA point
+       (tests/device/veriloga.test veriloga-4.1).
    * - R13
      - Refined chains of up to 200 points at 0.09 to 0.2 s each, with 3 s
        per deck load, take 48 to 57 min on 2 cores instead of the 39 min
@@ -220,8 +225,12 @@ calculation. S3 was measured on the sweeps of build step 2.
        gate-edge capacitances are added to the Verilog-A model, fitted to the
        kit device's small-signal values, and included in the agreement figure
        and the capacitance share.
-     - Not built yet (build steps 3 and 6). Listed on signoff/pending as
-       ``lacet:view:gate_edge_capacitance``.
+     - Built in the device for build step 3: drain-bulk and source-bulk
+       junctions in the evaluator and veriloga/acm.va, fitted with C'ox and
+       the overlap to the kit's AC capacitances (tests/device/acm.test
+       acm-junction-1 and 2, tests/device/capacitance.test). The ACM library
+       that uses them is build step 6, so ``lacet:view:gate_edge_capacitance``
+       stays on signoff/pending.
    * - S3
      - The 1 % leakage filter also removes points above threshold. On
        nfet_g5v0d10v5 at L = 0.5 um, V_D = 5 V and V_G near 2 V, impact
@@ -697,6 +706,60 @@ difference was 4.13e-14 (nfet_g5v0d10v5_l4_w1_t27), against the limit of
 a second patch to acm.va that signoff compiles in its copy, and each fails
 the current agreement row: sigma's sign flipped gave 0.87, Q'_A dropped 2.0,
 plain abs() 2.8e-3 and n forced to 1 0.23 on nfet_01v8_l0p15_w0p42_t25. This
-covers the current half of R7 for the second implementation. The charges,
-the capacitance fit to the kit and the gate-edge junction capacitance of S2
-are not built yet and stand on signoff/pending.
+covers the current half of R7 for the second implementation.
+
+The charges and capacitances
+----------------------------
+
+The evaluator and veriloga/acm.va give the terminal charges of equations 9
+to 14, the overlap on each side and the gate-edge junctions of S2. Three
+choices depart from the plan's wording, each with its measured reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - ID
+     - Choice
+     - Reason and evidence
+   * - Q1
+     - The charges take the whole length L, and the fitted length term of
+       the current stays out of them.
+     - That term stands for the output conductance. L/L_eq reaches 3.8 on
+       nfet_01v8_l0p15_w0p42_t25 at V_DS = 1.8 V, which would put three
+       quarters of the channel at the saturation charge, and through L_eq
+       in equation 11 it gave nfet_01v8_l0p15_w1_t27 an intrinsic
+       gate-drain capacitance of 0.17 fF with the device off (V_G = 0,
+       V_D = 0.9 V, C'ox = 6.7 fF/um^2). On nfet_01v8_l0p15_w1_t27, with the first bias plan that
+       still held V_DS = 0, the worst C_gg, C_gd and C_gs errors were 53, 61
+       and 62 % with L_eq throughout, 25, 42 and 34 % with L in the depletion
+       charge only, and 24, 39 and 41 % with L throughout. With L the drain
+       share of equation 13 needs no branch between forward and reverse,
+       because the shares of the two ends always add up to the total.
+   * - Q2
+     - The kit's capacitances come from AC runs at 1 MHz, one terminal
+       driven at a time, not from the BSIM4 operating-point values.
+     - The operating point reports the intrinsic part, the constant part of
+       the overlap and the junction apart. At V_G = 0.9 V, V_D = 1.8 V on
+       nfet_01v8 (W = 1 um, L = 0.15 um) their sum gave C_gg 1.1 % and C_gs
+       2.2 % above the AC values. The AC values moved by less than 1e-9 from
+       100 kHz to 10 MHz. tests/device/capacitance.test capacitance-kit-1
+       holds the two readings within 3 % at that point.
+   * - Q3
+     - No bias point of the capacitance fit sits at V_DS = 0.
+     - The kit's charge partition changes side there, and the AC values
+       jump. At V_G = V_D = V_S = 0, nfet_01v8_l4_w1_t27 gave C_gd = -0.96 fF
+       and nfet_01v8_lvt_l4_w1_t27 C_gs = -1.26 fF. The drain levels are 0.1,
+       0.5 and 1 VDD.
+
+The charge agreement figure compares C_dd and C_dg as well as C_gg, C_gd and
+C_gs, because a fault in the drain share leaves the gate charge unchanged:
+charge_partition_va gave 0.111 on nfet_01v8_l0p15_w0p42_t25 against the
+limit of 1e-4, and the correct device gave 2.1e-9 to 2.8e-6 over the set.
+
+No DEVICE meets the 5 % design target of the capacitances (device fit
+report). The largest single cause measured is a decoupled threshold: on
+nfet_01v8_l4_w1_t27 at V_G = 0.45 V the fitted set is in weak inversion,
+where the kit current agrees, while the kit's C_gg is already 16.0 of the
+28.3 fF that it reaches at V_G = 0.9 V. The miss stands on signoff/pending as
+``lacet:devices:capacitance_target``.

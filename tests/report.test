@@ -260,12 +260,23 @@ test report-10.1 {the kit inverter loads the kit and the ACM one loads OSDI with
         set channel [open [file join $build fits $name.params] w]
         puts -nonewline $channel $text
         close $channel
+        set text "device $name\nseconds 0.2\n"
+        foreach parameter [lacet::acm::capacitance_names] value {8e-3 2.5e-16 1e-16 0.8 0.4} {
+            append text "parameter $parameter $value\n"
+        }
+        append text "fit iterations 10 reason tolerance points 30\n"
+        foreach kind [lacet::capacitance::kinds] {
+            append text "worst $kind pct 2.5 vg 1.8 vd 0.18 vs 0\n"
+        }
+        set channel [open [file join $build fits $name.caps] w]
+        puts -nonewline $channel $text
+        close $channel
     }
 } -body {
     set kit [lacet::report::cost_deck kit 20 2n]
     set acm [lacet::report::cost_deck acm 20 ""]
     list [regexp -all -line {^x[np] .* sky130_fd_pr__\S+ w=1 l=0.15$} $kit] [regexp -all {pre_osdi} $kit] \
-        [regexp -all -line {^N[np] y a \S+ \S+ card_\S+$} $acm] [regexp -all -line {^\.model card_\S+ acm type=(1|-1) } $acm] \
+        [regexp -all -line {^N[np] y a \S+ \S+ card_\S+$} $acm] [regexp -all -line {^\.model card_\S+ acm type=(1|-1) .* w=1e-6 l=1.5e-7 cox=0.008 } $acm] \
         [regexp -line -inline {^tran .*$} $kit] [regexp -all {^tran} $acm]
 } -cleanup clean -result {2 0 2 2 {{tran 1p 2n}} 0}
 

@@ -17,10 +17,28 @@ module acm(d, g, s, b);
     parameter real theta = 0.1 from (0:inf);
     parameter real ideality = 1.2 from (0:inf);
     parameter real phit = 0.025865 from (0:inf);
+    parameter real w = 1e-6 from (0:inf);
+    parameter real l = 1e-6 from (0:inf);
+    parameter real cox = 8e-3 from (0:inf);
+    parameter real cov = 0.0 from [0:inf);
+    parameter real cj = 0.0 from [0:inf);
+    parameter real pb = 0.8 from (0:inf);
+    parameter real mj = 0.5 from (0:1);
 
     real delta, sharpness;
     real vg, vd, vs, vp0, n, n0, vp, qs, qd, mobility, qm, qsat, vdsat, vds, knee;
     real shortening, zetaeq, qse, qde, difference, smooth, id;
+    real k, front, back, total, share, unit, qi, qdi, qsi, qbi, qgi, overd, overs, jd, js;
+
+    (* desc="gate charge", units="C" *) real qg;
+    (* desc="drain charge", units="C" *) real qdt;
+    (* desc="source charge", units="C" *) real qst;
+    (* desc="bulk charge", units="C" *) real qb;
+    (* desc="gate capacitance", units="F" *) real cgg;
+    (* desc="gate-drain capacitance", units="F" *) real cgd;
+    (* desc="gate-source capacitance", units="F" *) real cgs;
+    (* desc="drain capacitance", units="F" *) real cdd;
+    (* desc="drain-gate capacitance", units="F" *) real cdg;
 
     analog function real softplus;
         input x;
@@ -78,6 +96,26 @@ module acm(d, g, s, b);
         end
     endfunction
 
+    // Charge of a gate-edge junction at reverse bias v, its capacitance
+    // continued linearly past half the built-in voltage in forward bias
+    analog function real junction;
+        input cj, pb, mj, v;
+        real cj, pb, mj, v, limit, base, charge0, cap0, rise, step;
+        begin
+            limit = -0.5 * pb;
+            if (v >= limit)
+                junction = cj * pb / (1.0 - mj) * (pow(1.0 + v / pb, 1.0 - mj) - 1.0);
+            else begin
+                base = 1.0 - 0.5;
+                charge0 = cj * pb / (1.0 - mj) * (pow(base, 1.0 - mj) - 1.0);
+                cap0 = cj * pow(base, -mj);
+                rise = -mj / pb * cap0 / base;
+                step = v - limit;
+                junction = charge0 + cap0 * step + rise * step * step / 2.0;
+            end
+        end
+    endfunction
+
     analog begin
         delta = 0.01;
         sharpness = 16.0;
@@ -112,5 +150,40 @@ module acm(d, g, s, b);
         id = is * n / n0 * mobility * shortening * difference * (qse + qde + 2.0) / (1.0 + zetaeq * smooth);
 
         I(d, s) <+ type * id;
+
+        // Intrinsic charges over the whole length
+        k = zetaeq * smooth * (qse + qde + 2.0) / (2.0 * (1.0 + zetaeq * smooth));
+        front = qse + 1.0 - k;
+        back = qde + 1.0 - k;
+        total = 2.0 / 3.0 * (front * front + front * back + back * back) / (front + back) - 1.0 + k;
+        share = 2.0 / 15.0 * (2.0 * front * front * front + 4.0 * front * front * back
+            + 6.0 * front * back * back + 3.0 * back * back * back) / ((front + back) * (front + back))
+            - (1.0 - k) / 2.0;
+        unit = -w * l * n * cox * phit;
+        qi = unit * total;
+        qdi = unit * share;
+        qsi = qi - qdi;
+        qbi = -(n - 1.0) / n * qi - w * l * gamma * gamma * cox / (2.0 * (n - 1.0));
+        qgi = -qbi - qi;
+
+        // Overlap and gate-edge junction charges
+        overd = cov * (vg - vd);
+        overs = cov * (vg - vs);
+        jd = junction(cj, pb, mj, vd);
+        js = junction(cj, pb, mj, vs);
+        qg = type * (qgi + overd + overs);
+        qdt = type * (qdi - overd + jd);
+        qst = type * (qsi - overs + js);
+        qb = type * (qbi - jd - js);
+        I(g, b) <+ ddt(qg);
+        I(d, b) <+ ddt(qdt);
+        I(s, b) <+ ddt(qst);
+
+        // Operating-point capacitances
+        cgg = ddx(qg, V(g));
+        cgd = -ddx(qg, V(d));
+        cgs = -ddx(qg, V(s));
+        cdd = ddx(qdt, V(d));
+        cdg = -ddx(qdt, V(g));
     end
 endmodule

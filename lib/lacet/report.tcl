@@ -224,15 +224,15 @@ decks that it found in the cache were not run again." "" \
 kit's devices and with the ACM devices of the fitted sets of nfet_01v8_l0p15_w1_t27 and\
 pfet_01v8_hvt_l0p15_w1_t27 on OSDI. Each figure is the difference of a short and a long direct ngspice\
 run over the difference in their points (2000 operating points at stepped inputs, and the transient\
-points of 20 ns more of a 1 GHz input with a 1 ps step), so the library load cancels. The ACM device has\
-no charges yet, so its transient points see only the load capacitor." "" \
+points of 20 ns more of a 1 GHz input with a 1 ps step), so the library load cancels. The ACM devices\
+carry their terminal charges, overlap and junction capacitances from the capacitance fit." "" \
         [table {devices "operating point (ms)" "transient point (us)" "transient points compared"} $costRows] "" \
         "## Device sweeps and fits" "" \
         "Each sweep deck loads the kit library once and runs 1810 operating points. The ngspice time is the\
 one recorded in the cache when the deck ran. The fit and the V_S-split fit of a device each ran in a\
 process of its own, and their times are those written in its parameter and split files. CI runs the fits\
 only, and make reports runs the V_S-split fits." "" \
-        [table {device "sweep ngspice (s)" "fit (s)" "V_S-split fit (s)" "joint iterations" "minimax passes"} $fitRows] "" \
+        [table {device "sweep ngspice (s)" "fit (s)" "V_S-split fit (s)" "capacitance ngspice (s)" "capacitance fit (s)" "joint iterations" "minimax passes"} $fitRows] "" \
         $sweepRows ""] \n]
 }
 
@@ -255,20 +255,27 @@ proc ::lacet::report::two_core_timing {path} {
     return $result
 }
 
-# Sweep and fit times of every device, from the cache and the parameter files
+# Deck hash named on the first line of a generated sweep or capacitance file
+proc ::lacet::report::deck_hash {path} {
+    set first [lindex [split [::lacet::read_text $path] \n] 0]
+    if {![regexp {deck hash ([0-9a-f]{64})} $first -> hash]} {
+        ::lacet::fail $path "line 1" "no deck hash"
+    }
+    return $hash
+}
+
+# Sweep, fit and capacitance times of every device, from the cache and the fit files
 proc ::lacet::report::device_costs {} {
     set rows {}
     set sweepTotal 0.0
     set fitTotal 0.0
     set ciTotal 0.0
+    set capacitanceTotal 0.0
     foreach device [::lacet::devices::set] {
         set name [dict get $device name]
-        set sweepPath [::lacet::sweep::path $name]
-        set first [lindex [split [::lacet::read_text $sweepPath] \n] 0]
-        if {![regexp {deck hash ([0-9a-f]{64})} $first -> hash]} {
-            ::lacet::fail $sweepPath "line 1" "no deck hash"
-        }
-        set sweepSeconds [::lacet::runner::seconds $hash]
+        set sweepSeconds [::lacet::runner::seconds [deck_hash [::lacet::sweep::path $name]]]
+        set capacitanceSeconds [::lacet::runner::seconds [deck_hash [::lacet::capacitance::path $name]]]
+        set capacitanceFit [dict get [::lacet::capacitance::read_fit [::lacet::capacitance::fit_path $name]] seconds]
         set fit [::lacet::fit::read [::lacet::fit::path $name]]
         set stages [dict create]
         foreach stage [dict get $fit stages] {
@@ -284,12 +291,13 @@ proc ::lacet::report::device_costs {} {
         set split [::lacet::fit::read_split [::lacet::fit::split_path $name]]
         set seconds [expr {[dict get $fit seconds] + [dict get $split seconds]}]
         lappend rows [list $name [format %.1f $sweepSeconds] [format %.1f [dict get $fit seconds]] \
-            [format %.1f [dict get $split seconds]] \
+            [format %.1f [dict get $split seconds]] [format %.1f $capacitanceSeconds] [format %.1f $capacitanceFit] \
             "[dict get $joint iterations] ([dict get $joint reason])" \
             "[dict get $minimax passes] ([dict get $minimax reason])"]
         set sweepTotal [expr {$sweepTotal + $sweepSeconds}]
         set fitTotal [expr {$fitTotal + $seconds}]
         set ciTotal [expr {$ciTotal + [dict get $fit seconds]}]
+        set capacitanceTotal [expr {$capacitanceTotal + $capacitanceSeconds + $capacitanceFit}]
     }
     set timing [two_core_timing [::lacet::build_dir fits timing.txt]]
     set summary "The [llength $rows] sweep decks took [format %.0f $sweepTotal] s of ngspice time, the fits\
@@ -297,7 +305,9 @@ proc ::lacet::report::device_costs {} {
 On 2 cores the sweeps and fits that CI runs need about [format %.1f [expr {($sweepTotal + $ciTotal) / 2.0 / 60.0}]] min,\
 and make reports adds about [format %.1f [expr {($fitTotal - $ciTotal) / 2.0 / 60.0}]] min. Measured by\
 make timing on cores 0 and 1 with two jobs, the fits took [format %.0f [dict get $timing fits]] s of wall time\
-and the V_S-split fits [format %.0f [dict get $timing splits]] s."
+and the V_S-split fits [format %.0f [dict get $timing splits]] s. The kit capacitance decks and the\
+capacitance fits, which CI runs too, took [format %.0f $capacitanceTotal] s on one core, about\
+[format %.1f [expr {$capacitanceTotal / 2.0 / 60.0}]] min on 2 cores."
     return [list $summary $rows]
 }
 
@@ -307,6 +317,8 @@ proc ::lacet::report::devices {figures} {
     set figureRows {}
     set splitRows {}
     set stageRows {}
+    set capacitanceRows {}
+    set errorRows {}
     foreach entry $figures {
         set device [dict get $entry device]
         set name [dict get $device name]
@@ -341,6 +353,20 @@ proc ::lacet::report::devices {figures} {
             }
             lappend stages $text
         }
+        set capacitance [dict get $entry capacitance]
+        lassign [dict get $capacitance capacitances] cox cov cj pb mj
+        set limit [::lacet::capacitance::velocity $device [dict get $entry fit values] $cox]
+        lappend capacitanceRows [list $name [format %.3f [expr {$cox * 1e3}]] [format %.3f [expr {$cov * 1e15}]] \
+            [format %.3f [expr {$cj * 1e15}]] [format %.3f $pb] [format %.3f $mj] [format %.3g $limit]]
+        set errors {}
+        set missed 0
+        dict for {kind worst} [dict get $capacitance worst] {
+            lappend errors [format "%.1f (%g, %g, %g)" [dict get $worst pct] [dict get $worst vg] [dict get $worst vd] [dict get $worst vs]]
+            if {[dict get $worst pct] > $::lacet::capacitance::target_pct} {
+                set missed 1
+            }
+        }
+        lappend errorRows [list $name {*}$errors [expr {$missed ? "misses" : "meets"}]]
         lappend stageRows [list $name [llength [::lacet::fit::free_parameters]] [join $stages ", "] \
             [expr {[dict get $entry fit agreement currents] + [dict get $splitFile agreement currents]}] \
             [format %.1f [dict get $entry fit seconds]] [format %.1f [dict get $splitFile seconds]]]
@@ -370,9 +396,30 @@ for the 5 V device) and judged on every point above threshold of those curves, h
 shows how the model bends between the V_S steps, which the every-third-point hold-out cannot see. It is\
 a report, not a gate, and its design target is the held-out limit." "" \
         [table {DEVICE "worst (%)" "median (%)" "worst at" "points judged" "minimax passes"} $splitRows] "" \
+        "## Capacitances" "" \
+        [capacitance_text] "" \
+        [table {DEVICE "C'ox (fF/um^2)" "overlap per side (fF)" "junction at 0 V (fF)" "PB (V)" "MJ" "v_lim (m/s)"} $capacitanceRows] "" \
+        "Worst relative error of each capacitance against the kit, in %, with its V_G, V_D and V_S in volts:" "" \
+        [table [list DEVICE {*}[lmap kind [::lacet::capacitance::kinds] {::lacet::capacitance::label $kind}] "5 % target"] $errorRows] "" \
         "## Fit stages" "" \
         [stage_text] "" \
         [table {DEVICE "free parameters" "stages" "currents compared" "fit time (s)" "V_S-split fit time (s)"} $stageRows] ""] \n]
+}
+
+# How the capacitances were measured and fitted, from the settings in use
+proc ::lacet::report::capacitance_text {} {
+    set levels [lmap level $::lacet::capacitance::drains {format %g $level}]
+    return "The kit device's small-signal capacitances were taken at [llength $::lacet::capacitance::gates]\
+gate levels ([join $::lacet::capacitance::gates {, }] VDD), drain levels of [join $levels {, }] VDD and\
+source levels of [join $::lacet::capacitance::sources {, }] VDD, from the imaginary terminal current over\
+omega of ngspice AC runs at [format %g $::lacet::capacitance::frequency] Hz with one terminal driven at a time.\
+The AC runs give the whole capacitance, where the BSIM4 operating-point values split it into intrinsic,\
+overlap and junction parts and report only the constant part of the overlap. No point sits at V_DS = 0,\
+where the kit's charge partition changes side and its capacitances jump. C'ox, the overlap per side and\
+the gate-edge junction (its zero-bias capacitance, built-in voltage PB and grading MJ) were fitted by\
+least squares on the relative errors, with the current parameters held. v_lim is 2 I_S / (W n C'ox\
+phi_t zeta), from equation 4b and the I_S normalisation. The design target of the worst error is\
+[format %g $::lacet::capacitance::target_pct] %, and a DEVICE that misses it is listed on signoff/pending."
 }
 
 # What the fit stages of the device fit report did, from the fit's own settings
@@ -418,6 +465,8 @@ proc ::lacet::report::devices_toml {figures} {
             "treetop peaks that sit on the edge of the V_G search from V_S to V_S + VDD"
         va_current va_current max 1e-6
             "largest relative difference of the OSDI device's current from the Tcl evaluator's, every sweep bias with at least 1 pA"
+        va_charge va_charge max 1e-4
+            "largest relative difference of the OSDI device's own C_gg, C_gd, C_gs, C_dd and C_dg from the Tcl evaluator's dQ/dV, five bias points"
     }
     foreach entry $figures {
         set device [dict get $entry device]
@@ -444,6 +493,7 @@ proc ::lacet::report::devices_toml {figures} {
         sigma_sign acm-dibl-direction
         qa_term_dropped acm-current-saturation
         n_forced_to_one acm-dibl-shift
+        partition_coefficient acm-partition-2
     } {
         lappend lines {[[fault]]} "name = \"$fault\"" "patch = \"tests/faults/$fault.patch\"" \
             {command = "tclsh tests/all.tcl acm"} "says = \"failed: $test\"" ""
@@ -456,6 +506,8 @@ proc ::lacet::report::devices_toml {figures} {
         lappend lines {[[fault]]} "name = \"$fault\"" "patch = \"tests/faults/$fault.patch\"" \
             {build = "make osdi"} "fails = \"spec:${sample}_va_current\"" ""
     }
+    lappend lines {[[fault]]} {name = "charge_partition_va"} {patch = "tests/faults/charge_partition_va.patch"} \
+        {build = "make osdi"} "fails = \"spec:${sample}_va_charge\"" ""
     return [join $lines \n]
 }
 
@@ -487,8 +539,9 @@ proc ::lacet::report::cost_deck {model points stop} {
         foreach name $pair node {"y a 0 0" "y a vdd vdd"} {
             set device [lindex [::lacet::devices::select [list $name]] 0]
             set values [dict get [::lacet::fit::read [::lacet::fit::path $name]] values]
+            set capacitances [dict get [::lacet::capacitance::read_fit [::lacet::capacitance::fit_path $name]] capacitances]
             lappend lines "N[string index $name 0] $node card_$name" \
-                ".model card_$name acm [::lacet::veriloga::card $device $values]"
+                ".model card_$name acm [::lacet::veriloga::card $device $values $capacitances]"
         }
         dict set fields DEVICES [join $lines \n]
         set loaded [list $osdi]

@@ -208,4 +208,131 @@ foreach {name set points message} {
     } -returnCodes error -result "lmsolve::currents: $message"
 }
 
+puts "charges"
+
+# Capacitance parameters {w l cox cov cj pb mj}: W = 1 um, L = 0.15 um,
+# C'ox = 8 fF/um^2, 0.25 fF overlap per side, 0.1 fF junction at zero bias
+set geometry {1e-6 0.15e-6 8e-3 2.5e-16 1e-16 0.8 0.4}
+
+# Equations 9 and 13 with q_f = 3, q_r = 1, so a = q_f + 1 - k, b = q_r + 1 - k:
+#   k = 0:   a = 4, b = 2, total (2/3)(16 + 8 + 4)/6 - 1 = 19/9 = 2.111111,
+#            drain (2/15)(128 + 128 + 96 + 24)/36 - 1/2 = 0.8925926
+#   k = 0.5: a = 3.5, b = 1.5, total (2/3)(19.75/5) - 0.5 = 2.133333,
+#            drain (2/15)(216.625/25) - 0.25 = 0.9053333
+test acm-partition-1 {the inversion charge and its drain share against the hand values} -body {
+    lmap k {0.0 0.5} {
+        lmap value [lacet::acm::partition 3.0 1.0 $k] {format %.7f $value}
+    }
+} -result {{2.1111111 0.8925926} {2.1333333 0.9053333}}
+
+# Equation 8 makes u = q + 1 - k fall from a at the source to b at the
+# drain with u^2 linear in x, so x/L = (a^2 - u^2)/(a^2 - b^2). The charge
+# and the drain's Ward-Dutton share x/L are integrated over u by Simpson's
+# rule, with dx/L = 2u du/(a^2 - b^2).
+test acm-partition-2 {equations 9 and 13 equal the integrals of the charge along the channel} -body {
+    set worst 0.0
+    foreach {qf qr k} {3.0 1.0 0.0  40.0 0.2 0.15  0.01 0.002 0.0  12.0 9.0 2.0} {
+        set a [expr {$qf + 1.0 - $k}]
+        set b [expr {$qr + 1.0 - $k}]
+        set span [expr {$a * $a - $b * $b}]
+        set intervals 2000
+        set h [expr {($a - $b) / $intervals}]
+        set total 0.0
+        set drain 0.0
+        for {set i 0} {$i <= $intervals} {incr i} {
+            set u [expr {$b + $i * $h}]
+            set weight [expr {$i == 0 || $i == $intervals ? 1 : ($i % 2 ? 4 : 2)}]
+            set q [expr {$u - 1.0 + $k}]
+            set dx [expr {2.0 * $u / $span * $h / 3.0}]
+            set total [expr {$total + $weight * $q * $dx}]
+            set drain [expr {$drain + $weight * ($a * $a - $u * $u) / $span * $q * $dx}]
+        }
+        lassign [lacet::acm::partition $qf $qr $k] formulaTotal formulaDrain
+        set worst [expr {max($worst, abs($formulaTotal - $total) / $total, abs($formulaDrain - $drain) / $drain)}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test acm-partition-3 {a long channel in strong-inversion saturation gives the drain 40 %} -body {
+    lassign [lacet::acm::partition 1e4 0.0 0.0] total drain
+    format %.4f [expr {$drain / $total}]
+} -result 0.4000
+
+test acm-charges-1 {the four terminal charges add up to zero} -body {
+    set worst 0.0
+    foreach bias {{1.8 1.8 0} {0.6 0.05 0} {0.3 1.0 0} {1.2 0.2 0.9} {-0.3 0.5 0.5} {1.8 -0.2 0}} {
+        set charges [lacet::acm::charges $values $geometry {*}$bias]
+        set scale [tcl::mathfunc::max {*}[lmap charge $charges {expr {abs($charge)}}]]
+        set worst [expr {max($worst, abs([tcl::mathop::+ {*}$charges]) / $scale)}]
+    }
+    expr {$worst < 1e-14}
+} -result 1
+
+test acm-charges-2 {at V_DS = 0 the drain and source charges are equal} -body {
+    lassign [lacet::acm::charges $values $geometry 1.5 0.3 0.3] qg qd qs qb
+    near $qd $qs 1e-14
+} -result 1
+
+test acm-charges-3 {swapping drain and source swaps their charges} -body {
+    set worst 0.0
+    foreach bias {{1.8 1.8 0} {0.6 0.05 0} {0.3 1.0 0.2} {1.2 0.2 0.9}} {
+        lassign $bias vg vd vs
+        lassign [lacet::acm::charges $values $geometry $vg $vd $vs] qg qd qs qb
+        lassign [lacet::acm::charges $values $geometry $vg $vs $vd] swappedG swappedD swappedS swappedB
+        foreach {first second} [list $qd $swappedS $qs $swappedD $qg $swappedG] {
+            set worst [expr {max($worst, abs($first - $second) / abs($first))}]
+        }
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+# Far below threshold at V_G = -0.5 V the channel holds no charge, so
+# Q_G = W L C'ox gamma sqrt(phi + V_P0 + 4 phi_t) (equations 11 and 12):
+#   the softplus argument is (V_G - V_T0 + phi + gamma sqrt(phi))/(4 phi_t) = 5.28457,
+#   V_G' = 0.5458899, V_P0 = -0.6313959, dV_P0/dV_G = 0.9949564 (1 - 0.4278853) = 0.5690078
+#   C_gg = W L C'ox gamma / (2 sqrt(phi + V_P0 + 4 phi_t)) dV_P0/dV_G = 1.2e-15 x 0.3510674
+#        = 4.212809e-16 F, plus 0.5 fF of overlap
+test acm-capacitance-1 {the gate capacitance below threshold against the hand value} -body {
+    set capacitances [lacet::acm::capacitances $values $geometry -0.5 0.0 0.0]
+    near [expr {[dict get $capacitances cgg] - 5e-16}] 4.2128088e-16 1e-5
+} -result 1
+
+test acm-capacitance-2 {the overlap adds once to C_gd and C_gs and twice to C_gg} -body {
+    set without [lacet::acm::capacitances $values [lreplace $geometry 3 3 0.0] 1.2 1.0 0.1]
+    set with [lacet::acm::capacitances $values $geometry 1.2 1.0 0.1]
+    lmap kind {cgg cgd cgs cdb} {
+        format %.6g [expr {([dict get $with $kind] - [dict get $without $kind]) / 2.5e-16}]
+    }
+} -result {2 1 1 0}
+
+# The junction capacitance at 1 V reverse bias is
+# C_j0 (1 + V/PB)^-MJ = 1e-16 x 2.25^-0.4 = 7.229812e-17 F
+test acm-junction-1 {the junction capacitance at reverse bias against the hand value} -body {
+    set capacitances [lacet::acm::capacitances $values [lreplace $geometry 3 3 0.0] -0.5 1.0 0.0]
+    set without [lacet::acm::capacitances $values [lreplace $geometry 3 4 0.0 0.0] -0.5 1.0 0.0]
+    near [expr {[dict get $capacitances cdb] - [dict get $without cdb]}] 7.2298118e-17 1e-6
+} -result 1
+
+test acm-junction-2 {the junction charge and capacitance are continuous at the forward edge} -body {
+    set edge -0.4
+    set step 1e-9
+    set below [lacet::acm::junction 1e-16 0.8 0.4 [expr {$edge - $step}]]
+    set above [lacet::acm::junction 1e-16 0.8 0.4 [expr {$edge + $step}]]
+    set slopeBelow [expr {($below - [lacet::acm::junction 1e-16 0.8 0.4 [expr {$edge - 1e-4}]]) / (1e-4 - $step)}]
+    set slopeAbove [expr {([lacet::acm::junction 1e-16 0.8 0.4 [expr {$edge + 1e-4}]] - $above) / (1e-4 - $step)}]
+    list [near $above $below 1e-6] [near $slopeAbove $slopeBelow 1e-3] [lacet::acm::junction 1e-16 0.8 0.4 0.0]
+} -result {1 1 0.0}
+
+test acm-charges-4 {a capacitance set with the grading coefficient at 1 fails} -body {
+    lacet::acm::pack_capacitance {cox 8e-3 cov 2.5e-16 cj 1e-16 pb 0.8 mj 1.0}
+} -returnCodes error -result {parameters: mj: must be between 0 and 1, not 1.0}
+
+test acm-charges-5 {a capacitance set with a garbled value fails} -body {
+    lacet::acm::pack_capacitance {cox 8e-3 cov x cj 1e-16 pb 0.8 mj 0.4}
+} -returnCodes error -match glob -result {parameters: cov: not a finite number*}
+
+test acm-charges-6 {a capacitance set with a name missing fails} -body {
+    lacet::acm::pack_capacitance {cox 8e-3 cov 2.5e-16 cj 1e-16 pb 0.8}
+} -returnCodes error -result {parameters: mj: missing from the capacitance set}
+
 cleanupTests

@@ -23,7 +23,7 @@ test devreport-toml-1 {a held-out row stands only for a device within its limit}
 test devreport-toml-2 {symmetry and treetop rows stand for every device} -body {
     set text [lacet::report::devices_toml [list [entry long_miss nfet_01v8 4 5.01] [entry high_pass nfet_g5v0d10v5 0.5 9.0]]]
     list [llength [lsearch -all [rows $text] *long_miss_*]] [llength [lsearch -all [rows $text] *high_pass_*]]
-} -result {7 8}
+} -result {8 9}
 
 test devreport-toml-3 {the evaluator faults of the Tcl, C++ and Verilog-A copies are listed} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
@@ -32,12 +32,14 @@ test devreport-toml-3 {the evaluator faults of the Tcl, C++ and Verilog-A copies
 name = "sigma_sign"} {[[fault]]
 name = "qa_term_dropped"} {[[fault]]
 name = "n_forced_to_one"} {[[fault]]
+name = "partition_coefficient"} {[[fault]]
 name = "plain_abs"} {[[fault]]
 name = "sigma_sign_fast"} {[[fault]]
 name = "sigma_sign_va"} {[[fault]]
 name = "qa_term_dropped_va"} {[[fault]]
 name = "plain_abs_va"} {[[fault]]
-name = "n_forced_to_one_va"}}
+name = "n_forced_to_one_va"} {[[fault]]
+name = "charge_partition_va"}}
 
 test devreport-toml-5 {the Verilog-A faults are compiled again and fail the current agreement row} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
@@ -47,20 +49,28 @@ patch = "tests/faults/plain_abs_va.patch"
 build = "make osdi"
 fails = "spec:long_pass_va_current"}}
 
-test devreport-toml-4 {the seven set rows stand once each with the side of their limit} -body {
+test devreport-toml-6 {the Verilog-A charge fault fails the charge agreement row} -body {
+    set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
+    regexp -all -inline {name = "charge_partition_va"\npatch = "[^"]+"\nbuild = "[^"]+"\nfails = "[^"]+"} $text
+} -result {{name = "charge_partition_va"
+patch = "tests/faults/charge_partition_va.patch"
+build = "make osdi"
+fails = "spec:long_pass_va_charge"}}
+
+test devreport-toml-4 {the eight set rows stand once each with the side of their limit} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 4.99] [entry high_pass nfet_g5v0d10v5 0.5 9.0]]]
-    lmap figure {oddness continuity_min continuity_max treetop_rising treetop_peak_mphit treetop_edges va_current} {
+    lmap figure {oddness continuity_min continuity_max treetop_rising treetop_peak_mphit treetop_edges va_current va_charge} {
         set pattern "\\\[\\\[spec\\\]\\\]\nname = \"set_$figure\"\nfigure = \"devices.set_$figure\"\n(min|max) = (\[^\n\]+)\n"
         set found [regexp -all -inline $pattern $text]
         list $figure [expr {[llength $found] / 3}] [lindex $found 1] [lindex $found 2]
     }
-} -result {{oddness 1 max 1e-9} {continuity_min 1 min 3} {continuity_max 1 max 5} {treetop_rising 1 min 5} {treetop_peak_mphit 1 max 0.99999} {treetop_edges 1 max 0} {va_current 1 max 1e-6}}
+} -result {{oddness 1 max 1e-9} {continuity_min 1 min 3} {continuity_max 1 max 5} {treetop_rising 1 min 5} {treetop_peak_mphit 1 max 0.99999} {treetop_edges 1 max 0} {va_current 1 max 1e-6} {va_charge 1 max 1e-4}}
 
 puts "worst over the set"
 
 proc summary {name args} {
     dict merge [dict create name $name oddness 1e-12 continuity_min 4.0 continuity_max 4.0 \
-        treetop_rising 6 treetop_peak_mphit 0.9 treetop_edges 0 va_current 1e-14] $args
+        treetop_rising 6 treetop_peak_mphit 0.9 treetop_edges 0 va_current 1e-14 va_charge 1e-8] $args
 }
 
 set number 0
@@ -72,6 +82,7 @@ foreach {figure worse better} {
     treetop_peak_mphit 0.95  0.91
     treetop_edges      2     1
     va_current         1.01e-6 2e-14
+    va_charge          1.01e-4 2e-8
 } {
     incr number
     test devreport-set-1.$number "set_$figure takes $worse over $better in either order" -body {

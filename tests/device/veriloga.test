@@ -10,6 +10,7 @@ set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zet
     lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}]
 set nfet [dict create name nfet_01v8_l0p15_w1_t27 flavour nfet_01v8 type n l 0.15 w 1 temp 27 vdd 1.8]
 set pfet [dict create name pfet_01v8_l0p15_w1_t27 flavour pfet_01v8 type p l 0.15 w 1 temp 27 vdd 1.8]
+set capacitances {8e-3 2.5e-16 1e-16 0.8 0.4}
 
 proc use_build {} {
     file delete -force $::scratch
@@ -56,27 +57,27 @@ test veriloga-1.3 {no point above 1 pA fails} -body {
 
 puts "decks"
 
-test veriloga-2.1 {the N line carries no geometry and the card holds the fitted set} -setup {
+test veriloga-2.1 {the N line carries no geometry and the card holds the fitted set, W and L in metres} -setup {
     use_build
     file mkdir [file join $scratch osdi]
     close [open [file join $scratch osdi acm.osdi] w]
 } -body {
-    set text [dict get [lacet::veriloga::deck $nfet $values] text]
+    set text [dict get [lacet::veriloga::deck $nfet $values $capacitances] text]
     list [regexp -all -line -inline {^N\S* .*$} $text] \
         [regexp -line -inline {^\.model .*$} $text]
-} -cleanup restore -result {{{N1 d g s b acm_card}} {{.model acm_card acm type=1 vt0=0.45 gamma=0.7 phi=0.85 is=2e-6 sigma=0.04 zeta=0.5 lambda=0.1 theta=0.2 ideality=1.2 phit=0.0258}}}
+} -cleanup restore -result {{{N1 d g s b acm_card}} {{.model acm_card acm type=1 vt0=0.45 gamma=0.7 phi=0.85 is=2e-6 sigma=0.04 zeta=0.5 lambda=0.1 theta=0.2 ideality=1.2 phit=0.0258 w=1e-6 l=1.5e-7 cox=0.008 cov=2.5e-16 cj=1e-16 pb=0.8 mj=0.4}}}
 
 test veriloga-2.2 {a p-channel DEVICE gets type -1 and negated biases} -setup {
     use_build
     file mkdir [file join $scratch osdi]
     close [open [file join $scratch osdi acm.osdi] w]
 } -body {
-    set text [dict get [lacet::veriloga::deck $pfet $values] text]
+    set text [dict get [lacet::veriloga::deck $pfet $values $capacitances] text]
     list [regexp -inline {type=-1} $text] [regexp -inline {let gate = -1 \*} $text]
 } -cleanup restore -result {type=-1 {{let gate = -1 *}}}
 
 test veriloga-2.3 {a missing OSDI file fails naming it} -setup use_build -body {
-    lacet::veriloga::deck $nfet $values
+    lacet::veriloga::deck $nfet $values $capacitances
 } -cleanup restore -returnCodes error -match glob -result {*osdi/acm.osdi: file: the OSDI device is missing, run make osdi}
 
 test veriloga-2.4 {an OSDI file that ngspice cannot load fails the run} -setup {
@@ -86,7 +87,7 @@ test veriloga-2.4 {an OSDI file that ngspice cannot load fails the run} -setup {
     puts $channel "not a shared object"
     close $channel
 } -body {
-    lacet::veriloga::agreement [list [dict create device $nfet values $values]]
+    lacet::veriloga::agreement [list [dict create device $nfet values $values capacitances $capacitances]]
 } -cleanup restore -returnCodes error -match glob -result {*nfet_01v8_l0p15_w1_t27*}
 
 test veriloga-2.5 {the deck expects the biases and both currents of every sweep point} -setup {
@@ -94,8 +95,120 @@ test veriloga-2.5 {the deck expects the biases and both currents of every sweep 
     file mkdir [file join $scratch osdi]
     close [open [file join $scratch osdi acm.osdi] w]
 } -body {
-    set expect [dict get [lacet::veriloga::deck $nfet $values] expect]
+    set expect [dict get [lacet::veriloga::deck $nfet $values $capacitances] expect]
     list [llength $expect] [lrange $expect 0 4] [lindex $expect end]
 } -cleanup restore -result {9050 {vg_0 vd_0 vs_0 ivd_0 ivs_0} ivs_1809}
+
+puts "charge agreement"
+
+proc fake_osdi {} {
+    use_build
+    file mkdir [file join $::scratch osdi]
+    close [open [file join $::scratch osdi acm.osdi] w]
+}
+
+# Results of a charge deck whose capacitances are the evaluator's times a
+# factor at one point and kind
+proc charge_results {device index kind factor} {
+    set geometry [lacet::capacitance::geometry $device $::capacitances]
+    set sign [lacet::sweep::sign $device]
+    set results [dict create]
+    foreach point [lacet::veriloga::charge_points $device] number [lacet::iota 5] {
+        foreach key {vg vd vs} bias $point {
+            dict set results ${key}_$number [expr {$sign * $bias}]
+        }
+        set model [lacet::acm::capacitances $::values $geometry {*}$point]
+        foreach name {cgg cgd cgs cdd cdg} {
+            set scale [expr {$number == $index && $name eq $kind ? $factor : 1.0}]
+            dict set results ${name}_$number [expr {$scale * [dict get $model $name]}]
+        }
+    }
+    return $results
+}
+
+test veriloga-3.1 {the larger of two differences is found in either order} -body {
+    set first [charge_results $nfet 1 cgd 1.00002]
+    dict set first cgs_3 [expr {1.00005 * [dict get $first cgs_3]}]
+    set second [charge_results $nfet 3 cgs 1.00002]
+    dict set second cgd_1 [expr {1.00005 * [dict get $second cgd_1]}]
+    lmap results [list $first $second] {
+        set figure [lacet::veriloga::charge_difference $nfet $values $capacitances test $results]
+        list [format %.2g [dict get $figure worst]] [dict get $figure worst_at]
+    }
+} -result {{5e-05 {cgs 1.8 0.18000000000000002 0.0}} {5e-05 {cgd 0.9 1.8 0.0}}}
+
+test veriloga-3.2 {a bias off the plan fails} -body {
+    set results [charge_results $nfet -1 cgg 1.0]
+    dict set results vd_2 0.95
+    lacet::veriloga::charge_difference $nfet $values $capacitances test $results
+} -returnCodes error -result {test: nfet_01v8_l0p15_w1_t27 point 2 vd: simulated at 0.95 V, planned 0.9 V}
+
+test veriloga-3.3 {a missing capacitance fails} -body {
+    set results [charge_results $nfet -1 cgg 1.0]
+    dict unset results cdg_4
+    lacet::veriloga::charge_difference $nfet $values $capacitances test $results
+} -returnCodes error -match glob -result {*cdg_4*}
+
+test veriloga-3.4 {the p-channel deck negates the biases and the N line has no geometry} -setup fake_osdi -body {
+    set deck [lacet::veriloga::charge_deck $pfet $values $capacitances]
+    set text [dict get $deck text]
+    list [regexp -all -line -inline {^N\S* .*$} $text] [regexp -inline {alter vg dc = -1 \*} $text] \
+        [llength [dict get $deck expect]] [regexp -inline {compose drains values [^\n]*} $text]
+} -cleanup restore -result {{{N1 d g s b acm_card}} {{alter vg dc = -1 *}} 40 {{compose drains values 1.8 1.8 0.9 0.18000000000000002 0.18000000000000002}}}
+
+puts "OSDI device in ngspice"
+
+# A scratch build with a copy of the built OSDI device, which must exist
+proc use_osdi {} {
+    set built [expr {[llength $::saved] ? [lindex $::saved 0] : [file join [lacet::root] build]}]
+    use_build
+    file mkdir [file join $::scratch osdi]
+    file copy [file join $built osdi acm.osdi] [file join $::scratch osdi acm.osdi]
+}
+
+# The gate voltage where the evaluator gives 1 pA at V_D = 0.9 V
+proc one_picoamp {} {
+    set low -0.5
+    set high 0.6
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[lacet::acm::current $::values $middle 0.9 0.0] < 1e-12} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+test veriloga-4.1 {the OSDI current agrees with the evaluator at 1 pA} -setup use_osdi -body {
+    set vg [one_picoamp]
+    set results [lacet::veriloga::at_point $nfet $values $capacitances [list $vg 0.9 0.0]]
+    set model [lacet::acm::current $values $vg 0.9 0.0]
+    list [format %.3g $model] [expr {abs([dict get $results ivd] - $model) / $model < 1e-6}]
+} -cleanup restore -result {1e-12 1}
+
+# AC on one terminal at a time gives C = -Im(I_G)/omega for the driven gate
+# and Im(I_G)/omega for a driven drain or source; at V_G = 0.9 V, V_D = 1.8 V
+# C_gd is about a third of C_gs, so a swap or a factor of 2 lies far outside
+test veriloga-4.2 {the OSDI device's AC capacitances equal the evaluator's dQ/dV and its own figures} -setup use_osdi -body {
+    set results [lacet::veriloga::at_point $nfet $values $capacitances {0.9 1.8 0.0}]
+    set model [lacet::acm::capacitances $values [lacet::capacitance::geometry $nfet $capacitances] 0.9 1.8 0.0]
+    list [expr {[dict get $model cgd] < 0.5 * [dict get $model cgs]}] \
+        {*}[lmap kind {cgg cgd cgs} {
+            expr {abs([dict get $results $kind] - [dict get $model $kind]) / [dict get $model $kind] < 1e-5}
+        }] \
+        {*}[lmap kind {cgg cgd cgs} {
+            expr {abs([dict get $results $kind] - [dict get $results op_$kind]) / [dict get $results $kind] < 1e-9}
+        }]
+} -cleanup restore -result {1 1 1 1 1 1 1}
+
+test veriloga-4.3 {a p-channel device gives the same capacitances as its n-channel twin} -setup use_osdi -body {
+    set n [lacet::veriloga::at_point $nfet $values $capacitances {1.2 0.3 0.0}]
+    set p [lacet::veriloga::at_point $pfet $values $capacitances {1.2 0.3 0.0}]
+    lmap kind {ivd cgg cgd cgs} {
+        expr {abs([dict get $p $kind] - [dict get $n $kind]) <= 1e-9 * abs([dict get $n $kind])}
+    }
+} -cleanup restore -result {1 1 1 1}
 
 cleanupTests

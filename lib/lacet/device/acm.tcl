@@ -8,6 +8,12 @@ namespace eval ::lacet::acm {
     variable delta 0.01
     # sharpness of the smooth maximum that applies the saturation bound
     variable sharpness 16.0
+    # capacitance parameters of a set, in the model card's order
+    variable capacitanceNames {cox cov cj pb mj}
+    # junction forward bias, in built-in voltages, past which its capacitance is linear
+    variable forward 0.5
+    # voltage step of the central differences
+    variable step 1e-4
 }
 
 proc ::lacet::acm::names {} {
@@ -43,6 +49,29 @@ proc ::lacet::acm::unpack {values} {
         dict set parameters $name $value
     }
     return $parameters
+}
+
+proc ::lacet::acm::capacitance_names {} {
+    variable capacitanceNames
+    return $capacitanceNames
+}
+
+# Check a capacitance parameter dict and return it as a list in the fixed order
+proc ::lacet::acm::pack_capacitance {parameters} {
+    variable capacitanceNames
+    set values {}
+    foreach name $capacitanceNames {
+        if {![dict exists $parameters $name]} {
+            ::lacet::fail parameters $name "missing from the capacitance set"
+        }
+        set value [::lacet::number parameters $name [dict get $parameters $name]]
+        if {$name eq "mj" ? ($value <= 0 || $value >= 1) : $value <= 0} {
+            set range [expr {$name eq "mj" ? "between 0 and 1" : "positive"}]
+            ::lacet::fail parameters $name "must be $range, not $value"
+        }
+        lappend values $value
+    }
+    return $values
 }
 
 namespace eval ::lacet::acm::tcl::mathfunc {}
@@ -113,12 +142,12 @@ proc ::lacet::acm::bias {values vg vd vs} {
     return [list $vp0 $n $vp $qs $qd]
 }
 
-# Drain current in amperes, drain to source through the channel
-proc ::lacet::acm::current {values vg vd vs} {
+# Channel state of a bias point: slope factor, the two bounded charges,
+# velocity-saturation and length terms
+proc ::lacet::acm::channel {values vg vd vs} {
     variable delta
     lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
     lassign [bias $values $vg $vd $vs] vp0 n vp qs qd
-    set n0 [slope $gamma $phi $phit 0.0]
 
     # mobility falls with the mean channel charge, and Q'_A with mobility
     set mobility [expr {1.0 / (1.0 + $theta * $phit * ($qs + $qd) / 2.0)}]
@@ -139,7 +168,100 @@ proc ::lacet::acm::current {values vg vd vs} {
     # velocity saturation with the smoothed |Q'_F - Q'_R|
     set difference [expr {$qse - $qde}]
     set smooth [expr {sqrt($difference * $difference + $delta * $delta) - $delta}]
+    return [list $vp0 $n $mobility $shortening $zetaEq $qse $qde $difference $smooth]
+}
 
+# Drain current in amperes, drain to source through the channel
+proc ::lacet::acm::current {values vg vd vs} {
+    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
+    lassign [channel $values $vg $vd $vs] vp0 n mobility shortening zetaEq qse qde difference smooth
+    set n0 [slope $gamma $phi $phit 0.0]
     return [expr {$is * $n / $n0 * $mobility * $shortening \
         * $difference * ($qse + $qde + 2.0) / (1.0 + $zetaEq * $smooth)}]
+}
+
+# Inversion charge and its drain share (equations 9, 10 and 13) in units of
+# -W L n C'ox phi_t, from the source-end charge qf to the drain-end charge
+# qr, with k the normalised I_D / (W v_lim)
+proc ::lacet::acm::partition {qf qr k} {
+    set a [expr {$qf + 1.0 - $k}]
+    set b [expr {$qr + 1.0 - $k}]
+    set total [expr {2.0 / 3.0 * ($a * $a + $a * $b + $b * $b) / ($a + $b) - 1.0 + $k}]
+    set drain [expr {2.0 / 15.0 * (2.0 * $a * $a * $a + 4.0 * $a * $a * $b + 6.0 * $a * $b * $b \
+        + 3.0 * $b * $b * $b) / (($a + $b) * ($a + $b)) - (1.0 - $k) / 2.0}]
+    return [list $total $drain]
+}
+
+# Charge of a gate-edge junction at reverse bias v, with the capacitance
+# continued linearly past half the built-in voltage in forward bias
+proc ::lacet::acm::junction {cj pb mj v} {
+    variable forward
+    set edge [expr {-$forward * $pb}]
+    if {$v >= $edge} {
+        return [expr {$cj * $pb / (1.0 - $mj) * (pow(1.0 + $v / $pb, 1.0 - $mj) - 1.0)}]
+    }
+    set base [expr {1.0 - $forward}]
+    set charge [expr {$cj * $pb / (1.0 - $mj) * (pow($base, 1.0 - $mj) - 1.0)}]
+    set capacitance [expr {$cj * pow($base, -$mj)}]
+    set rise [expr {-$mj / $pb * $capacitance / $base}]
+    set step [expr {$v - $edge}]
+    return [expr {$charge + $capacitance * $step + $rise * $step * $step / 2.0}]
+}
+
+# Terminal charges in coulombs (gate, drain, source, bulk) of a device of
+# width w and length l in metres, every voltage referred to the bulk
+proc ::lacet::acm::charges {values geometry vg vd vs} {
+    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
+    lassign $geometry w l cox cov cj pb mj
+    lassign [channel $values $vg $vd $vs] vp0 n mobility shortening zetaEq qse qde difference smooth
+
+    # The charges take the whole length L, because the fitted length term
+    # of the current stands for the output conductance and is no physical
+    # length: L / L_eq reaches 3.8 on nfet_01v8_l0p15_w0p42_t25 at
+    # V_DS = 1.8 V. With L the drain share of equation 13 needs no branch,
+    # since the shares of the two ends always add up to the total.
+    set k [expr {$zetaEq * $smooth * ($qse + $qde + 2.0) / (2.0 * (1.0 + $zetaEq * $smooth))}]
+    lassign [partition $qse $qde $k] total drain
+
+    # intrinsic charges of equations 9 and 11 to 14
+    set unit [expr {-$w * $l * $n * $cox * $phit}]
+    set qi [expr {$unit * $total}]
+    set qd [expr {$unit * $drain}]
+    set qs [expr {$qi - $qd}]
+    set qb [expr {-($n - 1.0) / $n * $qi - $w * $l * $gamma * $gamma * $cox / (2.0 * ($n - 1.0))}]
+    set qg [expr {-$qb - $qi}]
+
+    # overlap and gate-edge junction charges
+    set overlapDrain [expr {$cov * ($vg - $vd)}]
+    set overlapSource [expr {$cov * ($vg - $vs)}]
+    set junctionDrain [junction $cj $pb $mj $vd]
+    set junctionSource [junction $cj $pb $mj $vs]
+    return [list [expr {$qg + $overlapDrain + $overlapSource}] \
+        [expr {$qd - $overlapDrain + $junctionDrain}] \
+        [expr {$qs - $overlapSource + $junctionSource}] \
+        [expr {$qb - $junctionDrain - $junctionSource}]]
+}
+
+# Small-signal capacitances in farads by central differences of the
+# charges: C_kj = -dQ_k/dV_j and C_jj = dQ_j/dV_j, V_B moving all three
+# bulk-referred voltages the other way
+proc ::lacet::acm::capacitances {values geometry vg vd vs} {
+    variable step
+    set bias [list $vg $vd $vs]
+    set columns {}
+    foreach index {0 1 2} {
+        set up [lreplace $bias $index $index [expr {[lindex $bias $index] + $step}]]
+        set down [lreplace $bias $index $index [expr {[lindex $bias $index] - $step}]]
+        set high [charges $values $geometry {*}$up]
+        set low [charges $values $geometry {*}$down]
+        lappend columns [lmap upper $high lower $low {expr {($upper - $lower) / (2.0 * $step)}}]
+    }
+    lassign $columns byGate byDrain bySource
+    set byBulk [lmap g $byGate d $byDrain s $bySource {expr {-($g + $d + $s)}}]
+    return [dict create \
+        cgg [lindex $byGate 0] cgd [expr {-[lindex $byDrain 0]}] cgs [expr {-[lindex $bySource 0]}] \
+        cgb [expr {-[lindex $byBulk 0]}] cdd [lindex $byDrain 1] cdg [expr {-[lindex $byGate 1]}] \
+        cds [expr {-[lindex $bySource 1]}] cdb [expr {-[lindex $byBulk 1]}] \
+        css [lindex $bySource 2] csg [expr {-[lindex $byGate 2]}] csd [expr {-[lindex $byDrain 2]}] \
+        csb [expr {-[lindex $byBulk 2]}] cbb [lindex $byBulk 3]]
 }

@@ -5,13 +5,13 @@ namespace eval ::lacet::devbench {
     variable formats {
         held_out_pct %.4f sub_worst_decades %.4f sub_median_decades %.4f set_aside %d
         oddness %.3g continuity_min %.4f continuity_max %.4f
-        treetop_rising %d treetop_peak_mphit %.5f treetop_edges %d va_current %.3g
+        treetop_rising %d treetop_peak_mphit %.5f treetop_edges %d va_current %.3g va_charge %.3g
     }
 
     # Set-wide figures and the side that is worst
     variable worst {
         oddness max continuity_min min continuity_max max
-        treetop_rising min treetop_peak_mphit max treetop_edges max va_current max
+        treetop_rising min treetop_peak_mphit max treetop_edges max va_current max va_charge max
     }
 }
 
@@ -24,6 +24,10 @@ proc ::lacet::devbench::figures {name} {
         ::lacet::fail [::lacet::fit::path $name] device "names [dict get $fit device], not $name"
     }
     set values [dict get $fit values]
+    set capacitance [::lacet::capacitance::read_fit [::lacet::capacitance::fit_path $name]]
+    if {[dict get $capacitance device] ne $name} {
+        ::lacet::fail [::lacet::capacitance::fit_path $name] device "names [dict get $capacitance device], not $name"
+    }
     set classified [::lacet::sweep::classify $device [dict get $sweep points]]
     set vdd [dict get $device vdd]
     set phit [lindex $values end]
@@ -36,7 +40,7 @@ proc ::lacet::devbench::figures {name} {
     }
     set continuity [::lacet::figures::continuity $values $vdd]
     set peaks [::lacet::figures::treetop $values $vdd]
-    set figures [dict create device $device fit $fit \
+    set figures [dict create device $device fit $fit capacitance $capacitance \
         held_out [::lacet::figures::held_out $values [::lacet::fit::held $classified]] \
         oddness [::lacet::figures::oddness $values $vdd] \
         continuity $continuity peaks $peaks \
@@ -117,13 +121,16 @@ proc ::lacet::devbench::print {} {
             ::lacet::fail $name figures "cannot be computed: $message"
         }
         lappend rows [dict merge [dict create name $name] [summary $figures]]
-        lappend entries [dict create device $device values [dict get $figures fit values]]
+        lappend entries [dict create device $device values [dict get $figures fit values] \
+            capacitances [dict get $figures capacitance capacitances]]
     }
 
-    # Run every DEVICE's fitted set on the OSDI device at its sweep biases
+    # Run every DEVICE's fitted set on the OSDI device at its sweep and charge biases
     set agreement [::lacet::veriloga::agreement $entries]
     set rows [lmap row $rows {
-        dict set row va_current [dict get $agreement [dict get $row name] worst]
+        set name [dict get $row name]
+        dict set row va_current [dict get $agreement $name current worst]
+        dict set row va_charge [dict get $agreement $name charge worst]
     }]
     set setWorst [set_worst $rows]
 

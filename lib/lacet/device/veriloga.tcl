@@ -3,34 +3,108 @@
 namespace eval ::lacet::veriloga {
     # currents below this magnitude are not compared
     variable floor 1e-12
+    # charge agreement points as fractions of VDD, each a gate, drain and source level
+    variable points {{0.25 1 0} {0.5 1 0} {1 0.5 0} {1 0.1 0} {1 0.1 0.25}}
+    variable kinds {cgg cgd cgs cdd cdg}
 }
 
 proc ::lacet::veriloga::osdi {} {
     return [::lacet::build_dir osdi acm.osdi]
 }
 
-# Model card of a fitted set, the channel type chosen by the sweep sign.
-# Each value is written in the shortest form that reads back to the same
-# double.
-proc ::lacet::veriloga::card {device values} {
+# Model card of a fitted set with its capacitances, the channel type chosen
+# by the sweep sign and W and L in metres. Each value is written in the
+# shortest form that reads back to the same double.
+proc ::lacet::veriloga::card {device values capacitances} {
     set words [list type=[::lacet::sweep::sign $device]]
     foreach name [::lacet::acm::names] value $values {
+        lappend words $name=[expr {double($value)}]
+    }
+    set geometry [::lacet::capacitance::geometry $device $capacitances]
+    foreach name [list w l {*}[::lacet::acm::capacitance_names]] value $geometry {
         lappend words $name=[expr {double($value)}]
     }
     return [join $words " "]
 }
 
-# One deck that runs every bias of the device's sweep plan on the OSDI device
-proc ::lacet::veriloga::deck {device values} {
+proc ::lacet::veriloga::checked_osdi {} {
     set path [osdi]
     if {![file exists $path]} {
         ::lacet::fail $path file "the OSDI device is missing, run make osdi"
     }
+    return $path
+}
+
+# One deck that runs every bias of the device's sweep plan on the OSDI device
+proc ::lacet::veriloga::deck {device values capacitances} {
+    set path [checked_osdi]
     set name [dict get $device name]
     set substitutions [dict merge [::lacet::sweep::loop_fields $device] \
-        [dict create CARD [card $device $values] OSDI [file normalize $path]]]
+        [dict create CARD [card $device $values $capacitances] OSDI [file normalize $path]]]
     return [dict create name $name expect [::lacet::sweep::expected $device] \
         text [::lacet::runner::deck agreement.sp "agreement $name" $substitutions [list $path]]]
+}
+
+# Charge agreement biases of a device in the n-channel convention
+proc ::lacet::veriloga::charge_points {device} {
+    variable points
+    set vdd [dict get $device vdd]
+    return [lmap point $points {lmap level $point {expr {$level * $vdd}}}]
+}
+
+# One deck that prints the OSDI device's capacitances at every charge point
+proc ::lacet::veriloga::charge_deck {device values capacitances} {
+    variable kinds
+    set path [checked_osdi]
+    set name [dict get $device name]
+    set biases [charge_points $device]
+    set fields [dict create CARD [card $device $values $capacitances] OSDI [file normalize $path] \
+        SIGN [::lacet::sweep::sign $device] POINTS [llength $biases]]
+    foreach key {GATES DRAINS SOURCES} index {0 1 2} {
+        dict set fields $key [join [lmap point $biases {expr {double([lindex $point $index])}}] " "]
+    }
+    set expect {}
+    foreach index [::lacet::iota [llength $biases]] {
+        foreach key [list vg vd vs {*}$kinds] {
+            lappend expect ${key}_$index
+        }
+    }
+    return [dict create name $name expect $expect \
+        text [::lacet::runner::deck charge.sp "charge $name" $fields [list $path]]]
+}
+
+# Largest relative difference of the OSDI capacitances from the
+# evaluator's dQ/dV over the charge points
+proc ::lacet::veriloga::charge_difference {device values capacitances log results} {
+    variable kinds
+    set sign [::lacet::sweep::sign $device]
+    set geometry [::lacet::capacitance::geometry $device $capacitances]
+    set worst -1.0
+    set worstAt {}
+    foreach point [charge_points $device] index [::lacet::iota [llength [charge_points $device]]] {
+        foreach key {vg vd vs} bias $point {
+            set value [expr {$sign * [dict get $results ${key}_$index] + 0.0}]
+            if {abs($value - $bias) > 1e-9 * max(1.0, abs($bias))} {
+                ::lacet::fail $log "[dict get $device name] point $index $key" "simulated at $value V, planned $bias V"
+            }
+        }
+        set model [::lacet::acm::capacitances $values $geometry {*}$point]
+        foreach kind $kinds {
+            set expected [dict get $model $kind]
+            if {$expected == 0} {
+                ::lacet::fail $log "[dict get $device name] point $index $kind" "the evaluator gives zero"
+            }
+            set relative [expr {abs([dict get $results ${kind}_$index] - $expected) / abs($expected)}]
+            if {$relative > $worst} {
+                set worst $relative
+                set worstAt [list $kind {*}$point]
+            }
+        }
+    }
+    if {$worst < 0} {
+        ::lacet::fail $log [dict get $device name] "no charge point"
+    }
+    return [dict create worst $worst worst_at $worstAt]
 }
 
 # Largest relative difference of the OSDI currents from the evaluator's,
@@ -59,18 +133,45 @@ proc ::lacet::veriloga::difference {values points} {
     return [dict create worst $worst worst_at $worstAt compared $compared]
 }
 
-# Run the OSDI decks of some devices and give name -> difference
+# Run the OSDI decks of some devices and give name -> current and charge differences
 proc ::lacet::veriloga::agreement {entries} {
-    set decks [lmap entry $entries {deck [dict get $entry device] [dict get $entry values]}]
+    set decks {}
+    foreach entry $entries {
+        set arguments [list [dict get $entry device] [dict get $entry values] [dict get $entry capacitances]]
+        lappend decks [deck {*}$arguments]
+        set charge [charge_deck {*}$arguments]
+        dict set charge name "[dict get $entry device name] charge"
+        lappend decks $charge
+    }
     set results [::lacet::runner::run $decks]
     set figures [dict create]
-    foreach entry $entries deck $decks {
+    foreach entry $entries {current charge} $decks {
         set device [dict get $entry device]
         set name [dict get $device name]
-        set hash [::lacet::runner::hash [dict get $deck text]]
-        set log [file join [::lacet::runner::cache_dir $hash] results.tsv]
+        set log [file join [::lacet::runner::cache_dir [::lacet::runner::hash [dict get $current text]]] results.tsv]
         set points [::lacet::sweep::points $device $log [dict get $results $name]]
-        dict set figures $name [difference [dict get $entry values] $points]
+        dict set figures $name current [difference [dict get $entry values] $points]
+        set log [file join [::lacet::runner::cache_dir [::lacet::runner::hash [dict get $charge text]]] results.tsv]
+        dict set figures $name charge [charge_difference $device [dict get $entry values] \
+            [dict get $entry capacitances] $log [dict get $results "$name charge"]]
     }
     return $figures
+}
+
+# Drain current, the device's own capacitances and those of AC runs of the
+# OSDI device at one bias, the AC ones a second simulation beside dQ/dV
+proc ::lacet::veriloga::at_point {device values capacitances point} {
+    set path [checked_osdi]
+    set sign [::lacet::sweep::sign $device]
+    lassign $point vg vd vs
+    set fields [dict create CARD [card $device $values $capacitances] OSDI [file normalize $path] \
+        GATE [expr {$sign * $vg}] DRAIN [expr {$sign * $vd}] SOURCE [expr {$sign * $vs}] \
+        FREQUENCY $::lacet::capacitance::frequency]
+    set name "[dict get $device name] point"
+    set deck [dict create name $name expect {ivd op_cgg op_cgd op_cgs cgg cgd cgs} \
+        text [::lacet::runner::deck point.sp "point [dict get $device name] at $point" $fields [list $path]]]
+    set results [dict get [::lacet::runner::run [list $deck]] $name]
+    # give the drain current inward in the n-channel convention
+    dict set results ivd [expr {-$sign * [dict get $results ivd]}]
+    return $results
 }

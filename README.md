@@ -2,13 +2,13 @@
 
 LACET characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is written in Tcl 8.6. Its goal is the short-channel ACM MOSFET model fitted to every sky130_fd_pr flavour, proven by timing real cells with the fitted devices in place of the kit transistors. The requirements are in the LACET specification, and the plan is the LACET architecture.
 
-This release holds the first two build steps and the first part of the third: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C, the device sweeps with the ACM model fitted to every device of the device set, and the ACM drain current in Verilog-A with its agreement figure. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
+This release holds the first three build steps: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C, the device sweeps with the ACM model fitted to every device of the device set, its capacitances fitted to the kit's, and the ACM device in Verilog-A with its current and charge agreement figures. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | runs the flow on the built-in cell and device sets, writes build/lib/kit/tt.lib, the sweeps in build/sweeps/ and the fitted parameter sets in build/fits/ |
+| `make` | runs the flow on the built-in cell and device sets, writes build/lib/kit/tt.lib, the sweeps and kit capacitances in build/sweeps/, the fitted parameter and capacitance sets in build/fits/ and build/osdi/acm.osdi |
 | `make check` | runs the unit tests, `signoff run signoff/lacet_kit.toml` and `signoff run signoff/lacet_devices.toml` |
 
 Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++). Other targets are `make views`, which copies the built library into views/kit_tt.lib, and `make reports`, which runs the V_S-split fits and regenerates doc/reports/.
@@ -49,11 +49,15 @@ The fit runs on a C++ copy of the evaluator's current in the lmsolve extension, 
 
 The V_S-split figure fits each DEVICE again without the transfer curves at V_S = 0.2 and 0.6 V (scaled for 5 V) and judges it on every point above threshold of those curves. It shows how the model bends between the V_S steps, which the every-third-point hold-out cannot see, and it is reported, not gated. `tclsh bin/lacet split DEVICE` writes build/fits/DEVICE.split, and only `make reports` runs it, to keep CI inside its time budget.
 
-veriloga/acm.va holds the same drain current in Verilog-A, one module for both channel types, with the thermal voltage taken from the model card. `make` compiles it with OpenVAF into build/osdi/acm.osdi. The devices bench runs every fitted set on that OSDI device at all 1810 sweep biases of its DEVICE in one deck (decks/agreement.sp, loaded with `pre_osdi`, the N line without geometry), and prints the largest relative difference from the Tcl evaluator over the biases with at least 1 pA, which must stay below 1e-6. A p-channel DEVICE runs with type=-1 and negated biases. The terminal charges are not in the module yet.
+The evaluator also gives the four terminal charges: the inversion charge and its drain share of equations 9, 10 and 13, the bulk and gate charges of equations 11 and 12, a constant overlap capacitance on each side, and a drain-bulk and a source-bulk junction for the gate-edge sidewall that the kit devices keep without AD, AS, PD and PS. The charges take the whole channel length, and the fitted length term of the current stays out of them, because it stands for the output conductance: L/L_eq reaches 3.8 on nfet_01v8_l0p15_w0p42_t25 at V_DS = 1.8 V.
+
+`tclsh bin/lacet build capacitances` runs one deck per DEVICE on the kit device at 30 bias points a switching gate passes (decks/capacitance.sp) and takes C_gg, C_gd, C_gs, C_db and C_sb from AC runs at 1 MHz, one terminal driven at a time, into build/sweeps/DEVICE.cap. The AC runs give the whole capacitance, where the BSIM4 operating point reports the intrinsic part, the constant part of the overlap and the junction apart. `tclsh bin/lacet capacitance DEVICE` then fits C'ox, the overlap per side and the junction (zero-bias capacitance, PB and MJ) to them with the current parameters held, and writes build/fits/DEVICE.caps with the worst error of each capacitance. The design target is 5 %, and the device fit report gives every DEVICE's figures and v_lim.
+
+veriloga/acm.va holds the same drain current and charges in Verilog-A, one module for both channel types, with the thermal voltage taken from the model card and no internal nodes. `make` compiles it with OpenVAF into build/osdi/acm.osdi. An ACM device is an `N` instance whose model card holds the fitted set, W and L in metres and the capacitance set, and the N line carries no geometry, because the kit's `.option scale=1e-6` does not reach OSDI parameters. The devices bench runs every fitted set on that OSDI device at all 1810 sweep biases of its DEVICE in one deck (decks/agreement.sp, loaded with `pre_osdi`), and prints the largest relative difference from the Tcl evaluator over the biases with at least 1 pA, which must stay below 1e-6. A second deck per DEVICE (decks/charge.sp) reads the device's own C_gg, C_gd, C_gs, C_dd and C_dg at five bias points, and the bench prints their largest relative difference from the evaluator's dQ/dV by central differences, which must stay below 1e-4. A p-channel DEVICE runs with type=-1 and negated biases. A unit test checks the OSDI device's AC capacitances at one point against both.
 
 The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plus and minus V_X/2). Oddness is read at V_G = VDD and VDD/2. The continuity ratio is read at the gate voltages that put the midpoint at q = 10 and 30, with the step h set from delta and held below an eighth of phi_t and of the saturation voltage, because in weak inversion the ratio says nothing of the smoothing. The treetop peaks are searched from V_G = V_S to V_S + VDD, and a peak on the edge of its search fails.
 
-`tclsh bin/lacet bench devices` prints every device figure and then the worst of each symmetry, treetop and Verilog-A agreement figure over the whole device set, and it fails without printing when any DEVICE lacks a figure, and doc/reports/device-fit.md lists the parameters, the held-out errors, the V_S-split figures and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
+`tclsh bin/lacet bench devices` prints every device figure and then the worst of each symmetry, treetop and Verilog-A agreement figure over the whole device set, and it fails without printing when any DEVICE lacks a figure, and doc/reports/device-fit.md lists the parameters, the held-out errors, the V_S-split figures, the capacitances and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
 
 ## Figures
 
@@ -67,6 +71,8 @@ The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plu
 | symmetry: oddness, continuity ratio | 1e-9, 3 to 5 | oddness and continuity spec rows, per DEVICE and as set_ rows over the device set |
 | treetop: peak g_m/I_D at V_S = 0 to 1 V | rises at every step, below 1/phi_t | treetop spec rows, per DEVICE and as set_ rows |
 | Verilog-A agreement, current: OSDI device against the Tcl evaluator | 1e-6 | va_current spec rows, per DEVICE and as a set_ row |
+| Verilog-A agreement, charge: the OSDI device's capacitances against the evaluator's dQ/dV | 1e-4 | va_charge spec rows, per DEVICE and as a set_ row |
+| capacitances against the kit's at 30 bias points | reported, design target 5 % | doc/reports/device-fit.md |
 | V_S split: worst error on the curves at V_S = 0.2 and 0.6 V of a fit without them | reported, design target the held-out limit | doc/reports/device-fit.md |
 
 The measured figures are in doc/reports/kit.md, and the unit costs of the runs are in doc/reports/budget.md. Both are generated by `lacet report`, which names the run that made them.
@@ -77,7 +83,7 @@ The measured figures are in doc/reports/kit.md, and the unit costs of the runs a
 |---|---|
 | bin/lacet | command-line entry |
 | lib/lacet/ | the Tcl package: the common helpers, kit paths, runner and reports, and one sub-package per subsystem |
-| lib/lacet/device/ | the device set, sweeps, evaluator, fit and device figures |
+| lib/lacet/device/ | the device set, sweeps, evaluator, fit, capacitances, Verilog-A agreement and device figures |
 | lib/lacet/cell/ | cell netlists, logic, characterisation, tables, timed paths and the kit bench |
 | lib/lacet/views/ | the Liberty reader and writer |
 | src/lmsolve/ | the C++ extension: the Levenberg-Marquardt step solved with Eigen, and the fit's copy of the ACM current with its residuals and cost |
