@@ -9,8 +9,8 @@ vb b 0 0
 .control
 pre_osdi {{OSDI}}
 set numdgt=15
-* biases written positive because compose reads a value after a minus sign
-* as a difference; the channel sign is applied below
+* a negative bias is written in parentheses, because compose reads a value
+* after a bare minus sign as a difference; the channel sign is applied below
 compose gates values {{GATES}}
 compose drains values {{DRAINS}}
 compose sources values {{SOURCES}}
@@ -31,8 +31,14 @@ while n lt points
   let lacet_cgs_$&n = @n1[cgs]
   let lacet_cdd_$&n = @n1[cdd]
   let lacet_cdg_$&n = @n1[cdg]
+  let lacet_cdb_$&n = @n1[cdb]
+  let lacet_css_$&n = @n1[css]
+  let lacet_csg_$&n = @n1[csg]
+  let lacet_csb_$&n = @n1[csb]
   print lacet_vg_$&n lacet_vd_$&n lacet_vs_$&n
-  print lacet_cgg_$&n lacet_cgd_$&n lacet_cgs_$&n lacet_cdd_$&n lacet_cdg_$&n
+  print lacet_cgg_$&n lacet_cgd_$&n lacet_cgs_$&n
+  print lacet_cdd_$&n lacet_cdg_$&n lacet_cdb_$&n
+  print lacet_css_$&n lacet_csg_$&n lacet_csb_$&n
   destroy all
   let n = n + 1
 end

@@ -752,10 +752,9 @@ choices depart from the plan's wording, each with its measured reason.
        and nfet_01v8_lvt_l4_w1_t27 C_gs = -1.26 fF. The drain levels are 0.1,
        0.5 and 1 VDD.
 
-The charge agreement figure compares C_dd and C_dg as well as C_gg, C_gd and
-C_gs, because a fault in the drain share leaves the gate charge unchanged:
-charge_partition_va gave 0.111 on nfet_01v8_l0p15_w0p42_t25 against the
-limit of 1e-4, and the correct device gave 2.1e-9 to 2.8e-6 over the set.
+The charge agreement figure compares the drain and source rows as well as
+the gate row, because a fault in the drain share or a junction leaves the
+gate charge unchanged (K1 below).
 
 No DEVICE meets the 5 % design target of the capacitances (device fit
 report). The largest single cause measured is a decoupled threshold: on
@@ -763,3 +762,87 @@ nfet_01v8_l4_w1_t27 at V_G = 0.45 V the fitted set is in weak inversion,
 where the kit current agrees, while the kit's C_gg is already 16.0 of the
 28.3 fF that it reaches at V_G = 0.9 V. The miss stands on signoff/pending as
 ``lacet:devices:capacitance_target``.
+
+Review of the charges and capacitances
+--------------------------------------
+
+One fresh reviewer read the specification, the plan and the change of
+build step 3 (the charges, the capacitance fit and the charge agreement)
+and reported seven faults with failing cases. Each was fixed as below,
+and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The charge agreement read only C_gg, C_gd, C_gs, C_dd and C_dg, so
+       the source side was compared with nothing. A copy of acm.va whose
+       source junction took the drain voltage left the figure at 1.79e-8 on
+       nfet_01v8_l0p15_w1_t27, while its C_sb was 34 % off.
+     - high
+     - The figure reads C_db, C_ss, C_sg and C_sb as well, nine
+       capacitances a point.
+     - the source_junction_va [[fault]] entry, which fails the va_charge
+       row
+   * - K2
+     - The forward-bias continuation of the junction was evaluated by no
+       point and no test. With the sign of its slope flipped every test
+       passed, and C_db was 50 % low at V_D = -0.2 V.
+     - medium
+     - A sixth agreement point puts the drain at -0.75 PB, past the edge at
+       -PB/2, and a unit test holds the capacitance there to the hand value.
+     - tests/device/acm.test acm-junction-3, tests/device/veriloga.test
+       veriloga-3.5
+   * - K3
+     - Each capacitance was divided by its own value, so the figure failed
+       on correct code where one passes near zero: raising the overlap of
+       pfet_01v8_l0p15_w1_t27 by 0.9 % put C_gd at -0.011 aF and the figure
+       at 1.40e-4. Central differences at 1e-4 V left up to 6.0e-5 of
+       truncation at the saturation knee.
+     - medium
+     - Each difference is taken over the largest of the nine capacitances at
+       its bias, and the evaluator's derivative is the Richardson
+       extrapolation of central differences at 1e-4 and 5e-5 V.
+     - tests/device/veriloga.test veriloga-3.1
+   * - K4
+     - The length term still reached the charges through zeta_eq, which set
+       k and the saturation bound of the drain-end charge, against the
+       comment and Q1. It made the intrinsic C_gd negative in saturation.
+     - low
+     - The charges take their own bounded charges with zeta times the
+       mobility factor only, in the evaluator and in acm.va.
+     - the charge agreement rows, and the capacitance figures of the device
+       fit report
+   * - K5
+     - The second reading of the kit capacitances added BSIM4's cgd with the
+       wrong sign, which the saturation point it used could not show
+       (-0.189 fF against 0.680 fF at V_G = 1.8 V, V_D = 0.18 V), and C_db
+       and C_sb had no second reading.
+     - low
+     - Every intrinsic value is negated, a linear-region point is added,
+       and C_db and C_sb are read again as the junction plus the intrinsic
+       part.
+     - tests/device/capacitance.test capacitance-kit-1
+   * - K6
+     - The fit wrote its fitted MJ into the variable that holds the MJ
+       bounds, so a second fit in one process failed.
+     - low
+     - A local name for the fitted value.
+     - tests/device/capacitance.test capacitance-fit-3, two fits in one
+       process
+   * - K7
+     - The fit minimised a sum of squares while the report gives the worst
+       point, and the report did not say which fits ended on the count or
+       with a parameter on a bound.
+     - low
+     - Passes of a power norm (4, 8, 16, 32) follow the least squares, and
+       the set with the least worst error is kept. The report gives the
+       iterations, each pass and the parameters on a bound.
+     - the capacitance tables of the device fit report
+

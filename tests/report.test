@@ -264,7 +264,7 @@ test report-10.1 {the kit inverter loads the kit and the ACM one loads OSDI with
         foreach parameter [lacet::acm::capacitance_names] value {8e-3 2.5e-16 1e-16 0.8 0.4} {
             append text "parameter $parameter $value\n"
         }
-        append text "fit iterations 10 reason tolerance points 30\n"
+        append text "fit iterations 10 reason tolerance points 30\nbounds none\n"
         foreach kind [lacet::capacitance::kinds] {
             append text "worst $kind pct 2.5 vg 1.8 vd 0.18 vs 0\n"
         }

@@ -28,7 +28,7 @@ module acm(d, g, s, b);
     real delta, sharpness;
     real vg, vd, vs, vp0, n, n0, vp, qs, qd, mobility, qm, qsat, vdsat, vds, knee;
     real shortening, zetaeq, qse, qde, difference, smooth, id;
-    real k, front, back, total, share, unit, qi, qdi, qsi, qbi, qgi, overd, overs, jd, js;
+    real zetaq, qf, qr, spread, smoothq, k, front, back, total, share, unit, qi, qdi, qsi, qbi, qgi, overd, overs, jd, js;
 
     (* desc="gate charge", units="C" *) real qg;
     (* desc="drain charge", units="C" *) real qdt;
@@ -39,6 +39,10 @@ module acm(d, g, s, b);
     (* desc="gate-source capacitance", units="F" *) real cgs;
     (* desc="drain capacitance", units="F" *) real cdd;
     (* desc="drain-gate capacitance", units="F" *) real cdg;
+    (* desc="drain-bulk capacitance", units="F" *) real cdb;
+    (* desc="source capacitance", units="F" *) real css;
+    (* desc="source-gate capacitance", units="F" *) real csg;
+    (* desc="source-bulk capacitance", units="F" *) real csb;
 
     analog function real softplus;
         input x;
@@ -151,10 +155,15 @@ module acm(d, g, s, b);
 
         I(d, s) <+ type * id;
 
-        // Intrinsic charges over the whole length
-        k = zetaeq * smooth * (qse + qde + 2.0) / (2.0 * (1.0 + zetaeq * smooth));
-        front = qse + 1.0 - k;
-        back = qde + 1.0 - k;
+        // Intrinsic charges over the whole length, without the length term
+        zetaq = zeta * mobility;
+        qf = smax(qs, saturation(qd, zetaq), sharpness);
+        qr = smax(qd, saturation(qs, zetaq), sharpness);
+        spread = qf - qr;
+        smoothq = sqrt(spread * spread + delta * delta) - delta;
+        k = zetaq * smoothq * (qf + qr + 2.0) / (2.0 * (1.0 + zetaq * smoothq));
+        front = qf + 1.0 - k;
+        back = qr + 1.0 - k;
         total = 2.0 / 3.0 * (front * front + front * back + back * back) / (front + back) - 1.0 + k;
         share = 2.0 / 15.0 * (2.0 * front * front * front + 4.0 * front * front * back
             + 6.0 * front * back * back + 3.0 * back * back * back) / ((front + back) * (front + back))
@@ -185,5 +194,9 @@ module acm(d, g, s, b);
         cgs = -ddx(qg, V(s));
         cdd = ddx(qdt, V(d));
         cdg = -ddx(qdt, V(g));
+        cdb = -ddx(qdt, V(b));
+        css = ddx(qst, V(s));
+        csg = -ddx(qst, V(g));
+        csb = -ddx(qst, V(b));
     end
 endmodule

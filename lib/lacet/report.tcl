@@ -356,8 +356,14 @@ proc ::lacet::report::devices {figures} {
         set capacitance [dict get $entry capacitance]
         lassign [dict get $capacitance capacitances] cox cov cj pb mj
         set limit [::lacet::capacitance::velocity $device [dict get $entry fit values] $cox]
+        set bounds [dict get $capacitance bounds]
+        set passes [lmap pass [dict get $capacitance passes] {
+            format "%d: %.1f %% (%s)" [dict get $pass power] [dict get $pass worst_pct] [dict get $pass reason]
+        }]
         lappend capacitanceRows [list $name [format %.3f [expr {$cox * 1e3}]] [format %.3f [expr {$cov * 1e15}]] \
-            [format %.3f [expr {$cj * 1e15}]] [format %.3f $pb] [format %.3f $mj] [format %.3g $limit]]
+            [format %.3f [expr {$cj * 1e15}]] [format %.3f $pb] [format %.3f $mj] [format %.3g $limit] \
+            "[dict get $capacitance fit iterations] ([dict get $capacitance fit reason])" [join $passes ", "] \
+            [expr {[llength $bounds] ? [join $bounds ", "] : "none"}]]
         set errors {}
         set missed 0
         dict for {kind worst} [dict get $capacitance worst] {
@@ -398,7 +404,7 @@ a report, not a gate, and its design target is the held-out limit." "" \
         [table {DEVICE "worst (%)" "median (%)" "worst at" "points judged" "minimax passes"} $splitRows] "" \
         "## Capacitances" "" \
         [capacitance_text] "" \
-        [table {DEVICE "C'ox (fF/um^2)" "overlap per side (fF)" "junction at 0 V (fF)" "PB (V)" "MJ" "v_lim (m/s)"} $capacitanceRows] "" \
+        [table {DEVICE "C'ox (fF/um^2)" "overlap per side (fF)" "junction at 0 V (fF)" "PB (V)" "MJ" "v_lim (m/s)" "least-squares iterations" "worst-point passes: power, worst (stop)" "on a bound"} $capacitanceRows] "" \
         "Worst relative error of each capacitance against the kit, in %, with its V_G, V_D and V_S in volts:" "" \
         [table [list DEVICE {*}[lmap kind [::lacet::capacitance::kinds] {::lacet::capacitance::label $kind}] "5 % target"] $errorRows] "" \
         "## Fit stages" "" \
@@ -416,8 +422,13 @@ omega of ngspice AC runs at [format %g $::lacet::capacitance::frequency] Hz with
 The AC runs give the whole capacitance, where the BSIM4 operating-point values split it into intrinsic,\
 overlap and junction parts and report only the constant part of the overlap. No point sits at V_DS = 0,\
 where the kit's charge partition changes side and its capacitances jump. C'ox, the overlap per side and\
-the gate-edge junction (its zero-bias capacitance, built-in voltage PB and grading MJ) were fitted by\
-least squares on the relative errors, with the current parameters held. v_lim is 2 I_S / (W n C'ox\
+the gate-edge junction (its zero-bias capacitance, built-in voltage PB and grading MJ) were fitted on\
+the relative errors with the current parameters held, first by least squares (at most\
+$::lacet::capacitance::iterations iterations) and then by passes of a power norm\
+([join $::lacet::capacitance::powers {, }], at most $::lacet::capacitance::pass_iterations iterations each)\
+that lower the worst point, and the set with the least worst error was kept. The bounds are 0.1 to 100\
+fF/um^2 for C'ox, 1e-21 to 1e-12 F for the overlap and the junction, 0.1 to 5 V for PB and\
+[join $::lacet::capacitance::grading { to }] for MJ. v_lim is 2 I_S / (W n C'ox\
 phi_t zeta), from equation 4b and the I_S normalisation. The design target of the worst error is\
 [format %g $::lacet::capacitance::target_pct] %, and a DEVICE that misses it is listed on signoff/pending."
 }
@@ -466,7 +477,7 @@ proc ::lacet::report::devices_toml {figures} {
         va_current va_current max 1e-6
             "largest relative difference of the OSDI device's current from the Tcl evaluator's, every sweep bias with at least 1 pA"
         va_charge va_charge max 1e-4
-            "largest relative difference of the OSDI device's own C_gg, C_gd, C_gs, C_dd and C_dg from the Tcl evaluator's dQ/dV, five bias points"
+            "largest difference of the OSDI device's own C_gg, C_gd, C_gs, C_dd, C_dg, C_db, C_ss, C_sg and C_sb from the Tcl evaluator's dQ/dV over the largest of them at each bias, six bias points"
     }
     foreach entry $figures {
         set device [dict get $entry device]
@@ -506,8 +517,10 @@ proc ::lacet::report::devices_toml {figures} {
         lappend lines {[[fault]]} "name = \"$fault\"" "patch = \"tests/faults/$fault.patch\"" \
             {build = "make osdi"} "fails = \"spec:${sample}_va_current\"" ""
     }
-    lappend lines {[[fault]]} {name = "charge_partition_va"} {patch = "tests/faults/charge_partition_va.patch"} \
-        {build = "make osdi"} "fails = \"spec:${sample}_va_charge\"" ""
+    foreach fault {charge_partition_va source_junction_va} {
+        lappend lines {[[fault]]} "name = \"$fault\"" "patch = \"tests/faults/$fault.patch\"" \
+            {build = "make osdi"} "fails = \"spec:${sample}_va_charge\"" ""
+    }
     return [join $lines \n]
 }
 

@@ -301,7 +301,7 @@ test acm-capacitance-2 {the overlap adds once to C_gd and C_gs and twice to C_gg
     set without [lacet::acm::capacitances $values [lreplace $geometry 3 3 0.0] 1.2 1.0 0.1]
     set with [lacet::acm::capacitances $values $geometry 1.2 1.0 0.1]
     lmap kind {cgg cgd cgs cdb} {
-        format %.6g [expr {([dict get $with $kind] - [dict get $without $kind]) / 2.5e-16}]
+        format %.6g [expr {round(1e6 * ([dict get $with $kind] - [dict get $without $kind]) / 2.5e-16) / 1e6}]
     }
 } -result {2 1 1 0}
 
@@ -311,6 +311,16 @@ test acm-junction-1 {the junction capacitance at reverse bias against the hand v
     set capacitances [lacet::acm::capacitances $values [lreplace $geometry 3 3 0.0] -0.5 1.0 0.0]
     set without [lacet::acm::capacitances $values [lreplace $geometry 3 4 0.0 0.0] -0.5 1.0 0.0]
     near [expr {[dict get $capacitances cdb] - [dict get $without cdb]}] 7.2298118e-17 1e-6
+} -result 1
+
+# Past the forward edge at -PB/2 = -0.4 V the capacitance goes on linearly:
+#   C(-0.4 V) = C_j0 0.5^-0.4 = 1.319508e-16 F, dC/dV = -(MJ/PB) C(-0.4 V) / 0.5
+#   = -1.319508e-16 F/V, so at V = -0.6 V C = 1.319508e-16 + 0.2 x 1.319508e-16
+#   = 1.583410e-16 F
+test acm-junction-3 {the junction capacitance past the forward edge against the hand value} -body {
+    set capacitances [lacet::acm::capacitances $values [lreplace $geometry 3 3 0.0] -0.5 -0.6 0.0]
+    set without [lacet::acm::capacitances $values [lreplace $geometry 3 4 0.0 0.0] -0.5 -0.6 0.0]
+    near [expr {[dict get $capacitances cdb] - [dict get $without cdb]}] 1.5834097e-16 1e-6
 } -result 1
 
 test acm-junction-2 {the junction charge and capacitance are continuous at the forward edge} -body {

@@ -125,6 +125,13 @@ test capacitance-fit-1 {the fit finds a known set from the model's own capacitan
     list [expr {$worst < 1e-4}] [lmap value $found expected $truth {expr {abs($value - $expected) < 1e-4 * $expected}}]
 } -result {1 {1 1 1 1 1}}
 
+test capacitance-fit-3 {a second fit in the same process gives the same set} -body {
+    set rows [modelled {9e-3 2e-16 1.5e-16 0.7 0.3}]
+    set first [dict get [lacet::capacitance::fit $nfet $values $rows] capacitances]
+    set second [dict get [lacet::capacitance::fit $nfet $values $rows] capacitances]
+    list [expr {$first eq $second}] $lacet::capacitance::grading
+} -result {1 {0.05 0.95}}
+
 test capacitance-fit-2 {the residuals of the fit equal the errors of the whole model} -body {
     set rows [modelled $truth]
     set unit [lacet::capacitance::geometry $nfet {1.0 0.0 0.0 1.0 0.5}]
@@ -164,6 +171,8 @@ set good {
     "device nfet_01v8_l0p15_w1_t27" "seconds 0.2"
     "parameter cox 0.008" "parameter cov 2.5e-16" "parameter cj 1e-16" "parameter pb 0.8" "parameter mj 0.4"
     "fit iterations 10 reason tolerance points 30"
+    "pass power 4 iterations 12 reason tolerance worst_pct 3.5"
+    "bounds none"
     "worst cgg pct 2.5 vg 1.8 vd 0.18 vs 0" "worst cgd pct 2.5 vg 1.8 vd 0.18 vs 0"
     "worst cgs pct 2.5 vg 1.8 vd 0.18 vs 0" "worst cdb pct 2.5 vg 1.8 vd 0.18 vs 0"
     "worst csb pct 2.5 vg 1.8 vd 0.18 vs 0"
@@ -181,33 +190,49 @@ test capacitance-fitfile-3 {a garbled parameter fails} -setup use_build -body {
     lacet::capacitance::read_fit [write_fit [lreplace $good 3 3 "parameter cov 2.5e-16x"]]
 } -cleanup restore -returnCodes error -match glob -result {*line 4 cov: not a finite number*}
 
+test capacitance-fitfile-5 {a parameter on a bound must be a capacitance parameter} -setup use_build -body {
+    lacet::capacitance::read_fit [write_fit [lreplace $good 9 9 "bounds mj zeta"]]
+} -cleanup restore -returnCodes error -match glob -result {*line 10: unknown parameter 'zeta' on a bound}
+
+test capacitance-fitfile-6 {a fit file without its bounds line fails} -setup use_build -body {
+    lacet::capacitance::read_fit [write_fit [lreplace $good 9 9]]
+} -cleanup restore -returnCodes error -match glob -result {*bounds: missing}
+
 test capacitance-fitfile-4 {an unknown line fails} -setup use_build -body {
     lacet::capacitance::read_fit [write_fit [linsert $good 2 "note the fit was fine"]]
 } -cleanup restore -returnCodes error -match glob -result {*line 3: unparsable line: note the fit was fine}
 
 puts "kit capacitances against BSIM4's own values (ngspice)"
 
-# The AC capacitances of the kit deck at V_G = 0.9 V, V_D = 1.8 V, V_S = 0 are
-# read again from the BSIM4 operating point, whose intrinsic part, constant
-# overlap and junction add up to within a few % of the whole. C_gd is about a
-# third of C_gs there, so a swapped pair or a factor of 2 lies far outside.
+# The AC capacitances of the kit deck are read again from the BSIM4
+# operating point, whose intrinsic part, constant overlap and junction add
+# up to within a few % of the whole: at V_G = 1.8 V, V_D = 0.18 V, where the
+# intrinsic C_gd is large, and at V_G = 0.9 V, V_D = 1.8 V, where C_gd is a
+# third of C_gs and C_db half of C_sb, so a swapped pair, a sign or a factor
+# of 2 lies far outside. The operating point splits the body network that
+# the AC run sees whole, so C_db and C_sb are held within 8 %.
 test capacitance-kit-1 {the kit deck's capacitances agree with the BSIM4 operating point} -setup use_build -body {
     set device [lindex [lacet::devices::select {nfet_01v8_l0p15_w1_t27}] 0]
     set deck [lacet::capacitance::deck $device]
     set results [dict get [lacet::runner::run [list $deck]] nfet_01v8_l0p15_w1_t27]
-    set index -1
-    foreach point [lacet::capacitance::plan $device] number [lacet::iota 30] {
-        if {[lmap value $point {format %.6g $value}] eq {0.9 1.8 0}} {
-            set index $number
+    set template [file join [file dirname [file dirname [file normalize [info script]]]] cases capacitance operating.sp]
+    set verdicts {}
+    foreach {gate drain} {1.8 0.18 0.9 1.8} {
+        set index -1
+        foreach point [lacet::capacitance::plan $device] number [lacet::iota 30] {
+            if {[lmap value $point {format %.6g $value}] eq [list $gate $drain 0]} {
+                set index $number
+            }
+        }
+        set text [string map [list "{{MODELS}}" [lacet::kit::path models] "{{GATE}}" $gate "{{DRAIN}}" $drain] \
+            [lacet::read_text $template]]
+        set name "operating $gate $drain"
+        set operating [dict get [lacet::runner::run [list [dict create name $name expect {cgg cgd cgs cdb csb} text $text]]] $name]
+        foreach kind {cgg cgd cgs cdb csb} tolerance {0.03 0.03 0.03 0.08 0.08} {
+            lappend verdicts [expr {abs([dict get $results ${kind}_$index] / [dict get $operating $kind] - 1.0) < $tolerance}]
         }
     }
-    set template [file join [file dirname [file dirname [file normalize [info script]]]] cases capacitance operating.sp]
-    set text [string map [list "{{MODELS}}" [lacet::kit::path models]] [lacet::read_text $template]]
-    set second [dict create name operating expect {cgg cgd cgs} text $text]
-    set operating [dict get [lacet::runner::run [list $second]] operating]
-    lmap kind {cgg cgd cgs} {
-        expr {abs([dict get $results ${kind}_$index] / [dict get $operating $kind] - 1.0) < 0.03}
-    }
-} -cleanup restore -result {1 1 1}
+    set verdicts
+} -cleanup restore -result {1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -39,7 +39,8 @@ name = "sigma_sign_va"} {[[fault]]
 name = "qa_term_dropped_va"} {[[fault]]
 name = "plain_abs_va"} {[[fault]]
 name = "n_forced_to_one_va"} {[[fault]]
-name = "charge_partition_va"}}
+name = "charge_partition_va"} {[[fault]]
+name = "source_junction_va"}}
 
 test devreport-toml-5 {the Verilog-A faults are compiled again and fail the current agreement row} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]

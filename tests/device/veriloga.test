@@ -107,35 +107,47 @@ proc fake_osdi {} {
     close [open [file join $::scratch osdi acm.osdi] w]
 }
 
-# Results of a charge deck whose capacitances are the evaluator's times a
-# factor at one point and kind
-proc charge_results {device index kind factor} {
+# Results of a charge deck whose capacitances are the evaluator's, one of
+# them moved by a fraction of the largest at its bias
+proc charge_results {device index kind fraction} {
     set geometry [lacet::capacitance::geometry $device $::capacitances]
     set sign [lacet::sweep::sign $device]
+    set kinds {cgg cgd cgs cdd cdg cdb css csg csb}
     set results [dict create]
-    foreach point [lacet::veriloga::charge_points $device] number [lacet::iota 5] {
+    foreach point [lacet::veriloga::charge_points $device $::capacitances] number [lacet::iota 6] {
         foreach key {vg vd vs} bias $point {
             dict set results ${key}_$number [expr {$sign * $bias}]
         }
         set model [lacet::acm::capacitances $::values $geometry {*}$point]
-        foreach name {cgg cgd cgs cdd cdg} {
-            set scale [expr {$number == $index && $name eq $kind ? $factor : 1.0}]
-            dict set results ${name}_$number [expr {$scale * [dict get $model $name]}]
+        set scale [tcl::mathfunc::max {*}[lmap name $kinds {expr {abs([dict get $model $name])}}]]
+        foreach name $kinds {
+            set shift [expr {$number == $index && $name eq $kind ? $fraction * $scale : 0.0}]
+            dict set results ${name}_$number [expr {[dict get $model $name] + $shift}]
         }
     }
     return $results
 }
 
 test veriloga-3.1 {the larger of two differences is found in either order} -body {
-    set first [charge_results $nfet 1 cgd 1.00002]
-    dict set first cgs_3 [expr {1.00005 * [dict get $first cgs_3]}]
-    set second [charge_results $nfet 3 cgs 1.00002]
-    dict set second cgd_1 [expr {1.00005 * [dict get $second cgd_1]}]
+    set first [charge_results $nfet 1 cgd 2e-5]
+    set model [lacet::acm::capacitances $values [lacet::capacitance::geometry $nfet $capacitances] 1.8 0.18 0.0]
+    set scale [tcl::mathfunc::max {*}[lmap name {cgg cgd cgs cdd cdg cdb css csg csb} {expr {abs([dict get $model $name])}}]]
+    dict set first csb_3 [expr {[dict get $model csb] + 5e-5 * $scale}]
+    set second [charge_results $nfet 3 csb 2e-5]
+    set model [lacet::acm::capacitances $values [lacet::capacitance::geometry $nfet $capacitances] 0.9 1.8 0.0]
+    set scale [tcl::mathfunc::max {*}[lmap name {cgg cgd cgs cdd cdg cdb css csg csb} {expr {abs([dict get $model $name])}}]]
+    dict set second cgd_1 [expr {[dict get $model cgd] + 5e-5 * $scale}]
     lmap results [list $first $second] {
         set figure [lacet::veriloga::charge_difference $nfet $values $capacitances test $results]
-        list [format %.2g [dict get $figure worst]] [dict get $figure worst_at]
+        list [format %.2g [dict get $figure worst]] [lmap value [dict get $figure worst_at] {
+            expr {[string is double $value] ? [format %.6g $value] : $value}
+        }]
     }
-} -result {{5e-05 {cgs 1.8 0.18000000000000002 0.0}} {5e-05 {cgd 0.9 1.8 0.0}}}
+} -result {{5e-05 {csb 1.8 0.18 0}} {5e-05 {cgd 0.9 1.8 0}}}
+
+test veriloga-3.5 {the sixth point forward-biases the drain junction past its edge} -body {
+    lindex [lacet::veriloga::charge_points $nfet $capacitances] end
+} -result {1.8 -0.6000000000000001 0.0}
 
 test veriloga-3.2 {a bias off the plan fails} -body {
     set results [charge_results $nfet -1 cgg 1.0]
@@ -145,16 +157,16 @@ test veriloga-3.2 {a bias off the plan fails} -body {
 
 test veriloga-3.3 {a missing capacitance fails} -body {
     set results [charge_results $nfet -1 cgg 1.0]
-    dict unset results cdg_4
+    dict unset results csb_4
     lacet::veriloga::charge_difference $nfet $values $capacitances test $results
-} -returnCodes error -match glob -result {*cdg_4*}
+} -returnCodes error -match glob -result {*csb_4*}
 
 test veriloga-3.4 {the p-channel deck negates the biases and the N line has no geometry} -setup fake_osdi -body {
     set deck [lacet::veriloga::charge_deck $pfet $values $capacitances]
     set text [dict get $deck text]
     list [regexp -all -line -inline {^N\S* .*$} $text] [regexp -inline {alter vg dc = -1 \*} $text] \
         [llength [dict get $deck expect]] [regexp -inline {compose drains values [^\n]*} $text]
-} -cleanup restore -result {{{N1 d g s b acm_card}} {{alter vg dc = -1 *}} 40 {{compose drains values 1.8 1.8 0.9 0.18000000000000002 0.18000000000000002}}}
+} -cleanup restore -result {{{N1 d g s b acm_card}} {{alter vg dc = -1 *}} 72 {{compose drains values 1.8 1.8 0.9 0.18000000000000002 0.18000000000000002 (-0.6000000000000001)}}}
 
 puts "OSDI device in ngspice"
 

@@ -168,7 +168,7 @@ proc ::lacet::acm::channel {values vg vd vs} {
     # velocity saturation with the smoothed |Q'_F - Q'_R|
     set difference [expr {$qse - $qde}]
     set smooth [expr {sqrt($difference * $difference + $delta * $delta) - $delta}]
-    return [list $vp0 $n $mobility $shortening $zetaEq $qse $qde $difference $smooth]
+    return [list $vp0 $n $mobility $shortening $zetaEq $qse $qde $difference $smooth $qs $qd]
 }
 
 # Drain current in amperes, drain to source through the channel
@@ -213,15 +213,21 @@ proc ::lacet::acm::junction {cj pb mj v} {
 proc ::lacet::acm::charges {values geometry vg vd vs} {
     lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
     lassign $geometry w l cox cov cj pb mj
-    lassign [channel $values $vg $vd $vs] vp0 n mobility shortening zetaEq qse qde difference smooth
+    variable delta
+    lassign [channel $values $vg $vd $vs] vp0 n mobility - - - - - - qs qd
 
-    # The charges take the whole length L, because the fitted length term
-    # of the current stands for the output conductance and is no physical
+    # The charges take the whole length L and leave the fitted length term
+    # out, because it stands for the output conductance and is no physical
     # length: L / L_eq reaches 3.8 on nfet_01v8_l0p15_w0p42_t25 at
     # V_DS = 1.8 V. With L the drain share of equation 13 needs no branch,
     # since the shares of the two ends always add up to the total.
-    set k [expr {$zetaEq * $smooth * ($qse + $qde + 2.0) / (2.0 * (1.0 + $zetaEq * $smooth))}]
-    lassign [partition $qse $qde $k] total drain
+    set zetaCharge [expr {$zeta * $mobility}]
+    set front [smax $qs [saturation $qd $zetaCharge]]
+    set back [smax $qd [saturation $qs $zetaCharge]]
+    set spread [expr {$front - $back}]
+    set smooth [expr {sqrt($spread * $spread + $delta * $delta) - $delta}]
+    set k [expr {$zetaCharge * $smooth * ($front + $back + 2.0) / (2.0 * (1.0 + $zetaCharge * $smooth))}]
+    lassign [partition $front $back $k] total drain
 
     # intrinsic charges of equations 9 and 11 to 14
     set unit [expr {-$w * $l * $n * $cox * $phit}]
@@ -242,19 +248,25 @@ proc ::lacet::acm::charges {values geometry vg vd vs} {
         [expr {$qb - $junctionDrain - $junctionSource}]]
 }
 
-# Small-signal capacitances in farads by central differences of the
-# charges: C_kj = -dQ_k/dV_j and C_jj = dQ_j/dV_j, V_B moving all three
-# bulk-referred voltages the other way
+# Small-signal capacitances in farads from the charges: C_kj = -dQ_k/dV_j
+# and C_jj = dQ_j/dV_j, V_B moving all three bulk-referred voltages the
+# other way. Each derivative is the Richardson extrapolation of central
+# differences at the step and half of it.
 proc ::lacet::acm::capacitances {values geometry vg vd vs} {
     variable step
     set bias [list $vg $vd $vs]
     set columns {}
     foreach index {0 1 2} {
-        set up [lreplace $bias $index $index [expr {[lindex $bias $index] + $step}]]
-        set down [lreplace $bias $index $index [expr {[lindex $bias $index] - $step}]]
-        set high [charges $values $geometry {*}$up]
-        set low [charges $values $geometry {*}$down]
-        lappend columns [lmap upper $high lower $low {expr {($upper - $lower) / (2.0 * $step)}}]
+        set estimates {}
+        foreach h [list $step [expr {$step / 2.0}]] {
+            set up [lreplace $bias $index $index [expr {[lindex $bias $index] + $h}]]
+            set down [lreplace $bias $index $index [expr {[lindex $bias $index] - $h}]]
+            set high [charges $values $geometry {*}$up]
+            set low [charges $values $geometry {*}$down]
+            lappend estimates [lmap upper $high lower $low {expr {($upper - $lower) / (2.0 * $h)}}]
+        }
+        lassign $estimates coarse fine
+        lappend columns [lmap wide $coarse narrow $fine {expr {(4.0 * $narrow - $wide) / 3.0}}]
     }
     lassign $columns byGate byDrain bySource
     set byBulk [lmap g $byGate d $byDrain s $bySource {expr {-($g + $d + $s)}}]

@@ -12,8 +12,11 @@ namespace eval ::lacet::capacitance {
     variable frequency 1e6
     # design target of the worst capacitance error
     variable target_pct 5.0
-    # fit iterations and the bounds of the junction grading coefficient
+    # least-squares iterations, the powers of the worst-point passes and
+    # their iterations, and the bounds of the junction grading coefficient
     variable iterations 200
+    variable powers {4 8 16 32}
+    variable pass_iterations 50
     variable grading {0.05 0.95}
 }
 
@@ -242,11 +245,15 @@ proc ::lacet::capacitance::worst {rows errors} {
     return $result
 }
 
-# Fit C'ox, the overlap per side and the junction to the kit capacitances.
-# The intrinsic part is linear in C'ox, so each point's capacitances at
-# C'ox = 1 are taken once and the fit runs on those.
+# Fit C'ox, the overlap per side and the junction to the kit capacitances,
+# first by least squares and then by passes of a power norm that lower the
+# worst point, keeping the set with the least worst error. The intrinsic
+# part is linear in C'ox, so each point's capacitances at C'ox = 1 are
+# taken once and the fit runs on those.
 proc ::lacet::capacitance::fit {device values rows} {
     variable iterations
+    variable powers
+    variable pass_iterations
     variable grading
     set unit [geometry $device {1.0 0.0 0.0 1.0 0.5}]
     set intrinsic [lmap row $rows {model $values $unit $row}]
@@ -270,16 +277,44 @@ proc ::lacet::capacitance::fit {device values rows} {
         [list [expr {log(0.1)}] [expr {log(5.0)}]] $grading]
     set command [list ::lacet::capacitance::residuals $rows $intrinsic]
     set result [::lacet::lm::minimize $command $start -iterations $iterations -bounds $bounds]
-    lassign [dict get $result parameters] logCox logOverlap logJunction logBuilt grading
+    set best [dict get $result parameters]
+    set bestWorst [worst_residual [{*}$command $best]]
+    set passes {}
+    foreach power $powers {
+        set raised [list ::lacet::capacitance::raised $rows $intrinsic $bestWorst $power]
+        set pass [::lacet::lm::minimize $raised $best -iterations $pass_iterations -bounds $bounds]
+        set worst [worst_residual [{*}$command [dict get $pass parameters]]]
+        lappend passes [dict create power $power iterations [dict get $pass iterations] \
+            reason [dict get $pass reason] worst_pct [expr {100.0 * $worst}]]
+        if {$worst < $bestWorst} {
+            set best [dict get $pass parameters]
+            set bestWorst $worst
+        }
+    }
+
+    # name the parameters that ended on a bound
+    set ends {}
+    foreach name [::lacet::acm::capacitance_names] value $best bound $bounds {
+        lassign $bound low high
+        if {abs($value - $low) <= 1e-6 * max(1.0, abs($low)) || abs($value - $high) <= 1e-6 * max(1.0, abs($high))} {
+            lappend ends $name
+        }
+    }
+    lassign $best logCox logOverlap logJunction logBuilt mj
     set capacitances [list [expr {exp($logCox)}] [expr {exp($logOverlap)}] [expr {exp($logJunction)}] \
-        [expr {exp($logBuilt)}] $grading]
+        [expr {exp($logBuilt)}] $mj]
     return [dict create capacitances $capacitances iterations [dict get $result iterations] \
-        reason [dict get $result reason]]
+        reason [dict get $result reason] passes $passes bounds $ends]
+}
+
+# Largest magnitude of a list of residuals
+proc ::lacet::capacitance::worst_residual {residuals} {
+    return [tcl::mathfunc::max {*}[lmap value $residuals {expr {abs($value)}}]]
 }
 
 # Relative residuals of the linear decomposition at a parameter vector
 proc ::lacet::capacitance::residuals {rows intrinsic parameters} {
-    lassign $parameters logCox logOverlap logJunction logBuilt grading
+    lassign $parameters logCox logOverlap logJunction logBuilt mj
     set cox [expr {exp($logCox)}]
     set overlap [expr {exp($logOverlap)}]
     set cj [expr {exp($logJunction)}]
@@ -288,12 +323,20 @@ proc ::lacet::capacitance::residuals {rows intrinsic parameters} {
     foreach row $rows unit $intrinsic {
         lassign $row vg vd vs
         set extra [list [expr {2.0 * $overlap}] $overlap $overlap \
-            [junction $cj $pb $grading $vd] [junction $cj $pb $grading $vs]]
+            [junction $cj $pb $mj $vd] [junction $cj $pb $mj $vs]]
         foreach measured [lrange $row 3 end] part $unit added $extra {
             lappend result [expr {($cox * $part + $added - $measured) / $measured}]
         }
     }
     return $result
+}
+
+# Residuals raised to a power norm at a level, so that the squares sum to
+# the sum of (|r| / level)^power
+proc ::lacet::capacitance::raised {rows intrinsic level power parameters} {
+    return [lmap value [residuals $rows $intrinsic $parameters] {
+        expr {($value < 0 ? -1.0 : 1.0) * pow(abs($value) / $level, $power / 2.0)}
+    }]
 }
 
 # Fit one device's capacitances and write its file
@@ -320,6 +363,11 @@ proc ::lacet::capacitance::device {name} {
     }
     lappend lines [format "fit iterations %d reason %s points %d" [dict get $result iterations] \
         [dict get $result reason] [llength $rows]]
+    foreach pass [dict get $result passes] {
+        lappend lines [format "pass power %d iterations %d reason %s worst_pct %.6g" [dict get $pass power] \
+            [dict get $pass iterations] [dict get $pass reason] [dict get $pass worst_pct]]
+    }
+    lappend lines "bounds [expr {[llength [dict get $result bounds]] ? [join [dict get $result bounds] { }] : {none}}]"
     dict for {kind figure} $figures {
         lassign [dict get $figure at] vg vd vs
         lappend lines [format "worst %s pct %.6g vg %.6g vd %.6g vs %.6g" $kind [dict get $figure worst_pct] $vg $vd $vs]
@@ -332,7 +380,7 @@ proc ::lacet::capacitance::device {name} {
 
 # Read a capacitance fit file strictly
 proc ::lacet::capacitance::read_fit {path} {
-    set result [dict create parameters [dict create] worst [dict create]]
+    set result [dict create parameters [dict create] worst [dict create] passes {}]
     set number 0
     foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
         incr number
@@ -361,6 +409,23 @@ proc ::lacet::capacitance::read_fit {path} {
                 dict set result fit [::lacet::fit::fields $path $number $line {iterations reason points} \
                     [lrange $words 1 end] {iterations points}]
             }
+            pass {
+                dict lappend result passes [::lacet::fit::fields $path $number $line \
+                    {power iterations reason worst_pct} [lrange $words 1 end] {power iterations worst_pct}]
+            }
+            bounds {
+                set names [lrange $words 1 end]
+                if {$names ne "none"} {
+                    foreach name $names {
+                        if {$name ni [::lacet::acm::capacitance_names]} {
+                            ::lacet::fail $path "line $number" "unknown parameter '$name' on a bound"
+                        }
+                    }
+                } else {
+                    set names {}
+                }
+                dict set result bounds $names
+            }
             worst {
                 set kind [lindex $words 1]
                 if {$kind ni [kinds]} {
@@ -374,7 +439,7 @@ proc ::lacet::capacitance::read_fit {path} {
             }
         }
     }
-    foreach key {device seconds fit} {
+    foreach key {device seconds fit bounds} {
         if {![dict exists $result $key]} {
             ::lacet::fail $path $key "missing"
         }

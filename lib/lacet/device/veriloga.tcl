@@ -3,9 +3,12 @@
 namespace eval ::lacet::veriloga {
     # currents below this magnitude are not compared
     variable floor 1e-12
-    # charge agreement points as fractions of VDD, each a gate, drain and source level
+    # charge agreement points as fractions of VDD, each a gate, drain and
+    # source level, and the drain of one more point in built-in voltages of
+    # the junction, past the edge of its forward-bias continuation
     variable points {{0.25 1 0} {0.5 1 0} {1 0.5 0} {1 0.1 0} {1 0.1 0.25}}
-    variable kinds {cgg cgd cgs cdd cdg}
+    variable forward -0.75
+    variable kinds {cgg cgd cgs cdd cdg cdb css csg csb}
 }
 
 proc ::lacet::veriloga::osdi {} {
@@ -46,10 +49,19 @@ proc ::lacet::veriloga::deck {device values capacitances} {
 }
 
 # Charge agreement biases of a device in the n-channel convention
-proc ::lacet::veriloga::charge_points {device} {
+proc ::lacet::veriloga::charge_points {device capacitances} {
     variable points
+    variable forward
     set vdd [dict get $device vdd]
-    return [lmap point $points {lmap level $point {expr {$level * $vdd}}}]
+    set result [lmap point $points {lmap level $point {expr {$level * $vdd}}}]
+    lappend result [list $vdd [expr {$forward * [lindex $capacitances 3]}] 0.0]
+    return $result
+}
+
+# A bias value for compose, negative ones in parentheses
+proc ::lacet::veriloga::compose_value {value} {
+    set value [expr {double($value)}]
+    return [expr {$value < 0 ? "($value)" : $value}]
 }
 
 # One deck that prints the OSDI device's capacitances at every charge point
@@ -57,11 +69,11 @@ proc ::lacet::veriloga::charge_deck {device values capacitances} {
     variable kinds
     set path [checked_osdi]
     set name [dict get $device name]
-    set biases [charge_points $device]
+    set biases [charge_points $device $capacitances]
     set fields [dict create CARD [card $device $values $capacitances] OSDI [file normalize $path] \
         SIGN [::lacet::sweep::sign $device] POINTS [llength $biases]]
     foreach key {GATES DRAINS SOURCES} index {0 1 2} {
-        dict set fields $key [join [lmap point $biases {expr {double([lindex $point $index])}}] " "]
+        dict set fields $key [join [lmap point $biases {compose_value [lindex $point $index]}] " "]
     }
     set expect {}
     foreach index [::lacet::iota [llength $biases]] {
@@ -73,15 +85,17 @@ proc ::lacet::veriloga::charge_deck {device values capacitances} {
         text [::lacet::runner::deck charge.sp "charge $name" $fields [list $path]]]
 }
 
-# Largest relative difference of the OSDI capacitances from the
-# evaluator's dQ/dV over the charge points
+# Largest difference of the OSDI capacitances from the evaluator's dQ/dV
+# over the charge points, each relative to the largest of the nine at its
+# bias, because a capacitance can pass through zero
 proc ::lacet::veriloga::charge_difference {device values capacitances log results} {
     variable kinds
     set sign [::lacet::sweep::sign $device]
     set geometry [::lacet::capacitance::geometry $device $capacitances]
+    set points [charge_points $device $capacitances]
     set worst -1.0
     set worstAt {}
-    foreach point [charge_points $device] index [::lacet::iota [llength [charge_points $device]]] {
+    foreach point $points index [::lacet::iota [llength $points]] {
         foreach key {vg vd vs} bias $point {
             set value [expr {$sign * [dict get $results ${key}_$index] + 0.0}]
             if {abs($value - $bias) > 1e-9 * max(1.0, abs($bias))} {
@@ -89,12 +103,12 @@ proc ::lacet::veriloga::charge_difference {device values capacitances log result
             }
         }
         set model [::lacet::acm::capacitances $values $geometry {*}$point]
+        set scale [tcl::mathfunc::max {*}[lmap kind $kinds {expr {abs([dict get $model $kind])}}]]
+        if {$scale == 0} {
+            ::lacet::fail $log "[dict get $device name] point $index" "the evaluator gives no capacitance"
+        }
         foreach kind $kinds {
-            set expected [dict get $model $kind]
-            if {$expected == 0} {
-                ::lacet::fail $log "[dict get $device name] point $index $kind" "the evaluator gives zero"
-            }
-            set relative [expr {abs([dict get $results ${kind}_$index] - $expected) / abs($expected)}]
+            set relative [expr {abs([dict get $results ${kind}_$index] - [dict get $model $kind]) / $scale}]
             if {$relative > $worst} {
                 set worst $relative
                 set worstAt [list $kind {*}$point]

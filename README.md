@@ -49,11 +49,11 @@ The fit runs on a C++ copy of the evaluator's current in the lmsolve extension, 
 
 The V_S-split figure fits each DEVICE again without the transfer curves at V_S = 0.2 and 0.6 V (scaled for 5 V) and judges it on every point above threshold of those curves. It shows how the model bends between the V_S steps, which the every-third-point hold-out cannot see, and it is reported, not gated. `tclsh bin/lacet split DEVICE` writes build/fits/DEVICE.split, and only `make reports` runs it, to keep CI inside its time budget.
 
-The evaluator also gives the four terminal charges: the inversion charge and its drain share of equations 9, 10 and 13, the bulk and gate charges of equations 11 and 12, a constant overlap capacitance on each side, and a drain-bulk and a source-bulk junction for the gate-edge sidewall that the kit devices keep without AD, AS, PD and PS. The charges take the whole channel length, and the fitted length term of the current stays out of them, because it stands for the output conductance: L/L_eq reaches 3.8 on nfet_01v8_l0p15_w0p42_t25 at V_DS = 1.8 V.
+The evaluator also gives the four terminal charges: the inversion charge and its drain share of equations 9, 10 and 13, the bulk and gate charges of equations 11 and 12, a constant overlap capacitance on each side, and a drain-bulk and a source-bulk junction for the gate-edge sidewall that the kit devices keep without AD, AS, PD and PS. The charges take the whole channel length, and the fitted length term of the current stays out of them, because it stands for the output conductance: L/L_eq reaches 3.8 on nfet_01v8_l0p15_w0p42_t25 at V_DS = 1.8 V. Their saturation bound and velocity term therefore use zeta with the mobility factor only.
 
-`tclsh bin/lacet build capacitances` runs one deck per DEVICE on the kit device at 30 bias points a switching gate passes (decks/capacitance.sp) and takes C_gg, C_gd, C_gs, C_db and C_sb from AC runs at 1 MHz, one terminal driven at a time, into build/sweeps/DEVICE.cap. The AC runs give the whole capacitance, where the BSIM4 operating point reports the intrinsic part, the constant part of the overlap and the junction apart. `tclsh bin/lacet capacitance DEVICE` then fits C'ox, the overlap per side and the junction (zero-bias capacitance, PB and MJ) to them with the current parameters held, and writes build/fits/DEVICE.caps with the worst error of each capacitance. The design target is 5 %, and the device fit report gives every DEVICE's figures and v_lim.
+`tclsh bin/lacet build capacitances` runs one deck per DEVICE on the kit device at 30 bias points a switching gate passes (decks/capacitance.sp) and takes C_gg, C_gd, C_gs, C_db and C_sb from AC runs at 1 MHz, one terminal driven at a time, into build/sweeps/DEVICE.cap. The AC runs give the whole capacitance, where the BSIM4 operating point reports the intrinsic part, the constant part of the overlap and the junction apart. `tclsh bin/lacet capacitance DEVICE` then fits C'ox, the overlap per side and the junction (zero-bias capacitance, PB and MJ) to them with the current parameters held, by least squares and then by passes of a power norm that lower the worst point, and writes build/fits/DEVICE.caps with the worst error of each capacitance. The design target is 5 %, and the device fit report gives every DEVICE's figures and v_lim.
 
-veriloga/acm.va holds the same drain current and charges in Verilog-A, one module for both channel types, with the thermal voltage taken from the model card and no internal nodes. `make` compiles it with OpenVAF into build/osdi/acm.osdi. An ACM device is an `N` instance whose model card holds the fitted set, W and L in metres and the capacitance set, and the N line carries no geometry, because the kit's `.option scale=1e-6` does not reach OSDI parameters. The devices bench runs every fitted set on that OSDI device at all 1810 sweep biases of its DEVICE in one deck (decks/agreement.sp, loaded with `pre_osdi`), and prints the largest relative difference from the Tcl evaluator over the biases with at least 1 pA, which must stay below 1e-6. A second deck per DEVICE (decks/charge.sp) reads the device's own C_gg, C_gd, C_gs, C_dd and C_dg at five bias points, and the bench prints their largest relative difference from the evaluator's dQ/dV by central differences, which must stay below 1e-4. A p-channel DEVICE runs with type=-1 and negated biases. A unit test checks the OSDI device's AC capacitances at one point against both.
+veriloga/acm.va holds the same drain current and charges in Verilog-A, one module for both channel types, with the thermal voltage taken from the model card and no internal nodes. `make` compiles it with OpenVAF into build/osdi/acm.osdi. An ACM device is an `N` instance whose model card holds the fitted set, W and L in metres and the capacitance set, and the N line carries no geometry, because the kit's `.option scale=1e-6` does not reach OSDI parameters. The devices bench runs every fitted set on that OSDI device at all 1810 sweep biases of its DEVICE in one deck (decks/agreement.sp, loaded with `pre_osdi`), and prints the largest relative difference from the Tcl evaluator over the biases with at least 1 pA, which must stay below 1e-6. A second deck per DEVICE (decks/charge.sp) reads the device's own C_gg, C_gd, C_gs, C_dd, C_dg, C_db, C_ss, C_sg and C_sb at six bias points, one of them with the drain junction forward-biased past -PB/2, and the bench prints their largest difference from the evaluator's dQ/dV (Richardson-extrapolated central differences) over the largest of the nine at each bias, which must stay below 1e-4. A p-channel DEVICE runs with type=-1 and negated biases. A unit test checks the OSDI device's AC capacitances at one point against both.
 
 The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plus and minus V_X/2). Oddness is read at V_G = VDD and VDD/2. The continuity ratio is read at the gate voltages that put the midpoint at q = 10 and 30, with the step h set from delta and held below an eighth of phi_t and of the saturation voltage, because in weak inversion the ratio says nothing of the smoothing. The treetop peaks are searched from V_G = V_S to V_S + VDD, and a peak on the edge of its search fails.
 
