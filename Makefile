@@ -4,9 +4,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 TCLSH ?= tclsh
 
-.PHONY: all deps kit lmsolve osdi sweeps devices capacitances splits timing views reports test check signoff-kit signoff-devices
+.PHONY: all deps kit lmsolve osdi sweeps devices capacitances datasheets splits timing views reports test check signoff-kit signoff-devices
 
-all: deps kit devices capacitances osdi
+all: deps kit devices capacitances datasheets osdi
 
 deps:
 	@bash tools/deps.sh
@@ -46,6 +46,11 @@ capacitances: devices
 build/fits/%.caps: build/sweeps/%.cap build/fits/%.params lib/lacet/device/acm.tcl lib/lacet/device/capacitance.tcl
 	$(TCLSH) bin/lacet capacitance $*
 
+# Draw one datasheet per flavour of the datasheet group
+datasheets: capacitances
+	flavours=$$($(TCLSH) bin/lacet flavours) && test -n "$$flavours" && \
+	for flavour in $$flavours; do $(TCLSH) bin/lacet datasheet $$flavour; done
+
 # Fit each device again for its V_S-split figure, which only the report needs
 splits: sweeps lmsolve
 	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
@@ -81,7 +86,7 @@ signoff-kit: kit
 	signoff run signoff/lacet_kit.toml | tee build/signoff-kit.txt
 	tail -n 1 build/signoff-kit.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-signoff-devices: devices capacitances osdi
+signoff-devices: devices capacitances datasheets osdi
 	mkdir -p build
 	signoff run signoff/lacet_devices.toml | tee build/signoff-devices.txt
 	tail -n 1 build/signoff-devices.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

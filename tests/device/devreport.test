@@ -67,6 +67,13 @@ test devreport-toml-4 {the eight set rows stand once each with the side of their
     }
 } -result {{oddness 1 max 1e-9} {continuity_min 1 min 3} {continuity_max 1 max 5} {treetop_rising 1 min 5} {treetop_peak_mphit 1 max 0.99999} {treetop_edges 1 max 0} {va_current 1 max 1e-6} {va_charge 1 max 1e-4}}
 
+test devreport-toml-7 {the committed datasheet sample is held to the built one} -body {
+    set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
+    regexp -all -inline {\[\[rebuilt\]\]\ncommitted = "[^"]+"\nbuilt = "[^"]+"} $text
+} -result {{[[rebuilt]]
+committed = "views/datasheets/nfet_01v8.svg"
+built = "build/datasheets/nfet_01v8.svg"}}
+
 puts "worst over the set"
 
 proc summary {name args} {

@@ -2,22 +2,22 @@
 
 LACET characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is written in Tcl 8.6. Its goal is the short-channel ACM MOSFET model fitted to every sky130_fd_pr flavour, proven by timing real cells with the fitted devices in place of the kit transistors. The requirements are in the LACET specification, and the plan is the LACET architecture.
 
-This release holds the first three build steps: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C, the device sweeps with the ACM model fitted to every device of the device set, its capacitances fitted to the kit's, and the ACM device in Verilog-A with its current and charge agreement figures. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
+This release holds the first four build steps: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C, the device sweeps with the ACM model fitted to every device of the device set, its capacitances fitted to the kit's, the ACM device in Verilog-A with its current and charge agreement figures, and one datasheet per flavour. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | runs the flow on the built-in cell and device sets, writes build/lib/kit/tt.lib, the sweeps and kit capacitances in build/sweeps/, the fitted parameter and capacitance sets in build/fits/ and build/osdi/acm.osdi |
+| `make` | runs the flow on the built-in cell and device sets, writes build/lib/kit/tt.lib, the sweeps and kit capacitances in build/sweeps/, the fitted parameter and capacitance sets in build/fits/, the datasheets in build/datasheets/ and build/osdi/acm.osdi |
 | `make check` | runs the unit tests, `signoff run signoff/lacet_kit.toml` and `signoff run signoff/lacet_devices.toml` |
 
-Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++). Other targets are `make views`, which copies the built library into views/kit_tt.lib, and `make reports`, which runs the V_S-split fits and regenerates doc/reports/.
+Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++, libxml2-utils, librsvg2-bin). Other targets are `make views`, which copies the built library into views/kit_tt.lib, and `make reports`, which runs the V_S-split fits and regenerates doc/reports/.
 
 `make check` is the test command. Its unit-test runner runs every .test file under tests/, prints how many files it ran and then `N passed, N failed` as its last line, and a test that is known to fail is listed in tests/misses.txt with its reason. `tclsh tests/all.tcl NAME` runs the test files called NAME.test wherever they are in the tree.
 
 ## Tools
 
-The flow needs these tools on the PATH: tclsh 8.6 with tcllib, ngspice 45, OpenVAF (`openvaf`), OpenSTA (`sta`), Yosys, and `signoff`. The kit must be in `$PDK_ROOT/sky130A`.
+The flow needs these tools on the PATH: tclsh 8.6 with tcllib, ngspice 45, OpenVAF (`openvaf`), OpenSTA (`sta`), Yosys, xmllint, rsvg-convert and `signoff`. The kit must be in `$PDK_ROOT/sky130A`.
 
 `signoff` is the project's sign-off. It reads signoff/lacet_kit.toml, simulates the Liberty again with ngspice, compares the tables with the kit's own, and plants the faults that the configuration lists. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending.
 
@@ -59,6 +59,19 @@ The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plu
 
 `tclsh bin/lacet bench devices` prints every device figure and then the worst of each symmetry, treetop and Verilog-A agreement figure over the whole device set, and it fails without printing when any DEVICE lacks a figure, and doc/reports/device-fit.md lists the parameters, the held-out errors, the V_S-split figures, the capacitances and the fit stages of every DEVICE. signoff/lacet_devices.toml is generated with that report by `tclsh bin/lacet report devices`.
 
+## Datasheets
+
+`make` writes one datasheet per flavour of the datasheet group into build/datasheets/FLAVOUR.svg, and `tclsh bin/lacet datasheet FLAVOUR` writes one. The SVG is drawn by the project's own Tcl (lib/lacet/views/svg.tcl) and opens in any web browser; `rsvg-convert build/datasheets/nfet_01v8.svg -o nfet_01v8.png` gives a PNG. Each sheet is checked after it is written: it must parse with xmllint and render with rsvg-convert to a PNG of its own size.
+
+The title block names the flavour and the sweep decks of the fits, and says for each length whether the fit passes, with the held-out worst error and its limit. Below it, each length (the minimum and 4 um, W = 1 um, 27 C) has eight panels:
+
+| Row | Panels |
+|---|---|
+| first | fitted parameters and figures (n, V_P0 at V_G = VDD, I_S, sigma, zeta, v_lim, the Delta-L coefficient and L/L_eq, every other fitted parameter, the capacitance set, the held-out figures with their limit, the worst capacitance error and the symmetry and treetop figures); histogram of the held-out relative error above threshold; histogram of the held-out log10 error below threshold |
+| second | g_m/I_D against i_d = I_D/I_S at V_S = 0 in saturation, kit points from each pair of neighbouring kept sweep points and the fit at the same V_G; the treetop, g_m/I_D of the fit against V_G at each V_S step with the peaks of the devices bench; dI_D/dV_X and d2I_D/dV_X2 on the Gummel circuit at V_G = VDD and VDD/2, each curve over its largest magnitude |
+
+Every number on a sheet comes from the sweep, fit and capacitance files of the build and from the evaluator. views/datasheets/nfet_01v8.svg is the committed sample, and signoff's rebuilt check holds it to the built one.
+
 ## Figures
 
 | Figure | Limit | Where |
@@ -85,7 +98,7 @@ The measured figures are in doc/reports/kit.md, and the unit costs of the runs a
 | lib/lacet/ | the Tcl package: the common helpers, kit paths, runner and reports, and one sub-package per subsystem |
 | lib/lacet/device/ | the device set, sweeps, evaluator, fit, capacitances, Verilog-A agreement and device figures |
 | lib/lacet/cell/ | cell netlists, logic, characterisation, tables, timed paths and the kit bench |
-| lib/lacet/views/ | the Liberty reader and writer |
+| lib/lacet/views/ | the Liberty reader and writer, the SVG plots and the datasheets |
 | src/lmsolve/ | the C++ extension: the Levenberg-Marquardt step solved with Eigen, and the fit's copy of the ACM current with its residuals and cost |
 | decks/ | SPICE deck templates |
 | veriloga/ | the ACM device in Verilog-A |
@@ -93,4 +106,4 @@ The measured figures are in doc/reports/kit.md, and the unit costs of the runs a
 | tests/ | tcltest files in folders that mirror lib/lacet/, their cases, and the planted faults in tests/faults/ |
 | doc/ | design review table and generated reports |
 | shared/reference/ | the reference paper and its index, copied unchanged |
-| views/ | the committed Liberty sample, held to the built one by signoff's rebuilt check |
+| views/ | the committed Liberty and datasheet samples, held to the built ones by signoff's rebuilt check |
