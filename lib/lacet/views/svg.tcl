@@ -3,7 +3,6 @@
 namespace eval ::lacet::svg {
     # plot margins inside a panel, in pixels
     variable margins {left 64 right 14 top 28 bottom 44}
-    variable palette {"#1f5fbf" "#2a9d8f" "#8ab17d" "#e9c46a" "#f4a261" "#e76f51"}
 }
 
 proc ::lacet::svg::escape {text} {
