@@ -59,9 +59,11 @@ splits: sweeps lmsolve
 build/fits/%.split: build/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
 	$(TCLSH) bin/lacet split $*
 
-# Copy the built library into the committed sample
-views: kit
+# Copy the built library and the nfet_01v8 datasheet into the committed samples
+views: kit datasheets
 	cp build/lib/kit/tt.lib views/kit_tt.lib
+	mkdir -p views/datasheets
+	cp build/datasheets/nfet_01v8.svg views/datasheets/nfet_01v8.svg
 
 # Time the fits and the V_S-split fits afresh on two cores for the budget report
 timing: sweeps lmsolve
