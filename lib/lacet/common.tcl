@@ -122,6 +122,17 @@ proc ::lacet::iota {count} {
     return $values
 }
 
+# Result names key_n of a deck that prints some keys at each of its points
+proc ::lacet::point_keys {count keys} {
+    set names {}
+    for {set n 0} {$n < $count} {incr n} {
+        foreach key $keys {
+            lappend names ${key}_$n
+        }
+    }
+    return $names
+}
+
 # Rise or fall, the word of an edge
 proc ::lacet::edge_word {edge} {
     return [expr {[string match rise* $edge] ? "rise" : "fall"}]

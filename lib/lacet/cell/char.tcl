@@ -125,11 +125,7 @@ proc ::lacet::char::arc_deck {data chain points header} {
         VOUT_LOWER [dict get $out lower] VOUT_UPPER [dict get $out upper] DERATE $derate]
     set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]]"
     set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
-    set expect {}
-    for {set k 0} {$k < [llength $points]} {incr k} {
-        lappend expect delay_$k slew_$k
-    }
-    return [dict create name $title expect $expect \
+    return [dict create name $title expect [::lacet::point_keys [llength $points] {delay slew}] \
         text [::lacet::runner::deck arc.sp $title $substitutions $loaded]]
 }
 

@@ -21,20 +21,25 @@ proc ::lacet::acm::names {} {
     return $names
 }
 
+# Values of a parameter dict in a fixed order, each present and a number
+proc ::lacet::acm::ordered {parameters names set} {
+    return [lmap name $names {
+        if {![dict exists $parameters $name]} {
+            ::lacet::fail parameters $name "missing from the $set set"
+        }
+        ::lacet::number parameters $name [dict get $parameters $name]
+    }]
+}
+
 # Check a parameter dict and return it as a list in the fixed order
 proc ::lacet::acm::pack {parameters} {
     variable names
     variable positive
-    set values {}
-    foreach name $names {
-        if {![dict exists $parameters $name]} {
-            ::lacet::fail parameters $name "missing from the parameter set"
-        }
-        set value [::lacet::number parameters $name [dict get $parameters $name]]
+    set values [ordered $parameters $names parameter]
+    foreach name $names value $values {
         if {$name in $positive && $value <= 0} {
             ::lacet::fail parameters $name "must be positive, not $value"
         }
-        lappend values $value
     }
     if {[lindex $values end] < 0.01 || [lindex $values end] > 0.04} {
         ::lacet::fail parameters phit "thermal voltage [lindex $values end] V is outside 10 to 40 mV"
@@ -59,17 +64,12 @@ proc ::lacet::acm::capacitance_names {} {
 # Check a capacitance parameter dict and return it as a list in the fixed order
 proc ::lacet::acm::pack_capacitance {parameters} {
     variable capacitanceNames
-    set values {}
-    foreach name $capacitanceNames {
-        if {![dict exists $parameters $name]} {
-            ::lacet::fail parameters $name "missing from the capacitance set"
-        }
-        set value [::lacet::number parameters $name [dict get $parameters $name]]
+    set values [ordered $parameters $capacitanceNames capacitance]
+    foreach name $capacitanceNames value $values {
         if {$name eq "mj" ? ($value <= 0 || $value >= 1) : $value <= 0} {
             set range [expr {$name eq "mj" ? "between 0 and 1" : "positive"}]
             ::lacet::fail parameters $name "must be $range, not $value"
         }
-        lappend values $value
     }
     return $values
 }

@@ -63,13 +63,7 @@ proc ::lacet::capacitance::geometry {device capacitances} {
 
 proc ::lacet::capacitance::expected {device} {
     variable columns
-    set expect {}
-    for {set n 0} {$n < [llength [plan $device]]} {incr n} {
-        foreach key $columns {
-            lappend expect ${key}_$n
-        }
-    }
-    return $expect
+    return [::lacet::point_keys [llength [plan $device]] $columns]
 }
 
 proc ::lacet::capacitance::deck {device} {

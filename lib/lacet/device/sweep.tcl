@@ -102,13 +102,7 @@ proc ::lacet::sweep::loop_fields {device} {
 # Result names that a deck of a device's plan prints
 proc ::lacet::sweep::expected {device} {
     variable results
-    set expect {}
-    for {set n 0} {$n < [count [plan $device]]} {incr n} {
-        foreach key $results {
-            lappend expect ${key}_$n
-        }
-    }
-    return $expect
+    return [::lacet::point_keys [count [plan $device]] $results]
 }
 
 proc ::lacet::sweep::deck {device} {

@@ -75,13 +75,7 @@ proc ::lacet::veriloga::charge_deck {device values capacitances} {
     foreach key {GATES DRAINS SOURCES} index {0 1 2} {
         dict set fields $key [join [lmap point $biases {compose_value [lindex $point $index]}] " "]
     }
-    set expect {}
-    foreach index [::lacet::iota [llength $biases]] {
-        foreach key [list vg vd vs {*}$kinds] {
-            lappend expect ${key}_$index
-        }
-    }
-    return [dict create name $name expect $expect \
+    return [dict create name $name expect [::lacet::point_keys [llength $biases] [list vg vd vs {*}$kinds]] \
         text [::lacet::runner::deck charge.sp "charge $name" $fields [list $path]]]
 }
 
