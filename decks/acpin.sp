@@ -1,4 +1,5 @@
-.lib "{{MODELS}}" tt
+* the tt section of the kit library
+{{MODELS}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
 .option {{OPTIONS}}

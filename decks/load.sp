@@ -1,4 +1,5 @@
-.lib "{{MODELS}}" tt
+* the tt section of the kit library
+{{MODELS}}
 v1 a 0 1
 r1 a 0 1k
 

@@ -1,4 +1,5 @@
-.lib "{{MODELS}}" tt
+* the tt section of the kit library
+{{MODELS}}
 {{INCLUDES}}
 .temp {{TEMP}}
 .option {{OPTIONS}}

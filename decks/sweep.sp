@@ -1,4 +1,5 @@
-.lib "{{MODELS}}" tt
+* the tt section of the kit library
+{{MODELS}}
 .temp {{TEMP}}
 
 * device with every voltage referred to the bulk

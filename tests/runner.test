@@ -474,10 +474,30 @@ test runner-6.1 {a filled template carries the title, version and loaded file ha
     write_file $models [case_text models.lib]
 } -body {
     set lines [split [lacet::runner::deck load.sp "load check" [dict create MODELS $models] [list $models]] \n]
-    list [lindex $lines 0] [string match {\* ngspice-* : *} [lindex $lines 1]] [lindex $lines 2] [lindex $lines 3]
+    list [lindex $lines 0] [string match {\* ngspice-* : *} [lindex $lines 1]] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4]
 } -cleanup clean -result [list "* load check" 1 \
     "* sha256 [sha256sum [case_text models.lib]] [file join [file normalize $scratch] models.lib]" \
-    ".lib \"[file join $scratch models.lib]\" tt"]
+    "* the tt section of the kit library" [file join $scratch models.lib]]
+
+test runner-6.5 {a copy of the project in another folder finds the same entries} -body {
+    set kept [list $::lacet::root [expr {[info exists ::env(LACET_BUILD)] ? $::env(LACET_BUILD) : ""}]]
+    try {
+        set hashes {}
+        foreach top {/work/one /tmp/copy/two} {
+            set ::lacet::root $top
+            set ::env(LACET_BUILD) $top/build
+            lappend hashes [lacet::runner::hash ".include \"$top/build/netlists/a.spice\"\n* $top/decks"]
+        }
+        set ::env(LACET_BUILD) /elsewhere/build
+        lappend hashes [lacet::runner::hash ".include \"/elsewhere/build/netlists/a.spice\"\n* /tmp/copy/two/decks"]
+        lappend hashes [lacet::runner::hash ".include \"/elsewhere/build/netlists/b.spice\"\n* /tmp/copy/two/decks"]
+        list [expr {[lindex $hashes 0] eq [lindex $hashes 1]}] [expr {[lindex $hashes 1] eq [lindex $hashes 2]}] \
+            [expr {[lindex $hashes 2] eq [lindex $hashes 3]}] [lacet::runner::local "{build}/netlists/a.spice {root}"]
+    } finally {
+        set ::lacet::root [lindex $kept 0]
+        if {[lindex $kept 1] eq ""} { unset -nocomplain ::env(LACET_BUILD) } else { set ::env(LACET_BUILD) [lindex $kept 1] }
+    }
+} -result {1 1 0 {/elsewhere/build/netlists/a.spice /tmp/copy/two}}
 
 test runner-6.2 {a loaded file changed after a run changes the header and the deck hash} -setup {
     fresh

@@ -34,24 +34,45 @@ proc ::lacet::kit::path {kind} {
     return $path
 }
 
-# List the model files that the tt section of the combined library includes
-proc ::lacet::kit::model_files {{section tt}} {
+# Parameter and include lines of a section of the combined library, the
+# includes as absolute paths
+proc ::lacet::kit::section {{name tt}} {
     set library [path models]
     set directory [file dirname $library]
-    set files [list $library]
+    set lines {}
     set inside 0
     foreach line [split [::lacet::read_text $library] \n] {
         set line [string trim $line]
-        if {[regexp -nocase {^\.lib\s+(\S+)$} $line -> name]} {
-            set inside [expr {$name eq $section}]
+        if {[regexp -nocase {^\.lib\s+(\S+)$} $line -> section]} {
+            set inside [expr {$section eq $name}]
         } elseif {[regexp -nocase {^\.endl} $line]} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
-            lappend files [file join $directory $name]
+        } elseif {$inside && [regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            lappend lines [list include [file join $directory $file]]
+        } elseif {$inside && [regexp -nocase {^\.param\s} $line]} {
+            lappend lines [list param $line]
         }
     }
-    if {[llength $files] < 2} {
-        ::lacet::fail $library $section "no section with included model files"
+    if {![llength [lsearch -all -index 0 $lines include]]} {
+        ::lacet::fail $library $name "no section with included model files"
     }
-    return $files
+    return $lines
+}
+
+# List the model files that a section of the combined library includes
+proc ::lacet::kit::model_files {{name tt}} {
+    return [list [path models] {*}[lmap line [section $name] {
+        if {[lindex $line 0] ne "include"} continue
+        lindex $line 1
+    }]]
+}
+
+# The lines of a section written into a deck in place of .lib, because
+# ngspice takes about 10 s to read a section through .lib and 0.4 s to read
+# the same parameters and files directly
+proc ::lacet::kit::model_lines {{name tt}} {
+    return [join [lmap line [section $name] {
+        lassign $line kind value
+        expr {$kind eq "include" ? ".include \"$value\"" : $value}
+    }] \n]
 }

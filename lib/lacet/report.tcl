@@ -127,7 +127,7 @@ proc ::lacet::report::budget {} {
     set init [file join $directory .spiceinit]
     ::lacet::write_atomic $init "set num_threads=1\nset ngbehavior=hsa\n"
     set deck [::lacet::runner::deck load.sp "kit library load" \
-        [dict create MODELS [::lacet::kit::path models]] [::lacet::kit::model_files]]
+        [dict create MODELS [::lacet::kit::model_lines]] [::lacet::kit::model_files]]
     ::lacet::write_atomic [file join $directory load.sp] $deck
     set loads {}
     for {set k 0} {$k < 3} {incr k} {
@@ -168,7 +168,7 @@ proc ::lacet::report::budget {} {
 
         # Compare one deck through the runner with the same deck run directly
         set smallest [lindex [lsort -integer -index 0 $runs] 0]
-        set text [::lacet::read_text [lindex $smallest 2]]
+        set text [::lacet::runner::local [::lacet::read_text [lindex $smallest 2]]]
         ::lacet::write_atomic [file join $directory raw.sp] $text
         set rawSeconds [raw $directory raw.sp]
         set saved [expr {[info exists ::env(LACET_BUILD)] ? $::env(LACET_BUILD) : ""}]
@@ -535,7 +535,7 @@ proc ::lacet::report::cost_deck {model points stop} {
     set pair {nfet_01v8_l0p15_w1_t27 pfet_01v8_hvt_l0p15_w1_t27}
     if {$model eq "kit"} {
         dict set fields MODEL "kit BSIM4"
-        dict set fields LOAD ".lib \"[::lacet::kit::path models]\" tt"
+        dict set fields LOAD [::lacet::kit::model_lines]
         dict set fields PRELOAD ""
         dict set fields DEVICES [join [list \
             "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15" \

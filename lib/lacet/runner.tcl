@@ -48,8 +48,21 @@ proc ::lacet::runner::deck {template title substitutions loaded} {
     return "[join $header \n]\n$body"
 }
 
+# Deck text with the build folder and the project root written as tokens,
+# so that a copy of the project (a signoff fault run) finds the entries of
+# the original; every file a deck loads is hashed in its header, so the
+# token text still names each input
+proc ::lacet::runner::portable {text} {
+    return [string map [list [file normalize [::lacet::build_dir]] "{build}" [::lacet::root] "{root}"] $text]
+}
+
+# Deck text of a cache entry with its tokens replaced by this checkout's folders
+proc ::lacet::runner::local {text} {
+    return [string map [list "{build}" [file normalize [::lacet::build_dir]] "{root}" [::lacet::root]] $text]
+}
+
 proc ::lacet::runner::hash {text} {
-    return [::lacet::sha256_text $text]
+    return [::lacet::sha256_text [portable $text]]
 }
 
 proc ::lacet::runner::cache_dir {hash} {
@@ -181,7 +194,7 @@ proc ::lacet::runner::store {hash text results log seconds} {
     set temporary $final.tmp[pid]
     try {
         file mkdir $temporary
-        ::lacet::write_atomic [file join $temporary deck.sp] $text
+        ::lacet::write_atomic [file join $temporary deck.sp] [portable $text]
         ::lacet::write_atomic [file join $temporary ngspice.log] $log
         ::lacet::write_atomic [file join $temporary seconds] $seconds\n
         ::lacet::write_atomic [file join $temporary results.tsv] [format_results $results]

@@ -224,7 +224,7 @@ test capacitance-kit-1 {the kit deck's capacitances agree with the BSIM4 operati
                 set index $number
             }
         }
-        set text [string map [list "{{MODELS}}" [lacet::kit::path models] "{{GATE}}" $gate "{{DRAIN}}" $drain] \
+        set text [string map [list "{{MODELS}}" [lacet::kit::model_lines] "{{GATE}}" $gate "{{DRAIN}}" $drain] \
             [lacet::read_text $template]]
         set name "operating $gate $drain"
         set operating [dict get [lacet::runner::run [list [dict create name $name expect {cgg cgd cgs cdb csb} text $text]]] $name]

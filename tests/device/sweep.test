@@ -434,7 +434,7 @@ test sweep-8.1 {a p-channel sweep point equals a direct operating point} -setup 
     set point [lsearch -inline -regexp $points {^\S+ output_forward 1.8 89 }]
     lassign $point - - - - vg vd vs id is
     set deck [join [list "* direct operating point of pfet_01v8" \
-        ".lib \"[lacet::kit::path models]\" tt" ".temp 27" \
+        [lacet::kit::model_lines] ".temp 27" \
         "xdut d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15" \
         "vd d 0 -1.8" "vg g 0 -1.8" "vs s 0 0" "vb b 0 0" \
         ".control" "set numdgt=12" "op" "let lacet_drain = i(vd)" "print lacet_drain" ".endc" ".end"] \n]

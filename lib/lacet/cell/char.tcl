@@ -111,7 +111,7 @@ proc ::lacet::char::arc_deck {data chain points header} {
     set outNode [string tolower [dict get $chain pin]]
     set settled [expr {$rising_out ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]
     set substitutions [dict create \
-        MODELS [::lacet::kit::path models] NETLIST [dict get $data copy] \
+        MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
         TEMP [dict get $header temperature] OPTIONS $options VDD $vdd \
         STATIC [static_sources [dict get $chain side] $vdd] \
         PIN [string tolower [dict get $chain related_pin]] \
@@ -325,7 +325,7 @@ proc ::lacet::char::pin_decks {data header} {
             set settled [expr {$outEdge eq "rise" ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]
             set stop [expr {20e-12 + $full + 8 * 10e3 * $load + 2e-9}]
             set substitutions [dict create \
-                MODELS [::lacet::kit::path models] NETLIST [dict get $data copy] \
+                MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
                 TEMP [dict get $header temperature] OPTIONS "reltol=1e-4" VDD $vdd \
                 STATIC [static_sources $side $vdd] PIN [string tolower $pin] \
                 V0 [expr {$input eq "rise" ? 0 : $vdd}] V1 [expr {$input eq "rise" ? $vdd : 0}] \
@@ -426,7 +426,7 @@ proc ::lacet::char::ac_capacitance {data pin side output load header {count 19}}
         lappend biases [format %.6f [expr {$vdd * $k / ($count - 1.0)}]]
     }
     set substitutions [dict create \
-        MODELS [::lacet::kit::path models] NETLIST [dict get $data copy] \
+        MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
         TEMP [dict get $header temperature] OPTIONS "reltol=1e-4" VDD $vdd \
         STATIC [static_sources $side $vdd] PIN [string tolower $pin] \
         PORTS [ports $data] CELL [dict get $data name] OUT [string tolower $output] \

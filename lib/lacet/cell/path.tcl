@@ -109,7 +109,7 @@ proc ::lacet::path::spice_decks {stages header slew load} {
         set full [expr {$slew * 1e-9 * $derate / [dict get $in span]}]
         set stop [expr {20e-12 + 4 * $full + 40e3 * $load * 1e-12 + 2e-9}]
         set settled [expr {$output eq "rise" ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]
-        set substitutions [dict create MODELS [::lacet::kit::path models] \
+        set substitutions [dict create MODELS [::lacet::kit::model_lines] \
             INCLUDES [join [lsort -unique $includes] \n] TEMP [dict get $header temperature] \
             OPTIONS "reltol=1e-4" VDD $vdd V0 [expr {$input eq "rise" ? 0 : $vdd}] \
             V1 [expr {$input eq "rise" ? $vdd : 0}] T0 20p \

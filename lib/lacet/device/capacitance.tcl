@@ -69,7 +69,7 @@ proc ::lacet::capacitance::expected {device} {
 proc ::lacet::capacitance::deck {device} {
     variable frequency
     set plan [plan $device]
-    set fields [dict create MODELS [::lacet::kit::path models] TEMP [dict get $device temp] \
+    set fields [dict create MODELS [::lacet::kit::model_lines] TEMP [dict get $device temp] \
         FLAVOUR [dict get $device flavour] W [dict get $device w] L [dict get $device l] \
         SIGN [::lacet::sweep::sign $device] POINTS [llength $plan] FREQUENCY $frequency]
     foreach key {GATES DRAINS SOURCES} index {0 1 2} {

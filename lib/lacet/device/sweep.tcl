@@ -106,7 +106,7 @@ proc ::lacet::sweep::expected {device} {
 }
 
 proc ::lacet::sweep::deck {device} {
-    set substitutions [dict merge [loop_fields $device] [dict create MODELS [::lacet::kit::path models] \
+    set substitutions [dict merge [loop_fields $device] [dict create MODELS [::lacet::kit::model_lines] \
         TEMP [dict get $device temp] FLAVOUR [dict get $device flavour] \
         W [dict get $device w] L [dict get $device l]]]
     set name [dict get $device name]

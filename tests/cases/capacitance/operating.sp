@@ -1,5 +1,6 @@
 * capacitances of the kit device from its BSIM4 operating point
-.lib "{{MODELS}}" tt
+* the tt section of the kit library
+{{MODELS}}
 .temp 27
 xdut d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15
 vd d 0 {{DRAIN}}
