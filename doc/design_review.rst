@@ -846,3 +846,76 @@ and no limit was eased.
        iterations, each pass and the parameters on a bound.
      - the capacitance tables of the device fit report
 
+The kit models and the cache key
+--------------------------------
+
+Two runner changes came with the first half of build step 5, because the
+six new cells would have put CI past its 60 minutes. A deck now holds the
+parameter and include lines of the tt section of the kit's combined
+library itself, in place of ``.lib "sky130.lib.spice" tt``: ngspice took
+10.2 s to read the section through ``.lib`` and 0.38 s to read the same
+lines directly, with equal results to 15 digits on operating points of four
+flavours and a nor3_1 transient, and the sweep files of
+nfet_01v8_l0p15_w1_t27 and pfet_01v8_hvt_l4_w1_t27 came out identical. The
+deck hash and the stored deck write the build folder and the project root as
+tokens, so the full copy of the project that signoff makes for a fault run
+finds the entries of the original, and only the decks whose loaded files
+changed run again. One fresh reviewer read the change against the
+specification and the plan and reported six faults, each fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The key did not cover how the runner runs ngspice or reads its output,
+       so in a copy with a patched parser a cached arc deck still gave the
+       old delay (3.50e-11 s) where a rerun gave the patched 7.01e-11 s.
+     - medium
+     - Every cache read parses the stored, checksummed log again with the
+       current parser and fails when it differs from the stored results. The
+       .spiceinit lines and the command are written into each deck header.
+     - tests/runner.test runner-1.9, runner-6.1
+   * - N2
+     - The decks no longer load the combined library through ``.lib`` as the
+       specification's wording has it, and nothing kept the two forms equal.
+     - medium
+     - The deviation and its measured reason are recorded here and in the
+       README, and a test runs one operating point both ways.
+     - tests/kit.test kit-2.9
+   * - N3
+     - Lines of a section other than ``.param`` and ``.include`` (a
+       continuation, ``.inc``, ``.option``, a nested ``.lib``) were dropped
+       without an error. The installed kit has none in any of its 19
+       sections.
+     - low
+     - ``.inc`` is read, and any other line fails naming the file and line.
+     - tests/kit.test kit-2.8
+   * - N4
+     - A deck that already held ``{build}`` or ``{root}`` hashed as the
+       folder itself.
+     - low
+     - A deck holding a token fails.
+     - tests/runner.test runner-6.6
+   * - N5
+     - A build folder reached through a link kept its real path in the
+       header and its given path in the body, so its decks missed.
+     - low
+     - Both the given and the link-free form of each folder become the
+       token.
+     - tests/runner.test runner-6.7
+   * - N6
+     - Comments and the README said that every file a deck loads is hashed,
+       while the kit's nested includes are not, and that the cache keeps the
+       deck as run.
+     - low
+     - The comment and the README say that every project file a deck loads
+       is hashed, and that the stored deck is in token form. The kit sits
+       outside the project, so no copy can change it.
+     - README, Runner and cache
+

@@ -94,4 +94,44 @@ test kit-2.6 {a section that the library lacks fails} -body {
     lacet::kit::model_files nosection
 } -returnCodes error -result "[lacet::kit::path models]: nosection: no section with included model files"
 
+test kit-2.7 {the section lines written into decks are its parameters and its files} -body {
+    set lines [split [lacet::kit::model_lines] \n]
+    list [lindex $lines 0] [llength [lsearch -all $lines {.include *}]] [llength [lsearch -all $lines {.param *}]] \
+        [llength $lines] [string match {.include "/*/continuous/models_fet.spice"} [lsearch -inline $lines {*models_fet*}]]
+} -result {{.param MC_MM_SWITCH=0} 13 5 18 1}
+
+test kit-2.8 {a section line that decks cannot copy fails naming its line} -setup {
+    set fake [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lacet-kit-[pid]]
+    file mkdir [file join $fake sky130A libs.ref] [file join $fake sky130A libs.tech combined]
+    set channel [open [file join $fake sky130A libs.tech combined sky130.lib.spice] w]
+    puts $channel ".lib tt\n.param a=1\n+ b=2\n.include models.spice\n.endl tt"
+    close $channel
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $fake
+} -body {
+    lacet::kit::model_lines
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+    file delete -force $fake
+} -returnCodes error -match glob -result {*sky130.lib.spice: line 3: section tt holds a line that decks cannot copy: + b=2}
+
+# The direct lines and .lib give the same operating point (ngspice, about 10 s)
+test kit-2.9 {a deck with the section's lines and one with .lib agree} -body {
+    set results {}
+    foreach load [list [lacet::kit::model_lines] ".lib \"[lacet::kit::path models]\" tt"] {
+        set text [join [list "* load form" $load ".temp 27" "xdut d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+            "vd d 0 1.8" "vg g 0 0.9" "vs s 0 0" "vb b 0 0" ".control" "set numdgt=15" "op" \
+            "let lacet_id = i(vd)" "print lacet_id" ".endc" ".end"] \n]
+        set directory [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lacet-kit-form-[pid]]
+        file mkdir $directory
+        set path [file join $directory form.sp]
+        lacet::write_atomic $path $text
+        set output [exec ngspice -b $path 2>@1]
+        file delete -force $directory
+        regexp -line {^lacet_id = (\S+)$} $output -> value
+        lappend results $value
+    }
+    list [llength $results] [expr {[lindex $results 0] eq [lindex $results 1]}]
+} -result {2 1}
+
 cleanupTests

@@ -51,6 +51,10 @@ proc plant_entry {text results {log ""}} {
     set hash [sha256sum $text]
     if {$log eq ""} {
         set log "Circuit: [lacet::runner::title $hash]\n"
+        foreach line [split [string trim $results] \n] {
+            lassign [split $line \t] key value
+            append log "lacet_$key = $value\n"
+        }
     }
     set entry [file join $::build cache $hash]
     write_file [file join $entry deck.sp] $text
@@ -172,6 +176,14 @@ test runner-1.4 {a cached run reads its results from the entry} -setup {
 } -body {
     lacet::runner::run [list [case_deck divider.sp]]
 } -cleanup clean -result {divider {vb 0.25}}
+
+test runner-1.9 {a stored value that its log now parses differently fails} -setup {
+    fresh
+    set entry [plant_entry [case_text divider.sp] "vb\t0.25\n" \
+        "Circuit: [lacet::runner::title [sha256sum [case_text divider.sp]]]\nlacet_vb = 0.3\n"]
+} -body {
+    lacet::runner::run [list [case_deck divider.sp]]
+} -cleanup clean -returnCodes error -match glob -result {*results.tsv: vb: stored as 0.25, its log now parses as 0.3}
 
 # Dividers of 1k over 3k and 1k over 9k give 0.75 V and 0.9 V.
 test runner-1.5 {two workers run three decks} -setup {
@@ -300,9 +312,9 @@ puts "workers and the cache store"
 test runner-3.1 {two stores of the same hash keep one whole entry} -setup fresh -body {
     set text [case_text divider.sp]
     set hash [sha256sum $text]
-    set first "Circuit: [lacet::runner::title $hash]\nfirst\n"
+    set first "Circuit: [lacet::runner::title $hash]\nfirst\nlacet_vb = 0.5\n"
     set entry [lacet::runner::store $hash $text {vb 0.5} $first 0.25]
-    set again [lacet::runner::store $hash $text {vb 0.5} "Circuit: [lacet::runner::title $hash]\nsecond\n" 0.5]
+    set again [lacet::runner::store $hash $text {vb 0.5} "Circuit: [lacet::runner::title $hash]\nsecond\nlacet_vb = 0.5\n" 0.5]
     list [expr {$entry eq $again}] [lacet::runner::read_cache $hash] \
         [expr {[lacet::read_text [file join $entry ngspice.log]] eq $first}] \
         [lacet::read_text [file join $entry seconds]] \
@@ -474,8 +486,9 @@ test runner-6.1 {a filled template carries the title, version and loaded file ha
     write_file $models [case_text models.lib]
 } -body {
     set lines [split [lacet::runner::deck load.sp "load check" [dict create MODELS $models] [list $models]] \n]
-    list [lindex $lines 0] [string match {\* ngspice-* : *} [lindex $lines 1]] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4]
-} -cleanup clean -result [list "* load check" 1 \
+    list [lindex $lines 0] [string match {\* ngspice-* : *} [lindex $lines 1]] [lindex $lines 2] [lindex $lines 3] \
+        [lindex $lines 4] [lindex $lines 5]
+} -cleanup clean -result [list "* load check" 1 "* ngspice -b, .spiceinit: set num_threads=1; set ngbehavior=hsa" \
     "* sha256 [sha256sum [case_text models.lib]] [file join [file normalize $scratch] models.lib]" \
     "* the tt section of the kit library" [file join $scratch models.lib]]
 
@@ -508,10 +521,28 @@ test runner-6.2 {a loaded file changed after a run changes the header and the de
     set before [lacet::runner::deck load.sp "load check" $substitutions [list $models]]
     write_file $models [string map {corner_factor=1 corner_factor=2} [case_text models.lib]]
     set after [lacet::runner::deck load.sp "load check" $substitutions [list $models]]
-    list [expr {[lindex [split $before \n] 2] ne [lindex [split $after \n] 2]}] \
+    list [expr {[lindex [split $before \n] 3] ne [lindex [split $after \n] 3]}] \
         [expr {[lacet::runner::hash $before] ne [lacet::runner::hash $after]}] \
-        [expr {[lrange [split $before \n] 3 end] eq [lrange [split $after \n] 3 end]}]
+        [expr {[lrange [split $before \n] 4 end] eq [lrange [split $after \n] 4 end]}]
 } -cleanup clean -result {1 1 1}
+
+test runner-6.6 {a deck that already holds a path token fails} -body {
+    lacet::runner::deck load.sp "load check" [dict create MODELS "* {build}/x"] {}
+} -returnCodes error -result "[file join [lacet::root] decks load.sp]: token: the deck holds the runner's own path token {build}"
+
+test runner-6.7 {a build folder reached through a link hashes as the folder itself} -setup {
+    fresh
+    file mkdir [file join $scratch real]
+    file link -symbolic [file join $scratch linked] [file join $scratch real]
+} -body {
+    set kept [expr {[info exists ::env(LACET_BUILD)] ? $::env(LACET_BUILD) : ""}]
+    try {
+        set ::env(LACET_BUILD) [file join $scratch linked]
+        list [lacet::runner::portable "[file join $scratch linked netlists a.spice] [file join $scratch real netlists a.spice]"]
+    } finally {
+        if {$kept eq ""} { unset -nocomplain ::env(LACET_BUILD) } else { set ::env(LACET_BUILD) $kept }
+    }
+} -cleanup clean -result {{{build}/netlists/a.spice {build}/netlists/a.spice}}
 
 test runner-6.3 {a template field without a value fails} -body {
     lacet::runner::deck load.sp "load check" {} {}

@@ -41,16 +41,24 @@ proc ::lacet::kit::section {{name tt}} {
     set directory [file dirname $library]
     set lines {}
     set inside 0
+    set number 0
     foreach line [split [::lacet::read_text $library] \n] {
+        incr number
         set line [string trim $line]
         if {[regexp -nocase {^\.lib\s+(\S+)$} $line -> section]} {
             set inside [expr {$section eq $name}]
         } elseif {[regexp -nocase {^\.endl} $line]} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
+        } elseif {!$inside || $line eq "" || [string index $line 0] eq "*"} {
+            continue
+        } elseif {[regexp -nocase {^\.inc(?:lude)?\s+"?([^"\s]+)"?$} $line -> file]} {
             lappend lines [list include [file join $directory $file]]
-        } elseif {$inside && [regexp -nocase {^\.param\s} $line]} {
+        } elseif {[regexp -nocase {^\.param\s} $line]} {
             lappend lines [list param $line]
+        } else {
+            # the lines are copied into each deck, so anything else the
+            # section might do through .lib must not be lost silently
+            ::lacet::fail $library "line $number" "section $name holds a line that decks cannot copy: $line"
         }
     }
     if {![llength [lsearch -all -index 0 $lines include]]} {

@@ -8,6 +8,10 @@ namespace eval ::lacet::runner {
     array set state {}
     # files of a cache entry, each held by a checksum in its sha256 file
     variable entry_files {deck.sp ngspice.log results.tsv seconds}
+    # start-up lines of every run, written into each run folder and named in
+    # each deck's header, so that they are part of its hash
+    variable spiceinit {{set num_threads=1} {set ngbehavior=hsa}}
+    variable tokens {"{build}" "{root}"}
 }
 
 proc ::lacet::runner::ngspice_version {} {
@@ -41,7 +45,14 @@ proc ::lacet::runner::deck {template title substitutions loaded} {
     if {[regexp {\{\{([A-Za-z_0-9]+)\}\}} $body -> missing]} {
         ::lacet::fail $path $missing "template field has no value"
     }
-    set header [list "* $title" "* [ngspice_version]"]
+    variable spiceinit
+    variable tokens
+    foreach token $tokens {
+        if {[string first $token $body] >= 0 || [string first $token $title] >= 0} {
+            ::lacet::fail $path token "the deck holds the runner's own path token $token"
+        }
+    }
+    set header [list "* $title" "* [ngspice_version]" "* ngspice -b, .spiceinit: [join $spiceinit {; }]"]
     foreach file $loaded {
         lappend header "* sha256 [::lacet::sha256_file $file] [file normalize $file]"
     }
@@ -50,10 +61,24 @@ proc ::lacet::runner::deck {template title substitutions loaded} {
 
 # Deck text with the build folder and the project root written as tokens,
 # so that a copy of the project (a signoff fault run) finds the entries of
-# the original; every file a deck loads is hashed in its header, so the
-# token text still names each input
+# the original. Every project file that a deck loads is hashed by content
+# in its header, so the token text still names each input. Both the given
+# and the link-free forms of each folder are replaced.
 proc ::lacet::runner::portable {text} {
-    return [string map [list [file normalize [::lacet::build_dir]] "{build}" [::lacet::root] "{root}"] $text]
+    set map {}
+    foreach {folder token} [list [::lacet::build_dir] "{build}" [::lacet::root] "{root}"] {
+        # normalize resolves links in every part of a path but the last
+        set resolved [file dirname [file normalize [file join $folder part]]]
+        foreach form [lsort -unique [list [file normalize $folder] $resolved $folder]] {
+            lappend map [list $form $token]
+        }
+    }
+    # longest first, so a folder inside another is replaced before it
+    set pairs {}
+    foreach pair [lsort -command {apply {{a b} {expr {[string length [lindex $b 0]] - [string length [lindex $a 0]]}}}} $map] {
+        lappend pairs {*}$pair
+    }
+    return [string map $pairs $text]
 }
 
 # Deck text of a cache entry with its tokens replaced by this checkout's folders
@@ -177,6 +202,19 @@ proc ::lacet::runner::read_cache {hash} {
         lassign $fields key value
         dict set results $key [::lacet::number $path "line $number" $value]
     }
+
+    # Parse the log again with the parser of this run, so that a copy of the
+    # project with another parser does not take the stored values on trust
+    set log [file join $entry ngspice.log]
+    set parsed [parse_log $log $hash [::lacet::read_text $log]]
+    if {[lsort [dict keys $parsed]] ne [lsort [dict keys $results]]} {
+        ::lacet::fail $path results "the stored names differ from those of its log as parsed now"
+    }
+    dict for {key value} $parsed {
+        if {$value != [dict get $results $key]} {
+            ::lacet::fail $path $key "stored as [dict get $results $key], its log now parses as $value"
+        }
+    }
     return $results
 }
 
@@ -236,7 +274,8 @@ proc ::lacet::runner::worker_dir {worker} {
     file mkdir $directory
     set init [file join $directory .spiceinit]
     if {![file exists $init]} {
-        ::lacet::write_atomic $init "set num_threads=1\nset ngbehavior=hsa\n"
+        variable spiceinit
+        ::lacet::write_atomic $init "[join $spiceinit \n]\n"
     }
     return $directory
 }

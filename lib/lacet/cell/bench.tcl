@@ -1,7 +1,10 @@
 # Library builds and their proof figures
 
 namespace eval ::lacet::bench {
-    variable kit_cells {sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__buf_8}
+    variable kit_cells {
+        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__nor3_1
+        sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__buf_8
+    }
     variable classes {cell_rise cell_fall rise_transition fall_transition}
 }
 

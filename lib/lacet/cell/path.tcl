@@ -57,6 +57,35 @@ proc ::lacet::path::verilog {stages} {
     return "[join $lines \n]\n"
 }
 
+# Words for a chain module: each cell with the pin the path enters and its
+# side inputs, in order
+proc ::lacet::path::describe {verilog} {
+    set stages {}
+    foreach line [split $verilog \n] {
+        if {![regexp {^\s+sky130_fd_sc_hd__(\S+) u[0-9]+ \((.*)\);$} $line -> cell connections]} continue
+        set input ""
+        set tied {}
+        foreach connection [split $connections ,] {
+            if {![regexp {^\s*\.(\w+)\((.*)\)$} $connection -> pin net]} {
+                ::lacet::fail chain.v $cell "unparsable connection: $connection"
+            }
+            if {[regexp {^1'b([01])$} $net -> level]} {
+                lappend tied "$pin = $level"
+            } elseif {$net eq "in" || [regexp {^n[0-9]+$} $net]} {
+                set input $pin
+            }
+        }
+        if {$input eq ""} {
+            ::lacet::fail chain.v $cell "no pin on the path"
+        }
+        lappend stages [expr {[llength $tied] ? "$cell $input ([join $tied {, }])" : "$cell $input"}]
+    }
+    if {![llength $stages]} {
+        ::lacet::fail chain.v module "no cell instances"
+    }
+    return [join $stages ", "]
+}
+
 proc ::lacet::path::instances {stages} {
     set lines {}
     set count [llength $stages]

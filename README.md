@@ -2,7 +2,7 @@
 
 LACET characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is written in Tcl 8.6. Its goal is the short-channel ACM MOSFET model fitted to every sky130_fd_pr flavour, proven by timing real cells with the fitted devices in place of the kit transistors. The requirements are in the LACET specification, and the plan is the LACET architecture.
 
-This release holds the first four build steps: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__buf_8 at tt, 1.8 V and 25 C, the device sweeps with the ACM model fitted to every device of the device set, its capacitances fitted to the kit's, the ACM device in Verilog-A with its current and charge agreement figures, and one datasheet per flavour. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
+This release holds the first four build steps: the deck runner with its cache and the kit-model views of sky130_fd_sc_hd__inv_1, nand2_1, a21oi_2, nor3_1, mux2i_1, xnor2_1 and buf_8 at tt, 1.8 V and 25 C (ebufn_2 is not built yet), the device sweeps with the ACM model fitted to every device of the device set, its capacitances fitted to the kit's, the ACM device in Verilog-A with its current and charge agreement figures, and one datasheet per flavour. Everything that is not built yet, and every device whose fit misses its limit, is listed in signoff/pending.
 
 ## Commands
 
@@ -25,7 +25,9 @@ The flow needs these tools on the PATH: tclsh 8.6 with tcllib, ngspice 45, OpenV
 
 Each cell netlist is read from the kit's sky130_fd_sc_hd.spice and copied to build/netlists/. A switch-level evaluation of the copy gives the function, the timing senses and the side states that sensitise each arc. The units, thresholds, slew derate, operating conditions and index grids come from the header of the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. No table value of that file is read. Cell areas come from the kit's LEF.
 
-One deck covers one arc, one output edge and one side state, and runs every grid point in one `.control` loop. Decks are filled from the templates in decks/ and begin with the SHA-256 of every file that they load and the ngspice version line.
+One deck covers one arc, one output edge and one side state, and runs every grid point in one `.control` loop. Decks are filled from the templates in decks/ and begin with the SHA-256 of every file that they load and the ngspice version line. A deck holds the parameter and include lines of the tt section of the kit's combined library itself, because ngspice takes about 10 s to read the section through `.lib` and 0.4 s to read the same lines directly.
+
+A cell's timing senses come from the switch-level table. The select input of mux2i_1 and both inputs of xnor2_1 get one positive_unate and one negative_unate timing group, each holding the slowest of its own side states, as the shipped library writes them.
 
 After the shipped grid is filled, the centre and the edge midpoints of every grid cell are simulated and compared with OpenSTA's bilinear interpolation. An interval whose midpoints miss half the bound (2.5 % or 1 ps) is bisected in its own axis, at most three times. The centres of the final grid are the unseen points that the accuracy figures judge.
 
@@ -35,7 +37,7 @@ The runner runs `ngspice -b` on a pool of `LACET_JOBS` workers (the default is t
 
 A run fails, and nothing of it is cached, when ngspice exits with an error or is killed (the message names the signal), when its log has an error line, a failed measurement, a missing vector or a singular matrix, when the log does not name the deck's hash, or when a result line is unparsable, printed twice, missing or not a finite decimal number (Inf, NaN, 1e999 and 0x10 all fail). The first failure ends the runs still going and stops the flow. A file that cannot be written, on a full disk for example, fails with its path and leaves no temporary file or folder.
 
-A good run is stored in build/cache/HASH/ with its deck, log, results and run time, and a sha256 file with the checksum of each. Every read of an entry checks the four checksums, that the deck hashes to the entry name and that the log names it. An entry that fails any check stops the flow with its name and is never run again over, so you remove it by hand. Entries written before these checks have no sha256 file and fail the same way, so remove build/cache/ once after an update. Two processes that run the same deck store the same entry, and the first one kept wins.
+A good run is stored in build/cache/HASH/ with its deck, log, results and run time, and a sha256 file with the checksum of each. The hash and the stored deck write the build folder and the project root as the tokens {build} and {root}, so a copy of the project in another folder (a signoff fault run) finds the entries of the original. Every project file that a deck loads is hashed in its header, so a changed netlist copy still changes the hash; the kit's own files outside the project are hashed at the top level only. Each read of an entry parses its stored log again with the current parser and fails when the stored results differ. Every read of an entry checks the four checksums, that the deck hashes to the entry name and that the log names it. An entry that fails any check stops the flow with its name and is never run again over, so you remove it by hand. Entries written before these checks have no sha256 file and fail the same way, so remove build/cache/ once after an update. Two processes that run the same deck store the same entry, and the first one kept wins.
 
 The cache does not check the ngspice binary itself beyond its version line, and it does not see a change to a file that a deck loads without naming it in its header.
 
@@ -79,7 +81,7 @@ Every number on a sheet comes from the sweep, fit and capacitance files of the b
 | kit Liberty against fresh ngspice runs | 5 % or 2 ps | signoff arcs |
 | median error against the shipped tt tables | 25 % | signoff reference |
 | worst unseen point per arc class, over the bound of 5 % or 2 ps | 1 | locked spec rows in signoff/lacet_kit.limits.toml |
-| nor3_1 to buf_8 path, OpenSTA against ngspice | 10 % | locked spec row path_error_pct |
+| the chain through every cell of the library, OpenSTA against ngspice | 10 % | locked spec row path_error_pct |
 | held-out worst current error above threshold | 5 % at 4 um, 10 % at minimum length | held_out spec rows in signoff/lacet_devices.toml |
 | symmetry: oddness, continuity ratio | 1e-9, 3 to 5 | oddness and continuity spec rows, per DEVICE and as set_ rows over the device set |
 | treetop: peak g_m/I_D at V_S = 0 to 1 V | rises at every step, below 1/phi_t | treetop spec rows, per DEVICE and as set_ rows |
