@@ -146,38 +146,11 @@ proc ::lacet::capacitance::build {{names {}}} {
 # Read a capacitance file and check it against the device's plan
 proc ::lacet::capacitance::read {path} {
     variable columns
-    set device {}
-    set header 0
-    set rows {}
-    set number 0
-    foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
-        incr number
-        set item "line $number"
-        if {[string index $line 0] eq "#"} {
-            if {[regexp {^# device\M} $line]} {
-                set device [::lacet::sweep::read_device $path $item $line]
-            }
-            continue
-        }
-        if {!$header} {
-            if {$line ne [join $columns \t]} {
-                ::lacet::fail $path $item "header differs from '[join $columns { }]'"
-            }
-            set header 1
-            continue
-        }
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
-            ::lacet::fail $path $item "[llength $fields] columns, expected [llength $columns]"
-        }
-        lappend rows [lmap key $columns value $fields {::lacet::number $path "$item $key" $value}]
-    }
-    if {$device eq ""} {
-        ::lacet::fail $path device "no '# device' line"
-    }
-    if {!$header} {
-        ::lacet::fail $path header "no header line"
-    }
+    set table [::lacet::sweep::read_table $path $columns]
+    set device [dict get $table device]
+    set rows [lmap {item fields} [dict get $table rows] {
+        lmap key $columns value $fields {::lacet::number $path "$item $key" $value}
+    }]
     set plan [plan $device]
     if {[llength $rows] != [llength $plan]} {
         ::lacet::fail $path points "[llength $rows] points, planned [llength $plan]"

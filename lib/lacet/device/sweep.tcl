@@ -225,31 +225,9 @@ proc ::lacet::sweep::build {{names {}}} {
 proc ::lacet::sweep::read_lines {path} {
     variable columns
     variable kinds
-    set lines [split [string trimright [::lacet::read_text $path] \n] \n]
-    set device {}
-    set header 0
+    set table [read_table $path $columns]
     set points {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set item "line $number"
-        if {[string index $line 0] eq "#"} {
-            if {[regexp {^# device\M} $line]} {
-                set device [read_device $path $item $line]
-            }
-            continue
-        }
-        if {!$header} {
-            if {$line ne [join $columns \t]} {
-                ::lacet::fail $path $item "header differs from '[join $columns { }]'"
-            }
-            set header 1
-            continue
-        }
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
-            ::lacet::fail $path $item "[llength $fields] columns, expected [llength $columns]"
-        }
+    foreach {item fields} [dict get $table rows] {
         lassign $fields curve kind step index
         foreach key {curve index} {
             if {![string is digit -strict [set $key]]} {
@@ -271,13 +249,45 @@ proc ::lacet::sweep::read_lines {path} {
         }
         lappend points $point
     }
+    return [dict create device [dict get $table device] points $points]
+}
+
+# Read a generated table file: its '# device' line, its header of columns
+# and its rows, each given as {item fields}
+proc ::lacet::sweep::read_table {path columns} {
+    set device {}
+    set header 0
+    set rows {}
+    set number 0
+    foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
+        incr number
+        set item "line $number"
+        if {[string index $line 0] eq "#"} {
+            if {[regexp {^# device\M} $line]} {
+                set device [read_device $path $item $line]
+            }
+            continue
+        }
+        if {!$header} {
+            if {$line ne [join $columns \t]} {
+                ::lacet::fail $path $item "header differs from '[join $columns { }]'"
+            }
+            set header 1
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $columns]} {
+            ::lacet::fail $path $item "[llength $fields] columns, expected [llength $columns]"
+        }
+        lappend rows $item $fields
+    }
     if {$device eq ""} {
         ::lacet::fail $path device "no '# device' line"
     }
     if {!$header} {
         ::lacet::fail $path header "no header line"
     }
-    return [dict create device $device points $points]
+    return [dict create device $device rows $rows]
 }
 
 proc ::lacet::sweep::read_device {path item line} {
