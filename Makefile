@@ -74,7 +74,7 @@ timing: sweeps lmsolve
 	awk -v a=$$start -v b=$$middle -v c=$$end \
 		'BEGIN { printf "fits %.1f\nsplits %.1f\n", b - a, c - b }' > build/fits/timing.txt
 
-reports: kit capacitances timing
+reports: kit capacitances timing signoff-kit
 	$(TCLSH) bin/lacet report kit
 	$(TCLSH) bin/lacet report budget
 	$(TCLSH) bin/lacet report devices

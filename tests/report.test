@@ -342,4 +342,41 @@ test report-10.5 {the costs are the differences of the long and short runs over 
 } -result {0.001 0.001 1000}
 
 clean
+puts "kit median from signoff's report"
+
+proc median_case {inputHash {value 9.0021}} {
+    set library [file join $::scratchMedian tt.lib]
+    lacet::write_atomic $library "library (x) {}\n"
+    set report [file join $::scratchMedian report.json]
+    lacet::write_atomic $report [string map [list HASH $inputHash VALUE $value] \
+        {{"verdict": "PASS", "inputs": {"build/lib/kit/tt.lib": "HASH"}, "checks": {"reference": {"status": "pass",
+        "items": [{"name": "tt/plain", "status": "pass", "text": "9.0021 % (at most 25), the median of 7156 entries"}],
+        "figures": {"kit_median_error_tt_plain_pct": {"value": VALUE}}}}}}]
+    return [list $report $library]
+}
+
+set scratchMedian [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lacet-median-[pid]]
+file mkdir $scratchMedian
+
+test report-11.1 {the median of signoff's reference item run on this library} -body {
+    lassign [median_case [exec sha256sum << "library (x) {}\n" | cut -d " " -f 1]] report library
+    set median [lacet::report::kit_median $report $library]
+    list [dict get $median median] [dict get $median status]
+} -result {9.0021 pass}
+
+test report-11.2 {a signoff report run on another library fails} -body {
+    lassign [median_case [string repeat 0 64]] report library
+    lacet::report::kit_median $report $library
+} -returnCodes error -match glob -result {*report.json: inputs: was run on another build/lib/kit/tt.lib; run make signoff-kit again}
+
+test report-11.3 {a missing signoff report fails} -body {
+    lacet::report::kit_median [file join $scratchMedian none.json] [file join $scratchMedian tt.lib]
+} -returnCodes error -match glob -result {*none.json: file: missing; run make signoff-kit before the kit report}
+
+test report-11.4 {a garbled median fails} -body {
+    lassign [median_case [exec sha256sum << "library (x) {}\n" | cut -d " " -f 1] {"nine"}] report library
+    lacet::report::kit_median $report $library
+} -returnCodes error -match glob -result {*kit_median_error_tt_plain_pct: not a finite number*}
+
+file delete -force $scratchMedian
 cleanupTests

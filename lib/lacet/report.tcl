@@ -79,7 +79,38 @@ proc ::lacet::report::table {header rows} {
     return [join $lines \n]
 }
 
+# Median error against the shipped tables, from the reference item of a
+# signoff report that was run on this very library
+proc ::lacet::report::kit_median {path library} {
+    package require json
+    if {![file exists $path]} {
+        ::lacet::fail $path file "missing; run make signoff-kit before the kit report"
+    }
+    if {[catch {::json::json2dict [::lacet::read_text $path]} report]} {
+        ::lacet::fail $path json "unreadable: $report"
+    }
+    set input build/lib/kit/tt.lib
+    if {![dict exists $report inputs $input]} {
+        ::lacet::fail $path inputs "names no $input"
+    }
+    if {[dict get $report inputs $input] ne [::lacet::sha256_file $library]} {
+        ::lacet::fail $path inputs "was run on another $input; run make signoff-kit again"
+    }
+    set figure kit_median_error_tt_plain_pct
+    if {![dict exists $report checks reference figures $figure value]
+            || ![dict exists $report checks reference items]} {
+        ::lacet::fail $path reference "no $figure figure"
+    }
+    set items [dict get $report checks reference items]
+    if {[llength $items] != 1 || ![dict exists [lindex $items 0] text]} {
+        ::lacet::fail $path reference "expected one item with its text"
+    }
+    return [dict create median [::lacet::number $path $figure [dict get $report checks reference figures $figure value]] \
+        text [dict get [lindex $items 0] text] status [dict get [lindex $items 0] status]]
+}
+
 proc ::lacet::report::kit {} {
+    set median [kit_median [file join [::lacet::root] build signoff lacet_kit report.json] [::lacet::build_dir lib kit tt.lib]]
     set figures [::lacet::build_dir figures kit]
     set unseen [::lacet::bench::read_rows [file join $figures unseen.tsv]]
     set worst [::lacet::bench::worst_by_class [lsearch -all -inline -regexp $unseen {written 1}]]
@@ -108,6 +139,10 @@ proc ::lacet::report::kit {} {
 An unseen point is the centre of a grid cell of the final, refined grid. It is simulated directly and\
 never enters the table. Its ratio is the error of OpenSTA's bilinear interpolation over the bound of\
 5 % or 2 ps, whichever is larger, so a ratio above 1 misses." "" \
+        "## Median against the shipped tables" "" \
+        "signoff's reference item, run on this library, compares every table entry with the shipped\
+sky130_fd_sc_hd__tt_025C_1v80 tables: [format %.2f [dict get $median median]] % median error, limit 25 %\
+([dict get $median status]). Its own words: [dict get $median text]." "" \
         "## Worst unseen point per arc class" "" \
         [table {class ratio arc "error (ps)"} $classRows] "" \
         "## Every table" "" \

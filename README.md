@@ -11,7 +11,7 @@ This release holds the first four build steps: the deck runner with its cache an
 | `make` | runs the flow on the built-in cell and device sets, writes build/lib/kit/tt.lib, the sweeps and kit capacitances in build/sweeps/, the fitted parameter and capacitance sets in build/fits/, the datasheets in build/datasheets/ and build/osdi/acm.osdi |
 | `make check` | runs the unit tests, `signoff run signoff/lacet_kit.toml` and `signoff run signoff/lacet_devices.toml` |
 
-Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++, libxml2-utils, librsvg2-bin). Other targets are `make views`, which copies the built library into views/kit_tt.lib and the nfet_01v8 datasheet into views/datasheets/, and `make reports`, which runs the V_S-split fits and regenerates doc/reports/.
+Both commands first install any missing Debian package that the flow uses (tcllib, tcl-dev, libeigen3-dev, g++, libxml2-utils, librsvg2-bin). Other targets are `make views`, which copies the built library into views/kit_tt.lib and the nfet_01v8 datasheet into views/datasheets/, and `make reports`, which runs the V_S-split fits and the kit signoff (for the median against the shipped tables) and regenerates doc/reports/.
 
 `make check` is the test command. Its unit-test runner runs every .test file under tests/, prints how many files it ran and then `N passed, N failed` as its last line, and a test that is known to fail is listed in tests/misses.txt with its reason. `tclsh tests/all.tcl NAME` runs the test files called NAME.test wherever they are in the tree.
 
