@@ -61,9 +61,11 @@ proc ::lacet::path::verilog {stages} {
 # side inputs, in order
 proc ::lacet::path::describe {verilog} {
     set stages {}
+    set previous in
     foreach line [split $verilog \n] {
         if {![regexp {^\s+sky130_fd_sc_hd__(\S+) u[0-9]+ \((.*)\);$} $line -> cell connections]} continue
         set input ""
+        set next ""
         set tied {}
         foreach connection [split $connections ,] {
             if {![regexp {^\s*\.(\w+)\((.*)\)$} $connection -> pin net]} {
@@ -71,13 +73,16 @@ proc ::lacet::path::describe {verilog} {
             }
             if {[regexp {^1'b([01])$} $net -> level]} {
                 lappend tied "$pin = $level"
-            } elseif {$net eq "in" || [regexp {^n[0-9]+$} $net]} {
+            } elseif {$net eq $previous} {
                 set input $pin
+            } else {
+                set next $net
             }
         }
-        if {$input eq ""} {
-            ::lacet::fail chain.v $cell "no pin on the path"
+        if {$input eq "" || $next eq ""} {
+            ::lacet::fail chain.v $cell "no pin on the path from $previous"
         }
+        set previous $next
         lappend stages [expr {[llength $tied] ? "$cell $input ([join $tied {, }])" : "$cell $input"}]
     }
     if {![llength $stages]} {
