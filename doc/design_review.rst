@@ -55,10 +55,13 @@ Findings of the review
        library from the cells it holds. A cell whose own arcs miss is
        dropped. A missing inv_1 or nand2_1 puts that library's mapping check
        on the pending list.
-     - Not built yet: build steps 5 and 6 (test that removes one cell from a
-       library and runs the chain and the mapping). The nor3_1 to buf_8
-       chain is already written from the library's cell list in
-       lib/lacet/cell/path.tcl.
+     - Partly built. The chain is written from the library's cell list
+       (lib/lacet/cell/path.tcl) and runs through all seven cells of the kit
+       library, and the kit report tells it pin by pin
+       (tests/cell/path.test path-describe-1 to 4). The signoff cell list is
+       still written by hand in signoff/lacet_kit.toml, and the test that
+       removes one cell from a library and runs the chain and the mapping
+       waits for build steps 5 (Yosys) and 6.
    * - R4
      - With the first kit views built, the unseen-point and timed-path
        figures would stand on the pending list for six build steps while CI
