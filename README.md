@@ -72,7 +72,7 @@ The title block names the flavour and the sweep decks of the fits, and says for 
 | first | fitted parameters and figures (n, V_P0 at V_G = VDD, I_S, sigma, zeta, v_lim, the Delta-L coefficient and L/L_eq, every other fitted parameter, the capacitance set, the held-out figures with their limit, the worst capacitance error and the symmetry and treetop figures); histogram of the held-out relative error above threshold; histogram of the held-out log10 error below threshold |
 | second | g_m/I_D against i_d = I_D/I_S at V_S = 0 in saturation, kit points from each pair of neighbouring kept sweep points and the fit at the same V_G; the treetop, g_m/I_D of the fit against V_G at each V_S step with the peaks of the devices bench; dI_D/dV_X and d2I_D/dV_X2 on the Gummel circuit at V_G = VDD and VDD/2, each curve over its largest magnitude |
 
-Every number on a sheet comes from the sweep, fit and capacitance files of the build and from the evaluator. views/datasheets/nfet_01v8.svg is the committed sample, and signoff's rebuilt check holds it to the built one.
+Every number on a sheet comes from the sweep, fit and capacitance files of the build and from the evaluator. The symmetry derivatives are central differences with a 1 mV step; in strong inversion the smoothing of |Q'_F - Q'_R| is far narrower than that, so at V_G = VDD the second derivative changes sign across V_X = 0 within one step, and only the continuity figure, with its step set from delta, resolves it. views/datasheets/nfet_01v8.svg is the committed sample, and signoff's rebuilt check holds it to the built one.
 
 ## Figures
 
