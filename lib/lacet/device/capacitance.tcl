@@ -83,16 +83,12 @@ proc ::lacet::capacitance::deck {device} {
 # Turn the results of one deck into rows {vg vd vs cgg cgd cgs cdb csb}
 proc ::lacet::capacitance::points {device log values} {
     variable kinds
-    set sign [::lacet::sweep::sign $device]
     set rows {}
     set n 0
     foreach planned [plan $device] {
         set row {}
         foreach key {vg vd vs} bias $planned {
-            set value [expr {$sign * [dict get $values ${key}_$n] + 0.0}]
-            if {abs($value - $bias) > 1e-9 * max(1.0, abs($bias))} {
-                ::lacet::fail $log "[dict get $device name] point $n $key" "simulated at $value V, planned $bias V"
-            }
+            ::lacet::sweep::planned_bias $device $log $values $n $key $bias
             lappend row $bias
         }
         foreach kind $kinds {

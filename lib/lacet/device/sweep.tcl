@@ -114,6 +114,16 @@ proc ::lacet::sweep::deck {device} {
         text [::lacet::runner::deck sweep.sp "sweep $name" $substitutions [::lacet::kit::model_files]]]
 }
 
+# A bias printed by a deck, in the n-channel convention, which must be the
+# one planned for its point
+proc ::lacet::sweep::planned_bias {device log values n key planned} {
+    set value [expr {[sign $device] * [dict get $values ${key}_$n] + 0.0}]
+    if {abs($value - $planned) > 1e-9 * max(1.0, abs($planned))} {
+        ::lacet::fail $log "[dict get $device name] point $n $key" "simulated at $value V, planned $planned V"
+    }
+    return $value
+}
+
 # Turn the results of one deck into points in the n-channel convention
 proc ::lacet::sweep::points {device log values} {
     set sign [sign $device]
@@ -126,13 +136,7 @@ proc ::lacet::sweep::points {device log values} {
             # Check each bias against the plan, so a template fault cannot pass
             foreach node {gate drain source} key {vg vd vs} {
                 lassign [dict get $curve $node] start step
-                set planned [expr {$start + $index * $step}]
-                set value [expr {$sign * [dict get $values ${key}_$n] + 0.0}]
-                if {abs($value - $planned) > 1e-9 * max(1.0, abs($planned))} {
-                    ::lacet::fail $log "[dict get $device name] point $n $key" \
-                        "simulated at $value V, planned $planned V"
-                }
-                lappend point $value
+                lappend point [planned_bias $device $log $values $n $key [expr {$start + $index * $step}]]
             }
 
             # Give the drain current inward and the source current outward

@@ -84,17 +84,13 @@ proc ::lacet::veriloga::charge_deck {device values capacitances} {
 # bias, because a capacitance can pass through zero
 proc ::lacet::veriloga::charge_difference {device values capacitances log results} {
     variable kinds
-    set sign [::lacet::sweep::sign $device]
     set geometry [::lacet::capacitance::geometry $device $capacitances]
     set points [charge_points $device $capacitances]
     set worst -1.0
     set worstAt {}
     foreach point $points index [::lacet::iota [llength $points]] {
         foreach key {vg vd vs} bias $point {
-            set value [expr {$sign * [dict get $results ${key}_$index] + 0.0}]
-            if {abs($value - $bias) > 1e-9 * max(1.0, abs($bias))} {
-                ::lacet::fail $log "[dict get $device name] point $index $key" "simulated at $value V, planned $bias V"
-            }
+            ::lacet::sweep::planned_bias $device $log $results $index $key $bias
         }
         set model [::lacet::acm::capacitances $values $geometry {*}$point]
         set scale [tcl::mathfunc::max {*}[lmap kind $kinds {expr {abs([dict get $model $kind])}}]]
