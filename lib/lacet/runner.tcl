@@ -94,6 +94,11 @@ proc ::lacet::runner::cache_dir {hash} {
     return [::lacet::build_dir cache $hash]
 }
 
+# Results file of a deck's cache entry, which names the run in messages
+proc ::lacet::runner::results_path {deck} {
+    return [file join [cache_dir [hash [dict get $deck text]]] results.tsv]
+}
+
 # Parse a log strictly into a dict of result names and values
 proc ::lacet::runner::parse_log {log name text} {
     set results [dict create]

@@ -127,8 +127,7 @@ proc ::lacet::capacitance::build {{names {}}} {
     foreach device $devices deck $decks {
         set name [dict get $device name]
         set hash [::lacet::runner::hash [dict get $deck text]]
-        set log [file join [::lacet::runner::cache_dir $hash] results.tsv]
-        set rows [points $device $log [dict get $results $name]]
+        set rows [points $device [::lacet::runner::results_path $deck] [dict get $results $name]]
         set text [format_file $device $hash $rows]
         # leave an unchanged file alone, so make does not fit it again
         if {![file exists [path $name]] || [::lacet::read_text [path $name]] ne $text} {

@@ -157,9 +157,8 @@ proc ::lacet::sweep::run {devices} {
     foreach device $devices deck $decks {
         set name [dict get $device name]
         set hash [::lacet::runner::hash [dict get $deck text]]
-        set entry [::lacet::runner::cache_dir $hash]
         dict set sweeps $name [dict create hash $hash seconds [::lacet::runner::seconds $hash] \
-            points [points $device [file join $entry results.tsv] [dict get $results $name]]]
+            points [points $device [::lacet::runner::results_path $deck] [dict get $results $name]]]
     }
     return $sweeps
 }

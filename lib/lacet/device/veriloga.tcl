@@ -152,12 +152,10 @@ proc ::lacet::veriloga::agreement {entries} {
     foreach entry $entries {current charge} $decks {
         set device [dict get $entry device]
         set name [dict get $device name]
-        set log [file join [::lacet::runner::cache_dir [::lacet::runner::hash [dict get $current text]]] results.tsv]
-        set points [::lacet::sweep::points $device $log [dict get $results $name]]
+        set points [::lacet::sweep::points $device [::lacet::runner::results_path $current] [dict get $results $name]]
         dict set figures $name current [difference [dict get $entry values] $points]
-        set log [file join [::lacet::runner::cache_dir [::lacet::runner::hash [dict get $charge text]]] results.tsv]
         dict set figures $name charge [charge_difference $device [dict get $entry values] \
-            [dict get $entry capacitances] $log [dict get $results "$name charge"]]
+            [dict get $entry capacitances] [::lacet::runner::results_path $charge] [dict get $results "$name charge"]]
     }
     return $figures
 }
