@@ -292,15 +292,6 @@ proc ::lacet::report::two_core_timing {path} {
     return $result
 }
 
-# Deck hash named on the first line of a generated sweep or capacitance file
-proc ::lacet::report::deck_hash {path} {
-    set first [lindex [split [::lacet::read_text $path] \n] 0]
-    if {![regexp {deck hash ([0-9a-f]{64})} $first -> hash]} {
-        ::lacet::fail $path "line 1" "no deck hash"
-    }
-    return $hash
-}
-
 # Sweep, fit and capacitance times of every device, from the cache and the fit files
 proc ::lacet::report::device_costs {} {
     set rows {}
@@ -310,8 +301,8 @@ proc ::lacet::report::device_costs {} {
     set capacitanceTotal 0.0
     foreach device [::lacet::devices::set] {
         set name [dict get $device name]
-        set sweepSeconds [::lacet::runner::seconds [deck_hash [::lacet::sweep::path $name]]]
-        set capacitanceSeconds [::lacet::runner::seconds [deck_hash [::lacet::capacitance::path $name]]]
+        set sweepSeconds [::lacet::runner::seconds [::lacet::sweep::deck_hash [::lacet::sweep::path $name]]]
+        set capacitanceSeconds [::lacet::runner::seconds [::lacet::sweep::deck_hash [::lacet::capacitance::path $name]]]
         set capacitanceFit [dict get [::lacet::capacitance::read_fit [::lacet::capacitance::fit_path $name]] seconds]
         set fit [::lacet::fit::read [::lacet::fit::path $name]]
         set stages [dict create]

@@ -40,7 +40,7 @@ proc ::lacet::devbench::figures {name} {
     }
     set continuity [::lacet::figures::continuity $values $vdd]
     set peaks [::lacet::figures::treetop $values $vdd]
-    set figures [dict create device $device fit $fit capacitance $capacitance \
+    set figures [dict create device $device fit $fit capacitance $capacitance classified $classified \
         held_out [::lacet::figures::held_out $values [::lacet::fit::held $classified]] \
         oddness [::lacet::figures::oddness $values $vdd] \
         continuity $continuity peaks $peaks \

@@ -186,6 +186,15 @@ proc ::lacet::sweep::format_file {device hash points} {
     return "[join $lines \n]\n"
 }
 
+# Deck hash named on the first line of a generated sweep or capacitance file
+proc ::lacet::sweep::deck_hash {path} {
+    set first [lindex [split [::lacet::read_text $path] \n] 0]
+    if {![regexp {deck hash ([0-9a-f]{64})} $first -> hash]} {
+        ::lacet::fail $path "line 1" "no deck hash"
+    }
+    return $hash
+}
+
 proc ::lacet::sweep::path {name} {
     return [::lacet::build_dir sweeps $name.tsv]
 }

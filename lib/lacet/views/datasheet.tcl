@@ -157,13 +157,8 @@ proc ::lacet::datasheet::symmetry {device values} {
 proc ::lacet::datasheet::device_data {device} {
     set name [dict get $device name]
     set figures [::lacet::devbench::figures $name]
-    set sweep [::lacet::sweep::read [::lacet::sweep::path $name]]
-    set classified [::lacet::sweep::classify $device [dict get $sweep points]]
-    set first [lindex [split [::lacet::read_text [::lacet::sweep::path $name]] \n] 0]
-    if {![regexp {deck hash ([0-9a-f]{64})} $first -> hash]} {
-        ::lacet::fail [::lacet::sweep::path $name] "line 1" "no deck hash"
-    }
-    return [assemble $device $figures $classified $hash]
+    return [assemble $device $figures [dict get $figures classified] \
+        [::lacet::sweep::deck_hash [::lacet::sweep::path $name]]]
 }
 
 # Everything a datasheet draws for one DEVICE, from its figures and its
