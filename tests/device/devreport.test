@@ -58,14 +58,36 @@ patch = "tests/faults/charge_partition_va.patch"
 build = "make osdi"
 fails = "spec:long_pass_va_charge"}}
 
-test devreport-toml-4 {the eight set rows stand once each with the side of their limit} -body {
+test devreport-toml-4 {the set rows of the locked limits file are not repeated} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 4.99] [entry high_pass nfet_g5v0d10v5 0.5 9.0]]]
-    lmap figure {oddness continuity_min continuity_max treetop_rising treetop_peak_mphit treetop_edges va_current va_charge} {
-        set pattern "\\\[\\\[spec\\\]\\\]\nname = \"set_$figure\"\nfigure = \"devices.set_$figure\"\n(min|max) = (\[^\n\]+)\n"
-        set found [regexp -all -inline $pattern $text]
-        list $figure [expr {[llength $found] / 3}] [lindex $found 1] [lindex $found 2]
-    }
-} -result {{oddness 1 max 1e-9} {continuity_min 1 min 3} {continuity_max 1 max 5} {treetop_rising 1 min 5} {treetop_peak_mphit 1 max 0.99999} {treetop_edges 1 max 0} {va_current 1 max 1e-6} {va_charge 1 max 1e-4}}
+    llength [lsearch -all [rows $text] {name = "set_*}]
+} -result 0
+
+test devreport-toml-8 {a passing DEVICE whose held-out row is locked gets no row of its own} -body {
+    set text [lacet::report::devices_toml [list [entry pfet_01v8_hvt_l0p15_w1_t27 pfet_01v8_hvt 0.15 7.6] \
+        [entry pfet_01v8_hvt_l0p15_w1_t26 pfet_01v8_hvt 0.15 7.6]]]
+    lsearch -all -inline [rows $text] *held_out*
+} -result {{name = "pfet_01v8_hvt_l0p15_w1_t26_held_out"}}
+
+test devreport-locked-1 {the locked rows are read by name} -setup {
+    set path [makeFile "kind = \"models\"\n\n\[\[spec\]\]\nname = \"set_oddness\"\nmax = 1e-9\n\n\[\[spec\]\]\n  name = \"b_held_out\"\n" locked.toml]
+} -body {
+    lacet::report::locked_rows $path
+} -cleanup {
+    removeFile locked.toml
+} -result {set_oddness b_held_out}
+
+test devreport-locked-2 {a garbled row name fails with its line} -setup {
+    set path [makeFile "\[\[spec\]\]\nname = set_oddness\n" garbled.toml]
+} -body {
+    lacet::report::locked_rows $path
+} -cleanup {
+    removeFile garbled.toml
+} -returnCodes error -match glob -result {*line 2*quoted string*}
+
+test devreport-locked-3 {a missing limits file fails} -body {
+    lacet::report::locked_rows [file join [temporaryDirectory] nofile.toml]
+} -returnCodes error -match glob -result {*nofile.toml*cannot be read*}
 
 test devreport-toml-7 {the committed datasheet sample is held to the built one} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
