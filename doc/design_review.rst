@@ -5,7 +5,8 @@ This is the project's own record of the review of the plan in the LACET
 architecture. The review worked concrete cases with kit numbers through the
 plan and found the faults R1 to R13, and the plan was fixed for each of them
 without easing any requirement of the LACET specification. A second reading
-of the plan found the three cases S1 to S3 in the second table. For every
+of the plan found the three cases S1 to S3 in the second table, and S4 was
+found while building the ebufn_2 views. For every
 row you find the failing case, its severity, the fix and what covers it. A
 part that is not built yet names the step of the build order (LACET
 architecture, section "Build order") that brings its test.
@@ -31,8 +32,13 @@ Findings of the review
        at a 10 % move of Z, with scalar zero transitions. One point is proven
        by a second simulation. The resistor hold of the first fix is
        replaced by the rule of S1.
-     - Not built yet: build step 5, with the ebufn_2 views (disable-arc test
-       and second simulation).
+     - Built with the ebufn_2 views by the rule of S1 (decks/disable.sp,
+       ``lacet::char::release_delay``). tests/cell/char.test char-15 to
+       char-19 (a final current just under and just past the release point,
+       a held current of the wrong sign, a missing value, a holding voltage
+       at a rail) and char-22 (the delay at mid-rail against 0.3 VDD). The
+       kit bench proves every written disable table at one grid point by
+       the same second simulation (spec row disable_second_pct, limit 25 %).
    * - R2
      - The shipped ebufn_2 load index starts at 3.2537 fF, which is 0.5 fF
        plus 2.7537 fF of Z. With the index used as the external capacitor
@@ -42,9 +48,13 @@ Findings of the review
      - The external capacitor is the index value minus the output's own
        capacitance. The convention is checked at one point against signoff's
        arcs item and against OpenSTA timing ebufn_2 into inv_1.
-     - Not built yet: build step 5, with the ebufn_2 views (load-convention
-       test). The subtraction is in lib/lacet/cell/char.tcl, but nor3_1 and buf_8
-       have no output capacitance, so it is not exercised yet.
+     - tests/cell/char.test char-2 and char-3 (an index less the output's
+       capacitance, and an index at it, which fails). The Z capacitance is
+       measured with the driver off (decks/outcap.sp), written rounded as
+       the Liberty gives it, and subtracted from every ebufn_2 load. The kit
+       bench times ebufn_2 into inv_1 at the lightest load with OpenSTA and
+       ngspice (spec row load_convention_error_pct, limit 10 %), and
+       signoff's arcs item simulates the ebufn_2 tables.
    * - R3
      - When the nfet_01v8 W = 0.42 um fit misses, ebufn_2 leaves the ACM
        library, the fixed chain design no longer links, the timed-path check
@@ -56,12 +66,13 @@ Findings of the review
        dropped. A missing inv_1 or nand2_1 puts that library's mapping check
        on the pending list.
      - Partly built. The chain is written from the library's cell list
-       (lib/lacet/cell/path.tcl) and runs through all seven cells of the kit
+       (lib/lacet/cell/path.tcl) and runs through all eight cells of the kit
        library, and the kit report tells it pin by pin
-       (tests/cell/path.test path-describe-1 to 4). The signoff cell list is
-       still written by hand in signoff/lacet_kit.toml, and the test that
-       removes one cell from a library and runs the chain and the mapping
-       waits for build steps 5 (Yosys) and 6.
+       (tests/cell/path.test path-describe-1 to 4). tests/cell/path.test
+       path-3.1 and 3.2 write the chain with ebufn_2 and with ebufn_2 left
+       out. The signoff cell list is still written by hand in
+       signoff/lacet_kit.toml, and the mapping half of the test waits for
+       the Yosys step of build step 5.
    * - R4
      - With the first kit views built, the unseen-point and timed-path
        figures would stand on the pending list for six build steps while CI
@@ -209,10 +220,16 @@ calculation. S3 was measured on the sweeps of build step 2.
        run with another resistor cannot agree tightly.
      - high
      - For build step 5, Z is held at mid-rail by a voltage source, and the
-       delay runs to the point where the driver current has fallen to 10 %.
+       delay runs to the point where the driver current has fallen to 10 %
+       (20 % as built, see Status).
        One point is proven by a second run with another holding voltage.
-     - Not built yet (build step 5). Listed on signoff/pending as
-       ``lacet:arc:ebufn_2/three_state_disable``.
+     - Built, with the release point at 20 % of the held current in
+       place of 10 %. At 10 % the ebufn_2 pull-up current crosses the slow
+       tail of its internal node's discharge (about 10.5 uA of 107 uA, flat
+       for some 5 ps), so the 1 to Z delay stepped from 35.5 to 31.0 ps
+       between input slews of 32.0 and 33.5 ps, and no table could hold that
+       step within 2 ps (unseen ratio 1.03 after three bisections). At 20 %
+       the same slews give a smooth curve. Tests as in R1.
    * - S2
      - The kit transistors keep the BSIM4 gate-edge sidewall junction
        capacitance (CJSWG, from the effective width and the finger count)
@@ -251,6 +268,25 @@ calculation. S3 was measured on the sweeps of build step 2.
        currents differ by 10.6 % at V_G = 0.667 V and by 4.0 % near 2 V,
        and all 90 such points above threshold stay in the figure. D4 is
        the part below threshold that is still open.
+
+   * - S4
+     - Found when the ebufn_2 views were built: signoff's arcs bench loads a
+       three-state output with the whole load index as its capacitor
+       (cload_z = 3.2537 fF at the first index), while OpenSTA adds the Z
+       pin capacitance to the net (ebufn_2 into inv_1 at 0.5 fF: 0.1327 ns
+       with the written 2.85 fF, 0.1102 ns with it set to zero). The tables
+       built by the R2 convention therefore read 5 to 47 % fast in
+       signoff's arcs item, and tables built by signoff's convention would
+       read about 16 % slow in OpenSTA.
+     - high
+     - The R2 convention stays, because the library serves OpenSTA and the
+       shipped grid makes the same choice. signoff's arcs item of ebufn_2
+       stands on signoff/pending with a reason that starts with 'tool:',
+       and ``lacet pending`` lets only that form of accuracy row stand (one
+       cell's arcs item, a 'tool:' reason).
+     - tests/report.test report-1.10 to 1.13. The unseen-point rows of
+       every ebufn_2 class and load_convention_error_pct stand in and gate
+       CI.
 
 Review of the device half
 -------------------------

@@ -52,12 +52,14 @@ proc write_unseen {rows} {
 }
 
 # Write path.tsv with one row an error percentage
-proc write_path {errors} {
-    set table {}
-    foreach error $errors output {rise fall} {
-        lappend table [list $output 0.1 0.02 0.2 0.21 $error]
+proc write_path {errors {convention {-2.5 1.5}} {disable {12.0 -4.0}}} {
+    foreach name {path convention disable} list [list $errors $convention $disable] {
+        set table {}
+        foreach error $list output {rise fall} {
+            lappend table [list $output 0.1 0.02 0.2 0.21 $error]
+        }
+        write_table [file join $::figures $name.tsv] {output slew load sta_ns spice_ns error_pct} $table
     }
-    write_table [file join $::figures path.tsv] {output slew load sta_ns spice_ns error_pct} $table
 }
 
 # Every class has a smaller and a larger written row in either order, and buf_8 is left out with larger ratios.
@@ -70,6 +72,14 @@ set unseenRows {
     {nor3_1 C rise_transition 0.58 1}
     {nor3_1 A fall_transition 0.74 1}
     {nor3_1 C fall_transition 0.29 1}
+    {ebufn_2 TE_B enable_cell_rise 0.44 1}
+    {ebufn_2 TE_B enable_cell_rise 0.21 1}
+    {ebufn_2 TE_B enable_cell_fall 0.36 1}
+    {ebufn_2 TE_B enable_rise_transition 0.12 1}
+    {ebufn_2 TE_B enable_fall_transition 0.18 1}
+    {ebufn_2 TE_B disable_cell_rise 0.52 1}
+    {ebufn_2 TE_B disable_cell_fall 0.66 1}
+    {ebufn_2 TE_B disable_cell_fall 0.91 0}
     {buf_8 A cell_rise 1.25 0}
     {buf_8 A cell_fall 1.40 0}
     {buf_8 A rise_transition 1.10 0}
@@ -79,6 +89,12 @@ set unseenPrinted "unseen_cell_rise = 0.8100
 unseen_cell_fall = 0.9300
 unseen_rise_transition = 0.5800
 unseen_fall_transition = 0.7400
+unseen_enable_cell_rise = 0.4400
+unseen_enable_cell_fall = 0.3600
+unseen_enable_rise_transition = 0.1200
+unseen_enable_fall_transition = 0.1800
+unseen_disable_cell_rise = 0.5200
+unseen_disable_cell_fall = 0.6600
 "
 
 puts "pending list"
@@ -105,6 +121,22 @@ foreach {name line key} {
     } -returnCodes error \
         -result "[case_file $name]: accuracy figure: stands on the pending list: line $line: $key"
 }
+
+test report-1.10 {signoff's arcs item of one cell may stand with a tool reason} -body {
+    lacet::report::check_pending [case_file pending_tool_arcs.txt]
+} -output "[case_file pending_tool_arcs.txt]: 2 rows, none names an accuracy figure, 1 of them signoff's arcs item of a cell that signoff cannot serve\n"
+
+test report-1.11 {the same item without a tool reason fails} -body {
+    lacet::report::check_pending [case_file pending_arcs.txt]
+} -returnCodes error -match glob -result {*stands on the pending list: line 3: lacet_kit:arcs:*}
+
+test report-1.12 {a tool reason on the whole arcs item fails} -body {
+    lacet::report::check_pending [case_file pending_tool_whole.txt]
+} -returnCodes error -match glob -result {*stands on the pending list: line 2: lacet_kit:arcs}
+
+test report-1.13 {a tool reason on a project figure fails} -body {
+    lacet::report::check_pending [case_file pending_tool_unseen.txt]
+} -returnCodes error -match glob -result {*stands on the pending list: line 2: lacet_kit:spec:unseen_enable_cell_rise}
 
 test report-1.8 {a row with a key and no reason fails} -body {
     lacet::report::check_pending [case_file pending_no_reason.txt]
@@ -171,7 +203,7 @@ test report-4.1 {print gives the worst written row of each class and the largest
     write_path {-7.0 3.0}
 } -body {
     lacet::bench::print kit
-} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\n"
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.500\ndisable_second_pct = 12.000\n"
 
 test report-4.2 {print takes the largest path error when it comes last} -setup {
     fresh
@@ -179,7 +211,7 @@ test report-4.2 {print takes the largest path error when it comes last} -setup {
     write_path {3.0 -7.0}
 } -body {
     lacet::bench::print kit
-} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\n"
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.500\ndisable_second_pct = 12.000\n"
 
 test report-4.3 {print takes a positive path error that is the largest} -setup {
     fresh
@@ -187,7 +219,24 @@ test report-4.3 {print takes a positive path error that is the largest} -setup {
     write_path {-3.0 7.25}
 } -body {
     lacet::bench::print kit
-} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.250\n"
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.250\nload_convention_error_pct = 2.500\ndisable_second_pct = 12.000\n"
+
+test report-4.6 {the load convention takes its larger error when it comes last} -setup {
+    fresh
+    write_unseen $unseenRows
+    write_path {-7.0 3.0} {1.5 -2.75}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.750\ndisable_second_pct = 12.000\n"
+
+test report-4.7 {a missing load convention table fails} -setup {
+    fresh
+    write_unseen $unseenRows
+    write_path {-7.0 3.0}
+    file delete [file join $::figures convention.tsv]
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -returnCodes error -match glob -output * -result {*convention.tsv: file: cannot be read}
 
 test report-4.4 {a class with no written row fails} -setup {
     fresh

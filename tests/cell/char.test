@@ -83,5 +83,104 @@ test char-9 {one-stage chain deck against the arc deck} -body {
     list [dict get $chain output] [expr {abs($path - $table) / $table < 0.01}]
 } -result {fall 1}
 
+# Side states and non_unate groups
+test char-10 {a side state that does not sensitise the arc gets no deck} -body {
+    set a21oi [lacet::char::prepare a21oi_2]
+    lmap chain [lacet::char::chains $a21oi] {
+        expr {[dict get $chain related_pin] eq "A1" ? [list [dict get $chain output] [dict get $chain sides]] : [continue]}
+    }
+} -result {{fall {{A2 1 B1 0}}} {rise {{A2 1 B1 0}}}}
+
+test char-11 {a non_unate chain holds the side states of either input edge} -body {
+    set xnor [lacet::char::prepare xnor2_1]
+    lmap chain [lacet::char::chains $xnor] {
+        expr {[dict get $chain related_pin] eq "A" ? [list [dict get $chain timing_sense] [dict get $chain output] \
+            [dict get $chain sides] [dict get $chain inputs]] : [continue]}
+    }
+} -result {{non_unate fall {{B 0} {B 1}} {rise fall}} {non_unate rise {{B 0} {B 1}} {fall rise}}}
+
+test char-12 {a non_unate group takes the grid that both kit senses share} -body {
+    set xnor [lacet::char::prepare xnor2_1]
+    set grid [lacet::char::grid $xnor {Y A combinational non_unate}]
+    expr {$grid eq [dict get $xnor grids {Y A combinational positive_unate}]}
+} -result 1
+
+test char-13 {a non_unate group whose kit senses differ in grid fails} -body {
+    set xnor [lacet::char::prepare xnor2_1]
+    dict set xnor grids {Y A combinational positive_unate} index_1 {0.01 0.02}
+    lacet::char::grid $xnor {Y A combinational non_unate}
+} -returnCodes error -match glob -result {*Y A combinational non_unate: the two senses of this input have different grids}
+
+test char-14 {a timing group with no kit grid fails} -body {
+    set xnor [lacet::char::prepare xnor2_1]
+    lacet::char::grid $xnor {Y C combinational non_unate}
+} -returnCodes error -match glob -result {*Y C combinational non_unate: no index grid for this timing group}
+
+# Three-state arcs of ebufn_2
+set ebufn [lacet::char::prepare ebufn_2]
+
+proc disable_values {held final {enable 1.0e-10} {release 1.4e-10}} {
+    dict create held_0 $held final_0 $final enable_0 $enable release_0 $release
+}
+
+test char-15 {the disable delay runs from the input crossing to the 20 % point} -body {
+    format %.4f [lacet::char::release_delay [disable_values 2e-4 3.9998e-5] 0 fall_to_z]
+} -result 0.0400
+
+test char-16 {a driver whose current ends just past 20 % of its held value never turns off} -body {
+    lacet::char::release_delay [disable_values 2e-4 4.0002e-5] 0 fall_to_z
+} -returnCodes error -match glob -result {*the driver never turns off*}
+
+test char-17 {a held current of the wrong sign for the edge fails} -body {
+    list [catch {lacet::char::release_delay [disable_values 2e-4 1e-9] 0 rise_to_z} message] \
+        [string match {*wrong side*} $message] \
+        [format %.4f [lacet::char::release_delay [disable_values -2e-4 1e-9] 0 rise_to_z]]
+} -result {1 1 0.0400}
+
+test char-18 {a disable point with a missing value fails} -body {
+    lacet::char::release_delay [dict remove [disable_values 2e-4 1e-9] release_0] 0 fall_to_z
+} -returnCodes error -match glob -result {*point 0: has no release value}
+
+test char-19 {a holding voltage at a rail fails before any run} -body {
+    set chain [lindex [lacet::char::chains $ebufn] end]
+    lacet::char::disable_deck $ebufn [dict replace $chain side {A 1} input rise] {{0.05 0.004}} $header 1.0
+} -returnCodes error -match glob -result {*holding voltage: 1.8 V is not between the rails}
+
+test char-20 {a disable deck runs each slew once, whatever the loads} -body {
+    set chain [lindex [lacet::char::chains $ebufn] end]
+    set deck [lacet::char::disable_deck $ebufn [dict replace $chain side {A 1} input rise] \
+        {{0.05 0.004} {0.05 0.01} {0.1 0.004}} $header]
+    list [dict get $deck slots] [regexp {let points = 2\n} [dict get $deck text]]
+} -result {{0 0 1} 1}
+
+test char-21 {the enabled output starts at the opposite rail} -body {
+    set chains [lacet::char::chains $ebufn]
+    lmap chain $chains {
+        if {[dict get $chain timing_type] ne "three_state_enable"} continue
+        set state [dict replace $chain side [lindex [dict get $chain sides] 0] input [lindex [dict get $chain inputs] 0]]
+        lindex [regexp -inline {\.ic v\(z\)=\S+} [dict get [lacet::char::arc_deck $ebufn $state {{0.05 0.004}} $header] text]] 0
+    }
+} -result {{.ic v(z)=1.8} {.ic v(z)=0}}
+
+# Second simulation: the disable delay with the output held at 0.3 VDD in place
+# of mid-rail; a factor of 2 or a swapped edge would move it far more than this
+test char-22 {disable delay of ebufn_2 at two holding voltages} -body {
+    set rows {}
+    foreach chain [lacet::char::chains $ebufn] {
+        if {[dict get $chain timing_type] ne "three_state_disable"} continue
+        set state [dict replace $chain side [lindex [dict get $chain sides] 0] input [lindex [dict get $chain inputs] 0]]
+        set delays {}
+        foreach share {0.5 0.3} {
+            set deck [lacet::char::disable_deck $ebufn $state {{0.0531329 0.0059}} $header $share]
+            set values [dict get [lacet::runner::run [list $deck]] [dict get $deck name]]
+            lappend delays [lacet::char::release_delay $values 0 [dict get $chain output]]
+        }
+        lassign $delays middle low
+        puts "[dict get $chain output]: [format %.4f $middle] ns held at mid-rail, [format %.4f $low] ns at 0.3 VDD"
+        lappend rows [dict get $chain output] [expr {abs($middle - $low) / abs($middle) < 0.25}]
+    }
+    set rows
+} -result {rise_to_z 1 fall_to_z 1}
+
 removeDirectory lacet-char-build
 cleanupTests

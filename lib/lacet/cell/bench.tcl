@@ -3,15 +3,21 @@
 namespace eval ::lacet::bench {
     variable kit_cells {
         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__nor3_1
-        sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__buf_8
+        sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__buf_8
     }
-    variable classes {cell_rise cell_fall rise_transition fall_transition}
+    variable classes {
+        cell_rise cell_fall rise_transition fall_transition
+        enable_cell_rise enable_cell_fall enable_rise_transition enable_fall_transition
+        disable_cell_rise disable_cell_fall
+    }
 }
 
-# Arc class of one chain table, as the kit's table names go
+# Arc class of one chain table, as the kit's table names go, with the three-state
+# arcs in classes of their own
 proc ::lacet::bench::class {chain quantity} {
     set edge [::lacet::edge_word [dict get $chain output]]
-    set prefix [expr {[dict get $chain timing_type] eq "combinational" ? "" : "three_state_"}]
+    set prefix [dict get {combinational "" three_state_enable enable_ three_state_disable disable_} \
+        [dict get $chain timing_type]]
     return $prefix[expr {$quantity eq "delay" ? "cell_$edge" : "${edge}_transition"}]
 }
 
@@ -20,7 +26,7 @@ proc ::lacet::bench::unseen_rows {library} {
     set rows {}
     dict for {name cell} [dict get $library cells] {
         foreach chain [dict get $cell chains] {
-            foreach quantity {delay slew} {
+            foreach quantity [::lacet::char::quantities $chain] {
                 set figure [dict get $chain unseen $quantity]
                 lappend rows [dict create cell $name related_pin [dict get $chain related_pin] \
                     class [class $chain $quantity] ratio [dict get $figure worst_ratio] \
@@ -130,10 +136,77 @@ proc ::lacet::bench::kit {{datas {}}} {
             [dict get $row output] [dict get $row slew] [dict get $row load] \
             [dict get $row sta_ns] [dict get $row spice_ns] [dict get $row error_pct]]
     }
+    write_rows [file join $figures convention.tsv] [convention $library $liberty [file join $figures convention]]
+    write_rows [file join $figures disable.tsv] [disable_check $library]
+
     ::lacet::write_atomic [file join $figures decks.tsv] \
         "[join [lmap entry $::lacet::runner::used {join $entry \t}] \n]\n"
     ::lacet::write_atomic [file join $figures seconds] [expr {([clock milliseconds] - $started) / 1000.0}]\n
     return $library
+}
+
+# Time ebufn_2 into inv_1 with OpenSTA and ngspice at the lightest load, where a
+# three-state output's own capacitance counted twice would show most
+proc ::lacet::bench::convention {library liberty directory} {
+    set pair [dict create header [dict get $library header] cells [dict create]]
+    foreach cell {sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__inv_1} {
+        if {![dict exists $library cells $cell]} {
+            ::lacet::fail $liberty $cell "is not in the library, so the load convention cannot be checked"
+        }
+        dict set pair cells $cell [dict get $library cells $cell]
+    }
+    set driver [lindex [dict get $library cells sky130_fd_sc_hd__ebufn_2 chains] 0]
+    set receiver [lindex [dict get $library cells sky130_fd_sc_hd__inv_1 chains] 0]
+    set slew [lindex [dict get $driver index_1] 2]
+    set load [lindex [dict get $receiver index_2] 0]
+    set rows [::lacet::path::compare $pair $liberty $directory $slew $load]
+    foreach row $rows {
+        ::lacet::progress [format "ebufn_2 into inv_1 %s at slew %g ns, load %g pF: OpenSTA %.4f ns, ngspice %.4f ns, %+.2f %%" \
+            [dict get $row output] $slew $load [dict get $row sta_ns] [dict get $row spice_ns] [dict get $row error_pct]]
+    }
+    return $rows
+}
+
+# Prove each written disable table at one grid point by a second simulation
+# with the output held at 0.3 VDD in place of mid-rail
+proc ::lacet::bench::disable_check {library {share 0.3}} {
+    set rows {}
+    dict for {name cell} [dict get $library cells] {
+        foreach chain [dict get $cell chains] {
+            if {[dict get $chain timing_type] ne "three_state_disable"} continue
+            set slew [lindex [dict get $chain index_1] 2]
+            set load [lindex [dict get $chain index_2] 0]
+            set table [lindex [dict get $chain delay] 2 0]
+            set state [dict replace $chain side [lindex [dict get $chain sides] 0] \
+                input [lindex [dict get $chain inputs] 0]]
+            set data [dict get $cell data]
+            set deck [::lacet::char::disable_deck $data $state [list [list $slew $load]] \
+                [dict get $library header] $share]
+            set values [dict get [::lacet::runner::run [list $deck]] [dict get $deck name]]
+            set second [::lacet::char::release_delay $values 0 [dict get $chain output] [dict get $deck name]]
+            set error [expr {100.0 * ($table - $second) / abs($second)}]
+            ::lacet::progress [format "%s %s %s at slew %g ns: table %.4f ns, held at %.2f VDD %.4f ns, %+.2f %%" \
+                $name [dict get $chain related_pin] [dict get $chain output] $slew $table $share $second $error]
+            lappend rows [dict create cell $name related_pin [dict get $chain related_pin] \
+                output [dict get $chain output] slew $slew table_ns $table second_ns $second error_pct $error]
+        }
+    }
+    if {![llength $rows]} {
+        ::lacet::fail [dict get $library header default_operating_conditions] disable "no three_state_disable arc to prove"
+    }
+    return $rows
+}
+
+# Largest magnitude of the error_pct column
+proc ::lacet::bench::largest_error {rows} {
+    set largest 0.0
+    foreach row $rows {
+        set error [expr {abs([dict get $row error_pct])}]
+        if {$error > $largest} {
+            set largest $error
+        }
+    }
+    return $largest
 }
 
 # Print the figures that the signoff spec rows judge
@@ -149,13 +222,7 @@ proc ::lacet::bench::print {name} {
         }
         puts "unseen_$class = [format %.4f [dict get $worst $class ratio]]"
     }
-    set worstPath 0.0
-    set rows [read_rows [file join $figures path.tsv]]
-    foreach row $rows {
-        set error [expr {abs([dict get $row error_pct])}]
-        if {$error > $worstPath} {
-            set worstPath $error
-        }
-    }
-    puts "path_error_pct = [format %.3f $worstPath]"
+    puts "path_error_pct = [format %.3f [largest_error [read_rows [file join $figures path.tsv]]]]"
+    puts "load_convention_error_pct = [format %.3f [largest_error [read_rows [file join $figures convention.tsv]]]]"
+    puts "disable_second_pct = [format %.3f [largest_error [read_rows [file join $figures disable.tsv]]]]"
 }

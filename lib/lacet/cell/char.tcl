@@ -8,6 +8,13 @@ namespace eval ::lacet::char {
     variable start_time 20e-12
     variable options "reltol=1e-4"
     variable rounds_limit 4
+
+    # Disable arcs: the output is held by a source and the delay runs to the
+    # point where the driver current has fallen to this share of its held value.
+    # At 10 % the ebufn_2 pull-up current crosses the slow tail of its internal
+    # node's discharge, and the delay steps by 4.5 ps between two slews 1.5 ps apart.
+    variable release_share 0.2
+    variable hold_share 0.5
 }
 
 # Read a cell and write its netlist copy
@@ -110,10 +117,14 @@ proc ::lacet::char::arc_deck {data chain points header} {
     }
     set outNode [string tolower [dict get $chain pin]]
     set settled [expr {$rising_out ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]
+    set static [static_sources [dict get $chain side] $vdd]
+    if {[dict get $chain timing_type] eq "three_state_enable"} {
+        append static "\n\n* the enabled output starts at the opposite rail\n.ic v($outNode)=[expr {$rising_out ? 0 : $vdd}]"
+    }
     set substitutions [dict create \
         MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
         TEMP [dict get $header temperature] OPTIONS $options VDD $vdd \
-        STATIC [static_sources [dict get $chain side] $vdd] \
+        STATIC $static \
         PIN [string tolower [dict get $chain related_pin]] \
         V0 [expr {$rising_in ? 0 : $vdd}] V1 [expr {$rising_in ? $vdd : 0}] \
         PORTS [ports $data] CELL [dict get $data name] OUT $outNode \
@@ -126,7 +137,90 @@ proc ::lacet::char::arc_deck {data chain points header} {
     set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]]"
     set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
     return [dict create name $title expect [::lacet::point_keys [llength $points] {delay slew}] \
+        slots [::lacet::iota [llength $points]] \
         text [::lacet::runner::deck arc.sp $title $substitutions $loaded]]
+}
+
+# Holding voltage of a disable deck, strictly between the rails
+proc ::lacet::char::hold_voltage {data vdd share} {
+    if {!($share > 0.0 && $share < 1.0)} {
+        ::lacet::fail [dict get $data name] "holding voltage" "[expr {$share * $vdd}] V is not between the rails"
+    }
+    return [expr {$share * $vdd}]
+}
+
+# Build one disable deck over the distinct slews of a list of {slew load} points;
+# the held output makes the load irrelevant
+proc ::lacet::char::disable_deck {data chain points header {share {}}} {
+    variable hold_share
+    variable release_share
+    variable start_time
+    variable options
+    if {$share eq ""} {
+        set share $hold_share
+    }
+    set vdd [dict get $header vdd]
+    set derate [dict get $header slew_derate_from_library]
+    set in [::lacet::levels $header [dict get $chain input]]
+    set rising_in [expr {[dict get $chain input] eq "rise"}]
+    set hold [hold_voltage $data $vdd $share]
+
+    set slews {}
+    set slots {}
+    set limits {}
+    set stops {}
+    foreach point $points {
+        set slew [format %.6e [expr {[lindex $point 0] * 1e-9}]]
+        set slot [lsearch -exact $slews $slew]
+        if {$slot < 0} {
+            set slot [llength $slews]
+            lappend slews $slew
+            set full [expr {$slew * $derate / [dict get $in span]}]
+            lappend limits [format %.6e [expr {max($full, 20e-12) / 40}]]
+            lappend stops [format %.6e [expr {$start_time + $full + 0.5e-9}]]
+        }
+        lappend slots $slot
+    }
+    set count [llength $slews]
+    if {$count == 1} {
+        foreach list {slews limits stops} {
+            lappend $list [lindex [set $list] 0]
+        }
+    }
+    set substitutions [dict create \
+        MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
+        TEMP [dict get $header temperature] OPTIONS $options VDD $vdd \
+        STATIC [static_sources [dict get $chain side] $vdd] \
+        PIN [string tolower [dict get $chain related_pin]] \
+        V0 [expr {$rising_in ? 0 : $vdd}] V1 [expr {$rising_in ? $vdd : 0}] \
+        PORTS [ports $data] CELL [dict get $data name] OUT [string tolower [dict get $chain pin]] \
+        HOLD [format %.6g $hold] POINTS $count SLEWS $slews STOPS $stops TMAXES $limits \
+        RAMP [expr {$derate / [dict get $in span]}] T0 [format %.3e $start_time] \
+        VIN_MID [dict get $in input] IN_EDGE [dict get $chain input] SHARE $release_share]
+    set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]] held at [format %.6g $hold] V"
+    set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+    return [dict create name $title expect [::lacet::point_keys $count {held final enable release}] \
+        slots $slots text [::lacet::runner::deck disable.sp $title $substitutions $loaded]]
+}
+
+# Delay of a disable arc in ns from the measured held and final driver currents.
+# A driver that pulls the output up pushes a positive current into the holding source.
+proc ::lacet::char::release_delay {values slot output {name disable}} {
+    variable release_share
+    foreach key {held final enable release} {
+        if {![dict exists $values ${key}_$slot]} {
+            ::lacet::fail $name "point $slot" "has no $key value"
+        }
+        set $key [dict get $values ${key}_$slot]
+    }
+    set sign [expr {[string match fall* $output] ? 1.0 : -1.0}]
+    if {!($held * $sign > 0.0)} {
+        ::lacet::fail $name "point $slot" "held current [format %.4g $held] A flows the wrong way for $output; the holding voltage is on the wrong side of the driven rail"
+    }
+    if {abs($final) > $release_share * abs($held)} {
+        ::lacet::fail $name "point $slot" "the driver never turns off: final current [format %.4g $final] A is above [expr {$release_share * 100}] % of the held [format %.4g $held] A"
+    }
+    return [expr {($release - $enable) * 1e9}]
 }
 
 proc ::lacet::char::side_text {side} {
@@ -145,34 +239,56 @@ proc ::lacet::char::key {x y} {
 proc ::lacet::char::chains {data} {
     set chains {}
     dict for {output description} [dict get $data logic] {
+        set own [expr {[dict exists $data own $output] ? [dict get $data own $output] : 0.0}]
         foreach arc [dict get $description arcs] {
             set type [dict get $arc timing_type]
-            if {$type ne "combinational"} {
-                ::lacet::fail [dict get $data name] "$type arc from [dict get $arc related_pin]" \
-                    "has no characterisation deck yet"
-            }
-            set gridKey [list $output [dict get $arc related_pin] $type [dict get $arc timing_sense]]
-            if {![dict exists [dict get $data grids] $gridKey]} {
-                ::lacet::fail [::lacet::kit::path liberty] "$gridKey" "no index grid for this timing group"
-            }
-            set grid [dict get [dict get $data grids] $gridKey]
+            set grid [grid $data [list $output [dict get $arc related_pin] $type [dict get $arc timing_sense]]]
             set byEdge [dict create]
             foreach edge [dict get $arc edges] {
                 dict lappend byEdge [dict get $edge output] $edge
             }
+
+            # A non_unate chain holds side states reached by either input edge
             dict for {outputEdge edges} $byEdge {
                 lappend chains [dict create cell [dict get $data name] pin $output \
                     related_pin [dict get $arc related_pin] timing_type $type \
                     timing_sense [dict get $arc timing_sense] output $outputEdge \
                     input [dict get [lindex $edges 0] input] \
                     sides [lmap edge $edges {dict get $edge side}] \
+                    inputs [lmap edge $edges {dict get $edge input}] \
                     index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
-                    depth {} own_capacitance 0.0 \
+                    depth {} own_capacitance $own \
                     simulated [dict create] done 0 round 0]
             }
         }
     }
     return $chains
+}
+
+# Index grid of a timing group; the kit writes a non_unate input as one group of
+# each sense, and both must share their grid
+proc ::lacet::char::grid {data key} {
+    set grids [dict get $data grids]
+    if {[dict exists $grids $key]} {
+        return [dict get $grids $key]
+    }
+    lassign $key output related type sense
+    if {$sense eq "non_unate"} {
+        set found {}
+        foreach part {positive_unate negative_unate} {
+            set partKey [list $output $related $type $part]
+            if {[dict exists $grids $partKey]} {
+                lappend found [dict get $grids $partKey]
+            }
+        }
+        if {[llength $found] == 2 && [lindex $found 0] ne [lindex $found 1]} {
+            ::lacet::fail [::lacet::kit::path liberty] $key "the two senses of this input have different grids"
+        }
+        if {[llength $found] == 2} {
+            return [lindex $found 0]
+        }
+    }
+    ::lacet::fail [::lacet::kit::path liberty] $key "no index grid for this timing group"
 }
 
 # Points a chain still needs: its grid and the probes of every grid cell
@@ -224,13 +340,18 @@ proc ::lacet::char::probe_values {chain probes quantity} {
     return [lmap probe $probes {value $chain [dict get $probe x] [dict get $probe y] $quantity}]
 }
 
+# Tables of a chain; a disable arc has zero transitions and no slew table
+proc ::lacet::char::quantities {chain} {
+    return [expr {[dict get $chain timing_type] eq "three_state_disable" ? {delay} : {delay slew}}]
+}
+
 # Judge a chain's probes and plan its next grid
 proc ::lacet::char::judge {chain} {
     set index1 [dict get $chain index_1]
     set index2 [dict get $chain index_2]
     set probes [::lacet::table::probes $index1 $index2]
     set judged {}
-    foreach quantity {delay slew} {
+    foreach quantity [quantities $chain] {
         foreach item [::lacet::table::judge $index1 $index2 [table $chain $quantity] \
                 $probes [probe_values $chain $probes $quantity]] {
             lappend judged [dict replace $item quantity $quantity]
@@ -253,10 +374,15 @@ proc ::lacet::char::run_chains {datas chains header} {
             if {[llength $points] == 0} continue
             set data [dict get $datas [dict get $chain cell]]
             set s 0
-            foreach side [dict get $chain sides] {
-                set deck [arc_deck $data [dict replace $chain side $side] $points $header]
+            foreach side [dict get $chain sides] input [dict get $chain inputs] {
+                set state [dict replace $chain side $side input $input]
+                if {[dict get $chain timing_type] eq "three_state_disable"} {
+                    set deck [disable_deck $data $state $points $header]
+                } else {
+                    set deck [arc_deck $data $state $points $header]
+                }
                 lappend decks $deck
-                lappend owners [list $c $s $points [dict get $deck name]]
+                lappend owners [list $c $s $points [dict get $deck name] [dict get $deck slots]]
                 incr s
             }
         }
@@ -266,17 +392,20 @@ proc ::lacet::char::run_chains {datas chains header} {
 
         # Store results by point and side state
         foreach owner $owners {
-            lassign $owner c s points name
+            lassign $owner c s points name slots
             set chain [lindex $chains $c]
             set values [dict get $results $name]
-            set k 0
-            foreach point $points {
+            foreach point $points k $slots {
                 set key [key {*}$point]
                 set states [expr {[dict exists $chain simulated $key] ? [dict get $chain simulated $key] : {}}]
-                lset states $s [dict create delay [expr {[dict get $values delay_$k] * 1e9}] \
-                    slew [expr {[dict get $values slew_$k] * 1e9}]]
+                if {[dict get $chain timing_type] eq "three_state_disable"} {
+                    set entry [dict create delay [release_delay $values $k [dict get $chain output] $name] slew 0.0]
+                } else {
+                    set entry [dict create delay [expr {[dict get $values delay_$k] * 1e9}] \
+                        slew [expr {[dict get $values slew_$k] * 1e9}]]
+                }
+                lset states $s $entry
                 dict set chain simulated $key $states
-                incr k
             }
             lset chains $c $chain
         }
@@ -311,7 +440,7 @@ proc ::lacet::char::pin_decks {data header} {
     set derate [dict get $header slew_derate_from_library]
     foreach pin [dict get $data pins inputs] {
         set chain [first_chain $data $pin]
-        set grid [dict get $data grids [dict get $chain grid_key]]
+        set grid [grid $data [dict get $chain grid_key]]
         set slew [expr {[lindex [dict get $grid index_1] 2] * 1e-9}]
         set load [expr {[lindex [dict get $grid index_2] 1] * 1e-12}]
         foreach input {rise fall} {
@@ -319,7 +448,8 @@ proc ::lacet::char::pin_decks {data header} {
             set full [expr {$slew * $derate / [dict get $in span]}]
             set side [dict get $chain side]
             set outEdge [dict get $chain output]
-            if {$input ne [dict get $chain input]} {
+            # A three-state output keeps its level when the other edge releases it
+            if {$input ne [dict get $chain input] && [dict get $chain type] eq "combinational"} {
                 set outEdge [expr {$outEdge eq "rise" ? "fall" : "rise"}]
             }
             set settled [expr {$outEdge eq "rise" ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]
@@ -342,6 +472,60 @@ proc ::lacet::char::pin_decks {data header} {
     return $decks
 }
 
+# Capacitance of each three-state output, from the charge over the swing with
+# the driver off, rounded as the Liberty writes it so that the load convention
+# takes back exactly what OpenSTA adds to the net
+proc ::lacet::char::output_capacitances {data header} {
+    set vdd [dict get $header vdd]
+    set derate [dict get $header slew_derate_from_library]
+    set table [::lacet::logic::truth_table $data]
+    set inputs [dict get $table inputs]
+    set decks {}
+    foreach pin [dict get $table outputs] {
+        if {[dict get $data logic $pin three_state] eq ""} continue
+        set grid [grid $data [lindex [lsort [lmap key [dict keys [dict get $data grids]] {
+            expr {[lindex $key 0] eq $pin ? $key : [continue]}}]] 0]]
+        set slew [expr {[lindex [dict get $grid index_1] 2] * 1e-9}]
+        foreach row [dict get $table rows] {
+            if {[dict get $row out $pin] ne "Z"} continue
+            set side [dict create]
+            foreach name $inputs level [dict get $row in] {
+                dict set side $name $level
+            }
+            foreach edge {rise fall} {
+                set full [expr {$slew * $derate / [dict get [::lacet::levels $header $edge] span]}]
+                set substitutions [dict create \
+                    MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
+                    TEMP [dict get $header temperature] OPTIONS "reltol=1e-4" VDD $vdd \
+                    STATIC [static_sources $side $vdd] OUT [string tolower $pin] \
+                    V0 [expr {$edge eq "rise" ? 0 : $vdd}] V1 [expr {$edge eq "rise" ? $vdd : 0}] \
+                    T0 20p T1 [format %.6e [expr {20e-12 + $full}]] \
+                    PORTS [ports $data] CELL [dict get $data name] \
+                    TMAX [format %.6e [expr {$full / 50}]] TSTOP [format %.6e [expr {20e-12 + $full + 1e-9}]]]
+                set title "[dict get $data name] $pin $edge capacitance with the driver off at [side_text $side]"
+                set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+                lappend decks [dict create name $title expect {capacitance} pin $pin \
+                    text [::lacet::runner::deck outcap.sp $title $substitutions $loaded]]
+            }
+        }
+    }
+    if {![llength $decks]} {
+        return {}
+    }
+    set results [::lacet::runner::run $decks]
+    set sums [dict create]
+    foreach deck $decks {
+        dict lappend sums [dict get $deck pin] [dict get $results [dict get $deck name] capacitance]
+    }
+    set capacitances [dict create]
+    dict for {pin values} $sums {
+        set mean [expr {[::tcl::mathop::+ {*}$values] / [llength $values] * 1e12}]
+        dict set capacitances $pin [format %.7f $mean]
+        ::lacet::progress "[dict get $data name] $pin: [format %.4f [expr {$mean * 1e3}]] fF with the driver off, mean of [llength $values] ramps"
+    }
+    return $capacitances
+}
+
 # First sensitising state of an input, for the pin capacitance decks
 proc ::lacet::char::first_chain {data pin} {
     dict for {output description} [dict get $data logic] {
@@ -349,6 +533,7 @@ proc ::lacet::char::first_chain {data pin} {
             if {[dict get $arc related_pin] ne $pin} continue
             set edge [lindex [dict get $arc edges] 0]
             return [dict create pin $output side [dict get $edge side] input [dict get $edge input] \
+                type [dict get $arc timing_type] \
                 output [::lacet::edge_word [dict get $edge output]] \
                 grid_key [list $output $pin [dict get $arc timing_type] [dict get $arc timing_sense]]]
         }
@@ -380,6 +565,9 @@ proc ::lacet::char::cells {cells {datas {}}} {
             dict set datas [dict get $data name] $data
         }
     }
+    dict for {name data} $datas {
+        dict set datas $name own [output_capacitances $data $header]
+    }
     set chains {}
     dict for {name data} $datas {
         ::lacet::progress "cell $name: [llength [chains $data]] chains"
@@ -393,8 +581,9 @@ proc ::lacet::char::cells {cells {datas {}}} {
             area [::lacet::libread::lef_area [::lacet::kit::path lef] $name]]
         foreach chain $chains {
             if {[dict get $chain cell] ne $name} continue
-            dict set chain delay [table $chain delay]
-            dict set chain slew [table $chain slew]
+            foreach quantity [quantities $chain] {
+                dict set chain $quantity [table $chain $quantity]
+            }
             dict set chain unseen [unseen $chain]
             dict lappend cell chains $chain
         }
@@ -411,7 +600,7 @@ proc ::lacet::char::unseen {chain} {
         list $probe [dict get $probe kind]}] centre]
     set centres [lmap item $centres {lindex $item 0}]
     set figures [dict create]
-    foreach quantity {delay slew} {
+    foreach quantity [quantities $chain] {
         dict set figures $quantity [::lacet::table::unseen $index1 $index2 [table $chain $quantity] \
             $centres [probe_values $chain $centres $quantity]]
     }

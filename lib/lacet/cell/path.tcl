@@ -2,7 +2,9 @@
 
 namespace eval ::lacet::path {}
 
-# Pick each cell's first sensitised arc, so one input runs through every cell once
+# Pick each cell's first sensitised arc, so one input runs through every cell
+# once. A stage whose arc has several side states keeps them all as choices,
+# each with the stage output edges whose table holds that state.
 proc ::lacet::path::stages {library} {
     set stages {}
     dict for {name cell} [dict get $library cells] {
@@ -11,9 +13,26 @@ proc ::lacet::path::stages {library} {
         dict for {output description} [dict get $data logic] {
             foreach arc [dict get $description arcs] {
                 if {[dict get $arc timing_type] ne "combinational"} continue
-                set edge [lindex [dict get $arc edges] 0]
+                set choices {}
+                foreach edge [dict get $arc edges] {
+                    if {[dict get $edge input] ne "rise"} continue
+                    set same [expr {[::lacet::edge_word [dict get $edge output]] eq "rise"}]
+                    lappend choices [dict create side [dict get $edge side] \
+                        sense [expr {$same ? "positive_unate" : "negative_unate"}] slowest {rise fall}]
+                }
+                if {[llength $choices] > 1} {
+                    set slowest [slowest_sides [lmap chain [dict get $cell chains] {
+                        expr {[dict get $chain related_pin] eq [dict get $arc related_pin]
+                            && [dict get $chain pin] eq $output ? $chain : [continue]}}]]
+                    set choices [lmap choice $choices {
+                        dict replace $choice slowest [lmap edge {rise fall} {
+                            expr {[dict exists $slowest $edge] && [dict get $slowest $edge] eq [dict get $choice side]
+                                ? $edge : [continue]}}]
+                    }]
+                }
+                set first [lindex $choices 0]
                 lappend stages [dict create cell $name data $data input [dict get $arc related_pin] \
-                    output $output side [dict get $edge side] sense [dict get $arc timing_sense]]
+                    output $output side [dict get $first side] sense [dict get $first sense] choices $choices]
                 set found 1
                 break
             }
@@ -24,6 +43,66 @@ proc ::lacet::path::stages {library} {
         }
     }
     return $stages
+}
+
+# Slowest side state of each output edge of one arc, by its delays summed over
+# the grid of the chain of that edge
+proc ::lacet::path::slowest_sides {chains} {
+    set slowest [dict create]
+    foreach chain $chains {
+        set totals [dict create]
+        dict for {key states} [dict get $chain simulated] {
+            foreach side [dict get $chain sides] state $states {
+                if {$state eq ""} continue
+                if {![dict exists $totals $side]} {
+                    dict set totals $side 0.0
+                }
+                dict set totals $side [expr {[dict get $totals $side] + [dict get $state delay]}]
+            }
+        }
+        set best {}
+        dict for {side total} $totals {
+            if {$best eq "" || $total > [lindex $best 1]} {
+                set best [list $side $total]
+            }
+        }
+        if {$best eq ""} {
+            ::lacet::fail chain [dict get $chain related_pin] "no simulated side state to choose from"
+        }
+        dict set slowest [::lacet::edge_word [dict get $chain output]] [lindex $best 0]
+    }
+    return $slowest
+}
+
+# Every way of tying the stages, one choice per stage
+proc ::lacet::path::variants {stages} {
+    set variants [list {}]
+    foreach stage $stages {
+        set next {}
+        foreach variant $variants {
+            foreach choice [dict get $stage choices] {
+                lappend next [concat $variant [list [dict replace $stage side [dict get $choice side] \
+                    sense [dict get $choice sense] slowest [dict get $choice slowest]]]]
+            }
+        }
+        set variants $next
+    }
+    return $variants
+}
+
+# Whether an input edge passes every stage with the edge whose table holds the
+# stage's tied state, so that OpenSTA and ngspice time the same states
+proc ::lacet::path::exact {stages input} {
+    set edge $input
+    foreach stage $stages {
+        if {[dict get $stage sense] eq "negative_unate"} {
+            set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        }
+        if {[dict exists $stage slowest] && $edge ni [dict get $stage slowest]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc ::lacet::path::net {index count} {
@@ -152,6 +231,12 @@ proc ::lacet::path::spice_decks {stages header slew load} {
             VIN_MID [dict get $in input] IN_EDGE $input VOUT_MID [dict get $out output] \
             OUT_EDGE $output SETTLED $settled]
         set title "chain [join [lmap stage $stages {dict get $stage cell}] { to }] input $input slew $slew load $load"
+        set ties [lmap stage $stages {
+            expr {[dict exists $stage choices] && [llength [dict get $stage choices]] > 1
+                ? "[dict get $stage cell] [::lacet::char::side_text [dict get $stage side]]" : [continue]}}]
+        if {[llength $ties]} {
+            append title " ties [join $ties {, }]"
+        }
         lappend decks [dict create name $title expect {delay settled} input $input output $output \
             text [::lacet::runner::deck path.sp $title $substitutions $loaded]]
     }
@@ -198,25 +283,39 @@ proc ::lacet::path::sta {liberty verilog slew load directory} {
     return [sta_arrivals $report $script]
 }
 
-# Time the chain with OpenSTA and with ngspice, and give the path errors
+# Time the chain with OpenSTA and with ngspice, and give the path errors. Each
+# output edge is timed on the ties whose states the tables hold.
 proc ::lacet::path::compare {library liberty directory slew load} {
-    set stages [stages $library]
-    set verilog [file join $directory chain.v]
-    ::lacet::write_atomic $verilog [verilog $stages]
-    set timed [sta $liberty $verilog $slew $load $directory]
-    set decks [spice_decks $stages [dict get $library header] $slew $load]
-    set results [::lacet::runner::run $decks]
     set rows {}
-    foreach deck $decks {
-        set values [dict get $results [dict get $deck name]]
-        if {[dict get $values settled] != 1} {
-            ::lacet::fail $directory [dict get $deck name] "output did not settle"
+    set number 0
+    foreach stages [variants [stages $library]] {
+        set inputs [lmap input {rise fall} {expr {[exact $stages $input] ? $input : [continue]}}]
+        if {![llength $inputs]} continue
+        set folder [expr {$number ? [file join $directory ties$number] : $directory}]
+        incr number
+        file mkdir $folder
+        set verilog [file join $folder chain.v]
+        ::lacet::write_atomic $verilog [verilog $stages]
+        set timed [sta $liberty $verilog $slew $load $folder]
+        set decks [lmap deck [spice_decks $stages [dict get $library header] $slew $load] {
+            expr {[dict get $deck input] in $inputs ? $deck : [continue]}}]
+        set results [::lacet::runner::run $decks]
+        foreach deck $decks {
+            set values [dict get $results [dict get $deck name]]
+            if {[dict get $values settled] != 1} {
+                ::lacet::fail $folder [dict get $deck name] "output did not settle"
+            }
+            set spice [expr {[dict get $values delay] * 1e9}]
+            set output [dict get $deck output]
+            set sta [dict get $timed $output]
+            lappend rows [dict create output $output slew $slew load $load sta_ns $sta spice_ns $spice \
+                error_pct [expr {100.0 * ($sta - $spice) / $spice}]]
         }
-        set spice [expr {[dict get $values delay] * 1e9}]
-        set output [dict get $deck output]
-        set sta [dict get $timed $output]
-        lappend rows [dict create output $output slew $slew load $load sta_ns $sta spice_ns $spice \
-            error_pct [expr {100.0 * ($sta - $spice) / $spice}]]
+    }
+    foreach output {rise fall} {
+        if {[lsearch -exact -index 1 $rows $output] < 0} {
+            ::lacet::fail $directory $output "no tying of the chain times this output edge on the states its tables hold"
+        }
     }
     return $rows
 }

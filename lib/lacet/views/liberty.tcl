@@ -115,8 +115,11 @@ proc ::lacet::liberty::cell_lines {name cell} {
     set groups [groups [dict get $cell chains]]
     foreach pin [dict get $pins outputs] {
         set logic [dict get $data logic $pin]
-        lappend lines "        pin (\"$pin\") \{" "            direction : output;" \
-            "            function : \"[dict get $logic function]\";"
+        lappend lines "        pin (\"$pin\") \{" "            direction : output;"
+        if {[dict exists $data own $pin]} {
+            lappend lines "            capacitance : [number [dict get $data own $pin]];"
+        }
+        lappend lines "            function : \"[dict get $logic function]\";"
         if {[dict get $logic three_state] ne ""} {
             lappend lines "            three_state : \"[dict get $logic three_state]\";"
         }
@@ -130,7 +133,12 @@ proc ::lacet::liberty::cell_lines {name cell} {
                 if {![dict exists $edges $edge]} continue
                 set chain [dict get $edges $edge]
                 lappend lines {*}[table_lines cell_$edge $chain delay 16]
-                lappend lines {*}[table_lines ${edge}_transition $chain slew 16]
+                if {$type eq "three_state_disable"} {
+                    lappend lines "                ${edge}_transition (\"scalar\") \{" \
+                        "                    values(\"[number 0.0]\");" "                \}"
+                } else {
+                    lappend lines {*}[table_lines ${edge}_transition $chain slew 16]
+                }
             }
             lappend lines "            \}"
         }
