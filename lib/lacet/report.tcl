@@ -272,6 +272,14 @@ proc ::lacet::report::budget {} {
         lappend costRows [list $label [format %.2f [expr {1e3 * [dict get $figures op]}]] \
             [format %.1f [expr {1e6 * [dict get $figures tran]}]] [dict get $figures steps]]
     }
+    set ciRows {}
+    set ciPath [file join [::lacet::root] doc reports ci-time.tsv]
+    foreach row [::lacet::bench::read_rows $ciPath] {
+        lappend ciRows [list [dict get $row commit] [dict get $row cores] [dict get $row exit] \
+            [format %.1f [expr {[dict get $row seconds] / 60.0}]] [dict get $row {last line}]]
+    }
+    set lastCi [expr {[lindex $ciRows end 3] + 0.0}]
+
     set ngspiceTotal 0.0
     set deckCount 0
     foreach line [split [string trim [::lacet::read_text $list]] \n] {
@@ -283,6 +291,13 @@ proc ::lacet::report::budget {} {
         "# Budget: measured unit costs" "" \
         "Run: [run_line]. This is a benchmark, not a timed test: the figures change with the machine\
 and its load, and nothing gates on them." "" \
+        "## CI on two cores" "" \
+        "tools/ci-time.sh runs .ci/run on a clean clone of a commit with an empty HOME and an empty build\
+cache, pinned to two cores with taskset, and appends the run to doc/reports/ci-time.tsv. Other work may run\
+on the other cores meanwhile. The limit is 60 minutes. The ACM library of build step 6 is not built yet.\
+With the plan's estimate of 16 minutes for its characterisation on two cores, the last run here would\
+come to about [format %.0f [expr {$lastCi + 16}]] minutes; that sum is an estimate, not a measurement." "" \
+        [table {commit cores "exit status" minutes "last line"} $ciRows] "" \
         "## Deck load" "" \
         "A deck that reads the lines of the tt section of the combined kit library and runs one operating point takes\
 [format %.2f $load] s (median of three direct ngspice runs)." "" \

@@ -197,6 +197,10 @@ test netlist-5.9 {a line that is no transistor} -body {
     lacet::netlist::read_cell [case_file unparsed.spice] case__resistor
 } -returnCodes error -result "[case_file unparsed.spice]: case__resistor line 5: cannot parse 'R1 VPWR Y 10k'"
 
+test netlist-5.13 {a netlist copy whose subcircuit line lost its ports} -body {
+    lacet::netlist::read_cell [case_file no_ports.spice] case__noports
+} -returnCodes error -result "[case_file no_ports.spice]: case__noports line 2: cannot parse the .subckt line"
+
 test netlist-5.10 {a transistor line with a net missing} -body {
     lacet::netlist::read_cell [case_file unparsed.spice] case__short_line
 } -returnCodes error -result "[case_file unparsed.spice]: case__short_line line 10: cannot parse 'X1 VPWR A sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u'"
