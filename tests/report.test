@@ -138,6 +138,14 @@ test report-1.13 {a tool reason on a project figure fails} -body {
     lacet::report::check_pending [case_file pending_tool_unseen.txt]
 } -returnCodes error -match glob -result {*stands on the pending list: line 2: lacet_kit:spec:unseen_enable_cell_rise}
 
+test report-1.14 {a fault row whose fault a configuration beside the list plants fails} -body {
+    lacet::report::check_pending [case_file built_fault/pending]
+} -returnCodes error -result "[case_file built_fault/pending]: line 3: lacet:fault:mux2i_1_tables_swapped is built: case.toml plants the fault mux2i_1_tables_swapped"
+
+test report-1.15 {a fault row whose fault is not planted yet stands} -body {
+    lacet::report::check_pending [case_file built_fault/unbuilt]
+} -output "[case_file built_fault/unbuilt]: 1 rows, none names an accuracy figure\n"
+
 test report-1.8 {a row with a key and no reason fails} -body {
     lacet::report::check_pending [case_file pending_no_reason.txt]
 } -returnCodes error -result "[case_file pending_no_reason.txt]: line 3: a row needs a key and a reason"

@@ -76,6 +76,27 @@ proc ::lacet::report::check_pending {path} {
     if {[llength $offending]} {
         ::lacet::fail $path "accuracy figure" "stands on the pending list: [join $offending {; }]"
     }
+
+    # A fault that a configuration beside the list plants is built
+    set built [dict create]
+    foreach configuration [glob -nocomplain -directory [file dirname $path] *.toml] {
+        foreach line [split [::lacet::read_text $configuration] \n] {
+            if {[regexp {^\s*\[\[fault\]\]} $line]} {
+                set inFault 1
+            } elseif {[regexp {^\s*\[} $line]} {
+                set inFault 0
+            } elseif {[info exists inFault] && $inFault && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name]} {
+                dict set built $name [file tail $configuration]
+            }
+        }
+        unset -nocomplain inFault
+    }
+    foreach row [pending_rows $path] {
+        lassign $row key reason number
+        if {[regexp {^[^:]+:fault:(.+)$} $key -> name] && [dict exists $built $name]} {
+            ::lacet::fail $path "line $number" "$key is built: [dict get $built $name] plants the fault $name"
+        }
+    }
     set words [expr {$tools ? ", $tools of them signoff's arcs item of a cell that signoff cannot serve" : ""}]
     ::lacet::progress "$path: [llength [pending_rows $path]] rows, none names an accuracy figure$words"
 }
