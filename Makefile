@@ -65,16 +65,33 @@ views: kit datasheets
 	mkdir -p views/datasheets
 	cp build/datasheets/nfet_01v8.svg views/datasheets/nfet_01v8.svg
 
-# Time the fits and the V_S-split fits afresh on two cores for the budget report
+# Time the fits and the V_S-split fits afresh for the budget report, in a build
+# folder of their own so that the fits of the last build stay as they are.
+# TIMING_CORES names the cores for taskset (default: all of them).
+TIMING_CORES ?= 0-$(shell expr $$(nproc) - 1)
+TIMING_BUILD := build/timing
 timing: sweeps lmsolve
-	rm -f build/fits/*.params build/fits/*.split build/fits/timing.txt
-	start=$$(date +%s.%N) && taskset -c 0,1 $(MAKE) --no-print-directory devices JOBS=2 && \
-	middle=$$(date +%s.%N) && taskset -c 0,1 $(MAKE) --no-print-directory splits JOBS=2 && \
+	rm -rf $(TIMING_BUILD) && mkdir -p $(TIMING_BUILD)/sweeps $(TIMING_BUILD)/fits
+	cp build/sweeps/*.tsv $(TIMING_BUILD)/sweeps/
+	sha256sum build/fits/*.params > $(TIMING_BUILD)/before.sha256
+	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
+	cores=$$(taskset -c $(TIMING_CORES) nproc) && \
+	start=$$(date +%s.%N) && LACET_BUILD=$(abspath $(TIMING_BUILD)) taskset -c $(TIMING_CORES) \
+		$(MAKE) --no-print-directory -j$$cores $$(printf '$(TIMING_BUILD)/fits/%s.params ' $$names) && \
+	middle=$$(date +%s.%N) && LACET_BUILD=$(abspath $(TIMING_BUILD)) taskset -c $(TIMING_CORES) \
+		$(MAKE) --no-print-directory -j$$cores $$(printf '$(TIMING_BUILD)/fits/%s.split ' $$names) && \
 	end=$$(date +%s.%N) && \
-	awk -v a=$$start -v b=$$middle -v c=$$end \
-		'BEGIN { printf "fits %.1f\nsplits %.1f\n", b - a, c - b }' > build/fits/timing.txt
+	awk -v a=$$start -v b=$$middle -v c=$$end -v n=$$cores -v list='$(TIMING_CORES)' \
+		'BEGIN { printf "fits %.1f\nsplits %.1f\ncores %d\nlist %s\n", b - a, c - b, n, list }' > $(TIMING_BUILD)/timing.txt
+	sha256sum --quiet -c $(TIMING_BUILD)/before.sha256 || { echo "make timing changed build/fits" >&2; exit 1; }
 
-reports: kit capacitances timing signoff-kit
+$(TIMING_BUILD)/fits/%.params: $(TIMING_BUILD)/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
+	$(TCLSH) bin/lacet fit $*
+
+$(TIMING_BUILD)/fits/%.split: $(TIMING_BUILD)/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
+	$(TCLSH) bin/lacet split $*
+
+reports: kit capacitances splits timing signoff-kit
 	$(TCLSH) bin/lacet report kit
 	$(TCLSH) bin/lacet report budget
 	$(TCLSH) bin/lacet report devices

@@ -282,23 +282,24 @@ proc timing_file {text} {
     return $path
 }
 
-test report-9.1 {the two-core wall times read back} -body {
-    lacet::report::two_core_timing [timing_file "fits 95.5\nsplits 88.0\n"]
-} -cleanup clean -result {fits 95.5 splits 88.0}
+test report-9.1 {the wall times and cores read back} -body {
+    lacet::report::fit_timing [timing_file "fits 95.5\nsplits 88.0\ncores 8\nlist 0-7\n"]
+} -cleanup clean -result {fits 95.5 splits 88.0 cores 8.0 list 0-7}
 
 foreach {name text message} {
-    missing-splits "fits 95.5\n" {splits: missing, run make timing}
-    garbled "fits 95.5\nsplits soon\n" {line 2: not a finite number: 'soon'}
-    repeated "fits 95.5\nfits 90\nsplits 1\n" {line 2: unparsable line: fits 90}
-    unknown "fits 95.5\nsweeps 3\nsplits 1\n" {line 2: unparsable line: sweeps 3}
+    missing-splits "fits 95.5\ncores 2\nlist 0,1\n" {splits: missing, run make timing}
+    missing-cores "fits 95.5\nsplits 88.0\nlist 0,1\n" {cores: missing, run make timing}
+    garbled "fits 95.5\nsplits soon\ncores 2\nlist 0,1\n" {line 2: not a finite number: 'soon'}
+    repeated "fits 95.5\nfits 90\nsplits 1\ncores 2\nlist 0,1\n" {line 2: unparsable line: fits 90}
+    unknown "fits 95.5\nsweeps 3\nsplits 1\ncores 2\nlist 0,1\n" {line 2: unparsable line: sweeps 3}
 } {
     test report-9.$name "a bad timing file fails: $name" -body {
-        lacet::report::two_core_timing [timing_file $text]
+        lacet::report::fit_timing [timing_file $text]
     } -cleanup clean -returnCodes error -match glob -result "*timing.txt: $message"
 }
 
 test report-9.absent {a missing timing file fails} -body {
-    lacet::report::two_core_timing [file join $scratch none.txt]
+    lacet::report::fit_timing [file join $scratch none.txt]
 } -returnCodes error -match glob -result {*none.txt: file: cannot be read}
 
 # Cost of the ACM device against BSIM4

@@ -351,18 +351,22 @@ only, and make reports runs the V_S-split fits." "" \
         $sweepRows ""] \n]
 }
 
-# Wall times of the fits and the V_S-split fits on two cores, as make timing wrote them
-proc ::lacet::report::two_core_timing {path} {
+# Wall times of the fits and the V_S-split fits, and the cores they ran on, as make timing wrote them
+proc ::lacet::report::fit_timing {path} {
     set result [dict create]
     set number 0
     foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
         incr number
-        if {[llength $line] != 2 || [lindex $line 0] ni {fits splits} || [dict exists $result [lindex $line 0]]} {
+        if {[llength $line] != 2 || [lindex $line 0] ni {fits splits cores list} || [dict exists $result [lindex $line 0]]} {
             ::lacet::fail $path "line $number" "unparsable line: $line"
         }
-        dict set result [lindex $line 0] [::lacet::number $path "line $number" [lindex $line 1]]
+        set value [lindex $line 1]
+        if {[lindex $line 0] ne "list"} {
+            set value [::lacet::number $path "line $number" $value]
+        }
+        dict set result [lindex $line 0] $value
     }
-    foreach key {fits splits} {
+    foreach key {fits splits cores list} {
         if {![dict exists $result $key]} {
             ::lacet::fail $path $key "missing, run make timing"
         }
@@ -370,7 +374,6 @@ proc ::lacet::report::two_core_timing {path} {
     return $result
 }
 
-# Sweep, fit and capacitance times of every device, from the cache and the fit files
 proc ::lacet::report::device_costs {} {
     set rows {}
     set sweepTotal 0.0
@@ -405,12 +408,13 @@ proc ::lacet::report::device_costs {} {
         set ciTotal [expr {$ciTotal + [dict get $fit seconds]}]
         set capacitanceTotal [expr {$capacitanceTotal + $capacitanceSeconds + $capacitanceFit}]
     }
-    set timing [two_core_timing [::lacet::build_dir fits timing.txt]]
+    set timing [fit_timing [::lacet::build_dir timing timing.txt]]
     set summary "The [llength $rows] sweep decks took [format %.0f $sweepTotal] s of ngspice time, the fits\
 [format %.0f $ciTotal] s and the V_S-split fits [format %.0f [expr {$fitTotal - $ciTotal}]] s, each on one core.\
 On 2 cores the sweeps and fits that CI runs need about [format %.1f [expr {($sweepTotal + $ciTotal) / 2.0 / 60.0}]] min,\
 and make reports adds about [format %.1f [expr {($fitTotal - $ciTotal) / 2.0 / 60.0}]] min. Measured by\
-make timing on cores 0 and 1 with two jobs, the fits took [format %.0f [dict get $timing fits]] s of wall time\
+make timing in a build folder of its own on [format %.0f [dict get $timing cores]] cores (taskset [dict get $timing list]),\
+one job a core, the fits took [format %.0f [dict get $timing fits]] s of wall time\
 and the V_S-split fits [format %.0f [dict get $timing splits]] s. The kit capacitance decks and the\
 capacitance fits, which CI runs too, took [format %.0f $capacitanceTotal] s on one core, about\
 [format %.1f [expr {$capacitanceTotal / 2.0 / 60.0}]] min on 2 cores."
