@@ -110,4 +110,8 @@ signoff-devices: devices capacitances datasheets osdi
 	signoff run signoff/lacet_devices.toml | tee build/signoff-devices.txt
 	tail -n 1 build/signoff-devices.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+# Print what is not met yet, as CI does
 check: test signoff-kit signoff-devices
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	$(TCLSH) bin/lacet pending signoff/pending

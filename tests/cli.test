@@ -29,6 +29,29 @@ foreach words {
     } -match glob -result {2 {usage: lacet *}}
 }
 
+proc listing {args} {
+    set channel [open [list | [info nameofexecutable] $::lacet {*}$args 2>@1] r]
+    set output [read $channel]
+    set code [expr {[catch {close $channel} message options] ? [lindex [dict get $options -errorcode] 2] : 0}]
+    return [list $code $output]
+}
+
+foreach words {help --help} {
+    test cli-help-$words "lacet $words lists every command and exits with 0" -body {
+        lassign [listing $words] code output
+        set words {}
+        foreach line [lrange [split [string trim $output] \n] 2 end] {
+            lappend words [join [lrange [regexp -inline -all {\S+} $line] 0 0]]
+        }
+        list $code [lsort -unique $words]
+    } -result {0 {bench build capacitance datasheet devices fit flavours help pending report split}}
+}
+
+test cli-help-bare {lacet alone prints its usage, points to lacet help, and exits with 2} -body {
+    lassign [listing] code output
+    list $code [string match "*`lacet help` lists what each command does.*" $output]
+} -result {2 1}
+
 puts "device names"
 
 test cli-2.2 {a path in place of a DEVICE name for the V_S split fails and writes nothing} -setup {

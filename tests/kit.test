@@ -43,11 +43,11 @@ test kit-1.2 {PDK_ROOT empty fails} -setup {
 
 test kit-1.3 {PDK_ROOT at an empty folder fails naming the folder} -setup empty_kit -body {
     lacet::kit::path liberty
-} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref)"
+} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref under PDK_ROOT)"
 
 test kit-1.4 {model files under an empty folder fail naming the folder} -setup empty_kit -body {
     lacet::kit::model_files
-} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref)"
+} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref under PDK_ROOT)"
 
 test kit-1.5 {PDK_ROOT is restored after the tests that change it} -body {
     expr {[info exists ::env(PDK_ROOT)] ? [list $::env(PDK_ROOT)] : {}}

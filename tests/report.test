@@ -101,7 +101,7 @@ puts "pending list"
 
 test report-1.1 {rows that name only unbuilt parts pass} -body {
     lacet::report::check_pending [case_file pending_unbuilt.txt]
-} -output "[case_file pending_unbuilt.txt]: 4 rows, none names an accuracy figure\n"
+} -output "[case_file pending_unbuilt.txt]: 4 rows, none names an accuracy figure\nnot met yet: 0 parts that miss their limit (measured errors above), 4 parts not built yet, 0 other open items\n"
 
 test report-1.2 {pending rows hold key, reason and line number} -body {
     lindex [lacet::report::pending_rows [case_file pending_unbuilt.txt]] 2
@@ -124,7 +124,7 @@ foreach {name line key} {
 
 test report-1.10 {signoff's arcs item of one cell may stand with a tool reason} -body {
     lacet::report::check_pending [case_file pending_tool_arcs.txt]
-} -output "[case_file pending_tool_arcs.txt]: 2 rows, none names an accuracy figure, 1 of them signoff's arcs item of a cell that signoff cannot serve\n"
+} -output "[case_file pending_tool_arcs.txt]: 2 rows, none names an accuracy figure, 1 of them signoff's arcs item of a cell that signoff cannot serve\nnot met yet: 0 parts that miss their limit (measured errors above), 1 parts not built yet, 1 other open items\n"
 
 test report-1.11 {the same item without a tool reason fails} -body {
     lacet::report::check_pending [case_file pending_arcs.txt]
@@ -144,7 +144,11 @@ test report-1.14 {a fault row whose fault a configuration beside the list plants
 
 test report-1.15 {a fault row whose fault is not planted yet stands} -body {
     lacet::report::check_pending [case_file built_fault/unbuilt]
-} -output "[case_file built_fault/unbuilt]: 1 rows, none names an accuracy figure\n"
+} -output "[case_file built_fault/unbuilt]: 1 rows, none names an accuracy figure\nnot met yet: 0 parts that miss their limit (measured errors above), 1 parts not built yet, 0 other open items\n"
+
+test report-1.16 {the rows are counted by kind: misses, not built yet, and other open items} -body {
+    lacet::report::check_pending [case_file pending_kinds.txt]
+} -output "[case_file pending_kinds.txt]: 4 rows, none names an accuracy figure\nnot met yet: 2 parts that miss their limit (measured errors above), 1 parts not built yet, 1 other open items\n"
 
 test report-1.8 {a row with a key and no reason fails} -body {
     lacet::report::check_pending [case_file pending_no_reason.txt]

@@ -12,7 +12,7 @@ proc ::lacet::kit::root {} {
     }
     set path [file join $::env(PDK_ROOT) $variant]
     if {![file isdirectory [file join $path libs.ref]]} {
-        ::lacet::fail $::env(PDK_ROOT) $variant "holds no kit (no $variant/libs.ref)"
+        ::lacet::fail $::env(PDK_ROOT) $variant "holds no kit (no $variant/libs.ref under PDK_ROOT)"
     }
     return $path
 }

@@ -99,6 +99,19 @@ proc ::lacet::report::check_pending {path} {
     }
     set words [expr {$tools ? ", $tools of them signoff's arcs item of a cell that signoff cannot serve" : ""}]
     ::lacet::progress "$path: [llength [pending_rows $path]] rows, none names an accuracy figure$words"
+    set kinds [dict create misses 0 built 0 open 0]
+    foreach row [pending_rows $path] {
+        set reason [lindex $row 1]
+        if {[string match "misses:*" $reason]} {
+            dict incr kinds misses
+        } elseif {[string match "not built yet*" $reason]} {
+            dict incr kinds built
+        } else {
+            dict incr kinds open
+        }
+    }
+    ::lacet::progress "not met yet: [dict get $kinds misses] parts that miss their limit (measured errors above),\
+[dict get $kinds built] parts not built yet, [dict get $kinds open] other open items"
 }
 
 proc ::lacet::report::table {header rows} {

@@ -128,7 +128,7 @@ test devices-3.5 {a selection gives the named devices in the order asked} -body 
 
 test devices-3.6 {a selection of a device outside the set fails naming it} -body {
     lacet::devices::select nfet_01v8_l0p15_w2_t27
-} -returnCodes error -result "device: nfet_01v8_l0p15_w2_t27: is not in the device set"
+} -returnCodes error -result "device: nfet_01v8_l0p15_w2_t27: is not in the device set (`lacet devices` lists it)"
 
 puts "cells using a device"
 
@@ -155,11 +155,11 @@ puts "missing kit"
 
 test devices-5.1 {the set under a PDK_ROOT with no kit fails naming the folder} -setup empty_kit -body {
     lacet::devices::set
-} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref)"
+} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref under PDK_ROOT)"
 
 test devices-5.2 {cells using a device under a PDK_ROOT with no kit fails} -setup empty_kit -body {
     lacet::devices::cells_using nfet_01v8_l0p15_w0p65_t25
-} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref)"
+} -cleanup drop_kit -returnCodes error -result "$nokit: sky130A: holds no kit (no sky130A/libs.ref under PDK_ROOT)"
 
 test devices-5.3 {PDK_ROOT is restored after the tests that change it} -body {
     expr {[info exists ::env(PDK_ROOT)] ? [list $::env(PDK_ROOT)] : {}}

@@ -148,7 +148,7 @@ proc ::lacet::capacitance::read {path} {
     }]
     set plan [plan $device]
     if {[llength $rows] != [llength $plan]} {
-        ::lacet::fail $path points "[llength $rows] points, planned [llength $plan]"
+        ::lacet::fail $path points "[llength $rows] points, planned [llength $plan]; `lacet build capacitances` writes the file again"
     }
     foreach row $rows planned $plan index [::lacet::iota [llength $plan]] {
         foreach value [lrange $row 0 2] bias $planned key {vg vd vs} {

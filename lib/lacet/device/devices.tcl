@@ -153,7 +153,7 @@ proc ::lacet::devices::select {names} {
             }
         }
         if {$match eq ""} {
-            ::lacet::fail device $name "is not in the device set"
+            ::lacet::fail device $name "is not in the device set (`lacet devices` lists it)"
         }
         lappend result $match
     }

@@ -356,7 +356,7 @@ proc ::lacet::sweep::read {path} {
             incr next
         }
         if {$count != [dict get $curve count]} {
-            ::lacet::fail $path $item "$count points, planned [dict get $curve count]"
+            ::lacet::fail $path $item "$count points, planned [dict get $curve count]; `lacet build sweeps` writes the file again"
         }
     }
     if {$next < [llength $points]} {
