@@ -83,6 +83,36 @@ test char-9 {one-stage chain deck against the arc deck} -body {
     list [dict get $chain output] [expr {abs($path - $table) / $table < 0.01}]
 } -result {fall 1}
 
+# Run one chain of nor3_1, cut to the first two slews and loads of its grid,
+# for a single round. Its corner point must match a one-point arc deck in ns.
+test char-23 {a chain run stores the arc deck's delay and slew in ns} -setup {
+    set savedRounds $lacet::char::rounds_limit
+    set lacet::char::rounds_limit 0
+} -body {
+    set chain [lindex [lacet::char::chains $data] 0]
+    set slews [lrange [dict get $chain index_1] 0 1]
+    set loads [lrange [dict get $chain index_2] 0 1]
+    dict set chain index_1 $slews
+    dict set chain index_2 $loads
+    set done [lindex [lacet::char::run_chains [dict create [dict get $data name] $data] [list $chain] $header] 0]
+
+    set corner [list [lindex $slews 0] [lindex $loads 0]]
+    set state [dict replace $chain side [lindex [dict get $chain sides] 0] input [lindex [dict get $chain inputs] 0]]
+    set arc [lacet::char::arc_deck $data $state [list $corner] $header]
+    set direct [dict get [lacet::runner::run [list $arc]] [dict get $arc name]]
+    set stored [lindex [dict get $done simulated [lacet::char::key {*}$corner]] 0]
+    set rows {}
+    foreach quantity {delay slew} {
+        set expected [expr {[dict get $direct ${quantity}_0] * 1e9}]
+        set value [dict get $stored $quantity]
+        puts "$quantity: chain run [format %.4f $value] ns, arc deck [format %.4f $expected] ns"
+        lappend rows $quantity [expr {abs($value - $expected) / $expected < 0.01}]
+    }
+    list [dict get $done done] [dict size [dict get $done simulated]] {*}$rows
+} -cleanup {
+    set lacet::char::rounds_limit $savedRounds
+} -result {1 9 delay 1 slew 1}
+
 # Side states and non_unate groups
 test char-10 {a side state that does not sensitise the arc gets no deck} -body {
     set a21oi [lacet::char::prepare a21oi_2]

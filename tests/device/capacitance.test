@@ -76,7 +76,7 @@ test capacitance-read-2 {a garbled capacitance fails naming its line} -setup use
 
 test capacitance-read-3 {a missing point fails} -setup use_build -body {
     lacet::capacitance::read [write_file [lrange [modelled $truth] 0 end-1]]
-} -cleanup restore -returnCodes error -match glob -result {*points: 29 points, planned 30}
+} -cleanup restore -returnCodes error -match glob -result {*points: 29 points, planned 30; `lacet build capacitances` writes the file again}
 
 test capacitance-read-4 {a bias off the plan fails} -setup use_build -body {
     set rows [modelled $truth]
@@ -147,6 +147,17 @@ test capacitance-fit-2 {the residuals of the fit equal the errors of the whole m
     }
     expr {$worst < 1e-6}
 } -result 1
+
+# With C'ox = 1 and overlap and junction at 1e-30, one row whose intrinsic
+# parts are 1.2, 0.95, 1.1, 1.05 and 0.9 against 1 gives the residuals 0.2,
+# -0.05, 0.1, 0.05 and -0.1. At level 0.1 and power 8 each becomes
+# sign(r) (|r|/0.1)^4: 16, -0.0625, 1, 0.0625 and -1.
+test capacitance-raised-1 {the power-norm passes raise each residual, keeping its sign} -body {
+    set tiny [expr {log(1e-30)}]
+    set raised [lacet::capacitance::raised {{0.9 1.8 0 1 1 1 1 1}} {{1.2 0.95 1.1 1.05 0.9}} 0.1 8 \
+        [list 0.0 $tiny $tiny 0.0 0.5]]
+    lmap value $raised {format %.6g $value}
+} -result {16 -0.0625 1 0.0625 -1}
 
 # nfet_01v8 at W = 1 um, C'ox = 8 fF/um^2, I_S = 2 uA, phi_t = 25.8 mV,
 # zeta = 0.5 and n at pinch-off for V_S = 0 of 1 + 0.7 / (2 sqrt(0.85 + 4 x 0.0258))

@@ -522,7 +522,48 @@ test fit-device-2 {a path in place of a DEVICE name fails before any file is rea
 
 test fit-device-3 {a DEVICE name outside the set fails} -body {
     lacet::fit::device nfet_01v8_l2_w1_t27
-} -returnCodes error -result {device: nfet_01v8_l2_w1_t27: is not in the device set}
+} -returnCodes error -result {device: nfet_01v8_l2_w1_t27: is not in the device set (`lacet devices` lists it)}
+
+# Answer the fit stages at once with a fixed result
+proc fixed_run {device classified} {
+    dict create device $device values $::truth compared 0 stages [list [dict create name start] \
+        [dict create name minimax cost 0.08 iterations 140 reason settled points 900 passes 9]]
+}
+
+test fit-device-4 {the parameter file records the seconds the fit took} -setup {
+    set savedBuild [expr {[info exists ::env(LACET_BUILD)] ? [list $::env(LACET_BUILD)] : {}}]
+    set ::env(LACET_BUILD) [file join $scratch timed]
+    set short [dict create name nfet_01v8_l0p15_w1_t27 flavour nfet_01v8 type n \
+        l 0.15 w 1 temp 27 vdd 1.8 group datasheet]
+    set path [lacet::sweep::path nfet_01v8_l0p15_w1_t27]
+    file mkdir [file dirname $path]
+    set points {}
+    foreach curve [lacet::sweep::plan $short] {
+        for {set index 0} {$index < [dict get $curve count]} {incr index} {
+            lappend points [list [dict get $curve curve] [dict get $curve kind] [dict get $curve step] \
+                $index 0.9 0.9 0.0 1e-6 1e-6]
+        }
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [lacet::sweep::format_file $short 0123abcd $points]
+    close $channel
+    rename lacet::fit::run saved_run
+    rename fixed_run lacet::fit::run
+} -body {
+    set started [clock milliseconds]
+    set fit [lacet::fit::read [lacet::fit::device nfet_01v8_l0p15_w1_t27]]
+    set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+    set seconds [dict get $fit seconds]
+    list [expr {$seconds >= 0.0}] [expr {$seconds <= $elapsed}]
+} -cleanup {
+    rename lacet::fit::run fixed_run
+    rename saved_run lacet::fit::run
+    if {[llength $savedBuild]} {
+        set ::env(LACET_BUILD) [lindex $savedBuild 0]
+    } else {
+        unset ::env(LACET_BUILD)
+    }
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -294,6 +294,20 @@ test lm-differences-2 {the jacobian of a fit equals the Tcl differences to the b
     list [llength $rows] $same
 } -result {21 1}
 
+# Give 3 p below the bound of 1 and NaN above it, and record each trial
+proc bounded {parameters} {
+    lappend ::trials [lindex $parameters 0]
+    set p [lindex $parameters 0]
+    list [expr {$p > 1.0 ? "NaN" : 3.0 * $p}]
+}
+
+test lm-differences-3 {a parameter at its upper bound is stepped down, never past the bound} -body {
+    lacet::lm::require
+    set ::trials {}
+    set rows [lacet::lm::jacobian bounded {1.0} [bounded {1.0}] {{0.0 1.0}} 1e-6 1]
+    list [expr {[lindex $::trials end] < 1.0}] [format %.6f [lindex $rows 0 0]]
+} -result {1 3.000000}
+
 foreach {name shifted residuals steps message} {
     count {{1 2}} {1 2} {0.1 0.2} {1 shifted lists, 2 steps and 2 residuals}
     short-list {{1 2} {3}} {1 2} {0.1 0.2} {shifted list 2 does not hold 2 values}

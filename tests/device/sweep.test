@@ -278,13 +278,13 @@ foreach {title change message} {
         {line 9 kind: unknown kind 'transfer'}
     {a curve one point short}
         {lreplace $lines 730 730}
-        {curve 7 (transfer_saturation): 90 points, planned 91}
+        {curve 7 (transfer_saturation): 90 points, planned 91; `lacet build sweeps` writes the file again}
     {a file cut off in the last curve}
         {lrange $lines 0 end-31}
-        {curve 19 (output_reverse): 60 points, planned 90}
+        {curve 19 (output_reverse): 60 points, planned 90; `lacet build sweeps` writes the file again}
     {a missing last curve}
         {lrange $lines 0 end-91}
-        {curve 19 (output_reverse): 0 points, planned 90}
+        {curve 19 (output_reverse): 0 points, planned 90; `lacet build sweeps` writes the file again}
     {points out of order}
         {set_field $lines 3 3 4}
         {curve 0 (transfer_linear) point 3: index 4 out of order}
@@ -422,7 +422,30 @@ test sweep-7.1 {a deck that ngspice cannot run fails naming the deck} -setup fre
 test sweep-7.2 {a build of a device outside the set fails before any run} -setup fresh -body {
     list [catch {lacet::sweep::build nfet_01v8_l0p15_w2_t27} message] $message \
         [file exists [file join $build run]]
-} -cleanup clean -result {1 {device: nfet_01v8_l0p15_w2_t27: is not in the device set} 0}
+} -cleanup clean -result {1 {device: nfet_01v8_l0p15_w2_t27: is not in the device set (`lacet devices` lists it)} 0}
+
+# Give each device's synthetic sweep with a fixed ngspice time, 1.5 s for the
+# n-channel device and 2.0 s for the p-channel one
+proc timed_run {devices} {
+    set sweeps [dict create]
+    foreach device $devices seconds {1.5 2.0} {
+        dict set sweeps [dict get $device name] [dict create hash [string repeat ab 32] seconds $seconds \
+            points [synthetic $device]]
+    }
+    return $sweeps
+}
+
+test sweep-7.3 {the build reports the sum of the ngspice times of its decks} -setup {
+    fresh
+    rename lacet::sweep::run saved_run
+    rename timed_run lacet::sweep::run
+} -body {
+    llength [lacet::sweep::build {nfet_01v8_l0p15_w1_t27 pfet_01v8_l0p15_w1_t27}]
+} -cleanup {
+    rename lacet::sweep::run timed_run
+    rename saved_run lacet::sweep::run
+    clean
+} -match glob -output {*sweeps: 2 decks, ngspice 3.5 s in total, wall *} -result 2
 
 puts "second simulation"
 
