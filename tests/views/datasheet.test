@@ -103,6 +103,30 @@ test datasheet-series-5 {the worst capacitance error is the greater in either or
     }
 } -result {{7.0 % (target 5 %)} {7.0 % (target 5 %)}}
 
+# Values from 0.1 to 4.0 get the axis 0 to 4 with a tick step of 1, so 16
+# bins of 0.25. The value on the top edge goes in the last bin.
+test datasheet-series-6 {each value lands in the bin that holds it} -body {
+    set counts [dict get [lacet::datasheet::histogram {nfet_01v8 test} {0.1 0.6 1.1 1.2 3.9 4.0}] counts]
+    set filled {}
+    foreach index [lsearch -all -not -exact $counts 0] {
+        lappend filled [list $index [lindex $counts $index]]
+    }
+    list [llength $counts] $filled
+} -result {16 {{0 1} {2 1} {4 2} {15 2}}}
+
+# The span is a tenth of VDD each side of V_X = 0, so -0.18 to 0.18 V at 1.8 V
+test datasheet-series-7 {the symmetry curves run across the whole V_X span} -body {
+    lmap curve [dict get $data symmetry] {
+        set row [dict get $curve vg]
+        foreach key {first second} {
+            set points [dict get $curve $key]
+            lappend row [llength $points] [format %.4f [lindex $points 0 0]] \
+                [format %.4f [lindex $points 40 0]] [format %.4f [lindex $points end 0]]
+        }
+        set row
+    }
+} -result {{1.8 81 -0.1800 0.0000 0.1800 81 -0.1800 0.0000 0.1800} {0.9 81 -0.1800 0.0000 0.1800 81 -0.1800 0.0000 0.1800}}
+
 puts "axes"
 
 test datasheet-axis-1 {a linear range across zero gets round ticks on both sides} -body {
@@ -145,7 +169,7 @@ test datasheet-render-1 {the datasheet parses and renders to a PNG of its own si
     set path [file join $scratch nfet_01v8.svg]
     lacet::write_atomic $path [lacet::datasheet::render nfet_01v8 [list $data $data]]
     lacet::datasheet::check $path
-} -result {1620 1404}
+} -result {1620 1452}
 
 test datasheet-render-2 {a truncated datasheet fails the check} -body {
     set text [lacet::read_text [file join $scratch nfet_01v8.svg]]
@@ -167,6 +191,162 @@ test datasheet-verdict-1 {a DEVICE that misses says so in the title block with i
 test datasheet-flavour-1 {a flavour outside the datasheet group fails} -body {
     lacet::datasheet::devices nokit
 } -returnCodes error -result {datasheet: nokit: not a flavour of the datasheet group (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5)}
+
+puts "legends and notes"
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+# Whether a segment from x0, y0 to x1, y1 enters a box {left top right bottom}
+proc crosses {x0 y0 x1 y1 box} {
+    lassign $box left top right bottom
+    set dx [expr {$x1 - $x0}]
+    set dy [expr {$y1 - $y0}]
+    set low 0.0
+    set high 1.0
+    foreach {p q} [list [expr {-$dx}] [expr {$x0 - $left}] $dx [expr {$right - $x0}] \
+            [expr {-$dy}] [expr {$y0 - $top}] $dy [expr {$bottom - $y0}]] {
+        if {$p == 0} {
+            if {$q < 0} {
+                return 0
+            }
+            continue
+        }
+        set t [expr {double($q) / $p}]
+        if {$p < 0} {
+            set low [expr {max($low, $t)}]
+        } else {
+            set high [expr {min($high, $t)}]
+        }
+        if {$low > $high} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Legend boxes of an SVG text, and for each the plotted curves and markers
+# that enter it, as {legend count {covered ...}}
+proc legend_overlaps {text} {
+    set boxes {}
+    foreach key [regexp -all -inline {<g class="key">.*?</g>} $text] {
+        regexp {<rect x="([^"]+)" y="([^"]+)" width="([^"]+)" height="([^"]+)"} $key -> x y width height
+        lappend boxes [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
+    }
+    set plotted [regsub -all {<g class="key">.*?</g>} $text ""]
+
+    # every plotted curve and diamond as segments, every circle as a point with its radius
+    set segments {}
+    foreach {- shape points} [regexp -all -inline {<(polyline|polygon) points="([^"]+)"} $plotted] {
+        set pixels [lmap pair $points {split $pair ,}]
+        if {$shape eq "polygon" || [llength $pixels] == 1} {
+            lappend pixels [lindex $pixels 0]
+        }
+        foreach start [lrange $pixels 0 end-1] end [lrange $pixels 1 end] {
+            lappend segments [list {*}$start {*}$end]
+        }
+    }
+    set circles [lmap {- x y r} [regexp -all -inline {<circle cx="([^"]+)" cy="([^"]+)" r="([^"]+)"} $plotted] {
+        list $x $y $r
+    }]
+
+    set covered {}
+    foreach box $boxes {
+        lassign $box left top right bottom
+        foreach segment $segments {
+            if {[crosses {*}$segment $box]} {
+                lappend covered [list $box curve $segment]
+            }
+        }
+        foreach circle $circles {
+            lassign $circle x y r
+            if {$x + $r > $left && $x - $r < $right && $y + $r > $top && $y - $r < $bottom} {
+                lappend covered [list $box marker $circle]
+            }
+        }
+    }
+    return [list [llength $boxes] $covered]
+}
+
+test datasheet-legend-1 {no legend of the committed sample sheet covers a curve or a marker} -body {
+    legend_overlaps [lacet::read_text [file join $root views datasheets nfet_01v8.svg]]
+} -result {8 {}}
+
+test datasheet-legend-2 {no legend of a sheet drawn from the synthetic sweep covers a curve or a marker} -body {
+    legend_overlaps [lacet::datasheet::render nfet_01v8 [list $data $data]]
+} -result {8 {}}
+
+# A diagonal from the bottom-left to the top-right corner runs under the
+# legend's old place in the top-right corner, so the legend goes top-left
+test datasheet-legend-3 {a curve through the top-right corner moves the legend to a clear corner} -body {
+    set context {nfet_01v8 test}
+    set plot [lacet::svg::plot $context 0 0 380 290 [lacet::svg::linear $context 0 1] \
+        [lacet::svg::linear $context 0 1] title x y]
+    set diagonal [lmap k [lacet::iota 11] {list [expr {$k / 10.0}] [expr {$k / 10.0}]}]
+    set entries {{"ACM fit" "#1f5fbf" "" ""} {"kit (sweep)" "#222222" "" circle}}
+    lassign [lacet::svg::legend_size $entries 1] width height
+    set corner [list [expr {[dict get $plot right] - $width - 4}] [expr {[dict get $plot top] + 4}]]
+    set drawn [lacet::svg::line $plot $diagonal black]
+    set before [legend_overlaps [join [concat $drawn [lacet::svg::legend $plot $entries $corner]] \n]]
+    set place [lacet::svg::spot $plot [lacet::svg::occupancy $plot [list [list line $diagonal]]] [list $width $height]]
+    set after [legend_overlaps [join [concat $drawn [lacet::svg::legend $plot $entries $place]] \n]]
+    list [expr {[llength [lindex $before 1]] > 0}] [expr {$place eq [list [expr {[dict get $plot left] + 4}] [expr {[dict get $plot top] + 4}]]}] $after
+} -result {1 1 {1 {}}}
+
+# Curves on all four edges of the data leave no clear place inside the
+# axes, so the y axis is raised, to 1.1 and so to the next tick at 1.5, and
+# the legend sits above the top curve
+test datasheet-legend-4 {a panel with no clear edge raises its y axis for the legend} -body {
+    set context {nfet_01v8 test}
+    set series [list [list line {{0 0} {1 0}}] [list line {{0 1} {1 1}}] [list line {{0 0} {0 1}}] [list line {{1 0} {1 1}}]]
+    lassign [lacet::datasheet::keyed $context 0 0 [lacet::svg::linear $context 0 1] 0 1 {title x y} \
+        {{"ACM fit" "#1f5fbf" "" ""}} $series] plot legend
+    set drawn [concat {*}[lmap entry $series {lacet::svg::line $plot [lindex $entry 1] black}]]
+    regexp {<rect x="[^"]+" y="([^"]+)" width="[^"]+" height="([^"]+)"} [join $legend] -> top height
+    list [dict get $plot yaxis high] [expr {$top + $height < [lacet::svg::ypixel $plot 1.0]}] \
+        [legend_overlaps [join [concat $drawn $legend] \n]]
+} -result {1.5 1 {1 {}}}
+
+# Text of the notes under a panel column, joined into one string
+proc note_text {lines column} {
+    set rows [lmap {- row} [regexp -all -inline [format {<text x="%s" y="[^"]+" class="label">([^<]*)</text>} $column] \
+        [join $lines \n]] {set row}]
+    return [join $rows " "]
+}
+
+# The recorded curve is the kit's drain and source current at V_D = 5 V.
+# Its 12 points below the threshold of 200 nA (100 nA a square, W/L = 2)
+# part by 46 % at V_G = 0 and least, by 10.67 %, at V_G = 0.61 V, all over
+# 1 %, so the filter sets every one aside and the g_m/I_D panel gets no kit
+# point there.
+test datasheet-note-1 {the 5 V curve that has no kit point below threshold says why under its panel} -body {
+    set sweep [lacet::sweep::read_lines [file join $root tests cases datasheet nfet_g5v0d10v5_vs0_saturation.tsv]]
+    set recorded [lacet::sweep::classify [dict get $sweep device] [dict get $sweep points]]
+    set weak [lacet::datasheet::weak $recorded]
+    set noted $data
+    dict set noted weak $weak
+    list [dict get $weak below] [dict get $weak kept] [format %.4f [dict get $weak least]] \
+        [note_text [lacet::datasheet::section nfet_01v8 $noted 0] 20.00]
+} -result {12 0 0.1067 {No kit point below threshold: there the drain current exceeds the source current by 10.7 % or more (body current), over the filter's 1 % agreement, so all 12 points are set aside.}}
+
+test datasheet-note-2 {a curve whose points below threshold are kept has no note under its panel} -body {
+    set weak [dict get $data weak]
+    list [expr {[dict get $weak below] > 0}] [expr {[dict get $weak kept] == [dict get $weak below]}] \
+        [note_text [lacet::datasheet::section nfet_01v8 $data 0] 20.00]
+} -result {1 1 {}}
+
+# At V_G = VDD the source and drain charges part by delta = 0.01 within a
+# fraction of a millivolt, inside the 1 mV step, and the samples either side
+# of V_X = 0 are near +1 and -1 of the largest; at VDD/2 the smoothing is wider
+test datasheet-note-3 {the second-derivative panel names the step that cannot resolve the V_G = VDD curve} -body {
+    lassign [dict get $data symmetry] full half
+    set second [dict get $full second]
+    set largest [tcl::mathfunc::max {*}[lmap point $second {expr {abs([lindex $point 1])}}]]
+    set text [note_text [lacet::datasheet::section nfet_01v8 $data 0] 1220.00]
+    list [expr {[dict get $full smoothing] < 1e-3}] [dict get $half smoothing] \
+        [expr {[lindex $second 39 1] / $largest > 0.5}] [expr {[lindex $second 41 1] / $largest < -0.5}] \
+        [regsub {[0-9.]+ mV of} $text {X mV of}] \
+        [expr {[regexp {within ([0-9.]+) mV} $text -> width] && $width == [format %.2f [expr {1e3 * [dict get $full smoothing]}]]}]
+} -result {1 {} 1 1 {At V_G = 1.8 V the curve changes sign within X mV of V_X = 0, where |Q'_F - Q'_R| is smoothed, so the 1 mV difference step cannot resolve it and the plot shows a jump.} 1}
 
 file delete -force $scratch
 cleanupTests

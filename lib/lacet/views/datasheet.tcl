@@ -10,6 +10,8 @@ namespace eval ::lacet::datasheet {
     # V_X range of the symmetry plot as a fraction of VDD, and its difference step in volts
     variable symmetrySpan 0.1
     variable symmetryStep 1e-3
+    # room under the lower panels for a note of up to three lines
+    variable noteBand 24
     variable colours {kit "#222222" acm "#1f5fbf" half "#c0392b" peak "#c0392b" miss "#c0392b" pass "#1e7b34"}
     variable steps {"#1f5fbf" "#2a9d8f" "#6a994e" "#bc6c25" "#9c2f6b" "#5e548e"}
 }
@@ -109,6 +111,30 @@ proc ::lacet::datasheet::efficiency {device values classified} {
     return [dict create kit $kit acm $acm]
 }
 
+# Points below threshold on the V_S = 0 saturation curve, those the filter
+# keeps, and the least relative difference of drain and source current
+# among the others
+proc ::lacet::datasheet::weak {classified} {
+    set below 0
+    set kept 0
+    set least ""
+    foreach point $classified {
+        if {[dict get $point kind] ne "transfer_saturation" || [dict get $point step] != 0 || [dict get $point above]} {
+            continue
+        }
+        incr below
+        if {[dict get $point kept]} {
+            incr kept
+            continue
+        }
+        set id [dict get $point id]
+        set is [dict get $point is]
+        set parted [expr {abs($id - $is) / max(abs($id), abs($is))}]
+        set least [expr {$least eq "" ? $parted : min($least, $parted)}]
+    }
+    return [dict create below $below kept $kept least $least]
+}
+
 # Treetop curves of the evaluator, g_m/I_D against V_G at each V_S step,
 # with the peaks of the devices bench
 proc ::lacet::datasheet::treetop {device values peaks} {
@@ -138,6 +164,11 @@ proc ::lacet::datasheet::symmetry {device values} {
     set h $symmetryStep
     set result {}
     foreach gate [list $vdd [expr {$vdd / 2.0}]] {
+        # half-width in V_X of the smoothing of |Q'_F - Q'_R|, if inside one step
+        set smoothing ""
+        if {[::lacet::figures::spread $values $gate $vdd $h] >= $::lacet::acm::delta} {
+            set smoothing [::lacet::figures::step $values $gate $vdd $::lacet::acm::delta]
+        }
         set first {}
         set second {}
         for {set k 0} {$k < $symmetryPoints} {incr k} {
@@ -148,7 +179,7 @@ proc ::lacet::datasheet::symmetry {device values} {
             lappend first [list $vx [expr {1e6 * ($up - $down) / (2.0 * $h)}]]
             lappend second [list $vx [expr {1e6 * ($up - 2.0 * $centre + $down) / ($h * $h)}]]
         }
-        lappend result [dict create vg $gate first $first second $second]
+        lappend result [dict create vg $gate first $first second $second smoothing $smoothing]
     }
     return $result
 }
@@ -168,7 +199,7 @@ proc ::lacet::datasheet::assemble {device figures classified hash} {
     return [dict create device $device figures $figures values $values hash $hash \
         summary [::lacet::devbench::summary $figures] \
         residuals [residuals $values [::lacet::fit::held $classified]] \
-        efficiency [efficiency $device $values $classified] \
+        efficiency [efficiency $device $values $classified] weak [weak $classified] \
         treetop [treetop $device $values [dict get $figures peaks]] \
         symmetry [symmetry $device $values]]
 }
@@ -239,6 +270,7 @@ proc ::lacet::datasheet::section {flavour data top} {
     variable columns
     variable colours
     variable steps
+    variable symmetryStep
     lassign $panel w h
     set device [dict get $data device]
     set length [format "L = %g um" [dict get $device l]]
@@ -281,36 +313,48 @@ proc ::lacet::datasheet::section {flavour data top} {
     set xs [lmap point [concat $kit $acm] {lindex $point 0}]
     set ys [lmap point [concat $kit $acm] {lindex $point 1}]
     ::lacet::svg::finite $context [concat $xs $ys]
-    set plot [::lacet::svg::plot $context [lindex $columns 0] $row2 $w $h \
+    lassign [keyed $context [lindex $columns 0] $row2 \
         [::lacet::svg::logarithmic $context [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] \
-        [::lacet::svg::linear $context [expr {min(0.0, [tcl::mathfunc::min {*}$ys])}] [tcl::mathfunc::max {*}$ys]] \
-        "g_m/I_D at V_S = 0, V_D = VDD" "i_d = I_D / I_S" "g_m/I_D (1/V)"]
+        [expr {min(0.0, [tcl::mathfunc::min {*}$ys])}] [tcl::mathfunc::max {*}$ys] \
+        {"g_m/I_D at V_S = 0, V_D = VDD" "i_d = I_D / I_S" "g_m/I_D (1/V)"} \
+        [list [list "kit (sweep)" [dict get $colours kit] "" circle] [list "ACM fit" [dict get $colours acm] "" ""]] \
+        [list [list line $acm] [list markers $kit 2.0]]] plot legend
     lappend lines {*}[::lacet::svg::frame $plot]
     lappend lines {*}[::lacet::svg::line $plot $acm [dict get $colours acm]]
     lappend lines {*}[::lacet::svg::markers $plot $kit [dict get $colours kit] circle 2.0]
-    lappend lines {*}[::lacet::svg::legend $plot [list [list "kit (sweep)" [dict get $colours kit] "" circle] \
-        [list "ACM fit" [dict get $colours acm] "" ""]]]
+    lappend lines {*}$legend
+    set weak [dict get $data weak]
+    if {[dict get $weak below] && ![dict get $weak kept]} {
+        lappend lines {*}[::lacet::svg::note $plot [format "No kit point below threshold: there the drain current\
+            exceeds the source current by %.1f %% or more (body current), over the filter's %g %% agreement,\
+            so all %d points are set aside." [expr {100.0 * [dict get $weak least]}] \
+            [expr {100.0 * $::lacet::sweep::agreement}] [dict get $weak below]]]
+    }
 
     # treetop
     set context [list $flavour "$length treetop"]
     set curves [dict get $data treetop]
+    set peaks [lmap curve $curves {dict get $curve peak}]
     set all [concat {*}[lmap curve $curves {dict get $curve points}]]
     set xs [lmap point $all {lindex $point 0}]
-    set ys [concat [lmap point $all {lindex $point 1}] [lmap curve $curves {lindex [dict get $curve peak] 1}]]
+    set ys [concat [lmap point $all {lindex $point 1}] [lmap peak $peaks {lindex $peak 1}]]
     ::lacet::svg::finite $context [concat $xs $ys]
-    set plot [::lacet::svg::plot $context [lindex $columns 1] $row2 $w $h \
-        [::lacet::svg::linear $context 0.0 [tcl::mathfunc::max {*}$xs]] \
-        [::lacet::svg::linear $context 0.0 [tcl::mathfunc::max {*}$ys]] \
-        "Treetop: g_m/I_D of the fit, V_D = VDD" "V_G (V)" "g_m/I_D (1/V)"]
-    lappend lines {*}[::lacet::svg::frame $plot]
     set entries {}
+    set series [list [list markers $peaks 4.0]]
+    foreach curve $curves colour $steps {
+        lappend entries [list [format "V_S = %.2f V" [dict get $curve vs]] $colour "" ""]
+        lappend series [list line [dict get $curve points]]
+    }
+    lappend entries [list "peak" [dict get $colours peak] "" diamond]
+    lassign [keyed $context [lindex $columns 1] $row2 [::lacet::svg::linear $context 0.0 [tcl::mathfunc::max {*}$xs]] \
+        0.0 [tcl::mathfunc::max {*}$ys] {"Treetop: g_m/I_D of the fit, V_D = VDD" "V_G (V)" "g_m/I_D (1/V)"} \
+        $entries $series] plot legend
+    lappend lines {*}[::lacet::svg::frame $plot]
     foreach curve $curves colour $steps {
         lappend lines {*}[::lacet::svg::line $plot [dict get $curve points] $colour "" 1.3]
-        lappend entries [list [format "V_S = %.2f V" [dict get $curve vs]] $colour "" ""]
     }
-    lappend lines {*}[::lacet::svg::markers $plot [lmap curve $curves {dict get $curve peak}] [dict get $colours peak] diamond]
-    lappend entries [list "peak" [dict get $colours peak] "" circle]
-    lappend lines {*}[::lacet::svg::legend $plot $entries bottom-left]
+    lappend lines {*}[::lacet::svg::markers $plot $peaks [dict get $colours peak] diamond]
+    lappend lines {*}$legend
 
     # symmetry about V_DS = 0, each curve over its largest magnitude
     foreach key {first second} column [lrange $columns 2 3] \
@@ -325,26 +369,67 @@ proc ::lacet::datasheet::section {flavour data top} {
             if {$largest == 0} {
                 ::lacet::fail $flavour [lindex $context 1] "the curve at V_G = [dict get $entry vg] V is zero everywhere"
             }
-            lappend curves [dict create vg [dict get $entry vg] largest $largest \
+            lappend curves [dict create vg [dict get $entry vg] largest $largest smoothing [dict get $entry smoothing] \
                 points [lmap point $points {list [lindex $point 0] [expr {[lindex $point 1] / $largest}]}]]
         }
         set all [concat {*}[lmap curve $curves {dict get $curve points}]]
         set xs [lmap point $all {lindex $point 0}]
         set ys [lmap point $all {lindex $point 1}]
-        set plot [::lacet::svg::plot $context $column $row2 $w $h \
-            [::lacet::svg::linear $context [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] \
-            [::lacet::svg::linear $context [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]] \
-            $title "V_X = V_D - V_S (V)" "over its largest magnitude"]
-        lappend lines {*}[::lacet::svg::frame $plot]
         set entries {}
+        set series {}
         foreach curve $curves colour [list [dict get $colours acm] [dict get $colours half]] dash {"" "5 3"} {
-            lappend lines {*}[::lacet::svg::line $plot [dict get $curve points] $colour $dash]
             lappend entries [list [format "V_G = %g V, %.3g %s" [dict get $curve vg] [dict get $curve largest] $unit] \
                 $colour $dash ""]
+            lappend series [list line [dict get $curve points]]
         }
-        lappend lines {*}[::lacet::svg::legend $plot $entries [expr {$key eq "first" ? "bottom-left" : "top-right"}]]
+        lassign [keyed $context $column $row2 \
+            [::lacet::svg::linear $context [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] \
+            [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] \
+            [list $title "V_X = V_D - V_S (V)" "over its largest magnitude"] $entries $series] plot legend
+        lappend lines {*}[::lacet::svg::frame $plot]
+        foreach curve $curves colour [list [dict get $colours acm] [dict get $colours half]] dash {"" "5 3"} {
+            lappend lines {*}[::lacet::svg::line $plot [dict get $curve points] $colour $dash]
+        }
+        lappend lines {*}$legend
+        if {$key ne "second"} {
+            continue
+        }
+
+        # say where the difference step is too coarse for a curve
+        set sentences {}
+        foreach curve $curves {
+            if {[dict get $curve smoothing] ne ""} {
+                lappend sentences [format "At V_G = %g V the curve changes sign within %.2f mV of V_X = 0, where\
+                    |Q'_F - Q'_R| is smoothed, so the %g mV difference step cannot resolve it and the plot shows\
+                    a jump." [dict get $curve vg] [expr {1e3 * [dict get $curve smoothing]}] [expr {1e3 * $symmetryStep}]]
+            }
+        }
+        if {[llength $sentences]} {
+            lappend lines {*}[::lacet::svg::note $plot [join $sentences " "]]
+        }
     }
     return $lines
+}
+
+# A panel and its legend, the y axis raised a tenth of its range at a time
+# until the legend, in one column or two, has a clear place against an edge
+proc ::lacet::datasheet::keyed {context x y xaxis low high titles entries series} {
+    variable panel
+    lassign $panel w h
+    lassign $titles title xlabel ylabel
+    set range [expr {$high > $low ? $high - $low : max(abs($high), 1.0)}]
+    for {set raise 0} {$raise <= 10} {incr raise} {
+        set yaxis [::lacet::svg::linear $context $low [expr {$high + 0.1 * $raise * $range}]]
+        set plot [::lacet::svg::plot $context $x $y $w $h $xaxis $yaxis $title $xlabel $ylabel]
+        set grid [::lacet::svg::occupancy $plot $series]
+        foreach columns {1 2} {
+            set place [::lacet::svg::spot $plot $grid [::lacet::svg::legend_size $entries $columns]]
+            if {[llength $place]} {
+                return [list $plot [::lacet::svg::legend $plot $entries $place $columns]]
+            }
+        }
+    }
+    ::lacet::fail {*}$context "no clear place for the legend with the y axis raised to twice its range"
 }
 
 # The whole datasheet of a flavour from its DEVICEs' data
@@ -352,6 +437,7 @@ proc ::lacet::datasheet::render {flavour entries} {
     variable width
     variable panel
     variable colours
+    variable noteBand
     lassign $panel w h
     set first [dict get [lindex $entries 0] device]
     set lines [list [format {<text x="20" y="30" class="head">sky130_fd_pr__%s: ACM model fitted to the kit model</text>} \
@@ -371,7 +457,7 @@ proc ::lacet::datasheet::render {flavour entries} {
     set top [expr {$y + 6}]
     foreach entry $entries {
         lappend lines {*}[section $flavour $entry $top]
-        set top [expr {$top + 28 + 2 * $h + 14 + 24}]
+        set top [expr {$top + 28 + 2 * $h + 14 + 24 + $noteBand}]
     }
     return [::lacet::svg::document $width [expr {int($top)}] "sky130_fd_pr__$flavour datasheet" $lines]
 }

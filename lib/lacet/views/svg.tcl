@@ -3,6 +3,13 @@
 namespace eval ::lacet::svg {
     # plot margins inside a panel, in pixels
     variable margins {left 64 right 14 top 28 bottom 44}
+    # about 6 px a character at the tick and label font sizes
+    variable character 6.0
+    # legend placement: its gap from the plot frame and from any series,
+    # and the cell of the occupancy grid, in pixels
+    variable inset 4
+    variable clearance 3
+    variable cell 2.0
 }
 
 proc ::lacet::svg::escape {text} {
@@ -232,38 +239,182 @@ proc ::lacet::svg::bars {plot edges counts colour} {
     return $lines
 }
 
-# Legend in a corner of the plot area, one entry a {text colour dash marker}
-proc ::lacet::svg::legend {plot entries {corner top-right}} {
-    set height [expr {14 * [llength $entries] + 6}]
-    # about 6 px a character at the tick font size
+# Width and height of a legend laid out in a number of columns
+proc ::lacet::svg::legend_size {entries columns} {
+    variable character
     set longest [tcl::mathfunc::max {*}[lmap entry $entries {string length [lindex $entry 0]}]]
-    set width [expr {36 + 6 * $longest}]
-    switch -- $corner {
-        top-right {
-            set x [expr {[dict get $plot right] - $width - 4}]
-            set y [expr {[dict get $plot top] + 6}]
+    set rows [expr {([llength $entries] + $columns - 1) / $columns}]
+    return [list [expr {$columns * (36 + $character * $longest)}] [expr {14 * $rows + 6}]]
+}
+
+# Cells of the plot area that a drawn series passes through, as a table of
+# running sums, one series a {line points} or {markers points radius}
+proc ::lacet::svg::occupancy {plot series} {
+    variable cell
+    set left [dict get $plot left]
+    set top [dict get $plot top]
+    set columns [expr {int(ceil(([dict get $plot right] - $left) / $cell))}]
+    set rows [expr {int(ceil(([dict get $plot bottom] - $top) / $cell))}]
+    set marked [lrepeat [expr {$columns * $rows}] 0]
+
+    # mark the cells under each marker and under samples a pixel apart along each segment
+    foreach entry $series {
+        lassign $entry kind points radius
+        set pixels [lmap point $points {list [xpixel $plot [lindex $point 0]] [ypixel $plot [lindex $point 1]]}]
+        if {$kind eq "markers"} {
+            foreach pixel $pixels {
+                lassign $pixel px py
+                set i0 [expr {max(0, int(floor(($px - $radius - $left) / $cell)))}]
+                set i1 [expr {min($columns - 1, int(floor(($px + $radius - $left) / $cell)))}]
+                set j0 [expr {max(0, int(floor(($py - $radius - $top) / $cell)))}]
+                set j1 [expr {min($rows - 1, int(floor(($py + $radius - $top) / $cell)))}]
+                for {set j $j0} {$j <= $j1} {incr j} {
+                    for {set i $i0} {$i <= $i1} {incr i} {
+                        lset marked [expr {$j * $columns + $i}] 1
+                    }
+                }
+            }
+            continue
         }
-        bottom-left {
-            set x [expr {[dict get $plot left] + 4}]
-            set y [expr {[dict get $plot bottom] - 6 - $height}]
-        }
-        default {
-            ::lacet::fail svg legend "unknown corner '$corner'"
+        foreach start [lrange $pixels 0 end-1] end [lrange $pixels 1 end] {
+            lassign $start x0 y0
+            lassign $end x1 y1
+            set samples [expr {int(ceil(hypot($x1 - $x0, $y1 - $y0))) + 1}]
+            for {set k 0} {$k <= $samples} {incr k} {
+                set i [expr {int(floor(($x0 + ($x1 - $x0) * $k / $samples - $left) / $cell))}]
+                set j [expr {int(floor(($y0 + ($y1 - $y0) * $k / $samples - $top) / $cell))}]
+                lset marked [expr {min($rows - 1, max(0, $j)) * $columns + min($columns - 1, max(0, $i))}] 1
+            }
         }
     }
-    set lines [list [format {<rect x="%s" y="%s" width="%s" height="%s" class="legend"/>} \
-        [number $x] [number $y] [number $width] [number $height]]]
+
+    # sum the marks, one row and one column of zeros ahead
+    set sums [lrepeat [expr {($columns + 1) * ($rows + 1)}] 0]
+    for {set j 0} {$j < $rows} {incr j} {
+        set running 0
+        for {set i 0} {$i < $columns} {incr i} {
+            incr running [lindex $marked [expr {$j * $columns + $i}]]
+            lset sums [expr {($j + 1) * ($columns + 1) + $i + 1}] \
+                [expr {$running + [lindex $sums [expr {$j * ($columns + 1) + $i + 1}]]}]
+        }
+    }
+    return [dict create left $left top $top columns $columns rows $rows sums $sums]
+}
+
+# Count the marked cells that a box of x, y, width and height touches
+proc ::lacet::svg::marked {grid x y width height} {
+    variable cell
+    set columns [dict get $grid columns]
+    set rows [dict get $grid rows]
+    set sums [dict get $grid sums]
+    set i0 [expr {max(0, int(floor(($x - [dict get $grid left]) / $cell)))}]
+    set i1 [expr {min($columns, int(floor(($x + $width - [dict get $grid left]) / $cell)) + 1)}]
+    set j0 [expr {max(0, int(floor(($y - [dict get $grid top]) / $cell)))}]
+    set j1 [expr {min($rows, int(floor(($y + $height - [dict get $grid top]) / $cell)) + 1)}]
+    if {$i1 <= $i0 || $j1 <= $j0} {
+        return 0
+    }
+    set stride [expr {$columns + 1}]
+    return [expr {[lindex $sums [expr {$j1 * $stride + $i1}]] - [lindex $sums [expr {$j0 * $stride + $i1}]]
+        - [lindex $sums [expr {$j1 * $stride + $i0}]] + [lindex $sums [expr {$j0 * $stride + $i0}]]}]
+}
+
+# Place a box of a size against an edge of the plot area, clear of every
+# marked cell and as near a corner as it goes, or give an empty list
+proc ::lacet::svg::spot {plot grid size} {
+    variable inset
+    variable clearance
+    lassign $size width height
+    set low [expr {[dict get $plot left] + $inset}]
+    set high [expr {[dict get $plot right] - $inset - $width}]
+    set upper [expr {[dict get $plot top] + $inset}]
+    set lower [expr {[dict get $plot bottom] - $inset - $height}]
+    if {$high < $low || $lower < $upper} {
+        return {}
+    }
+
+    # candidates along the four edges, each with its distance from the
+    # nearest corner and that corner's rank: top-right, top-left, bottom-right, bottom-left
+    set candidates {}
+    for {set x $low} {$x <= $high} {set x [expr {$x + 2.0}]} {
+        set fromRight [expr {$high - $x}]
+        set fromLeft [expr {$x - $low}]
+        set distance [expr {min($fromRight, $fromLeft)}]
+        lappend candidates [list $distance [expr {$fromRight <= $fromLeft ? 0 : 1}] $x $upper] \
+            [list $distance [expr {$fromRight <= $fromLeft ? 2 : 3}] $x $lower]
+    }
+    for {set y $upper} {$y <= $lower} {set y [expr {$y + 2.0}]} {
+        set fromTop [expr {$y - $upper}]
+        set fromBottom [expr {$lower - $y}]
+        set distance [expr {min($fromTop, $fromBottom)}]
+        lappend candidates [list $distance [expr {$fromTop <= $fromBottom ? 0 : 2}] $high $y] \
+            [list $distance [expr {$fromTop <= $fromBottom ? 1 : 3}] $low $y]
+    }
+    foreach candidate [lsort -real -index 0 [lsort -integer -index 1 $candidates]] {
+        lassign $candidate - - x y
+        if {[marked $grid [expr {$x - $clearance}] [expr {$y - $clearance}] \
+                [expr {$width + 2 * $clearance}] [expr {$height + 2 * $clearance}]] == 0} {
+            return [list $x $y]
+        }
+    }
+    return {}
+}
+
+# Legend at x, y in a number of columns, one entry a {text colour dash marker}
+proc ::lacet::svg::legend {plot entries place {columns 1}} {
+    lassign $place left top
+    lassign [legend_size $entries $columns] width height
+    set rows [expr {([llength $entries] + $columns - 1) / $columns}]
+    set pitch [expr {$width / $columns}]
+    set lines [list {<g class="key">} [format {<rect x="%s" y="%s" width="%s" height="%s" class="legend"/>} \
+        [number $left] [number $top] [number $width] [number $height]]]
+    set k 0
     foreach entry $entries {
         lassign $entry text colour dash marker
-        set y [expr {$y + 14}]
+        set x [expr {$left + ($k / $rows) * $pitch}]
+        set y [expr {$top + 14 * ($k % $rows + 1)}]
         set dashing [expr {$dash eq "" ? "" : " stroke-dasharray=\"$dash\""}]
         if {$marker eq "circle"} {
             lappend lines [format {<circle cx="%s" cy="%s" r="2.5" fill="%s"/>} [number [expr {$x + 15}]] [number [expr {$y - 4}]] $colour]
+        } elseif {$marker eq "diamond"} {
+            lappend lines [format {<polygon points="%s,%s %s,%s %s,%s %s,%s" fill="none" stroke="%s" stroke-width="1.4"/>} \
+                [number [expr {$x + 15}]] [number [expr {$y - 8}]] [number [expr {$x + 19}]] [number [expr {$y - 4}]] \
+                [number [expr {$x + 15}]] [number $y] [number [expr {$x + 11}]] [number [expr {$y - 4}]] $colour]
         } else {
             lappend lines [format {<line x1="%s" y1="%s" x2="%s" y2="%s" stroke="%s" stroke-width="1.6"%s/>} \
                 [number [expr {$x + 6}]] [number [expr {$y - 4}]] [number [expr {$x + 24}]] [number [expr {$y - 4}]] $colour $dashing]
         }
         lappend lines [format {<text x="%s" y="%s" class="tick">%s</text>} [number [expr {$x + 30}]] [number $y] [escape $text]]
+        incr k
+    }
+    lappend lines {</g>}
+    return $lines
+}
+
+# A sentence under a panel, broken at spaces to the panel's width
+proc ::lacet::svg::note {plot text} {
+    variable character
+    set most [expr {int([dict get $plot width] / $character)}]
+
+    # keep a number with its unit and both sides of an equals sign on one line
+    set text [regsub -all {([0-9]) } [regsub -all { = } $text "\u00a0=\u00a0"] "\\1\u00a0"]
+    set rows {}
+    set row ""
+    foreach word [split $text " "] {
+        if {$row ne "" && [string length "$row $word"] > $most} {
+            lappend rows $row
+            set row $word
+        } else {
+            set row [string trimleft "$row $word"]
+        }
+    }
+    lappend rows $row
+    set y [expr {[dict get $plot y] + [dict get $plot height] + 4}]
+    set lines {}
+    foreach row $rows {
+        lappend lines [format {<text x="%s" y="%s" class="label">%s</text>} [number [dict get $plot x]] [number $y] \
+            [escape [string map [list \u00a0 " "] $row]]]
+        set y [expr {$y + 13}]
     }
     return $lines
 }
