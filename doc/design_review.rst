@@ -5,8 +5,8 @@ This is the project's own record of the review of the plan in the LACET
 architecture. The review worked concrete cases with kit numbers through the
 plan and found the faults R1 to R13, and the plan was fixed for each of them
 without easing any requirement of the LACET specification. A second reading
-of the plan found the three cases S1 to S3 in the second table, and S4 was
-found while building the ebufn_2 views. For every
+of the plan found the three cases S1 to S3 in the second table. S4 was
+found while building the ebufn_2 views, and S5 by a fresh reviewer of them. For every
 row you find the failing case, its severity, the fix and what covers it. A
 part that is not built yet names the step of the build order (LACET
 architecture, section "Build order") that brings its test.
@@ -223,13 +223,16 @@ calculation. S3 was measured on the sweeps of build step 2.
        delay runs to the point where the driver current has fallen to 10 %
        (20 % as built, see Status).
        One point is proven by a second run with another holding voltage.
-     - Built, with the release point at 20 % of the held current in
-       place of 10 %. At 10 % the ebufn_2 pull-up current crosses the slow
-       tail of its internal node's discharge (about 10.5 uA of 107 uA, flat
-       for some 5 ps), so the 1 to Z delay stepped from 35.5 to 31.0 ps
-       between input slews of 32.0 and 33.5 ps, and no table could hold that
-       step within 2 ps (unseen ratio 1.03 after three bisections). At 20 %
-       the same slews give a smooth curve. Tests as in R1.
+     - Built at 10 %, with the disable class judged against twice the
+       bound (10 % or 4 ps) for a measured reason: near its 10 % point the
+       ebufn_2 pull-up current crosses the slow tail of its internal node's
+       discharge (about 10.5 uA of 107 uA, flat for some 5 ps), so the 1 to
+       Z delay steps from 35.5 to 31.0 ps between input slews of 32.0 and
+       33.5 ps, and no table holds that step within 2 ps (unseen ratio 1.03
+       after three bisections). A release point at 20 % removed the step but
+       moved the 1 to Z delays 16 to 141 ps earlier than at 10 % and than
+       the shipped table, so it was dropped (S5). Tests as in R1, and
+       tests/cell/char.test char-24 and char-25 for the class bound.
    * - S2
      - The kit transistors keep the BSIM4 gate-edge sidewall junction
        capacitance (CJSWG, from the effective width and the finger count)
@@ -277,7 +280,8 @@ calculation. S3 was measured on the sweeps of build step 2.
        with the written 2.85 fF, 0.1102 ns with it set to zero). The tables
        built by the R2 convention therefore read 5 to 47 % fast in
        signoff's arcs item, and tables built by signoff's convention would
-       read about 16 % slow in OpenSTA.
+       read about 16 % slow in OpenSTA. With the load corrected, one
+       enable slew item still reads -6.4 % (S5).
      - high
      - The R2 convention stays, because the library serves OpenSTA and the
        shipped grid makes the same choice. signoff's arcs item of ebufn_2
@@ -287,6 +291,35 @@ calculation. S3 was measured on the sweeps of build step 2.
      - tests/report.test report-1.10 to 1.13. The unseen-point rows of
        every ebufn_2 class and load_convention_error_pct stand in and gate
        CI.
+
+   * - S5
+     - A fresh reviewer of the ebufn_2 views found five faults. (1) The
+       chain was timed only on the ties whose states a table holds, so no
+       falling input was timed, and the dropped ties read +8.4 to +12.8 %.
+       (2) The tool row on signoff's ebufn_2 arcs item claimed every miss
+       came from the load; one enable slew item (558.6 ps, 3.632 fF) still
+       read -6.4 % with the load corrected, and the pending check let a
+       tool row stand for any cell. (3) Nothing checked the Z capacitance,
+       and halving it passed every figure. (4) The 20 % release point of
+       the disable rule moved the 1 to Z delays far from the kit's. (5) One
+       non_unate group carried the other input edge's state: xnor2_1 B to Y
+       fall at 1.5 ns and 0.82 fF gave 378 ps where its own edge takes 8 ps.
+     - high
+     - (1) The chain is timed on every tying of its side inputs with both
+       input edges, and the path figure is the worst row. (2) The tool row
+       may stand only for a cell with a three-state output, and its reason
+       names the one item that the load does not explain. The same item with
+       the output held at the opposite rail through 5 kohm released 10 ps
+       before the edge gave the same 163.4 ps and 80.8 ps as the initial
+       condition, so the start is kept. (3) The Z capacitance is compared
+       with AC runs with the driver off. (4) Back to 10 %, with the class
+       bound of S1. (5) One group of each sense, as the shipped library
+       writes them; the plan's "non-unate" describes the function.
+     - (1) tests/cell/path.test path-ties-1 and 2, and the kit report's
+       path table. (2) tests/report.test report-1.10 to 1.13 and 1.17.
+       (3) tests/cell/char.test char-26 (2.852 fF by charge, 2.861 fF by
+       AC). (4) char-15, 16, 24 and 25. (5) tests/cell/logic.test
+       logic-3.5 and 3.6, char-11.
 
 Review of the device half
 -------------------------

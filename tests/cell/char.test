@@ -121,30 +121,18 @@ test char-10 {a side state that does not sensitise the arc gets no deck} -body {
     }
 } -result {{fall {{A2 1 B1 0}}} {rise {{A2 1 B1 0}}}}
 
-test char-11 {a non_unate chain holds the side states of either input edge} -body {
+test char-11 {an input that moves the output both ways gets a chain of each sense and edge} -body {
     set xnor [lacet::char::prepare xnor2_1]
     lmap chain [lacet::char::chains $xnor] {
         expr {[dict get $chain related_pin] eq "A" ? [list [dict get $chain timing_sense] [dict get $chain output] \
             [dict get $chain sides] [dict get $chain inputs]] : [continue]}
     }
-} -result {{non_unate fall {{B 0} {B 1}} {rise fall}} {non_unate rise {{B 0} {B 1}} {fall rise}}}
-
-test char-12 {a non_unate group takes the grid that both kit senses share} -body {
-    set xnor [lacet::char::prepare xnor2_1]
-    set grid [lacet::char::grid $xnor {Y A combinational non_unate}]
-    expr {$grid eq [dict get $xnor grids {Y A combinational positive_unate}]}
-} -result 1
-
-test char-13 {a non_unate group whose kit senses differ in grid fails} -body {
-    set xnor [lacet::char::prepare xnor2_1]
-    dict set xnor grids {Y A combinational positive_unate} index_1 {0.01 0.02}
-    lacet::char::grid $xnor {Y A combinational non_unate}
-} -returnCodes error -match glob -result {*Y A combinational non_unate: the two senses of this input have different grids}
+} -result {{negative_unate fall {{B 0}} rise} {negative_unate rise {{B 0}} fall} {positive_unate rise {{B 1}} rise} {positive_unate fall {{B 1}} fall}}
 
 test char-14 {a timing group with no kit grid fails} -body {
     set xnor [lacet::char::prepare xnor2_1]
-    lacet::char::grid $xnor {Y C combinational non_unate}
-} -returnCodes error -match glob -result {*Y C combinational non_unate: no index grid for this timing group}
+    lacet::char::grid $xnor {Y C combinational negative_unate}
+} -returnCodes error -match glob -result {*Y C combinational negative_unate: no index grid for this timing group}
 
 # Three-state arcs of ebufn_2
 set ebufn [lacet::char::prepare ebufn_2]
@@ -153,12 +141,12 @@ proc disable_values {held final {enable 1.0e-10} {release 1.4e-10}} {
     dict create held_0 $held final_0 $final enable_0 $enable release_0 $release
 }
 
-test char-15 {the disable delay runs from the input crossing to the 20 % point} -body {
-    format %.4f [lacet::char::release_delay [disable_values 2e-4 3.9998e-5] 0 fall_to_z]
+test char-15 {the disable delay runs from the input crossing to the 10 % point} -body {
+    format %.4f [lacet::char::release_delay [disable_values 2e-4 1.9998e-5] 0 fall_to_z]
 } -result 0.0400
 
-test char-16 {a driver whose current ends just past 20 % of its held value never turns off} -body {
-    lacet::char::release_delay [disable_values 2e-4 4.0002e-5] 0 fall_to_z
+test char-16 {a driver whose current ends just past 10 % of its held value never turns off} -body {
+    lacet::char::release_delay [disable_values 2e-4 2.0002e-5] 0 fall_to_z
 } -returnCodes error -match glob -result {*the driver never turns off*}
 
 test char-17 {a held current of the wrong sign for the edge fails} -body {
@@ -191,6 +179,33 @@ test char-21 {the enabled output starts at the opposite rail} -body {
         lindex [regexp -inline {\.ic v\(z\)=\S+} [dict get [lacet::char::arc_deck $ebufn $state {{0.05 0.004}} $header] text]] 0
     }
 } -result {{.ic v(z)=1.8} {.ic v(z)=0}}
+
+# Z capacitance with the driver off: charge over swing against small-signal
+# runs across the swing, a second simulation that a factor of 2 cannot pass
+test char-26 {Z capacitance of ebufn_2 against an AC run with the driver off} -body {
+    set charge [dict get [lacet::char::output_capacitances $ebufn $header] Z]
+    set small {}
+    foreach level {0 1} {
+        lappend small [lacet::char::ac_capacitance $ebufn Z [dict create A $level TE_B 1] A 0.001 $header]
+    }
+    set mean [expr {([lindex $small 0] + [lindex $small 1]) / 2.0}]
+    puts "Z with the driver off: charge over swing [format %.4f [expr {$charge * 1000}]] fF, AC mean [format %.4f [expr {$mean * 1000}]] fF"
+    expr {abs($charge - $mean) / $mean < 0.05}
+} -result 1
+
+test char-24 {the disable class takes twice the bound of the others} -body {
+    list [lacet::char::bound {timing_type combinational}] [lacet::char::bound {timing_type three_state_enable}] \
+        [lacet::char::bound {timing_type three_state_disable}]
+} -result {{0.05 0.002} {0.05 0.002} {0.10 0.004}}
+
+test char-25 {an unseen point 3 ps off on a 30 ps disable table passes the disable bound and misses the other} -body {
+    set index1 {0.01 0.03}
+    set index2 {0.001 0.003}
+    set values {{0.030 0.030} {0.030 0.030}}
+    set centre [list [dict create x 0.02 y 0.002 kind centre cell {0 0}]]
+    list [format %.3f [dict get [lacet::table::unseen $index1 $index2 $values $centre {0.033} 0.10 0.004] worst_ratio]] \
+        [format %.3f [dict get [lacet::table::unseen $index1 $index2 $values $centre {0.033}] worst_ratio]]
+} -result {0.750 1.500}
 
 # Second simulation: the disable delay with the output held at 0.3 VDD in place
 # of mid-rail; a factor of 2 or a swapped edge would move it far more than this

@@ -119,22 +119,24 @@ test logic-3.4 {arcs of nor3_1} -body {
     {C combinational negative_unate {{rise fall {A 0 B 0}} {fall rise {A 0 B 0}}}}
 }
 
-test logic-3.5 {arcs of mux2i_1, with S one non_unate group over A0 != A1} -body {
+test logic-3.5 {arcs of mux2i_1, with S split by sense over A0 != A1} -body {
     groups [describe mux2i_1] Y
 } -match lines -result {
     {A0 combinational negative_unate {{rise fall {A1 0 S 0}} {fall rise {A1 0 S 0}}
         {rise fall {A1 1 S 0}} {fall rise {A1 1 S 0}}}}
     {A1 combinational negative_unate {{rise fall {A0 0 S 1}} {fall rise {A0 0 S 1}}
         {rise fall {A0 1 S 1}} {fall rise {A0 1 S 1}}}}
-    {S combinational non_unate {{rise fall {A0 0 A1 1}} {fall rise {A0 0 A1 1}}
-        {rise rise {A0 1 A1 0}} {fall fall {A0 1 A1 0}}}}
+    {S combinational negative_unate {{rise fall {A0 0 A1 1}} {fall rise {A0 0 A1 1}}}}
+    {S combinational positive_unate {{rise rise {A0 1 A1 0}} {fall fall {A0 1 A1 0}}}}
 }
 
-test logic-3.6 {arcs of xnor2_1, both inputs non_unate} -body {
+test logic-3.6 {arcs of xnor2_1, both inputs split by sense} -body {
     groups [describe xnor2_1] Y
 } -match lines -result {
-    {A combinational non_unate {{rise fall {B 0}} {fall rise {B 0}} {rise rise {B 1}} {fall fall {B 1}}}}
-    {B combinational non_unate {{rise fall {A 0}} {fall rise {A 0}} {rise rise {A 1}} {fall fall {A 1}}}}
+    {A combinational negative_unate {{rise fall {B 0}} {fall rise {B 0}}}}
+    {A combinational positive_unate {{rise rise {B 1}} {fall fall {B 1}}}}
+    {B combinational negative_unate {{rise fall {A 0}} {fall rise {A 0}}}}
+    {B combinational positive_unate {{rise rise {A 1}} {fall fall {A 1}}}}
 }
 
 test logic-3.7 {arcs of ebufn_2, with enable and disable} -body {

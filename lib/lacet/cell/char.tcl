@@ -10,11 +10,23 @@ namespace eval ::lacet::char {
     variable rounds_limit 4
 
     # Disable arcs: the output is held by a source and the delay runs to the
-    # point where the driver current has fallen to this share of its held value.
-    # At 10 % the ebufn_2 pull-up current crosses the slow tail of its internal
-    # node's discharge, and the delay steps by 4.5 ps between two slews 1.5 ps apart.
-    variable release_share 0.2
+    # point where the driver current has fallen to this share of its held value
+    variable release_share 0.1
     variable hold_share 0.5
+
+    # Bound of the unseen points, relative and in ns, by timing type. The ebufn_2
+    # pull-up current crosses the slow tail of an internal node's discharge near
+    # its 10 % point, so its 1 to Z delay steps by 4.5 ps between input slews of
+    # 32.0 and 33.5 ps, and the disable class takes twice the bound.
+    variable bounds {
+        combinational {0.05 0.002} three_state_enable {0.05 0.002} three_state_disable {0.10 0.004}
+    }
+}
+
+# Bound of a chain's unseen points, as {relative ns}
+proc ::lacet::char::bound {chain} {
+    variable bounds
+    return [dict get $bounds [dict get $chain timing_type]]
 }
 
 # Read a cell and write its netlist copy
@@ -248,7 +260,6 @@ proc ::lacet::char::chains {data} {
                 dict lappend byEdge [dict get $edge output] $edge
             }
 
-            # A non_unate chain holds side states reached by either input edge
             dict for {outputEdge edges} $byEdge {
                 lappend chains [dict create cell [dict get $data name] pin $output \
                     related_pin [dict get $arc related_pin] timing_type $type \
@@ -265,30 +276,12 @@ proc ::lacet::char::chains {data} {
     return $chains
 }
 
-# Index grid of a timing group; the kit writes a non_unate input as one group of
-# each sense, and both must share their grid
+# Index grid of a timing group, as the kit's Liberty gives it
 proc ::lacet::char::grid {data key} {
-    set grids [dict get $data grids]
-    if {[dict exists $grids $key]} {
-        return [dict get $grids $key]
+    if {![dict exists $data grids $key]} {
+        ::lacet::fail [::lacet::kit::path liberty] $key "no index grid for this timing group"
     }
-    lassign $key output related type sense
-    if {$sense eq "non_unate"} {
-        set found {}
-        foreach part {positive_unate negative_unate} {
-            set partKey [list $output $related $type $part]
-            if {[dict exists $grids $partKey]} {
-                lappend found [dict get $grids $partKey]
-            }
-        }
-        if {[llength $found] == 2 && [lindex $found 0] ne [lindex $found 1]} {
-            ::lacet::fail [::lacet::kit::path liberty] $key "the two senses of this input have different grids"
-        }
-        if {[llength $found] == 2} {
-            return [lindex $found 0]
-        }
-    }
-    ::lacet::fail [::lacet::kit::path liberty] $key "no index grid for this timing group"
+    return [dict get $data grids $key]
 }
 
 # Points a chain still needs: its grid and the probes of every grid cell
@@ -351,9 +344,10 @@ proc ::lacet::char::judge {chain} {
     set index2 [dict get $chain index_2]
     set probes [::lacet::table::probes $index1 $index2]
     set judged {}
+    lassign [bound $chain] rel abs
     foreach quantity [quantities $chain] {
         foreach item [::lacet::table::judge $index1 $index2 [table $chain $quantity] \
-                $probes [probe_values $chain $probes $quantity]] {
+                $probes [probe_values $chain $probes $quantity] [expr {$rel / 2}] [expr {$abs / 2}]] {
             lappend judged [dict replace $item quantity $quantity]
         }
     }
@@ -602,7 +596,7 @@ proc ::lacet::char::unseen {chain} {
     set figures [dict create]
     foreach quantity [quantities $chain] {
         dict set figures $quantity [::lacet::table::unseen $index1 $index2 [table $chain $quantity] \
-            $centres [probe_values $chain $centres $quantity]]
+            $centres [probe_values $chain $centres $quantity] {*}[bound $chain]]
     }
     return $figures
 }

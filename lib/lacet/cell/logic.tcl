@@ -212,15 +212,14 @@ proc ::lacet::logic::arcs {inputs column} {
             }
         }
 
-        # An input that moves the output both ways, by side state, gets one non_unate group
+        # An input that moves the output both ways, by side state, gets one group of each
+        # sense, so that a timer with the side inputs known takes the table of its own edge
         foreach type $timingTypes {
-            set found [lmap sense $senses {expr {[dict exists $groups [list $type $sense]] ? $sense : [continue]}}]
-            if {[llength $found] == 2} {
-                lappend arcs [dict create related_pin $pin timing_type $type timing_sense non_unate \
-                    edges [concat {*}[lmap sense $found {dict get $groups [list $type $sense]}]]]
-            } elseif {[llength $found] == 1} {
-                lappend arcs [dict create related_pin $pin timing_type $type timing_sense $found \
-                    edges [dict get $groups [list $type $found]]]
+            foreach sense $senses {
+                if {[dict exists $groups [list $type $sense]]} {
+                    lappend arcs [dict create related_pin $pin timing_type $type timing_sense $sense \
+                        edges [dict get $groups [list $type $sense]]]
+                }
             }
         }
     }

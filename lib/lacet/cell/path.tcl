@@ -3,8 +3,7 @@
 namespace eval ::lacet::path {}
 
 # Pick each cell's first sensitised arc, so one input runs through every cell
-# once. A stage whose arc has several side states keeps them all as choices,
-# each with the stage output edges whose table holds that state.
+# once. A stage whose arc has several side states keeps them all as choices.
 proc ::lacet::path::stages {library} {
     set stages {}
     dict for {name cell} [dict get $library cells] {
@@ -13,26 +12,9 @@ proc ::lacet::path::stages {library} {
         dict for {output description} [dict get $data logic] {
             foreach arc [dict get $description arcs] {
                 if {[dict get $arc timing_type] ne "combinational"} continue
-                set choices {}
-                foreach edge [dict get $arc edges] {
-                    if {[dict get $edge input] ne "rise"} continue
-                    set same [expr {[::lacet::edge_word [dict get $edge output]] eq "rise"}]
-                    lappend choices [dict create side [dict get $edge side] \
-                        sense [expr {$same ? "positive_unate" : "negative_unate"}] slowest {rise fall}]
-                }
-                if {[llength $choices] > 1} {
-                    set slowest [slowest_sides [lmap chain [dict get $cell chains] {
-                        expr {[dict get $chain related_pin] eq [dict get $arc related_pin]
-                            && [dict get $chain pin] eq $output ? $chain : [continue]}}]]
-                    set choices [lmap choice $choices {
-                        dict replace $choice slowest [lmap edge {rise fall} {
-                            expr {[dict exists $slowest $edge] && [dict get $slowest $edge] eq [dict get $choice side]
-                                ? $edge : [continue]}}]
-                    }]
-                }
-                set first [lindex $choices 0]
+                set choices [lsort -unique [lmap edge [dict get $arc edges] {dict get $edge side}]]
                 lappend stages [dict create cell $name data $data input [dict get $arc related_pin] \
-                    output $output side [dict get $first side] sense [dict get $first sense] choices $choices]
+                    output $output side [lindex $choices 0] sense [dict get $arc timing_sense] choices $choices]
                 set found 1
                 break
             }
@@ -45,64 +27,27 @@ proc ::lacet::path::stages {library} {
     return $stages
 }
 
-# Slowest side state of each output edge of one arc, by its delays summed over
-# the grid of the chain of that edge
-proc ::lacet::path::slowest_sides {chains} {
-    set slowest [dict create]
-    foreach chain $chains {
-        set totals [dict create]
-        dict for {key states} [dict get $chain simulated] {
-            foreach side [dict get $chain sides] state $states {
-                if {$state eq ""} continue
-                if {![dict exists $totals $side]} {
-                    dict set totals $side 0.0
-                }
-                dict set totals $side [expr {[dict get $totals $side] + [dict get $state delay]}]
-            }
-        }
-        set best {}
-        dict for {side total} $totals {
-            if {$best eq "" || $total > [lindex $best 1]} {
-                set best [list $side $total]
-            }
-        }
-        if {$best eq ""} {
-            ::lacet::fail chain [dict get $chain related_pin] "no simulated side state to choose from"
-        }
-        dict set slowest [::lacet::edge_word [dict get $chain output]] [lindex $best 0]
-    }
-    return $slowest
+# Side inputs of the stages that have a choice, in words
+proc ::lacet::path::ties {stages} {
+    set words [lmap stage $stages {
+        expr {[dict exists $stage choices] && [llength [dict get $stage choices]] > 1
+            ? "[dict get $stage cell] [::lacet::char::side_text [dict get $stage side]]" : [continue]}}]
+    return [expr {[llength $words] ? [join $words {, }] : "none"}]
 }
 
-# Every way of tying the stages, one choice per stage
+# Every way of tying the side inputs of the stages, one choice a stage
 proc ::lacet::path::variants {stages} {
     set variants [list {}]
     foreach stage $stages {
         set next {}
         foreach variant $variants {
-            foreach choice [dict get $stage choices] {
-                lappend next [concat $variant [list [dict replace $stage side [dict get $choice side] \
-                    sense [dict get $choice sense] slowest [dict get $choice slowest]]]]
+            foreach side [dict get $stage choices] {
+                lappend next [concat $variant [list [dict replace $stage side $side]]]
             }
         }
         set variants $next
     }
     return $variants
-}
-
-# Whether an input edge passes every stage with the edge whose table holds the
-# stage's tied state, so that OpenSTA and ngspice time the same states
-proc ::lacet::path::exact {stages input} {
-    set edge $input
-    foreach stage $stages {
-        if {[dict get $stage sense] eq "negative_unate"} {
-            set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
-        }
-        if {[dict exists $stage slowest] && $edge ni [dict get $stage slowest]} {
-            return 0
-        }
-    }
-    return 1
 }
 
 proc ::lacet::path::net {index count} {
@@ -231,11 +176,8 @@ proc ::lacet::path::spice_decks {stages header slew load} {
             VIN_MID [dict get $in input] IN_EDGE $input VOUT_MID [dict get $out output] \
             OUT_EDGE $output SETTLED $settled]
         set title "chain [join [lmap stage $stages {dict get $stage cell}] { to }] input $input slew $slew load $load"
-        set ties [lmap stage $stages {
-            expr {[dict exists $stage choices] && [llength [dict get $stage choices]] > 1
-                ? "[dict get $stage cell] [::lacet::char::side_text [dict get $stage side]]" : [continue]}}]
-        if {[llength $ties]} {
-            append title " ties [join $ties {, }]"
+        if {[ties $stages] ne "none"} {
+            append title " ties [ties $stages]"
         }
         lappend decks [dict create name $title expect {delay settled} input $input output $output \
             text [::lacet::runner::deck path.sp $title $substitutions $loaded]]
@@ -283,22 +225,19 @@ proc ::lacet::path::sta {liberty verilog slew load directory} {
     return [sta_arrivals $report $script]
 }
 
-# Time the chain with OpenSTA and with ngspice, and give the path errors. Each
-# output edge is timed on the ties whose states the tables hold.
+# Time the chain with OpenSTA and with ngspice on every tying of its side
+# inputs and both input edges, and give the path errors
 proc ::lacet::path::compare {library liberty directory slew load} {
     set rows {}
     set number 0
     foreach stages [variants [stages $library]] {
-        set inputs [lmap input {rise fall} {expr {[exact $stages $input] ? $input : [continue]}}]
-        if {![llength $inputs]} continue
         set folder [expr {$number ? [file join $directory ties$number] : $directory}]
         incr number
         file mkdir $folder
         set verilog [file join $folder chain.v]
         ::lacet::write_atomic $verilog [verilog $stages]
         set timed [sta $liberty $verilog $slew $load $folder]
-        set decks [lmap deck [spice_decks $stages [dict get $library header] $slew $load] {
-            expr {[dict get $deck input] in $inputs ? $deck : [continue]}}]
+        set decks [spice_decks $stages [dict get $library header] $slew $load]
         set results [::lacet::runner::run $decks]
         foreach deck $decks {
             set values [dict get $results [dict get $deck name]]
@@ -309,12 +248,8 @@ proc ::lacet::path::compare {library liberty directory slew load} {
             set output [dict get $deck output]
             set sta [dict get $timed $output]
             lappend rows [dict create output $output slew $slew load $load sta_ns $sta spice_ns $spice \
-                error_pct [expr {100.0 * ($sta - $spice) / $spice}]]
-        }
-    }
-    foreach output {rise fall} {
-        if {[lsearch -exact -index 1 $rows $output] < 0} {
-            ::lacet::fail $directory $output "no tying of the chain times this output edge on the states its tables hold"
+                error_pct [expr {100.0 * ($sta - $spice) / $spice}] \
+                ties [ties $stages]]
         }
     }
     return $rows

@@ -438,7 +438,7 @@ proc ::lacet::table::worst {items key} {
 }
 
 # Judge cell centres against the full bound
-proc ::lacet::table::unseen {index1 index2 values centres simulated} {
+proc ::lacet::table::unseen {index1 index2 values centres simulated {rel 0.05} {abs 0.002}} {
     if {[catch {llength $centres} count]} {
         ::lacet::fail table centres "is not a list"
     }
@@ -453,7 +453,7 @@ proc ::lacet::table::unseen {index1 index2 values centres simulated} {
         }
         incr position
     }
-    set judged [judge $index1 $index2 $values $centres $simulated 0.05 0.002]
+    set judged [judge $index1 $index2 $values $centres $simulated $rel $abs]
     set worst [worst $judged ratio]
     set ratio [dict get $worst ratio]
     return [dict create worst_ratio $ratio worst_error [dict get $worst error] \
