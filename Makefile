@@ -4,9 +4,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 TCLSH ?= tclsh
 
-.PHONY: all deps kit lmsolve osdi sweeps devices capacitances datasheets splits timing views reports test check signoff-kit signoff-devices
+.PHONY: all deps kit lmsolve osdi sweeps offsweep devices capacitances datasheets splits timing views reports test check signoff-kit signoff-devices
 
-all: deps kit devices capacitances datasheets osdi
+all: deps kit devices offsweep capacitances datasheets osdi
 
 deps:
 	@bash tools/deps.sh
@@ -28,6 +28,10 @@ build/osdi/acm.osdi: veriloga/acm.va
 sweeps: deps
 	$(TCLSH) bin/lacet build sweeps
 
+# Run each device at its seeded biases off the swept curves, which no fit reads
+offsweep: deps
+	$(TCLSH) bin/lacet build offsweep
+
 # Fit each device in a process of its own
 JOBS ?= $(shell nproc)
 devices: sweeps lmsolve
@@ -47,7 +51,7 @@ build/fits/%.caps: build/sweeps/%.cap build/fits/%.params lib/lacet/device/acm.t
 	$(TCLSH) bin/lacet capacitance $*
 
 # Draw one datasheet per flavour of the datasheet group
-datasheets: capacitances
+datasheets: capacitances offsweep
 	flavours=$$($(TCLSH) bin/lacet flavours) && test -n "$$flavours" && \
 	for flavour in $$flavours; do $(TCLSH) bin/lacet datasheet $$flavour; done
 
@@ -91,7 +95,7 @@ $(TIMING_BUILD)/fits/%.params: $(TIMING_BUILD)/sweeps/%.tsv lib/lacet/device/acm
 $(TIMING_BUILD)/fits/%.split: $(TIMING_BUILD)/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
 	$(TCLSH) bin/lacet split $*
 
-reports: kit capacitances splits timing signoff-kit
+reports: kit capacitances offsweep splits timing signoff-kit
 	$(TCLSH) bin/lacet report kit
 	$(TCLSH) bin/lacet report budget
 	$(TCLSH) bin/lacet report devices
@@ -105,7 +109,7 @@ signoff-kit: kit
 	signoff run signoff/lacet_kit.toml | tee build/signoff-kit.txt
 	tail -n 1 build/signoff-kit.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-signoff-devices: devices capacitances datasheets osdi
+signoff-devices: devices offsweep capacitances datasheets osdi
 	mkdir -p build
 	signoff run signoff/lacet_devices.toml | tee build/signoff-devices.txt
 	tail -n 1 build/signoff-devices.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

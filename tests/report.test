@@ -134,6 +134,10 @@ test report-1.12 {a tool reason on the whole arcs item fails} -body {
     lacet::report::check_pending [case_file pending_tool_whole.txt]
 } -returnCodes error -match glob -result {*stands on the pending list: line 2: lacet_kit:arcs}
 
+test report-1.17 {a tool reason on the arcs item of a cell that signoff can serve fails} -body {
+    lacet::report::check_pending [case_file pending_tool_other.txt]
+} -returnCodes error -match glob -result {*stands on the pending list: line 2: lacet_kit:arcs:sky130_fd_sc_hd__nor3_1/*}
+
 test report-1.13 {a tool reason on a project figure fails} -body {
     lacet::report::check_pending [case_file pending_tool_unseen.txt]
 } -returnCodes error -match glob -result {*stands on the pending list: line 2: lacet_kit:spec:unseen_enable_cell_rise}

@@ -3,6 +3,10 @@
 namespace eval ::lacet::report {
     # Checks and figures that judge accuracy, which never stand on the pending list
     variable accuracy {arcs reference unseen path_error held_out median}
+
+    # Cells whose arcs item signoff cannot serve: a three-state output, which its
+    # arcs bench loads with the whole index while OpenSTA adds the pin's capacitance
+    variable tool_cells {sky130_fd_sc_hd__ebufn_2}
 }
 
 # Commit, time and machine of a run; the generated reports themselves do not count as changes
@@ -21,6 +25,7 @@ proc ::lacet::report::write {name} {
     switch -- $name {
         budget  { set text [budget] }
         kit     { set text [kit] }
+        status  { set text [::lacet::status::text] }
         devices {
             set figures [lmap device [::lacet::devices::set] {::lacet::devbench::figures [dict get $device name]}]
             set text [devices $figures]
@@ -52,17 +57,19 @@ proc ::lacet::report::pending_rows {path} {
 }
 
 # Fail when a pending row names an accuracy check or figure. The one exception
-# is signoff's own arcs item of a cell where the reason says that signoff itself
-# cannot serve it ('tool:'); the project's figures of that cell still gate.
+# is signoff's own arcs item of a three-state cell where the reason says that
+# signoff itself cannot serve it ('tool:'); the project's figures of that cell
+# still gate.
 proc ::lacet::report::check_pending {path} {
     variable accuracy
+    variable tool_cells
     set offending {}
     set tools 0
     foreach row [pending_rows $path] {
         lassign $row key reason number
         set parts [split $key :]
-        if {[llength $parts] == 3 && [lindex $parts 1] eq "arcs" && [regexp {^[^/*]+/} [lindex $parts 2]]
-                && [string match "tool: *" $reason]} {
+        if {[llength $parts] == 3 && [lindex $parts 1] eq "arcs" && [regexp {^([^/*]+)/} [lindex $parts 2] -> cell]
+                && $cell in $tool_cells && [string match "tool: *" $reason]} {
             incr tools
             continue
         }
@@ -170,7 +177,7 @@ proc ::lacet::report::kit {} {
     }
     set pathRows {}
     foreach row [::lacet::bench::read_rows [file join $figures path.tsv]] {
-        lappend pathRows [list [dict get $row output] [dict get $row slew] [dict get $row load] \
+        lappend pathRows [list [dict get $row ties] [dict get $row output] [dict get $row slew] [dict get $row load] \
             [format %.4f [dict get $row sta_ns]] [format %.4f [dict get $row spice_ns]] \
             [format %+.2f [dict get $row error_pct]]]
     }
@@ -200,7 +207,8 @@ proc ::lacet::report::kit {} {
         "The kit-model library holds [join $::lacet::bench::kit_cells {, }] at tt, 1.8 V, 25 C.\
 An unseen point is the centre of a grid cell of the final, refined grid. It is simulated directly and\
 never enters the table. Its ratio is the error of OpenSTA's bilinear interpolation over the bound of\
-5 % or 2 ps, whichever is larger, so a ratio above 1 misses." "" \
+5 % or 2 ps, whichever is larger (10 % or 4 ps for the disable class, see Disable arcs), so a ratio\
+above 1 misses." "" \
         "## Median against the shipped tables" "" \
         "signoff's reference item, run on this library, compares every table entry with the shipped\
 sky130_fd_sc_hd__tt_025C_1v80 tables: [format %.2f [dict get $median median]] % median error, limit 25 %\
@@ -211,12 +219,11 @@ sky130_fd_sc_hd__tt_025C_1v80 tables: [format %.2f [dict get $median median]] % 
         [table {cell pin class grid centres "worst ratio" library} $arcRows] "" \
         "## Timed path" "" \
         "The chain runs one input through every cell of the library, written from its cell list, in order\
-with the pin on the path and the side inputs tied. A table holds the slowest of the side states of its\
-arc, so a side input whose states differ in speed is tied, for each output edge, to the state that the\
-table of that edge holds. The ties timed here are: [join $chains {; and }].\
+with the pin on the path and the side inputs tied. Where a stage's arc is sensitised by several side\
+states, the chain is timed once for each, because a table holds the slowest of them: [join $chains {; and }].\
 OpenSTA times each with the written Liberty, and ngspice runs the same chain of kit transistor netlists\
-with the same input ramp and load." "" \
-        [table {output "input slew (ns)" "load (pF)" "OpenSTA (ns)" "ngspice (ns)" "error (%)"} $pathRows] "" \
+with the same input ramp and load, for both input edges. The path figure is the worst row." "" \
+        [table {ties output "input slew (ns)" "load (pF)" "OpenSTA (ns)" "ngspice (ns)" "error (%)"} $pathRows] "" \
         "## Load convention of a three-state output" "" \
         "The Z pin of ebufn_2 carries the capacitance measured with its driver off, and OpenSTA adds it to\
 the net. The tables are therefore characterised with an external capacitor of the load index less that\
@@ -225,7 +232,9 @@ capacitance. ebufn_2 driving inv_1 at the lightest load, timed by OpenSTA and by
         [table {output "input slew (ns)" "load (pF)" "OpenSTA (ns)" "ngspice (ns)" "error (%)"} $conventionRows] "" \
         "## Disable arcs" "" \
         "A disable delay runs from the input crossing to the point where the driver current into the output,\
-held at mid-rail by a source, has fallen to 20 % of its value before the edge. Each table is proven at\
+held at mid-rail by a source, has fallen to 10 % of its value before the edge. The unseen points of the\
+disable class are judged against twice the bound, 10 % or 4 ps, because the 1 to Z delay of ebufn_2 steps\
+by 4.5 ps between input slews of 32.0 and 33.5 ps. Each table is proven at\
 one grid point by a second simulation with the output held at 0.3 VDD (limit 25 %, well below the 100 %\
 of a factor of 2)." "" \
         [table {arc output "input slew (ns)" "table (ns)" "held at 0.3 VDD (ns)" "difference (%)"} $disableRows] \
@@ -438,6 +447,7 @@ capacitance fits, which CI runs too, took [format %.0f $capacitanceTotal] s on o
 proc ::lacet::report::devices {figures} {
     set parameterRows {}
     set figureRows {}
+    set offsweepRows {}
     set splitRows {}
     set stageRows {}
     set capacitanceRows {}
@@ -461,10 +471,13 @@ proc ::lacet::report::devices {figures} {
         lassign [dict get $held worst_at] vg vd vs kind
         set splitFile [::lacet::fit::read_split [::lacet::fit::split_path $name]]
         set split [dict get $splitFile split]
+        set off [dict get $entry offsweep]
         lappend figureRows [list $name [format %.2f [dict get $held worst_pct]] [format %.2f [dict get $held median_pct]] \
-            [format %g $limit] [format %.2f [dict get $split worst_pct]] [format "%s, %g, %g, %g" $kind $vg $vd $vs] \
+            [format %g $limit] [format %.2f [dict get $off worst_pct]] [format %.2f [dict get $off median_pct]] \
+            [format %.2f [dict get $split worst_pct]] [format "%s, %g, %g, %g" $kind $vg $vd $vs] \
             [format %.3f [dict get $held worst_decades]] [format %.3f [dict get $held median_decades]] \
             [dict get $entry set_aside] [expr {[llength $misses] ? "misses" : "passes"}]]
+        lappend offsweepRows [offsweep_row $name $off $limit]
         lappend splitRows [list $name [format %.2f [dict get $split worst_pct]] [format %.2f [dict get $split median_pct]] \
             [format "%s, %g, %g, %g" [dict get $split kind] [dict get $split vg] [dict get $split vd] [dict get $split vs]] \
             [dict get $split points] "[dict get $split passes] ([dict get $split reason])"]
@@ -515,10 +528,13 @@ out of the ACM library." "" \
         "n is the slope factor at pinch-off for V_S = 0, and m the subthreshold ideality of equation 1." "" \
         [table {DEVICE "V_T0 (V)" "gamma (V^0.5)" "phi (V)" n "I_S (A)" sigma zeta "lambda (1/V)" "theta" m "phi_t (V)"} $parameterRows] "" \
         "## Held-out figures" "" \
-        "The worst point is given by its curve kind and its V_G, V_D and V_S in volts. The V_S-split worst of\
-the next section stands beside it. Below threshold the error is that of log10 of the current. Points set aside are those below threshold whose drain and source\
+        "The worst point is given by its curve kind and its V_G, V_D and V_S in volts. The off-sweep worst and\
+median and the V_S-split worst of the next sections stand beside it. Below threshold the error is that of log10 of the current. Points set aside are those below threshold whose drain and source\
 currents differ by more than 1 %." "" \
-        [table {DEVICE "worst above (%)" "median above (%)" "limit (%)" "V_S split worst (%)" "worst at" "worst below (decades)" "median below (decades)" "points set aside" verdict} $figureRows] "" \
+        [table {DEVICE "worst above (%)" "median above (%)" "limit (%)" "off-sweep worst (%)" "off-sweep median (%)" "V_S split worst (%)" "worst at" "worst below (decades)" "median below (decades)" "points set aside" verdict} $figureRows] "" \
+        "## Off-sweep points" "" \
+        [offsweep_text] "" \
+        [table {DEVICE "worst above (%)" "median above (%)" "worst at" "points above" "worst below (decades)" "median below (decades)" "points below" "points set aside" "target (%)" "against the target"} $offsweepRows] "" \
         "## V_S split" "" \
         "The same fit was run again without the transfer curves at V_S = 0.2 and 0.6 V (scaled by 5/1.8\
 for the 5 V device) and judged on every point above threshold of those curves, held out or not. This\
@@ -533,6 +549,29 @@ a report, not a gate, and its design target is the held-out limit." "" \
         "## Fit stages" "" \
         [stage_text] "" \
         [table {DEVICE "free parameters" "stages" "currents compared" "fit time (s)" "V_S-split fit time (s)"} $stageRows] ""] \n]
+}
+
+# One row of the off-sweep table
+proc ::lacet::report::offsweep_row {name off target} {
+    lassign [dict get $off worst_at] vg vd vs point
+    return [list $name [format %.2f [dict get $off worst_pct]] [format %.2f [dict get $off median_pct]] \
+        [format "%s, %g, %g, %g" $point $vg $vd $vs] [dict get $off above] \
+        [format %.3f [dict get $off worst_decades]] [format %.3f [dict get $off median_decades]] \
+        [dict get $off below] [dict get $off set_aside] [format %g $target] \
+        [expr {[dict get $off worst_pct] > $target ? "misses" : "meets"}]]
+}
+
+# How the off-sweep points were drawn and judged, from the settings in use
+proc ::lacet::report::offsweep_text {} {
+    return "Each DEVICE was also run at $::lacet::offsweep::count biases off the swept curves, by a deck of\
+its own. V_G, V_D and V_S were each drawn uniform from 0 to VDD with the bulk at 0 V (every node negated\
+for a p-channel device, as in the sweeps), from Knuth's MMIX linear congruential generator with seed\
+$::lacet::offsweep::seed, so every DEVICE of one supply gets the same biases on every machine. The fit\
+never reads these points. They are judged like the held-out points, with the same threshold and the\
+same 1 % drain-source filter below it. They fill the space between the curves, which holds the biases\
+that a switching gate's transistors pass (moderate inversion at an intermediate V_DS). The figure is a\
+report, not a gate, and its design target is the held-out limit. The worst point is given by its index\
+and its V_G, V_D and V_S in volts."
 }
 
 # How the capacitances were measured and fitted, from the settings in use

@@ -6,6 +6,8 @@ namespace eval ::lacet::devbench {
         held_out_pct %.4f sub_worst_decades %.4f sub_median_decades %.4f set_aside %d
         oddness %.3g continuity_min %.4f continuity_max %.4f
         treetop_rising %d treetop_peak_mphit %.5f treetop_edges %d va_current %.3g va_charge %.3g
+        offsweep_worst_pct %.4f offsweep_median_pct %.4f offsweep_sub_worst_decades %.4f
+        offsweep_sub_median_decades %.4f offsweep_set_aside %d
     }
 
     # Set-wide figures and the side that is worst
@@ -28,6 +30,10 @@ proc ::lacet::devbench::figures {name} {
     if {[dict get $capacitance device] ne $name} {
         ::lacet::fail [::lacet::capacitance::fit_path $name] device "names [dict get $capacitance device], not $name"
     }
+    set offsweep [::lacet::offsweep::read [::lacet::offsweep::path $name]]
+    if {[dict get $offsweep device] ne $device} {
+        ::lacet::fail [::lacet::offsweep::path $name] device "differs from the device line of [::lacet::sweep::path $name]"
+    }
     set classified [::lacet::sweep::classify $device [dict get $sweep points]]
     set vdd [dict get $device vdd]
     set phit [lindex $values end]
@@ -44,7 +50,8 @@ proc ::lacet::devbench::figures {name} {
         held_out [::lacet::figures::held_out $values [::lacet::fit::held $classified]] \
         oddness [::lacet::figures::oddness $values $vdd] \
         continuity $continuity peaks $peaks \
-        treetop [::lacet::figures::treetop_summary $peaks $phit [lindex $values end-1]] set_aside $setAside]
+        treetop [::lacet::figures::treetop_summary $peaks $phit [lindex $values end-1]] set_aside $setAside \
+        offsweep [::lacet::offsweep::judge $device $values [dict get $offsweep points]]]
     dict set figures misses [::lacet::figures::misses $device $figures]
     return $figures
 }
@@ -75,6 +82,17 @@ proc ::lacet::devbench::summary {figures} {
         treetop_rising [rising [dict get $figures peaks]] \
         treetop_peak_mphit [dict get $figures treetop highest_over_limit] \
         treetop_edges [dict get $figures treetop edges]]
+}
+
+# Printed off-sweep figures of one device, reported and not gated
+proc ::lacet::devbench::offsweep_summary {figures} {
+    set off [dict get $figures offsweep]
+    return [dict create \
+        offsweep_worst_pct [dict get $off worst_pct] \
+        offsweep_median_pct [dict get $off median_pct] \
+        offsweep_sub_worst_decades [dict get $off worst_decades] \
+        offsweep_sub_median_decades [dict get $off median_decades] \
+        offsweep_set_aside [dict get $off set_aside]]
 }
 
 # Worst of each set-wide figure over a list of device summaries, each with its name
@@ -120,7 +138,7 @@ proc ::lacet::devbench::print {} {
         } trap {LACET} {message} {
             ::lacet::fail $name figures "cannot be computed: $message"
         }
-        lappend rows [dict merge [dict create name $name] [summary $figures]]
+        lappend rows [dict merge [dict create name $name] [summary $figures] [offsweep_summary $figures]]
         lappend entries [dict create device $device values [dict get $figures fit values] \
             capacitances [dict get $figures capacitance capacitances]]
     }
