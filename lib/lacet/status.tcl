@@ -33,7 +33,8 @@ proc ::lacet::status::text {} {
         if {$worst <= $limit} {
             incr passing
         }
-        lappend deviceRows [list [dict get $device name] [format %.2f $worst] [format %g $limit] $verdict]
+        lappend deviceRows [list [dict get $device name] [format %.2f $worst] [format %g $limit] $verdict \
+            [format %.2f [dict get $entry offsweep worst_pct]]]
     }
 
     # Cells of the kit library, and their input capacitances against the shipped ones
@@ -90,7 +91,9 @@ proc ::lacet::status::text {} {
         "Run: [::lacet::report::run_line]." "" \
         "$passing of [llength $devices] DEVICEs pass their held-out limit (5 % at 4 um, 10 % at the minimum length).\
 A DEVICE that misses stands on signoff/pending with its error and keeps its cells out of the ACM library." "" \
-        [::lacet::report::table {DEVICE "held-out worst (%)" "limit (%)" verdict} $deviceRows] "" \
+        "The off-sweep worst is taken at 200 seeded biases off the swept curves that the fit never reads.\
+It is reported with a design target equal to the held-out limit and does not gate." "" \
+        [::lacet::report::table {DEVICE "held-out worst (%)" "limit (%)" verdict "off-sweep worst (%)"} $deviceRows] "" \
         "## Cells" "" \
         [::lacet::report::table {cell "kit-model library" "ACM library"} $cellRows] "" \
         "The cells are characterised on the kit's schematic netlists, with no layout parasitics, so they are\

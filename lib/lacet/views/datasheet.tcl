@@ -243,6 +243,9 @@ proc ::lacet::datasheet::parameter_rows {data} {
         [list "held-out worst, median below" [format "%.3f, %.3f decades" [dict get $held worst_decades] \
             [dict get $held median_decades]]] \
         [list "held-out points above, below" "[dict get $held above], [dict get $held below]"] \
+        [list "off-sweep worst, median above" [format "%.2f %%, %.2f %% (target %g %%)" \
+            [dict get $figures offsweep worst_pct] [dict get $figures offsweep median_pct] \
+            [::lacet::figures::limit_pct $device]]] \
         [list "points set aside by the filter" [dict get $figures set_aside]] \
         [list "worst capacitance error" [format "%.1f %% (target 5 %%)" $worstCapacitance]] \
         [list "oddness" [format %.3g [dict get $summary oddness]]] \
