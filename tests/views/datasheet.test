@@ -46,6 +46,7 @@ proc bench_figures {classified {worstPct ""}} {
     set figures [dict create fit [dict create values $::values] held_out $held peaks $peaks \
         oddness [lacet::figures::oddness $::values 1.8] continuity [lacet::figures::continuity $::values 1.8] \
         treetop [lacet::figures::treetop_summary $peaks 0.0258 1.2] set_aside 0 \
+        offsweep [dict create worst_pct 11.25 median_pct 3.5] \
         capacitance [dict create capacitances {8e-3 2.5e-16 1e-16 0.8 0.4} \
             worst [dict create cgg {pct 3.0} cgd {pct 7.0} cgs {pct 2.0} cdb {pct 1.0} csb {pct 1.0}]]]
     dict set figures misses [lacet::figures::misses $::device $figures]
@@ -92,6 +93,11 @@ test datasheet-series-4 {a pair with a point set aside draws no kit point} -body
         [dict create kind transfer_saturation step 0.0 vg 0.62 vd 1.8 vs 0.0 id 1.5e-6 kept 1]]
     dict get [lacet::datasheet::efficiency $device $values $pair] kit
 } -result {}
+
+test datasheet-offsweep-1 {the off-sweep worst and median stand in the table with their target} -body {
+    set rows [lacet::datasheet::parameter_rows $data]
+    lindex [lsearch -inline -index 0 $rows "off-sweep worst, median above"] 1
+} -result {11.25 %, 3.50 % (target 10 %)}
 
 test datasheet-series-5 {the worst capacitance error is the greater in either order} -body {
     set first [dict get $data figures]
