@@ -77,6 +77,14 @@ proc ::lacet::char::ports {data} {
     return [join $nodes " "]
 }
 
+# Substitutions that every deck of one cell shares
+proc ::lacet::char::cell_substitutions {data header static} {
+    variable options
+    return [dict create MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
+        TEMP [dict get $header temperature] OPTIONS $options VDD [dict get $header vdd] \
+        STATIC $static PORTS [ports $data] CELL [dict get $data name]]
+}
+
 proc ::lacet::char::static_sources {side vdd} {
     set lines {}
     dict for {pin level} $side {
@@ -92,7 +100,6 @@ proc ::lacet::char::arc_deck {data chain points header} {
     variable resistance_low
     variable steps
     variable start_time
-    variable options
     set vdd [dict get $header vdd]
     set derate [dict get $header slew_derate_from_library]
     set in [::lacet::levels $header [dict get $chain input]]
@@ -133,19 +140,15 @@ proc ::lacet::char::arc_deck {data chain points header} {
     if {[dict get $chain timing_type] eq "three_state_enable"} {
         append static "\n\n* the enabled output starts at the opposite rail\n.ic v($outNode)=[expr {$rising_out ? 0 : $vdd}]"
     }
-    set substitutions [dict create \
-        MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
-        TEMP [dict get $header temperature] OPTIONS $options VDD $vdd \
-        STATIC $static \
+    set substitutions [dict merge [cell_substitutions $data $header $static] [dict create \
         PIN [string tolower [dict get $chain related_pin]] \
         V0 [expr {$rising_in ? 0 : $vdd}] V1 [expr {$rising_in ? $vdd : 0}] \
-        PORTS [ports $data] CELL [dict get $data name] OUT $outNode \
-        POINTS $count SLEWS $slews LOADS $loads STOPS $stops TMAXES $limits \
+        OUT $outNode POINTS $count SLEWS $slews LOADS $loads STOPS $stops TMAXES $limits \
         RAMP [expr {$derate / [dict get $in span]}] T0 [format %.3e $start_time] \
         STEPS $steps SETTLED $settled \
         VIN_MID [dict get $in input] IN_EDGE [dict get $chain input] \
         VOUT_MID [dict get $out output] OUT_EDGE [::lacet::edge_word [dict get $chain output]] \
-        VOUT_LOWER [dict get $out lower] VOUT_UPPER [dict get $out upper] DERATE $derate]
+        VOUT_LOWER [dict get $out lower] VOUT_UPPER [dict get $out upper] DERATE $derate]]
     set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]]"
     set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
     return [dict create name $title expect [::lacet::point_keys [llength $points] {delay slew}] \
@@ -167,7 +170,6 @@ proc ::lacet::char::disable_deck {data chain points header {share {}}} {
     variable hold_share
     variable release_share
     variable start_time
-    variable options
     if {$share eq ""} {
         set share $hold_share
     }
@@ -199,16 +201,13 @@ proc ::lacet::char::disable_deck {data chain points header {share {}}} {
             lappend $list [lindex [set $list] 0]
         }
     }
-    set substitutions [dict create \
-        MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
-        TEMP [dict get $header temperature] OPTIONS $options VDD $vdd \
-        STATIC [static_sources [dict get $chain side] $vdd] \
+    set substitutions [dict merge [cell_substitutions $data $header [static_sources [dict get $chain side] $vdd]] [dict create \
         PIN [string tolower [dict get $chain related_pin]] \
         V0 [expr {$rising_in ? 0 : $vdd}] V1 [expr {$rising_in ? $vdd : 0}] \
-        PORTS [ports $data] CELL [dict get $data name] OUT [string tolower [dict get $chain pin]] \
+        OUT [string tolower [dict get $chain pin]] \
         HOLD [format %.6g $hold] POINTS $count SLEWS $slews STOPS $stops TMAXES $limits \
         RAMP [expr {$derate / [dict get $in span]}] T0 [format %.3e $start_time] \
-        VIN_MID [dict get $in input] IN_EDGE [dict get $chain input] SHARE $release_share]
+        VIN_MID [dict get $in input] IN_EDGE [dict get $chain input] SHARE $release_share]]
     set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]] held at [format %.6g $hold] V"
     set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
     return [dict create name $title expect [::lacet::point_keys $count {held final enable release}] \
@@ -448,15 +447,12 @@ proc ::lacet::char::pin_decks {data header} {
             }
             set settled [expr {$outEdge eq "rise" ? "final gt [expr {0.9 * $vdd}]" : "final lt [expr {0.1 * $vdd}]"}]
             set stop [expr {20e-12 + $full + 8 * 10e3 * $load + 2e-9}]
-            set substitutions [dict create \
-                MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
-                TEMP [dict get $header temperature] OPTIONS "reltol=1e-4" VDD $vdd \
-                STATIC [static_sources $side $vdd] PIN [string tolower $pin] \
+            set substitutions [dict merge [cell_substitutions $data $header [static_sources $side $vdd]] [dict create \
+                PIN [string tolower $pin] \
                 V0 [expr {$input eq "rise" ? 0 : $vdd}] V1 [expr {$input eq "rise" ? $vdd : 0}] \
                 T0 20p T1 [format %.6e [expr {20e-12 + $full}]] \
-                PORTS [ports $data] CELL [dict get $data name] \
                 OUT [string tolower [dict get $chain pin]] LOAD [format %.6e $load] \
-                TMAX [format %.6e [expr {$full / 50}]] TSTOP [format %.6e $stop] SETTLED $settled]
+                TMAX [format %.6e [expr {$full / 50}]] TSTOP [format %.6e $stop] SETTLED $settled]]
             set title "[dict get $data name] $pin $input capacitance"
             set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
             lappend decks [dict create name $title expect {capacitance settled} pin $pin input $input \
@@ -488,14 +484,11 @@ proc ::lacet::char::output_capacitances {data header} {
             }
             foreach edge {rise fall} {
                 set full [expr {$slew * $derate / [dict get [::lacet::levels $header $edge] span]}]
-                set substitutions [dict create \
-                    MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
-                    TEMP [dict get $header temperature] OPTIONS "reltol=1e-4" VDD $vdd \
-                    STATIC [static_sources $side $vdd] OUT [string tolower $pin] \
+                set substitutions [dict merge [cell_substitutions $data $header [static_sources $side $vdd]] [dict create \
+                    OUT [string tolower $pin] \
                     V0 [expr {$edge eq "rise" ? 0 : $vdd}] V1 [expr {$edge eq "rise" ? $vdd : 0}] \
                     T0 20p T1 [format %.6e [expr {20e-12 + $full}]] \
-                    PORTS [ports $data] CELL [dict get $data name] \
-                    TMAX [format %.6e [expr {$full / 50}]] TSTOP [format %.6e [expr {20e-12 + $full + 1e-9}]]]
+                    TMAX [format %.6e [expr {$full / 50}]] TSTOP [format %.6e [expr {20e-12 + $full + 1e-9}]]]]
                 set title "[dict get $data name] $pin $edge capacitance with the driver off at [side_text $side]"
                 set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
                 lappend decks [dict create name $title expect {capacitance} pin $pin \
@@ -608,12 +601,9 @@ proc ::lacet::char::ac_capacitance {data pin side output load header {count 19}}
     for {set k 0} {$k < $count} {incr k} {
         lappend biases [format %.6f [expr {$vdd * $k / ($count - 1.0)}]]
     }
-    set substitutions [dict create \
-        MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
-        TEMP [dict get $header temperature] OPTIONS "reltol=1e-4" VDD $vdd \
-        STATIC [static_sources $side $vdd] PIN [string tolower $pin] \
-        PORTS [ports $data] CELL [dict get $data name] OUT [string tolower $output] \
-        LOAD [format %.6e [expr {$load * 1e-12}]] BIASES $biases FREQUENCY 1e6]
+    set substitutions [dict merge [cell_substitutions $data $header [static_sources $side $vdd]] [dict create \
+        PIN [string tolower $pin] OUT [string tolower $output] \
+        LOAD [format %.6e [expr {$load * 1e-12}]] BIASES $biases FREQUENCY 1e6]]
     set title "[dict get $data name] $pin small-signal capacitance"
     set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
     set expect [lmap k [::lacet::iota $count] {string cat capacitance_ $k}]
