@@ -18,12 +18,20 @@ kit: deps lmsolve
 lmsolve: deps
 	$(MAKE) --no-print-directory -C src/lmsolve
 
-# Compile the Verilog-A device for ngspice
-osdi: deps build/osdi/acm.osdi
+# Compile the Verilog-A device for ngspice, and again whenever the record
+# beside it no longer matches the source or the device
+osdi: deps
+	@sha256sum --status -c build/osdi/acm.osdi.sha256 2>/dev/null || rm -f build/osdi/acm.osdi
+	@$(MAKE) --no-print-directory build/osdi/acm.osdi
 
+# The record holds the source's hash from before the compile and the device's.
+# The device is moved into place last, so a stopped compile leaves no target.
 build/osdi/acm.osdi: veriloga/acm.va
 	mkdir -p $(dir $@)
-	openvaf $< -o $@
+	rm -f $@ $@.tmp $@.sha256
+	source=$$(sha256sum $<) && openvaf $< -o $@.tmp && \
+	test "$$(sha256sum $<)" = "$$source" && device=$$(sha256sum < $@.tmp) && \
+	printf '%s\n%s  %s\n' "$$source" "$${device%% *}" $@ > $@.sha256 && mv $@.tmp $@
 
 sweeps: deps
 	$(TCLSH) bin/lacet build sweeps

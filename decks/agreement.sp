@@ -7,7 +7,7 @@ vs s 0 0
 vb b 0 0
 
 .control
-pre_osdi {{OSDI}}
+pre_osdi '{{OSDI}}'
 set numdgt=15
 * each curve starts every node at a value and moves it by a step per point,
 * all written positive because compose reads a value after a minus sign as

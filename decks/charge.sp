@@ -7,7 +7,7 @@ vs s 0 0
 vb b 0 0
 
 .control
-pre_osdi {{OSDI}}
+pre_osdi '{{OSDI}}'
 set numdgt=15
 * a negative bias is written in parentheses, because compose reads a value
 * after a bare minus sign as a difference; the channel sign is applied below

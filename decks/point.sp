@@ -7,7 +7,7 @@ vs s 0 {{SOURCE}}
 vb b 0 0
 
 .control
-pre_osdi {{OSDI}}
+pre_osdi '{{OSDI}}'
 set numdgt=15
 let omega = 2 * pi * {{FREQUENCY}}
 

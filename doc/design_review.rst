@@ -991,3 +991,85 @@ specification and the plan and reported six faults, each fixed as below.
        outside the project, so no copy can change it.
      - README, Runner and cache
 
+
+Stale models and half-done outputs
+----------------------------------
+
+A reliability probe on a copy of the project tried twenty cases against the
+parts that came with the Verilog-A device, the capacitance fit, the
+datasheets and the seven-cell kit build. Seven did not keep the project's
+promise of a clear message with nothing stale or half-written left behind.
+Each is fixed as below, and each test failed on the code before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - After an edit of veriloga/acm.va without ``make osdi``, the OSDI
+       decks hashed only the compiled file, so the devices bench passed
+       from the cache with the old figures (a planted sigma sign in acm.va
+       left set_va_current at 4.46e-14).
+     - high
+     - ``make osdi`` compiles to a temporary name and writes the source's
+       hash beside the OSDI. Every deck that loads an OSDI carries the
+       source's hash, and an OSDI whose record names another source fails
+       naming both files.
+     - tests/device/veriloga.test veriloga-5.1 to 5.3, tests/runner.test
+       runner-6.8 and 6.10
+   * - P2
+     - A datasheet that failed its xmllint or rsvg-convert check stayed in
+       place of the last good one.
+     - medium
+     - The sheet is written and checked under a temporary name and renamed
+       only after the check.
+     - tests/views/datasheet.test datasheet-write-1
+   * - P3
+     - A bad parameter in a .params or .caps file was reported without the
+       file.
+     - low
+     - The parameter checks name the file.
+     - tests/device/capacitance.test capacitance-fitfile-7,
+       tests/device/fit.test fit-read-2
+   * - P4
+     - The input hashes that .params and .caps files record were never
+       read, so a .caps fitted to an older current set was used.
+     - high
+     - Every recorded input hash is compared on reading, and a file without
+       its hash line fails.
+     - tests/device/capacitance.test capacitance-fitfile-8 and 9,
+       tests/device/fit.test fit-read-13 and 14
+   * - P5
+     - Two datasheet runs at once shared one PNG name for their check and
+       failed 1 time in 8.
+     - low
+     - The check's PNG is named by the process.
+     - tests/views/datasheet.test datasheet-render-4
+   * - P6
+     - A kit build that failed in its chain left a new tt.lib and
+       unseen.tsv beside the old path.tsv, and ``lacet bench kit`` printed
+       the old path figure for the new library.
+     - high
+     - The Liberty and every figure file are written into a staging folder
+       and renamed into place only when every step has passed.
+     - tests/cell/bench.test bench-kit-1 and 2
+   * - P7
+     - A combined library with a second section of the same name was
+       merged, where ngspice's ``.lib`` loads the first only.
+     - low
+     - A second section of the same name fails naming the file and line.
+     - tests/kit.test kit-2.10
+   * - P8
+     - The ``pre_osdi`` path of the OSDI decks was unquoted, so a project
+       folder with a space could not run the bench.
+     - low
+     - The path is quoted. A folder with a brace, single quote, ``$`` or
+       backquote, which ngspice loses even in quotes, fails at the start
+       naming the folder.
+     - tests/device/veriloga.test veriloga-5.4 and 5.5, tests/runner.test
+       runner-6.9

@@ -115,6 +115,22 @@ test kit-2.8 {a section line that decks cannot copy fails naming its line} -setu
     file delete -force $fake
 } -returnCodes error -match glob -result {*sky130.lib.spice: line 3: section tt holds a line that decks cannot copy: + b=2}
 
+# ngspice's .lib reads the first tt section only, where the copier would take both
+test kit-2.10 {a second section of the same name fails naming the file and the section} -setup {
+    set fake [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lacet-kit-[pid]]
+    file mkdir [file join $fake sky130A libs.ref] [file join $fake sky130A libs.tech combined]
+    set channel [open [file join $fake sky130A libs.tech combined sky130.lib.spice] w]
+    puts $channel ".lib tt\n.include first.spice\n.endl tt\n\n.lib tt\n.include second.spice\n.endl tt"
+    close $channel
+    set savedRoot $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $fake
+} -body {
+    lacet::kit::model_lines
+} -cleanup {
+    set ::env(PDK_ROOT) $savedRoot
+    file delete -force $fake
+} -returnCodes error -match glob -result {*/sky130.lib.spice: line 5: section tt opens a second time (first at line 1)}
+
 # The direct lines and .lib give the same operating point (ngspice, about 10 s)
 test kit-2.9 {a deck with the section's lines and one with .lib agree} -body {
     set results {}

@@ -553,5 +553,38 @@ test runner-6.4 {a loaded file that is missing fails} -setup fresh -body {
     lacet::runner::deck load.sp "load check" [dict create MODELS $models] [list $models]
 } -cleanup clean -returnCodes error -result "$scratch/missing.lib: file: cannot be read for hashing"
 
+# Fields of the cost deck with a pre_osdi line of some path
+proc cost_fields {osdi} {
+    dict create MODEL "ACM on OSDI" LOAD "" DEVICES "" POINTS 1 TRAN "" PRELOAD "pre_osdi $osdi"
+}
+
+test runner-6.8 {a deck that loads an OSDI device it does not list among its loaded files fails} -body {
+    lacet::runner::deck cost.sp "cost" [cost_fields /nowhere/acm.osdi] {}
+} -returnCodes error -result "[file join [lacet::root] decks cost.sp]: pre_osdi: the deck loads an OSDI device\
+that is not among its hashed files"
+
+test runner-6.9 {an unquoted OSDI path in a folder with a space fails before any run, naming the folder} -setup {
+    fresh
+    set folder [file join $scratch "with space"]
+    file mkdir $folder
+    close [open [file join $folder acm.osdi] w]
+} -body {
+    set osdi [file join $folder acm.osdi]
+    lacet::runner::deck cost.sp "cost" [cost_fields $osdi] [list $osdi]
+} -cleanup clean -returnCodes error -result "$scratch/with space: folder: holds a space, and the pre_osdi line of\
+[file join [lacet::root] decks cost.sp] does not quote the path, move the project"
+
+test runner-6.10 {a deck that loads an OSDI device carries the hash of its Verilog-A source} -setup {
+    fresh
+    set osdi [file join $build osdi acm.osdi]
+    write_file $osdi "a device"
+    set va [file join [lacet::root] veriloga acm.va]
+    write_file $osdi.sha256 "[lindex [exec sha256sum $va] 0]  veriloga/acm.va\n[sha256sum "a device"]  build/osdi/acm.osdi\n"
+} -body {
+    set lines [split [lacet::runner::deck cost.sp "cost" [cost_fields $osdi] [list $osdi]] \n]
+    lrange $lines 3 4
+} -cleanup clean -result [list "* sha256 [sha256sum "a device"] [file normalize [file join $build osdi acm.osdi]]" \
+    "* sha256 [lindex [exec sha256sum [file join [lacet::root] veriloga acm.va]] 0] [file join [lacet::root] veriloga acm.va]"]
+
 clean
 cleanupTests

@@ -42,10 +42,18 @@ proc ::lacet::kit::section {{name tt}} {
     set lines {}
     set inside 0
     set number 0
+    set opened [dict create]
     foreach line [split [::lacet::read_text $library] \n] {
         incr number
         set line [string trim $line]
         if {[regexp -nocase {^\.lib\s+(\S+)$} $line -> section]} {
+            # ngspice's .lib reads the first section of a name only, and the
+            # copier would merge both, so a repeated name stops the run
+            if {[dict exists $opened $section]} {
+                ::lacet::fail $library "line $number" \
+                    "section $section opens a second time (first at line [dict get $opened $section])"
+            }
+            dict set opened $section $number
             set inside [expr {$section eq $name}]
         } elseif {[regexp -nocase {^\.endl} $line]} {
             set inside 0

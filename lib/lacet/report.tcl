@@ -722,7 +722,7 @@ proc ::lacet::report::cost_deck {model points stop} {
         }
         dict set fields MODEL "ACM on OSDI"
         dict set fields LOAD ""
-        dict set fields PRELOAD "pre_osdi [file normalize $osdi]"
+        dict set fields PRELOAD "pre_osdi '[file normalize $osdi]'"
         set lines {}
         foreach name $pair node {"y a 0 0" "y a vdd vdd"} {
             set device [lindex [::lacet::devices::select [list $name]] 0]

@@ -52,11 +52,37 @@ proc ::lacet::runner::deck {template title substitutions loaded} {
             ::lacet::fail $path token "the deck holds the runner's own path token $token"
         }
     }
-    set header [list "* $title" "* [ngspice_version]" "* ngspice -b, .spiceinit: [join $spiceinit {; }]"]
+
+    # Add the Verilog-A source of each OSDI device, checked against the
+    # record of its compile, so an edit of the source alone gives a new deck
+    set files {}
     foreach file $loaded {
+        lappend files $file
+        if {[file extension $file] eq ".osdi"} {
+            osdi_path $path $body $file
+            lappend files [::lacet::veriloga::compiled_source $file]
+        }
+    }
+    if {[regexp -line {^\s*pre_osdi\M} $body] && [lsearch -glob $loaded *.osdi] < 0} {
+        ::lacet::fail $path pre_osdi "the deck loads an OSDI device that is not among its hashed files"
+    }
+
+    set header [list "* $title" "* [ngspice_version]" "* ngspice -b, .spiceinit: [join $spiceinit {; }]"]
+    foreach file $files {
         lappend header "* sha256 [::lacet::sha256_file $file] [file normalize $file]"
     }
     return "[join $header \n]\n$body"
+}
+
+# Fail for an OSDI path that the deck's pre_osdi line cannot give to ngspice,
+# which splits an unquoted path at a space
+proc ::lacet::runner::osdi_path {template body file} {
+    ::lacet::veriloga::check_folder $file
+    set normal [file normalize $file]
+    if {[regexp {\s} $normal] && [string first '$normal' $body] < 0} {
+        ::lacet::fail [file dirname $normal] folder "holds a space, and the pre_osdi line of $template\
+does not quote the path, move the project"
+    }
 }
 
 # Deck text with the build folder and the project root written as tokens,

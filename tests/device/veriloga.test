@@ -27,6 +27,31 @@ proc restore {} {
     }
 }
 
+# Write the record that make osdi leaves beside the device, for the
+# project's Verilog-A source or for another source text
+proc record_osdi {{source ""}} {
+    set osdi [file join $::scratch osdi acm.osdi]
+    set va [file join [lacet::root] veriloga acm.va]
+    if {$source ne ""} {
+        set va [file join $::scratch other.va]
+        set channel [open $va w]
+        puts -nonewline $channel $source
+        close $channel
+    }
+    set channel [open $osdi.sha256 w]
+    puts $channel "[lindex [exec sha256sum $va] 0]  veriloga/acm.va"
+    puts $channel "[lindex [exec sha256sum $osdi] 0]  build/osdi/acm.osdi"
+    close $channel
+}
+
+# A scratch build with an empty OSDI file and its record
+proc fake_osdi {} {
+    use_build
+    file mkdir [file join $::scratch osdi]
+    close [open [file join $::scratch osdi acm.osdi] w]
+    record_osdi
+}
+
 # A sweep point {curve kind step index vg vd vs id is} whose current is the
 # evaluator's times a factor
 proc point {vg vd vs factor} {
@@ -57,21 +82,13 @@ test veriloga-1.3 {no point above 1 pA fails} -body {
 
 puts "decks"
 
-test veriloga-2.1 {the N line carries no geometry and the card holds the fitted set, W and L in metres} -setup {
-    use_build
-    file mkdir [file join $scratch osdi]
-    close [open [file join $scratch osdi acm.osdi] w]
-} -body {
+test veriloga-2.1 {the N line carries no geometry and the card holds the fitted set, W and L in metres} -setup fake_osdi -body {
     set text [dict get [lacet::veriloga::deck $nfet $values $capacitances] text]
     list [regexp -all -line -inline {^N\S* .*$} $text] \
         [regexp -line -inline {^\.model .*$} $text]
 } -cleanup restore -result {{{N1 d g s b acm_card}} {{.model acm_card acm type=1 vt0=0.45 gamma=0.7 phi=0.85 is=2e-6 sigma=0.04 zeta=0.5 lambda=0.1 theta=0.2 ideality=1.2 phit=0.0258 w=1e-6 l=1.5e-7 cox=0.008 cov=2.5e-16 cj=1e-16 pb=0.8 mj=0.4}}}
 
-test veriloga-2.2 {a p-channel DEVICE gets type -1 and negated biases} -setup {
-    use_build
-    file mkdir [file join $scratch osdi]
-    close [open [file join $scratch osdi acm.osdi] w]
-} -body {
+test veriloga-2.2 {a p-channel DEVICE gets type -1 and negated biases} -setup fake_osdi -body {
     set text [dict get [lacet::veriloga::deck $pfet $values $capacitances] text]
     list [regexp -inline {type=-1} $text] [regexp -inline {let gate = -1 \*} $text]
 } -cleanup restore -result {type=-1 {{let gate = -1 *}}}
@@ -86,26 +103,17 @@ test veriloga-2.4 {an OSDI file that ngspice cannot load fails the run} -setup {
     set channel [open [file join $scratch osdi acm.osdi] w]
     puts $channel "not a shared object"
     close $channel
+    record_osdi
 } -body {
     lacet::veriloga::agreement [list [dict create device $nfet values $values capacitances $capacitances]]
 } -cleanup restore -returnCodes error -match glob -result {*nfet_01v8_l0p15_w1_t27*}
 
-test veriloga-2.5 {the deck expects the biases and both currents of every sweep point} -setup {
-    use_build
-    file mkdir [file join $scratch osdi]
-    close [open [file join $scratch osdi acm.osdi] w]
-} -body {
+test veriloga-2.5 {the deck expects the biases and both currents of every sweep point} -setup fake_osdi -body {
     set expect [dict get [lacet::veriloga::deck $nfet $values $capacitances] expect]
     list [llength $expect] [lrange $expect 0 4] [lindex $expect end]
 } -cleanup restore -result {9050 {vg_0 vd_0 vs_0 ivd_0 ivs_0} ivs_1809}
 
 puts "charge agreement"
-
-proc fake_osdi {} {
-    use_build
-    file mkdir [file join $::scratch osdi]
-    close [open [file join $::scratch osdi acm.osdi] w]
-}
 
 # Results of a charge deck whose capacitances are the evaluator's, one of
 # them moved by a fraction of the largest at its bias
@@ -176,6 +184,7 @@ proc use_osdi {} {
     use_build
     file mkdir [file join $::scratch osdi]
     file copy [file join $built osdi acm.osdi] [file join $::scratch osdi acm.osdi]
+    file copy [file join $built osdi acm.osdi.sha256] [file join $::scratch osdi acm.osdi.sha256]
 }
 
 # The gate voltage where the evaluator gives 1 pA at V_D = 0.9 V
@@ -222,5 +231,68 @@ test veriloga-4.3 {a p-channel device gives the same capacitances as its n-chann
         expr {abs([dict get $p $kind] - [dict get $n $kind]) <= 1e-9 * abs([dict get $n $kind])}
     }
 } -cleanup restore -result {1 1 1 1}
+
+puts "OSDI device against its source"
+
+test veriloga-5.1 {an OSDI device compiled from an older source fails naming both files} -setup {
+    fake_osdi
+    record_osdi "// an older source\n"
+} -body {
+    lacet::veriloga::deck $nfet $values $capacitances
+} -cleanup restore -returnCodes error -match glob -result "$scratch/osdi/acm.osdi:\
+[file join [lacet::root] veriloga acm.va]: not the file it was made from (sha256 * recorded, * now), run make osdi"
+
+test veriloga-5.2 {every OSDI deck carries the hash of the Verilog-A source in its header} -setup fake_osdi -body {
+    set va [file join [lacet::root] veriloga acm.va]
+    set line "* sha256 [lindex [exec sha256sum $va] 0] $va"
+    lmap deck [list [lacet::veriloga::deck $nfet $values $capacitances] \
+        [lacet::veriloga::charge_deck $nfet $values $capacitances]] {
+        expr {$line in [split [dict get $deck text] \n]}
+    }
+} -cleanup restore -result {1 1}
+
+test veriloga-5.3 {an OSDI device that differs from its record fails} -setup {
+    fake_osdi
+    set channel [open [file join $scratch osdi acm.osdi] w]
+    puts $channel "another device"
+    close $channel
+} -body {
+    lacet::veriloga::deck $nfet $values $capacitances
+} -cleanup restore -returnCodes error -result "$scratch/osdi/acm.osdi: file: not the device recorded in\
+$scratch/osdi/acm.osdi.sha256, run make osdi"
+
+# A build folder whose name holds the given character, with a copy of the
+# built OSDI device and its record
+proc named_build {character} {
+    set built [expr {[llength $::saved] ? [lindex $::saved 0] : [file join [lacet::root] build]}]
+    set folder [file join $::base "lacet veriloga${character}[pid]"]
+    file delete -force $folder
+    file mkdir [file join $folder osdi]
+    foreach name {acm.osdi acm.osdi.sha256} {
+        file copy [file join $built osdi $name] [file join $folder osdi $name]
+    }
+    set ::env(LACET_BUILD) $folder
+    return $folder
+}
+
+proc restore_named {folder} {
+    file delete -force $folder
+    restore
+}
+
+test veriloga-5.4 {the agreement decks run from a build folder whose name holds a space} -setup {
+    set folder [named_build " "]
+} -body {
+    set figures [lacet::veriloga::agreement [list [dict create device $nfet values $values capacitances $capacitances]]]
+    list [expr {[dict get $figures [dict get $nfet name] current worst] < 1e-6}] \
+        [expr {[dict get $figures [dict get $nfet name] charge worst] < 1e-4}]
+} -cleanup {restore_named $folder} -result {1 1}
+
+test veriloga-5.5 {a build folder whose name holds a brace fails before any run, naming the folder} -setup {
+    set folder [named_build "\{"]
+} -body {
+    lacet::veriloga::deck $nfet $values $capacitances
+} -cleanup {restore_named $folder} -returnCodes error -result "$base/lacet veriloga\{[pid]/osdi: folder:\
+ngspice cannot load an OSDI device from a folder with a brace, single quote, \$ or backquote in its path, move the project"
 
 cleanupTests

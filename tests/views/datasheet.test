@@ -188,6 +188,84 @@ test datasheet-render-3 {a missing datasheet fails the check} -body {
     lacet::datasheet::check [file join $scratch none.svg]
 } -returnCodes error -match glob -result {*none.svg: xml: does not parse: *}
 
+# Replace a procedure for one test, keeping the original for restore_stubs
+set stubbed {}
+proc stub {name arguments body} {
+    if {$name ni $::stubbed} {
+        rename $name $name.saved
+        lappend ::stubbed $name
+    }
+    proc $name $arguments $body
+}
+
+proc restore_stubs {} {
+    foreach name $::stubbed {
+        rename $name {}
+        rename $name.saved $name
+    }
+    set ::stubbed {}
+}
+
+set savedBuild [expr {[info exists ::env(LACET_BUILD)] ? [list $::env(LACET_BUILD)] : {}}]
+set savedPath $::env(PATH)
+
+proc restore_environment {} {
+    restore_stubs
+    set ::env(PATH) $::savedPath
+    if {[llength $::savedBuild]} {
+        set ::env(LACET_BUILD) [lindex $::savedBuild 0]
+    } else {
+        unset -nocomplain ::env(LACET_BUILD)
+    }
+}
+
+test datasheet-write-1 {a sheet that fails its check leaves the last good sheet in place} -setup {
+    set ::env(LACET_BUILD) [file join $scratch build]
+    stub ::lacet::datasheet::devices {flavour} {return {first second}}
+    stub ::lacet::datasheet::device_data {device} {return $::data}
+    set good [lacet::datasheet::write nfet_01v8]
+    set goodText [lacet::read_text $good]
+    stub ::lacet::datasheet::render {flavour entries} {
+        set text [::lacet::datasheet::render.saved $flavour $entries]
+        return [string range $text 0 [expr {[string length $text] / 2}]]
+    }
+} -body {
+    set code [catch {lacet::datasheet::write nfet_01v8} message]
+    list $code [string match "$good: xml: does not parse: *" $message] \
+        [expr {[lacet::read_text $good] eq $goodText}] [glob -nocomplain -tails -directory [file dirname $good] *]
+} -cleanup {
+    restore_environment
+    file delete -force [file join $scratch build]
+} -result {1 1 1 nfet_01v8.svg}
+
+# A stand-in rsvg-convert on the PATH logs the PNG name of each check and
+# hands the call on to the real tool
+test datasheet-render-4 {checks of one sheet in two processes render to PNGs of different names} -setup {
+    set svg [file join $scratch nfet_01v8.svg]
+    lacet::write_atomic $svg [lacet::datasheet::render nfet_01v8 [list $data $data]]
+    set log [file join $scratch png-names.txt]
+    file delete -force $log
+    set bin [file join $scratch bin]
+    lacet::write_atomic [file join $bin rsvg-convert] [join [list "#!/bin/sh" "previous=" \
+        {for argument in "$@"; do} \
+        "    if \[ \"\$previous\" = -o \]; then echo \"\$argument\" >> '$log'; fi" \
+        {    previous=$argument} "done" "exec '[auto_execok rsvg-convert]' \"\$@\""] \n]\n
+    file attributes [file join $bin rsvg-convert] -permissions 0755
+    set ::env(PATH) $bin:$::env(PATH)
+    set child [file join $scratch check.tcl]
+    lacet::write_atomic $child [join [list \
+        [list set auto_path [linsert $::auto_path 0 [file join [lacet::root] lib]]] \
+        "package require lacet" [list lacet::datasheet::check $svg]] \n]\n
+} -body {
+    exec [info nameofexecutable] $child
+    lacet::datasheet::check $svg
+    set names [split [string trim [lacet::read_text $log]] \n]
+    list [llength $names] [llength [lsort -unique $names]] [glob -nocomplain -directory $scratch *.png]
+} -cleanup {
+    restore_environment
+    file delete -force $bin $child $log
+} -result {2 2 {}}
+
 test datasheet-verdict-1 {a DEVICE that misses says so in the title block with its error and limit} -body {
     set missing [lacet::datasheet::assemble $device [bench_figures $classified 14.61] $classified [string repeat ab 32]]
     set text [lacet::datasheet::render nfet_01v8 [list $missing $data]]

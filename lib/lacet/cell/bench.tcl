@@ -109,7 +109,26 @@ proc ::lacet::bench::kit {{datas {}}} {
     set started [clock milliseconds]
     set ::lacet::runner::used {}
     set library [::lacet::char::cells $kit_cells $datas]
-    set figures [::lacet::build_dir figures kit]
+
+    # Build the Liberty and every figure in a staging folder and move them
+    # into place only when all steps have passed, so that a failed build
+    # leaves the last build's set as it was
+    set staging [::lacet::build_dir staging kit[pid]]
+    file delete -force $staging
+    try {
+        set library [stage $library $staging $started]
+        publish $staging
+    } on error {message options} {
+        file delete -force $staging
+        return -options $options $message
+    }
+    ::lacet::progress "wrote [::lacet::build_dir lib kit tt.lib] and [::lacet::build_dir figures kit]"
+    return $library
+}
+
+# Write the library and its figures into a staging folder
+proc ::lacet::bench::stage {library staging started} {
+    set figures [file join $staging figures]
     set rows [unseen_rows $library]
     set misses [misses $rows]
     set rows [lmap row $rows {dict replace $row written [expr {![dict exists $misses [dict get $row cell]]}]}]
@@ -118,11 +137,13 @@ proc ::lacet::bench::kit {{datas {}}} {
         set worst [lindex [lsort -real -decreasing -index 1 [lmap item $items {list $item [dict get $item ratio]}]] 0 0]
         ::lacet::progress "left out: $cell, unseen-point ratio [format %.3f [dict get $worst ratio]] ([dict get $worst class] from [dict get $worst related_pin])"
     }
-    set liberty [::lacet::build_dir lib kit tt.lib]
+    set liberty [file join $staging tt.lib]
     ::lacet::liberty::write $liberty lacet_kit_tt $library [dict keys $misses]
-    ::lacet::progress "wrote $liberty"
+    ::lacet::progress "staged $liberty"
 
-    # Time the chain through the cells that the library holds
+    # Time the chain through the cells that the library holds. The OpenSTA
+    # scripts kept under path/ and convention/ read the staged Liberty, so
+    # point them at build/lib/kit/tt.lib before running them by hand.
     foreach cell [dict keys $misses] {
         dict unset library cells $cell
     }
@@ -143,6 +164,20 @@ proc ::lacet::bench::kit {{datas {}}} {
         "[join [lmap entry $::lacet::runner::used {join $entry \t}] \n]\n"
     ::lacet::write_atomic [file join $figures seconds] [expr {([clock milliseconds] - $started) / 1000.0}]\n
     return $library
+}
+
+# Replace the last build's Liberty and figures with the staged ones
+proc ::lacet::bench::publish {staging} {
+    set liberty [::lacet::build_dir lib kit tt.lib]
+    set figures [::lacet::build_dir figures kit]
+
+    # Remove the old set before the renames, so that a run stopped between
+    # them leaves part of one build and never a mix of two
+    file delete -force $liberty $figures
+    file mkdir [file dirname $liberty] [file dirname $figures]
+    file rename [file join $staging figures] $figures
+    file rename [file join $staging tt.lib] $liberty
+    file delete -force $staging
 }
 
 # Time ebufn_2 into inv_1 with OpenSTA and ngspice at the lightest load, where a

@@ -22,27 +22,27 @@ proc ::lacet::acm::names {} {
 }
 
 # Values of a parameter dict in a fixed order, each present and a number
-proc ::lacet::acm::ordered {parameters names set} {
+proc ::lacet::acm::ordered {parameters names set file} {
     return [lmap name $names {
         if {![dict exists $parameters $name]} {
-            ::lacet::fail parameters $name "missing from the $set set"
+            ::lacet::fail $file $name "missing from the $set set"
         }
-        ::lacet::number parameters $name [dict get $parameters $name]
+        ::lacet::number $file $name [dict get $parameters $name]
     }]
 }
 
 # Check a parameter dict and return it as a list in the fixed order
-proc ::lacet::acm::pack {parameters} {
+proc ::lacet::acm::pack {parameters {file parameters}} {
     variable names
     variable positive
-    set values [ordered $parameters $names parameter]
+    set values [ordered $parameters $names parameter $file]
     foreach name $names value $values {
         if {$name in $positive && $value <= 0} {
-            ::lacet::fail parameters $name "must be positive, not $value"
+            ::lacet::fail $file $name "must be positive, not $value"
         }
     }
     if {[lindex $values end] < 0.01 || [lindex $values end] > 0.04} {
-        ::lacet::fail parameters phit "thermal voltage [lindex $values end] V is outside 10 to 40 mV"
+        ::lacet::fail $file phit "thermal voltage [lindex $values end] V is outside 10 to 40 mV"
     }
     return $values
 }
@@ -62,13 +62,13 @@ proc ::lacet::acm::capacitance_names {} {
 }
 
 # Check a capacitance parameter dict and return it as a list in the fixed order
-proc ::lacet::acm::pack_capacitance {parameters} {
+proc ::lacet::acm::pack_capacitance {parameters {file parameters}} {
     variable capacitanceNames
-    set values [ordered $parameters $capacitanceNames capacitance]
+    set values [ordered $parameters $capacitanceNames capacitance $file]
     foreach name $capacitanceNames value $values {
         if {$name eq "mj" ? ($value <= 0 || $value >= 1) : $value <= 0} {
             set range [expr {$name eq "mj" ? "between 0 and 1" : "positive"}]
-            ::lacet::fail parameters $name "must be $range, not $value"
+            ::lacet::fail $file $name "must be $range, not $value"
         }
     }
     return $values

@@ -9,10 +9,58 @@ namespace eval ::lacet::veriloga {
     variable points {{0.25 1 0} {0.5 1 0} {1 0.5 0} {1 0.1 0} {1 0.1 0.25}}
     variable forward -0.75
     variable kinds {cgg cgd cgs cdd cdg cdb css csg csb}
+    # names of the source and the device in the record that make osdi writes
+    variable recorded {veriloga/acm.va build/osdi/acm.osdi}
 }
 
 proc ::lacet::veriloga::osdi {} {
     return [::lacet::build_dir osdi acm.osdi]
+}
+
+proc ::lacet::veriloga::source_path {} {
+    return [file join [::lacet::root] veriloga acm.va]
+}
+
+# Fail for an OSDI device whose folder ngspice cannot name. It drops braces,
+# quotes, $ and backquotes from a pre_osdi path even when the path is quoted.
+proc ::lacet::veriloga::check_folder {path} {
+    set path [file normalize $path]
+    if {[regexp {[{}'$`]} $path]} {
+        ::lacet::fail [file dirname $path] folder "ngspice cannot load an OSDI device from a folder\
+with a brace, single quote, \$ or backquote in its path, move the project"
+    }
+}
+
+# Check an OSDI device against the record that make osdi writes beside it,
+# and give the Verilog-A source it was compiled from
+proc ::lacet::veriloga::compiled_source {path} {
+    variable recorded
+    lassign $recorded sourceName deviceName
+    set record $path.sha256
+    if {![file exists $record]} {
+        ::lacet::fail $path source "no record of the source it was compiled from in $record, run make osdi"
+    }
+    set hashes [dict create]
+    set number 0
+    foreach line [split [string trimright [::lacet::read_text $record] \n] \n] {
+        incr number
+        if {![regexp {^([0-9a-f]{64})  (\S+)$} $line -> hash name] || $name ni $recorded
+                || [dict exists $hashes $name]} {
+            ::lacet::fail $record "line $number" "unparsable checksum line: $line"
+        }
+        dict set hashes $name $hash
+    }
+    foreach name $recorded {
+        if {![dict exists $hashes $name]} {
+            ::lacet::fail $record $name "has no checksum, run make osdi"
+        }
+    }
+    if {[::lacet::sha256_file $path] ne [dict get $hashes $deviceName]} {
+        ::lacet::fail $path file "not the device recorded in $record, run make osdi"
+    }
+    set source [source_path]
+    ::lacet::fit::check_input $path $source [dict get $hashes $sourceName] "make osdi"
+    return $source
 }
 
 # Model card of a fitted set with its capacitances, the channel type chosen
@@ -35,6 +83,8 @@ proc ::lacet::veriloga::checked_osdi {} {
     if {![file exists $path]} {
         ::lacet::fail $path file "the OSDI device is missing, run make osdi"
     }
+    check_folder $path
+    compiled_source $path
     return $path
 }
 

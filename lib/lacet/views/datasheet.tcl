@@ -465,23 +465,30 @@ proc ::lacet::datasheet::render {flavour entries} {
     return [::lacet::svg::document $width [expr {int($top)}] "sky130_fd_pr__$flavour datasheet" $lines]
 }
 
-# Check that a datasheet parses as XML and renders to a PNG of its own size
-proc ::lacet::datasheet::check {path} {
+# Check that a datasheet parses as XML and renders to a PNG of its own size,
+# with messages that give name in place of the checked path
+proc ::lacet::datasheet::check {path {name ""}} {
+    if {$name eq ""} {
+        set name $path
+    }
     foreach tool {xmllint rsvg-convert} {
         if {[auto_execok $tool] eq ""} {
-            ::lacet::fail $path $tool "not installed, so the datasheet cannot be checked"
+            ::lacet::fail $name $tool "not installed, so the datasheet cannot be checked"
         }
     }
     if {[catch {exec xmllint --noout $path 2>@1} message]} {
-        ::lacet::fail $path xml "does not parse: [lindex [split $message \n] 0]"
+        ::lacet::fail $name xml "does not parse: [lindex [split $message \n] 0]"
     }
     if {![regexp {<svg [^>]*width="([0-9]+)" height="([0-9]+)"} [::lacet::read_text $path] -> width height]} {
-        ::lacet::fail $path svg "no width and height on the svg element"
+        ::lacet::fail $name svg "no width and height on the svg element"
     }
-    set png [file rootname $path].check.png
+
+    # Render to a PNG named for this process, so that a concurrent run
+    # cannot overwrite or delete it
+    set png [file rootname $name].check[pid].png
     try {
         if {[catch {exec rsvg-convert $path -o $png 2>@1} message]} {
-            ::lacet::fail $path render "rsvg-convert failed: [lindex [split $message \n] 0]"
+            ::lacet::fail $name render "rsvg-convert failed: [lindex [split $message \n] 0]"
         }
         set channel [open $png rb]
         set header [read $channel 24]
@@ -491,10 +498,10 @@ proc ::lacet::datasheet::check {path} {
     }
     if {[string length $header] < 24 || [string range $header 12 15] ne "IHDR"
             || [binary scan $header @16II pngWidth pngHeight] != 2} {
-        ::lacet::fail $path render "rsvg-convert wrote no PNG header"
+        ::lacet::fail $name render "rsvg-convert wrote no PNG header"
     }
     if {$pngWidth != $width || $pngHeight != $height} {
-        ::lacet::fail $path render "the PNG is $pngWidth by $pngHeight, the SVG $width by $height"
+        ::lacet::fail $name render "the PNG is $pngWidth by $pngHeight, the SVG $width by $height"
     }
     return [list $width $height]
 }
@@ -505,8 +512,19 @@ proc ::lacet::datasheet::write {flavour} {
     if {[llength $entries] != 2} {
         ::lacet::fail datasheet $flavour "[llength $entries] DEVICEs in the datasheet group, expected 2"
     }
-    ::lacet::write_atomic [path $flavour] [render $flavour $entries]
-    lassign [check [path $flavour]] width height
-    ::lacet::progress "wrote [path $flavour], $width by $height px"
-    return [path $flavour]
+
+    # Check the sheet under a temporary name and rename it only when it
+    # passes, so a failed check leaves the last good sheet in place
+    set path [path $flavour]
+    set temporary $path.new[pid]
+    try {
+        ::lacet::write_atomic $temporary [render $flavour $entries]
+        lassign [check $temporary $path] width height
+        file rename -force $temporary $path
+    } on error {message options} {
+        file delete -force $temporary
+        return -options $options $message
+    }
+    ::lacet::progress "wrote $path, $width by $height px"
+    return $path
 }
