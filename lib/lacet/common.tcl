@@ -32,6 +32,13 @@ proc ::lacet::read_text {path} {
     return $text
 }
 
+# Leave a file alone when its text is unchanged, so make does not redo what follows from it
+proc ::lacet::write_if_changed {path text} {
+    if {![file exists $path] || [read_text $path] ne $text} {
+        write_atomic $path $text
+    }
+}
+
 # Write under a temporary name and rename, so a stopped run leaves no half-written file
 proc ::lacet::write_atomic {path text} {
     set temporary $path.tmp[pid]

@@ -129,10 +129,7 @@ proc ::lacet::capacitance::build {{names {}}} {
         set hash [::lacet::runner::hash [dict get $deck text]]
         set rows [points $device [::lacet::runner::results_path $deck] [dict get $results $name]]
         set text [format_file $device $hash $rows]
-        # leave an unchanged file alone, so make does not fit it again
-        if {![file exists [path $name]] || [::lacet::read_text [path $name]] ne $text} {
-            ::lacet::write_atomic [path $name] $text
-        }
+        ::lacet::write_if_changed [path $name] $text
         ::lacet::progress "$name: [llength $rows] capacitance points"
     }
     return [lmap device $devices {path [dict get $device name]}]

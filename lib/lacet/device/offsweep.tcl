@@ -129,9 +129,7 @@ proc ::lacet::offsweep::build {{names {}}} {
         set hash [::lacet::runner::hash [dict get $deck text]]
         set rows [points $device [::lacet::runner::results_path $deck] [dict get $results $name]]
         set text [format_file $device $hash $rows]
-        if {![file exists [path $name]] || [::lacet::read_text [path $name]] ne $text} {
-            ::lacet::write_atomic [path $name] $text
-        }
+        ::lacet::write_if_changed [path $name] $text
         set seconds [::lacet::runner::seconds $hash]
         set total [expr {$total + $seconds}]
         set above 0

@@ -211,11 +211,7 @@ proc ::lacet::sweep::build {{names {}}} {
         set name [dict get $device name]
         set sweep [dict get $sweeps $name]
         set points [dict get $sweep points]
-        # leave an unchanged file alone, so make does not fit it again
-        set text [format_file $device [dict get $sweep hash] $points]
-        if {![file exists [path $name]] || [::lacet::read_text [path $name]] ne $text} {
-            ::lacet::write_atomic [path $name] $text
-        }
+        ::lacet::write_if_changed [path $name] [format_file $device [dict get $sweep hash] $points]
         set seconds [dict get $sweep seconds]
         set total [expr {$total + $seconds}]
         ::lacet::progress "$name: [llength $points] points, ngspice [format %.1f $seconds] s"
