@@ -32,6 +32,21 @@ proc ::lacet::read_text {path} {
     return $text
 }
 
+# Read a sha256sum manifest of the named files into a dict of name and sum
+proc ::lacet::read_checksums {path names} {
+    set sums [dict create]
+    set number 0
+    foreach line [split [string trimright [read_text $path] \n] \n] {
+        incr number
+        if {![regexp {^([0-9a-f]{64})  (\S+)$} $line -> sum name] || $name ni $names
+                || [dict exists $sums $name]} {
+            fail $path "line $number" "unparsable checksum line: $line"
+        }
+        dict set sums $name $sum
+    }
+    return $sums
+}
+
 # Leave a file alone when its text is unchanged, so make does not redo what follows from it
 proc ::lacet::write_if_changed {path text} {
     if {![file exists $path] || [read_text $path] ne $text} {

@@ -195,16 +195,7 @@ proc ::lacet::runner::read_cache {hash} {
     variable entry_files
     set entry [cache_dir $hash]
     set manifest [file join $entry sha256]
-    set stored [dict create]
-    set number 0
-    foreach line [split [string trimright [::lacet::read_text $manifest] \n] \n] {
-        incr number
-        if {![regexp {^([0-9a-f]{64})  (\S+)$} $line -> sum name] || $name ni $entry_files
-                || [dict exists $stored $name]} {
-            ::lacet::fail $manifest "line $number" "unparsable checksum line: $line"
-        }
-        dict set stored $name $sum
-    }
+    set stored [::lacet::read_checksums $manifest $entry_files]
     set found [checksums $entry $entry_files]
     foreach name $entry_files {
         if {![dict exists $stored $name]} {

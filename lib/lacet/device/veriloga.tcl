@@ -40,16 +40,7 @@ proc ::lacet::veriloga::compiled_source {path} {
     if {![file exists $record]} {
         ::lacet::fail $path source "no record of the source it was compiled from in $record, run make osdi"
     }
-    set hashes [dict create]
-    set number 0
-    foreach line [split [string trimright [::lacet::read_text $record] \n] \n] {
-        incr number
-        if {![regexp {^([0-9a-f]{64})  (\S+)$} $line -> hash name] || $name ni $recorded
-                || [dict exists $hashes $name]} {
-            ::lacet::fail $record "line $number" "unparsable checksum line: $line"
-        }
-        dict set hashes $name $hash
-    }
+    set hashes [::lacet::read_checksums $record $recorded]
     foreach name $recorded {
         if {![dict exists $hashes $name]} {
             ::lacet::fail $record $name "has no checksum, run make osdi"
