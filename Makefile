@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 TCLSH ?= tclsh
 
-.PHONY: all deps kit lmsolve osdi sweeps offsweep devices capacitances datasheets splits timing views reports test check signoff-kit signoff-devices
+.PHONY: all deps kit lmsolve osdi sweeps offsweep devices capacitances swings datasheets splits terms timing views reports test check signoff-kit signoff-devices
 
 all: deps kit devices offsweep capacitances datasheets osdi
 
@@ -16,7 +16,7 @@ kit: deps lmsolve
 
 # Build the step solver extension
 lmsolve: deps
-	$(MAKE) --no-print-directory -C src/lmsolve
+	$(MAKE) --no-print-directory -C src/lmsolve_acm
 
 # Compile the Verilog-A device for ngspice, and again whenever the record
 # beside it no longer matches the source or the device
@@ -58,6 +58,11 @@ capacitances: devices
 build/fits/%.caps: build/sweeps/%.cap build/fits/%.params lib/lacet/device/acm.tcl lib/lacet/device/capacitance.tcl
 	$(TCLSH) bin/lacet capacitance $*
 
+# Measure the kit devices' charge swings of a switching gate; only the
+# figures that compare them with the ACM device read the fits
+swings: deps
+	$(TCLSH) bin/lacet build swings
+
 # Draw one datasheet per flavour of the datasheet group
 datasheets: capacitances offsweep
 	flavours=$$($(TCLSH) bin/lacet flavours) && test -n "$$flavours" && \
@@ -70,6 +75,16 @@ splits: sweeps lmsolve
 
 build/fits/%.split: build/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
 	$(TCLSH) bin/lacet split $*
+
+# Fit each device with and without each short-channel term, for the term
+# table of the design review; it takes about half an hour on 8 cores
+terms: sweeps offsweep lmsolve
+	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
+	$(MAKE) --no-print-directory -j$(JOBS) $$(printf 'build/terms/%s.terms ' $$names)
+	$(TCLSH) bin/lacet report terms
+
+build/terms/%.terms: build/sweeps/%.tsv build/sweeps/%.off lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/terms.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
+	$(TCLSH) bin/lacet terms $*
 
 # Copy the built library and the nfet_01v8 datasheet into the committed samples
 views: kit datasheets
@@ -103,7 +118,7 @@ $(TIMING_BUILD)/fits/%.params: $(TIMING_BUILD)/sweeps/%.tsv lib/lacet/device/acm
 $(TIMING_BUILD)/fits/%.split: $(TIMING_BUILD)/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/device/fit.tcl lib/lacet/device/lm.tcl build/lmsolve/liblmsolve.so
 	$(TCLSH) bin/lacet split $*
 
-reports: kit capacitances offsweep splits timing signoff-kit
+reports: kit capacitances offsweep swings splits timing signoff-kit
 	$(TCLSH) bin/lacet report kit
 	$(TCLSH) bin/lacet report budget
 	$(TCLSH) bin/lacet report devices

@@ -1073,3 +1073,163 @@ Each is fixed as below, and each test failed on the code before the fix.
        naming the folder.
      - tests/device/veriloga.test veriloga-5.4 and 5.5, tests/runner.test
        runner-6.9
+
+Short-channel terms
+-------------------
+
+nfet_01v8 at L = 0.15 um missed its held-out limit at all three widths
+(13.46 to 14.61 %), so no cell could be built with the ACM device. The
+LACET architecture (section "ACM evaluator") names four terms for it: the
+logarithmic length modulation with V_E, a DIBL part that grows with V_DS
+and with the lower end's voltage (sigma_d, k_d), the depletion charge in
+the mobility through a softplus (eta), and a series resistance R_S at each
+end. The review of that plan is the LACET design review, cases U1 to U5;
+the plan itself was not changed here, so no new review of it was run. U4
+belongs to the model library of build step 5 and is not built yet. The rows
+below say what covers each case in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The depletion rise gamma (sqrt(psi) - sqrt(phi)) is negative below
+       threshold, so a plain difference puts a pole into the mobility.
+     - high
+     - psi is the mean surface potential phi + V_P - phi_t (q_s + q_d)/2
+       kept positive by a softplus of width phi_t, and the depletion rise
+       goes through a softplus too, so the denominator never falls below 1.
+     - tests/device/acm.test acm-mobility-box: the factor stays in (0, 1] at
+       all 512 corners of the fit's box for vt0, gamma, phi, sigma, theta,
+       m, eta, sigma_d and k_d, V_G from 0 to 1.8 V at V_S = 0 and 0.8 V
+       (38912 points).
+   * - U2
+     - The steps of R_S run in every OSDI evaluation of the ACM
+       characterisation, not only in the fits.
+     - high
+     - The slope and the count were chosen by their residual and by their
+       OSDI cost (next section): secant steps whose first slope is that of
+       a linear channel, five of them, one channel evaluation each. The
+       budget report measures the inverter with R_S on and with R_S set to
+       zero, and estimates the ACM characterisation from the measured cost.
+     - doc/reports/budget.md, section "ACM device against BSIM4", and its
+       estimate in "CI on two cores".
+   * - U3
+     - A rule that rejects a term on one DEVICE's figure rejects it for the
+       whole set, and with it every cell.
+     - high
+     - Each term is judged from the set without it to the set with it added
+       last, on every DEVICE whose flavour keeps it; a flavour whose
+       DEVICEs a term raises by more than a point holds it off. The passes
+       below decided which flavour keeps which term.
+     - doc/reports/terms.md (make terms), and the passes below.
+   * - U5
+     - Charges at the inner voltages would lower C_gg in saturation by about
+       R_S g_m (C_gs - C_gd).
+     - medium
+     - The charges stay at the terminal voltages in all three copies; R_S
+       enters the current only.
+     - tests/device/acm.test acm-charges-series (the charges at one bias are
+       equal to the bit with R_S = 0 and 900 ohm), and the charge agreement
+       rows of the devices bench with R_S on.
+
+The steps of R_S
+~~~~~~~~~~~~~~~~
+
+The current solves g(I) = I - f(V_D - I R_S, V_S + I R_S) = 0, f the
+channel's current, from I_0 = f(V_D, V_S). A slope by a difference costs a
+second channel evaluation a step; a secant (the chord through the last two
+iterates) costs none and negates exactly under a swap of drain and source,
+so the current stays exactly odd. The first step needs a slope of its own.
+With the fixed-point step (slope 1) and four steps in all, the largest
+residual g(I)/I over a grid of 147 biases (V_G from 0.3 to 1.8 V, V_D from
+0.01 to 1.8 V, V_S = 0, 0.4 and 0.8 V) was 1.8e-11 on the nfet_01v8
+W = 0.42 um set of the model without terms with R_S set to 530 ohm, but
+3.7e-4 on a four-term nfet_01v8 W = 1 um set of an earlier study run at
+400 ohm, its bound, in the linear region, where the fixed point
+overshoots when 2 G R_S exceeds 1. With the slope of a
+linear channel, 1 + 2 R_S I_0 V_DS / (V_DS^2 + phi_t^2), which is even in
+V_DS, the same grid gave 3.6e-7 with four steps and 5.2e-12 with five, and
+1.8e-8 with five at twice the bound. Five steps were kept. On OSDI the
+inverter of the budget report cost 64.6 us a transient point with R_S set
+to zero and 82.1, 84.8 and 86.8 us with four, five and six steps (median
+of three runs each, taken while seven fits ran on the other cores, so only
+the ratios mean anything): the steps added about 31 % to a transient point there. On a quieter
+machine the budget report (doc/reports/budget.md, run of 2026-12-23 15:31
+UTC) measured 25.2 us with the five steps against 15.4 us with R_S set to
+zero and 13.6 us for the kit's BSIM4 devices: the steps cost 1.64 times a
+transient point, the ACM device 1.85 times BSIM4, against the 2.7 times
+with three steps of a difference slope that the probe of the issue
+measured. From that ratio the budget report estimates the ACM
+characterisation at about 11 minutes on two cores. Only the two fitted
+sets of that inverter were timed, and only the current's cost differs
+between the rows; nfet_01v8 keeps R_S there and pfet_01v8_hvt holds it off,
+so the R_S row sets one device's resistance to zero.
+
+R_S is bounded by 400 ohm um over W, where the steps settle far below the
+devices bench's residual bound of 1e-6 on the fitted sets; a set far past
+its bound fails that row (tests/device/acm.test acm-series-unsettled,
+tests/device/devreport.test devreport-series-1).
+
+Which flavour keeps which term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fit with a term starts from the fitted set without it: the staged and
+minimax fit of today's model, then a joint and a minimax stage for each
+term in the order clm, dibl_vds, depletion, series. ``make terms`` fits
+each DEVICE without any term, and for each kept term T with the other kept
+terms and then with T added last, each on the training points (held-out
+and off-sweep figures) and again for the V_S split. Three passes were run.
+
+1. Every flavour with all four terms (doc/reports/terms-pass1.md). Every
+   term raised some DEVICE by more than a point: clm the off-sweep figure
+   of nfet_01v8_lvt at L = 4 um (4.59 to 7.22 %), pfet_01v8 at
+   L = 0.15 um (7.51 to 12.24 %) and both nfet_g5v0d10v5 DEVICEs; dibl_vds
+   the held-out figure of pfet_01v8_hvt at W = 0.64 um (4.96 to 6.86 %)
+   and the off-sweep figure of nfet_01v8 at W = 0.65 um (10.04 to
+   11.09 %, 0.05 point past the rule); depletion the V_S split of two
+   pfet_01v8_hvt DEVICEs and both nfet_g5v0d10v5; series the off-sweep
+   figure of nfet_01v8_lvt at L = 0.15 um (15.67 to 16.97 %). Each
+   flavour then held off the terms that raised one of its DEVICEs.
+2. nfet_01v8 {clm, depletion, series}, nfet_01v8_lvt {dibl_vds,
+   depletion}, nfet_g5v0d10v5 {dibl_vds, series}, pfet_01v8 {dibl_vds,
+   depletion, series}, pfet_01v8_hvt {clm, series}
+   (doc/reports/terms-pass2.md). Rejected again: depletion on nfet_01v8
+   (V_S split at W = 0.65 um 11.46 to 12.56 %), series on pfet_01v8_hvt
+   (off-sweep at W = 0.64 um 4.97 to 6.28 %), and both terms on
+   nfet_g5v0d10v5 (held-out at L = 4 um 6.19 to 11.51 %, off-sweep at
+   L = 0.5 um 23.58 to 32.07 %).
+3. nfet_01v8 {clm, series}, nfet_01v8_lvt {dibl_vds, depletion},
+   nfet_g5v0d10v5 without any term, pfet_01v8 {dibl_vds, depletion,
+   series}, pfet_01v8_hvt {clm} (doc/reports/terms.md). Every kept term
+   passes: no DEVICE rises by more than a point and the median held-out
+   figure falls for each term. These are the sets of the fit
+   (``::lacet::fit::kept``); the production fit follows the same chain as
+   the study's last fit, so its figures are the study's.
+
+The passes show how much a fit's path moves the figures: in the first
+pass the same four-term set of nfet_01v8 at W = 0.65 um, reached by adding
+each term last in turn, ended at 7.62 to 8.15 % held out and 10.69 to
+12.21 % off the sweep. Several verdicts above sit within that spread of the
+one-point rule, so a fit started elsewhere could decide them the other
+way; the rule was applied as it stands, and the four-term set of pass 1,
+which gave nfet_01v8 at L = 0.15 um 6.97 to 7.96 % held out against 9.59
+to 9.87 % now, was given up for it. Against the probe of the issue:
+
+* nfet_01v8 at L = 0.15 um with the four current terms, W = 0.42, 0.65,
+  1 um: probe 7.52, 10.12, 10.03 %; here (pass 1, set without series)
+  7.40, 10.01, 10.17 %. With R_S: probe 6.98, 8.12, 8.11 %; here 6.97,
+  7.62, 7.96 %, V_S split 7.41, 8.13, 8.74 % (probe 8.8 to 9.0 %).
+* Off the sweep, W = 0.42 um: probe 17.8 % with four terms, under 10 %
+  with R_S; here 24.45 % and 12.53 %.
+* pfet_01v8 at L = 0.15 um: probe 6.18 % with four terms; here 6.69 %
+  without series and 5.54 % with it (pass 1).
+* nfet_g5v0d10v5 at L = 4 um, V_S split with five terms: probe 7.3 to
+  14.1 %; here 7.31 to 14.97 % (pass 1).
+* The fitted R_S and the bounds: see the parameters of the device fit
+  report, which name every parameter on a bound.

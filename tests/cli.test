@@ -22,6 +22,7 @@ foreach words {
     {} {fit} {bench} {pending} {report} {build} {devices extra} {fit nfet_01v8_l4_w1_t27 extra}
     {bench devices extra} {bench other} {pending signoff/pending extra} {report budget extra}
     {report other} {build kit extra} {build other} {other} {split} {split nfet_01v8_l4_w1_t27 extra}
+    {terms} {terms nfet_01v8_l4_w1_t27 extra}
 } {
     incr number
     test cli-1.$number "lacet $words prints its usage and exits with 2" -body {
@@ -44,7 +45,7 @@ foreach words {help --help} {
             lappend words [join [lrange [regexp -inline -all {\S+} $line] 0 0]]
         }
         list $code [lsort -unique $words]
-    } -result {0 {bench build capacitance datasheet devices fit flavours help pending report split}}
+    } -result {0 {bench build capacitance datasheet devices fit flavours help pending report split terms}}
 }
 
 test cli-help-bare {lacet alone prints its usage, points to lacet help, and exits with 2} -body {
@@ -53,6 +54,20 @@ test cli-help-bare {lacet alone prints its usage, points to lacet help, and exit
 } -result {2 1}
 
 puts "device names"
+
+test cli-2.3 {a path in place of a DEVICE name for the term study fails and writes nothing} -setup {
+    file mkdir $scratch
+    set saved [expr {[info exists ::env(LACET_BUILD)] ? [list $::env(LACET_BUILD)] : {}}]
+    set ::env(LACET_BUILD) [file join $scratch build]
+} -body {
+    list {*}[command terms ../other/x] [glob -nocomplain -tails -directory $scratch *]
+} -cleanup {
+    if {[llength $saved]} {
+        set ::env(LACET_BUILD) [lindex $saved 0]
+    } else {
+        unset ::env(LACET_BUILD)
+    }
+} -result {1 {lacet: device: ../other/x: not a device name (FLAVOUR_lL_wW_tT)} {}}
 
 test cli-2.2 {a path in place of a DEVICE name for the V_S split fails and writes nothing} -setup {
     file mkdir $scratch

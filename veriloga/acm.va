@@ -16,6 +16,11 @@ module acm(d, g, s, b);
     parameter real lambda = 0.1 from (0:inf);
     parameter real theta = 0.1 from (0:inf);
     parameter real ideality = 1.2 from (0:inf);
+    parameter real ve = 1000.0 from (0:inf);
+    parameter real eta = 0.0 from [0:inf);
+    parameter real sigmad = 0.0 from [0:inf);
+    parameter real kd = 0.0;
+    parameter real rs = 0.0 from [0:inf);
     parameter real phit = 0.025865 from (0:inf);
     parameter real w = 1e-6 from (0:inf);
     parameter real l = 1e-6 from (0:inf);
@@ -26,8 +31,9 @@ module acm(d, g, s, b);
     parameter real mj = 0.5 from (0:1);
 
     real delta, sharpness;
-    real vg, vd, vs, vp0, n, n0, vp, qs, qd, mobility, qm, qsat, vdsat, vds, knee;
-    real shortening, zetaeq, qse, qde, difference, smooth, id;
+    real vg, vd, vs, vp0, n, vp, qs, qd, vds, vb, knee, mobility;
+    real id, gap, previous, next, step;
+    integer pass, settled;
     real zetaq, qf, qr, spread, smoothq, k, front, back, total, share, unit, qi, qdi, qsi, qbi, qgi, overd, overs, jd, js;
 
     (* desc="gate charge", units="C" *) real qg;
@@ -100,6 +106,56 @@ module acm(d, g, s, b);
         end
     endfunction
 
+    // Mobility factor from the mean inversion charge and the rise of the
+    // depletion charge above its value at psi = phi, both kept positive
+    analog function real mobility_factor;
+        input theta, eta, gamma, phi, phit, vp, qs, qd;
+        real theta, eta, gamma, phi, phit, vp, qs, qd, inversion, psi, depletion;
+        begin
+            inversion = phit * (qs + qd) / 2.0;
+            psi = phit * softplus((phi + vp - inversion) / phit);
+            depletion = phit * softplus(gamma * (sqrt(psi) - sqrt(phi)) / phit);
+            mobility_factor = 1.0 / (1.0 + theta * (inversion + eta * depletion));
+        end
+    endfunction
+
+    // Drain current of the channel alone at its own end voltages
+    analog function real intrinsic;
+        input vt0, gamma, phi, is, sigma, zeta, lambda, theta, ideality, ve, eta, sigmad, kd, phit, vg, vd, vs;
+        real vt0, gamma, phi, is, sigma, zeta, lambda, theta, ideality, ve, eta, sigmad, kd, phit, vg, vd, vs;
+        real knee, vp0, n, n0, vds, vb, vp, qs, qd, mobility, qm, qsat, vdsat, excess, shortening, zetaeq;
+        real qse, qde, difference, smooth;
+        begin
+            // Bias point
+            knee = 4.0 * phit;
+            vp0 = knee * softplus((vg - vt0 + phi + gamma * sqrt(phi)) / knee);
+            vp0 = vp0 - phi - gamma * (sqrt(vp0 + gamma * gamma / 4.0) - gamma / 2.0);
+            n = slope(gamma, phi, phit, vp0);
+            vds = sqrt((vd - vs) * (vd - vs) + phit * phit);
+            vb = (vd + vs - vds) / 2.0;
+            vp = vp0 + sigma / n * (vd + vs) + sigmad * (1.0 + kd * vb) * (vds - phit) / n;
+            qs = charge((vp - vs) / phit, ideality);
+            qd = charge((vp - vd) / phit, ideality);
+            n0 = slope(gamma, phi, phit, 0.0);
+
+            // Mobility and length modulation
+            mobility = mobility_factor(theta, eta, gamma, phi, phit, vp, qs, qd);
+            qm = smax(qs, qd, 16.0);
+            qsat = saturation(qm, zeta * mobility);
+            vdsat = phit * (qm - qsat + ideality * ln(qm / qsat));
+            excess = knee * softplus((vds - vdsat) / knee);
+            shortening = 1.0 + lambda * ve * ln(1.0 + excess / ve);
+            zetaeq = zeta * mobility * shortening;
+
+            // Saturation bound and velocity saturation
+            qse = smax(qs, saturation(qd, zetaeq), 16.0);
+            qde = smax(qd, saturation(qs, zetaeq), 16.0);
+            difference = qse - qde;
+            smooth = sqrt(difference * difference + 0.01 * 0.01) - 0.01;
+            intrinsic = is * n / n0 * mobility * shortening * difference * (qse + qde + 2.0) / (1.0 + zetaeq * smooth);
+        end
+    endfunction
+
     // Charge of a gate-edge junction at reverse bias v, its capacitance
     // continued linearly past half the built-in voltage in forward bias
     analog function real junction;
@@ -127,31 +183,45 @@ module acm(d, g, s, b);
         vd = type * V(d, b);
         vs = type * V(s, b);
 
-        // Pinch-off and slope factor
+        // Channel at the terminal voltages, for the charges
         knee = 4.0 * phit;
         vp0 = knee * softplus((vg - vt0 + phi + gamma * sqrt(phi)) / knee);
         vp0 = vp0 - phi - gamma * (sqrt(vp0 + gamma * gamma / 4.0) - gamma / 2.0);
         n = slope(gamma, phi, phit, vp0);
-        vp = vp0 + sigma / n * (vd + vs);
+        vds = sqrt((vd - vs) * (vd - vs) + phit * phit);
+        vb = (vd + vs - vds) / 2.0;
+        vp = vp0 + sigma / n * (vd + vs) + sigmad * (1.0 + kd * vb) * (vds - phit) / n;
         qs = charge((vp - vs) / phit, ideality);
         qd = charge((vp - vd) / phit, ideality);
-        n0 = slope(gamma, phi, phit, 0.0);
+        mobility = mobility_factor(theta, eta, gamma, phi, phit, vp, qs, qd);
 
-        // Mobility and length modulation
-        mobility = 1.0 / (1.0 + theta * phit * (qs + qd) / 2.0);
-        qm = smax(qs, qd, sharpness);
-        qsat = saturation(qm, zeta * mobility);
-        vdsat = phit * (qm - qsat + ideality * ln(qm / qsat));
-        vds = sqrt((vd - vs) * (vd - vs) + phit * phit);
-        shortening = 1.0 + lambda * knee * softplus((vds - vdsat) / knee);
-        zetaeq = zeta * mobility * shortening;
-
-        // Saturation bound and velocity saturation
-        qse = smax(qs, saturation(qd, zetaeq), sharpness);
-        qde = smax(qd, saturation(qs, zetaeq), sharpness);
-        difference = qse - qde;
-        smooth = sqrt(difference * difference + delta * delta) - delta;
-        id = is * n / n0 * mobility * shortening * difference * (qse + qde + 2.0) / (1.0 + zetaeq * smooth);
+        // Current through the channel and R_S at each end: secant steps on
+        // g(I) = I - f(V_D - I R_S, V_S + I R_S), the first with the slope of
+        // a linear channel, ended early by two equal residuals, as in the Tcl
+        // evaluator
+        id = intrinsic(vt0, gamma, phi, is, sigma, zeta, lambda, theta, ideality, ve, eta, sigmad, kd, phit,
+            vg, vd, vs);
+        if (rs > 0) begin
+            gap = id - intrinsic(vt0, gamma, phi, is, sigma, zeta, lambda, theta, ideality, ve, eta, sigmad, kd,
+                phit, vg, vd - id * rs, vs + id * rs);
+            previous = id;
+            id = id - gap / (1.0 + 2.0 * rs * id * (vd - vs) / ((vd - vs) * (vd - vs) + phit * phit));
+            settled = 0;
+            for (pass = 1; pass < 5; pass = pass + 1) begin
+                if (settled == 0) begin
+                    next = id - intrinsic(vt0, gamma, phi, is, sigma, zeta, lambda, theta, ideality, ve, eta,
+                        sigmad, kd, phit, vg, vd - id * rs, vs + id * rs);
+                    if (next == gap)
+                        settled = 1;
+                    else begin
+                        step = next * (id - previous) / (next - gap);
+                        previous = id;
+                        gap = next;
+                        id = id - step;
+                    end
+                end
+            end
+        end
 
         I(d, s) <+ type * id;
 

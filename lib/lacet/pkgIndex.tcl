@@ -1,5 +1,5 @@
 package ifneeded lacet 0.1 [list apply {{dir} {
-    foreach file {common kit runner report status} {
+    foreach file {common kit runner report budget status} {
         uplevel #0 [list source [file join $dir $file.tcl]]
     }
     package provide lacet 0.1

@@ -7,7 +7,7 @@ set scratch [file join $base lacet-capacitance-[pid]]
 set saved [expr {[info exists ::env(LACET_BUILD)] ? [list $::env(LACET_BUILD)] : {}}]
 
 set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
-    lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}]
+    lambda 0.1 theta 0.2 ideality 1.2 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.0258}]
 set nfet [dict create name nfet_01v8_l0p15_w1_t27 flavour nfet_01v8 type n l 0.15 w 1 temp 27 vdd 1.8]
 set truth {8e-3 2.5e-16 1e-16 0.8 0.4}
 

@@ -2,6 +2,11 @@ package require tcltest 2
 namespace import ::tcltest::*
 package require lacet
 
+# The fault rows name the first DEVICE whose flavour keeps the term, so the
+# tests fix which flavours keep which terms
+set savedKept $lacet::fit::kept
+set lacet::fit::kept {default {} nfet_01v8 {clm dibl_vds depletion series} pfet_01v8_hvt {clm dibl_vds depletion series} nfet_g5v0d10v5 {clm}}
+
 proc entry {name flavour l worst} {
     dict create device [dict create name $name flavour $flavour l $l] \
         held_out [dict create worst_pct $worst]
@@ -23,7 +28,7 @@ test devreport-toml-1 {a held-out row stands only for a device within its limit}
 test devreport-toml-2 {symmetry and treetop rows stand for every device} -body {
     set text [lacet::report::devices_toml [list [entry long_miss nfet_01v8 4 5.01] [entry high_pass nfet_g5v0d10v5 0.5 9.0]]]
     list [llength [lsearch -all [rows $text] *long_miss_*]] [llength [lsearch -all [rows $text] *high_pass_*]]
-} -result {8 9}
+} -result {9 10}
 
 test devreport-toml-3 {the evaluator faults of the Tcl, C++ and Verilog-A copies are listed} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
@@ -34,6 +39,8 @@ name = "qa_term_dropped"} {[[fault]]
 name = "n_forced_to_one"} {[[fault]]
 name = "partition_coefficient"} {[[fault]]
 name = "plain_abs"} {[[fault]]
+name = "series_drain_only"} {[[fault]]
+name = "dibl_plain_vds"} {[[fault]]
 name = "sigma_sign_fast"} {[[fault]]
 name = "sigma_sign_va"} {[[fault]]
 name = "qa_term_dropped_va"} {[[fault]]
@@ -41,6 +48,25 @@ name = "plain_abs_va"} {[[fault]]
 name = "n_forced_to_one_va"} {[[fault]]
 name = "charge_partition_va"} {[[fault]]
 name = "source_junction_va"}}
+
+test devreport-toml-9 {the two faults of the short-channel terms fail the oddness and continuity rows of a DEVICE that keeps the term} -body {
+    set kept $lacet::fit::kept
+    try {
+        set lacet::fit::kept {default {} nfet_01v8 {clm series} nfet_01v8_lvt {dibl_vds}}
+        set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0] [entry lvt_pass nfet_01v8_lvt 0.15 1.0]]]
+    } finally {
+        set lacet::fit::kept $kept
+    }
+    regexp -all -inline {name = "(?:series_drain_only|dibl_plain_vds)"\npatch = "[^"]+"\nfails = "[^"]+"} $text
+} -result {{name = "series_drain_only"
+patch = "tests/faults/series_drain_only.patch"
+fails = "spec:long_pass_oddness"} {name = "dibl_plain_vds"
+patch = "tests/faults/dibl_plain_vds.patch"
+fails = "spec:lvt_pass_continuity_min"}}
+
+test devreport-toml-10 {a term that no DEVICE keeps leaves its fault nothing to change, and fails} -body {
+    lacet::report::devices_toml [list [entry high_pass nfet_g5v0d10v5 0.5 9.0]]
+} -returnCodes error -match glob -result {devices: series_drain_only: no DEVICE keeps the series term*}
 
 test devreport-toml-5 {the Verilog-A faults are compiled again and fail the current agreement row} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
@@ -100,7 +126,8 @@ puts "worst over the set"
 
 proc summary {name args} {
     dict merge [dict create name $name oddness 1e-12 continuity_min 4.0 continuity_max 4.0 \
-        treetop_rising 6 treetop_peak_mphit 0.9 treetop_edges 0 va_current 1e-14 va_charge 1e-8] $args
+        treetop_rising 6 treetop_peak_mphit 0.9 treetop_edges 0 va_current 1e-14 va_charge 1e-8 \
+        series_residual 1e-12] $args
 }
 
 set number 0
@@ -113,6 +140,7 @@ foreach {figure worse better} {
     treetop_edges      2     1
     va_current         1.01e-6 2e-14
     va_charge          1.01e-4 2e-8
+    series_residual    1.01e-6 3e-12
 } {
     incr number
     test devreport-set-1.$number "set_$figure takes $worse over $better in either order" -body {
@@ -170,4 +198,28 @@ test devreport-stages-1 {the stage text names the fit's own counts and follows a
         [string match "*[join $lacet::fit::powers {, }]*" $text]
 } -result {1 1 1}
 
+puts "series residual"
+
+set everyTerm [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
+    lambda 0.8 theta 0.4 ideality 1.2 ve 0.3 eta 2.0 sigmad 0.03 kd 0.5 rs 300.0 phit 0.0258}]
+set biases {{1.8 1.8 0.0} {1.8 0.05 0.0} {0.6 0.9 0.1} {1.2 0.4 0.4}}
+
+test devreport-series-1 {the residual row stays below its bound at R_S within its bound, and fails past it} -body {
+    set far [lacet::acm::pack [dict replace [lacet::acm::unpack $everyTerm] rs 2000.0]]
+    list [expr {[lacet::devbench::series_residual $everyTerm $biases] < 1e-6}] \
+        [expr {[lacet::devbench::series_residual $far $biases] > 1e-6}]
+} -result {1 1}
+
+test devreport-series-2 {the residual is the worst over the biases, in either order} -body {
+    set far [lacet::acm::pack [dict replace [lacet::acm::unpack $everyTerm] rs 2000.0]]
+    set forward [lacet::devbench::series_residual $far $biases]
+    set backward [lacet::devbench::series_residual $far [lreverse $biases]]
+    list [expr {$forward == $backward}] [expr {$forward == [lacet::acm::residual $far 1.8 0.05 0.0]}]
+} -result {1 1}
+
+test devreport-series-3 {no bias to take the residual over fails} -body {
+    lacet::devbench::series_residual $everyTerm {}
+} -returnCodes error -match glob -result {*no sweep bias*}
+
+set lacet::fit::kept $savedKept
 cleanupTests

@@ -4,7 +4,7 @@ package require lacet
 
 set here [file dirname [file dirname [file normalize [info script]]]]
 set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
-    lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}]
+    lambda 0.1 theta 0.2 ideality 1.2 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.0258}]
 
 # Run a script in a child interpreter whose evaluator carries a fault patch
 proc patched {patch script} {
@@ -75,9 +75,9 @@ test figures-continuity-3 {the smooth model at h of ten times delta gives a rati
 # put the cubic term of I(V_X) through zero at V_G = VDD/2, and V_T0 = 1.25
 # let plain abs() pass at both gate voltages
 set wide [lacet::acm::pack {vt0 0.6 gamma 0.5 phi 0.9 is 5e-7 sigma 0.03 zeta 1.65
-    lambda 0.1 theta 0.4 ideality 1.24 phit 0.025865}]
+    lambda 0.1 theta 0.4 ideality 1.24 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.025865}]
 set late [lacet::acm::pack {vt0 1.25 gamma 0.5 phi 0.9 is 5e-7 sigma 0.03 zeta 1e-3
-    lambda 0.1 theta 0.4 ideality 1.24 phit 0.025865}]
+    lambda 0.1 theta 0.4 ideality 1.24 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.025865}]
 
 test figures-continuity-4 {a smooth model with zeta = 1.65 stays in the window} -body {
     lmap ratio [ratios [lacet::figures::continuity $wide 1.8]] {expr {$ratio > 3 && $ratio < 5}}
@@ -121,7 +121,7 @@ test figures-treetop-5 {a peak beyond VDD is found by the search from V_S to V_S
     # with V_T0 = 1.1 and zeta = 20 the peaks at V_S = 0.8 and 1 V lie above
     # 1.8 V, where a search that stops at VDD finds only its edge
     set high [lacet::acm::pack {vt0 1.1 gamma 0.4 phi 0.9 is 5e-7 sigma 0.0 zeta 20
-        lambda 0.1 theta 0.4 ideality 1.24 phit 0.025865}]
+        lambda 0.1 theta 0.4 ideality 1.24 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.025865}]
     set peaks [lacet::figures::treetop $high 1.8]
     list [expr {[dict get [lindex $peaks end] vg] > 1.8}] \
         [dict get [lacet::figures::treetop_summary $peaks 0.025865 1.24] edges]

@@ -8,7 +8,7 @@ set scratch [file join $base lacet-fit-[pid]]
 file mkdir $scratch
 
 set truth [lacet::acm::pack {vt0 0.5 gamma 0.5 phi 0.9 is 5e-7 sigma 0.03 zeta 0.05
-    lambda 0.1 theta 0.4 ideality 1.2 phit 0.025865}]
+    lambda 0.1 theta 0.4 ideality 1.2 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.025865}]
 
 proc point {kind index vg vd vs id {above 1} {kept 1}} {
     dict create kind $kind step 0.0 index $index vg $vg vd $vd vs $vs id $id \
@@ -145,13 +145,13 @@ test fit-stage-1 {a stage recovers I_S and theta from exact model currents} -bod
     }
     set start [lreplace $truth 3 3 8e-7]
     set start [lreplace $start 7 7 0.2]
-    set result [lacet::fit::stage $start {is theta} $points]
+    set result [lacet::fit::stage $device $start {is theta} $points]
     set values [dict get $result values]
     list [format %.6g [lindex $values 3]] [format %.6g [lindex $values 7]]
 } -result {5e-07 0.4}
 
 test fit-stage-2 {fewer points than parameters fails} -body {
-    lacet::fit::stage $truth {vt0 gamma phi} [list [list 1.0 1.0 0.0 1e-5 1 1.0]]
+    lacet::fit::stage $device $truth {vt0 gamma phi} [list [list 1.0 1.0 0.0 1e-5 1 1.0]]
 } -returnCodes error -match glob -result {fit: stage: 1 points for 3 parameters*}
 
 # Parameter files
@@ -224,15 +224,15 @@ test fit-read-12 {a split line in a parameter file, or a parameter in a split fi
 
 test fit-read-9 {a minimax stage line without its pass count fails} -body {
     lacet::fit::read [write nopasses.params [string map {" passes 9" ""} $good]]
-} -returnCodes error -match glob -result {*nopasses.params: line 15: unparsable line: stage minimax*}
+} -returnCodes error -match glob -result {*nopasses.params: line 20: unparsable line: stage minimax*}
 
 test fit-read-11 {a file whose two evaluators differed fails} -body {
     lacet::fit::read [write differed.params [string map {"worst_ulp 0" "worst_ulp 3"} $good]]
-} -returnCodes error -match glob -result {*differed.params: line 16: the two evaluators differed*}
+} -returnCodes error -match glob -result {*differed.params: line 21: the two evaluators differed*}
 
 test fit-read-10 {stage keys out of order fail} -body {
     lacet::fit::read [write order.params [string map {"cost 0.5 iterations 12" "iterations 12 cost 0.5"} $good]]
-} -returnCodes error -match glob -result {*order.params: line 14: unparsable line*}
+} -returnCodes error -match glob -result {*order.params: line 19: unparsable line*}
 
 test fit-read-13 {a parameter or split file whose sweep file changed since the fit fails naming both} -setup {
     write reads/sweeps/demo.tsv "a sweep file run again\n"
@@ -297,13 +297,13 @@ proc summary {result points} {
 
 test fit-minimax-1 {the minimax stage finds the line with the least worst error} -body {
     with_evaluator line {
-        summary [lacet::fit::minimax $lineStart {vt0 sigma} $linePoints] $linePoints
+        summary [lacet::fit::minimax $device $lineStart {vt0 sigma} $linePoints] $linePoints
     }
 } -result {0.800 0.200 0.200}
 
 test fit-minimax-2 {least squares on the same line has a worst error 11 % higher} -body {
     with_evaluator line {
-        summary [lacet::fit::stage $lineStart {vt0 sigma} $linePoints] $linePoints
+        summary [lacet::fit::stage $device $lineStart {vt0 sigma} $linePoints] $linePoints
     }
 } -result {0.889 0.167 0.222}
 
@@ -311,7 +311,7 @@ test fit-minimax-3 {a point below threshold with a large log error leaves the an
     set points [concat $linePoints {{10 0 0 1000 0 0.1}}]
     # theta stops at its bound of 5, 0.1 ln(5/1000) = -0.53 below threshold
     with_evaluator line_and_far {
-        set result [lacet::fit::minimax $lineStart {vt0 sigma theta} $points]
+        set result [lacet::fit::minimax $device $lineStart {vt0 sigma theta} $points]
         concat [summary $result $linePoints] [format %.3f [lindex [dict get $result values] 7]]
     }
 } -result {0.800 0.200 0.200 5.000}
@@ -320,7 +320,7 @@ test fit-minimax-8 {the far point leaves the answer at its weight 0.1, 0.5 and 0
     with_evaluator line_and_far {
         lmap weight {0.1 0.5 0.99} {
             set points [concat $linePoints [list [list 10 0 0 1000 0 $weight]]]
-            summary [lacet::fit::minimax $lineStart {vt0 sigma theta} $points] $linePoints
+            summary [lacet::fit::minimax $device $lineStart {vt0 sigma theta} $points] $linePoints
         }
     }
 } -result {{0.800 0.200 0.200} {0.800 0.200 0.200} {0.800 0.200 0.200}}
@@ -336,7 +336,7 @@ proc constant {values biases} {
 test fit-minimax-9 {a point below threshold that shares the parameter moves the answer by less than 0.1 %} -body {
     with_evaluator constant {
         set points {{0 0 0 1.0 1 1.0} {1 0 0 1.5 1 1.0} {2 0 0 0.3 0 1.0}}
-        set result [lacet::fit::minimax [lreplace $truth 0 0 1.0] {vt0} $points]
+        set result [lacet::fit::minimax $device [lreplace $truth 0 0 1.0] {vt0} $points]
     }
     set value [lindex [dict get $result values] 0]
     list [expr {abs($value - 1.2) < 0.0012}] [format %.3f $value]
@@ -344,7 +344,7 @@ test fit-minimax-9 {a point below threshold that shares the parameter moves the 
 
 test fit-minimax-4 {the stage reports its passes, iterations and stop reason} -body {
     with_evaluator line {
-        set result [lacet::fit::minimax $lineStart {vt0 sigma} $linePoints]
+        set result [lacet::fit::minimax $device $lineStart {vt0 sigma} $linePoints]
     }
     list [dict get $result reason] [expr {[dict get $result passes] <= $lacet::fit::passes}] \
         [expr {[dict get $result iterations] > 0}]
@@ -354,7 +354,7 @@ test fit-minimax-5 {a pass count of one ends on the count} -body {
     set saved $lacet::fit::passes
     set lacet::fit::passes 1
     with_evaluator line {
-        set result [lacet::fit::minimax $lineStart {vt0 sigma} $linePoints]
+        set result [lacet::fit::minimax $device $lineStart {vt0 sigma} $linePoints]
     }
     set lacet::fit::passes $saved
     list [dict get $result reason] [dict get $result passes]
@@ -362,7 +362,7 @@ test fit-minimax-5 {a pass count of one ends on the count} -body {
 
 test fit-minimax-6 {no point above threshold fails} -body {
     with_evaluator line {
-        lacet::fit::minimax $lineStart {vt0 sigma} {{0 0 0 1 0 1.0} {2 0 0 1 0 0.1}}
+        lacet::fit::minimax $device $lineStart {vt0 sigma} {{0 0 0 1 0 1.0} {2 0 0 1 0 0.1}}
     }
 } -returnCodes error -result {fit: minimax: no training point above threshold}
 
@@ -398,7 +398,7 @@ test fit-minimax-10 {the best pass is kept, not the last} -setup {
     set lacet::fit::passes 3
 } -body {
     with_evaluator line {
-        summary [lacet::fit::minimax $lineStart {vt0 sigma} $linePoints] $linePoints
+        summary [lacet::fit::minimax $device $lineStart {vt0 sigma} $linePoints] $linePoints
     }
 } -cleanup {
     set lacet::fit::passes $savedPasses

@@ -43,7 +43,7 @@ set hv [dict create name nfet_g5v0d10v5_l0p5_w1_t27 flavour nfet_g5v0d10v5 type 
     l 0.5 w 1 temp 27 vdd 5.0 group datasheet]
 set nfet_name [dict get $nfet name]
 set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
-    lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}]
+    lambda 0.1 theta 0.2 ideality 1.2 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.0258}]
 
 # Rows of a whole file at the drawn biases, with a current that grows with V_G
 proc synthetic {device} {

@@ -7,7 +7,7 @@ set scratch [file join $base lacet-veriloga-[pid]]
 set saved [expr {[info exists ::env(LACET_BUILD)] ? [list $::env(LACET_BUILD)] : {}}]
 
 set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
-    lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}]
+    lambda 0.1 theta 0.2 ideality 1.2 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.0258}]
 set nfet [dict create name nfet_01v8_l0p15_w1_t27 flavour nfet_01v8 type n l 0.15 w 1 temp 27 vdd 1.8]
 set pfet [dict create name pfet_01v8_l0p15_w1_t27 flavour pfet_01v8 type p l 0.15 w 1 temp 27 vdd 1.8]
 set capacitances {8e-3 2.5e-16 1e-16 0.8 0.4}
@@ -86,7 +86,7 @@ test veriloga-2.1 {the N line carries no geometry and the card holds the fitted 
     set text [dict get [lacet::veriloga::deck $nfet $values $capacitances] text]
     list [regexp -all -line -inline {^N\S* .*$} $text] \
         [regexp -line -inline {^\.model .*$} $text]
-} -cleanup restore -result {{{N1 d g s b acm_card}} {{.model acm_card acm type=1 vt0=0.45 gamma=0.7 phi=0.85 is=2e-6 sigma=0.04 zeta=0.5 lambda=0.1 theta=0.2 ideality=1.2 phit=0.0258 w=1e-6 l=1.5e-7 cox=0.008 cov=2.5e-16 cj=1e-16 pb=0.8 mj=0.4}}}
+} -cleanup restore -result {{{N1 d g s b acm_card}} {{.model acm_card acm type=1 vt0=0.45 gamma=0.7 phi=0.85 is=2e-6 sigma=0.04 zeta=0.5 lambda=0.1 theta=0.2 ideality=1.2 ve=1000.0 eta=0.0 sigmad=0.0 kd=0.0 rs=0.0 phit=0.0258 w=1e-6 l=1.5e-7 cox=0.008 cov=2.5e-16 cj=1e-16 pb=0.8 mj=0.4}}}
 
 test veriloga-2.2 {a p-channel DEVICE gets type -1 and negated biases} -setup fake_osdi -body {
     set text [dict get [lacet::veriloga::deck $pfet $values $capacitances] text]
@@ -231,6 +231,29 @@ test veriloga-4.3 {a p-channel device gives the same capacitances as its n-chann
         expr {abs([dict get $p $kind] - [dict get $n $kind]) <= 1e-9 * abs([dict get $n $kind])}
     }
 } -cleanup restore -result {1 1 1 1}
+
+# Every short-channel term on, R_S at 300 ohm: deep saturation, where the
+# steps of R_S move the current most (7 % below the channel's own), a point
+# near threshold at an intermediate V_DS, and the p-channel twin
+set everyTerm [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
+    lambda 0.8 theta 0.4 ideality 1.2 ve 0.3 eta 2.0 sigmad 0.03 kd 0.5 rs 300.0 phit 0.0258}]
+
+test veriloga-4.4 {with every term on the OSDI current and capacitances agree with the evaluator} -setup use_osdi -body {
+    set result {}
+    foreach device [list $nfet $pfet] {
+        foreach point {{1.8 1.8 0.0} {0.6 0.9 0.1}} {
+            set results [lacet::veriloga::at_point $device $everyTerm $capacitances $point]
+            set model [lacet::acm::current $everyTerm {*}$point]
+            set charges [lacet::acm::capacitances $everyTerm [lacet::capacitance::geometry $device $capacitances] {*}$point]
+            lappend result [expr {abs([dict get $results ivd] - $model) / $model < 1e-6}] \
+                {*}[lmap kind {cgg cgd cgs} {
+                    expr {abs([dict get $results $kind] - [dict get $charges $kind]) / [dict get $charges cgg] < 1e-4}
+                }]
+        }
+    }
+    list [expr {[lacet::acm::current $everyTerm 1.8 1.8 0.0] < 0.95 * [lacet::acm::intrinsic $everyTerm 1.8 1.8 0.0]}] \
+        $result
+} -cleanup restore -result {1 {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
 
 puts "OSDI device against its source"
 

@@ -7,7 +7,7 @@ set scratch [file join $base lacet-datasheet-[pid]]
 file mkdir $scratch
 
 set values [lacet::acm::pack {vt0 0.45 gamma 0.7 phi 0.85 is 2e-6 sigma 0.04 zeta 0.5
-    lambda 0.1 theta 0.2 ideality 1.2 phit 0.0258}]
+    lambda 0.1 theta 0.2 ideality 1.2 ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0 phit 0.0258}]
 set device [dict create name nfet_01v8_l0p15_w1_t27 flavour nfet_01v8 type n l 0.15 w 1 temp 27 \
     vdd 1.8 group datasheet]
 
@@ -45,7 +45,7 @@ proc bench_figures {classified {worstPct ""}} {
     set peaks [lacet::figures::treetop $::values 1.8]
     set figures [dict create fit [dict create values $::values] held_out $held peaks $peaks \
         oddness [lacet::figures::oddness $::values 1.8] continuity [lacet::figures::continuity $::values 1.8] \
-        treetop [lacet::figures::treetop_summary $peaks 0.0258 1.2] set_aside 0 \
+        treetop [lacet::figures::treetop_summary $peaks 0.0258 1.2] set_aside 0 series_residual 0.0 \
         offsweep [dict create worst_pct 11.25 median_pct 3.5] \
         capacitance [dict create capacitances {8e-3 2.5e-16 1e-16 0.8 0.4} \
             worst [dict create cgg {pct 3.0} cgd {pct 7.0} cgs {pct 2.0} cdb {pct 1.0} csb {pct 1.0}]]]

@@ -2,8 +2,12 @@
 
 namespace eval ::lacet::acm {
     # parameter order of a set; positive ones are fitted through their logarithm
-    variable names {vt0 gamma phi is sigma zeta lambda theta ideality phit}
-    variable positive {gamma phi is zeta lambda theta ideality}
+    variable names {vt0 gamma phi is sigma zeta lambda theta ideality ve eta sigmad kd rs phit}
+    variable positive {gamma phi is zeta lambda theta ideality ve}
+    # parameters of the short-channel terms, each with the value that turns its term off
+    variable off {ve 1000.0 eta 0.0 sigmad 0.0 kd 0.0 rs 0.0}
+    # secant steps that solve the series resistance, a fixed count
+    variable steps 5
     # smoothing of |q_s - q_d| in units of the pinch-off charge
     variable delta 0.01
     # sharpness of the smooth maximum that applies the saturation bound
@@ -39,6 +43,9 @@ proc ::lacet::acm::pack {parameters {file parameters}} {
     foreach name $names value $values {
         if {$name in $positive && $value <= 0} {
             ::lacet::fail $file $name "must be positive, not $value"
+        }
+        if {$name in {eta sigmad rs} && $value < 0} {
+            ::lacet::fail $file $name "must not be negative, not $value"
         }
     }
     if {[lindex $values end] < 0.01 || [lindex $values end] > 0.04} {
@@ -133,32 +140,48 @@ proc ::lacet::acm::smax {a b} {
 
 # Bias point: pinch-off, slope factor and the two charges
 proc ::lacet::acm::bias {values vg vd vs} {
-    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
+    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality ve eta sigmad kd rs phit
     set vp0 [pinchoff0 $vt0 $gamma $phi $phit $vg]
     set n [slope $gamma $phi $phit $vp0]
-    set vp [expr {$vp0 + $sigma / $n * ($vd + $vs)}]
+
+    # DIBL of equation 2, and a part that grows with V_DS and with the lower
+    # end's voltage; V_DS' and V_B are unchanged when source and drain swap
+    set vds [expr {sqrt(($vd - $vs) * ($vd - $vs) + $phit * $phit)}]
+    set vb [expr {($vd + $vs - $vds) / 2.0}]
+    set vp [expr {$vp0 + $sigma / $n * ($vd + $vs) + $sigmad * (1.0 + $kd * $vb) * ($vds - $phit) / $n}]
     set qs [charge [expr {($vp - $vs) / $phit}] $ideality]
     set qd [charge [expr {($vp - $vd) / $phit}] $ideality]
-    return [list $vp0 $n $vp $qs $qd]
+    return [list $vp0 $n $vp $qs $qd $vds]
+}
+
+# Mobility factor: theta times the mean inversion charge and eta times the
+# rise of the depletion charge above its value at psi = phi, at the mean
+# surface potential psi; both softplus terms keep it from going below zero,
+# so the factor stays in (0, 1]
+proc ::lacet::acm::mobility {values vp qs qd} {
+    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality ve eta sigmad kd rs phit
+    set inversion [expr {$phit * ($qs + $qd) / 2.0}]
+    set psi [expr {$phit * softplus(($phi + $vp - $inversion) / $phit)}]
+    set depletion [expr {$phit * softplus($gamma * (sqrt($psi) - sqrt($phi)) / $phit)}]
+    return [expr {1.0 / (1.0 + $theta * ($inversion + $eta * $depletion))}]
 }
 
 # Channel state of a bias point: slope factor, the two bounded charges,
 # velocity-saturation and length terms
 proc ::lacet::acm::channel {values vg vd vs} {
     variable delta
-    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
-    lassign [bias $values $vg $vd $vs] vp0 n vp qs qd
+    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality ve eta sigmad kd rs phit
+    lassign [bias $values $vg $vd $vs] vp0 n vp qs qd vds
+    set mobility [mobility $values $vp $qs $qd]
 
-    # mobility falls with the mean channel charge, and Q'_A with mobility
-    set mobility [expr {1.0 / (1.0 + $theta * $phit * ($qs + $qd) / 2.0)}]
-
-    # channel-length modulation beyond the saturation voltage
+    # channel-length modulation beyond the saturation voltage, logarithmic
+    # in the excess, which tends to lambda times the excess for large V_E
     set qm [smax $qs $qd]
     set qsat [saturation $qm [expr {$zeta * $mobility}]]
     set vdsat [expr {$phit * ($qm - $qsat + $ideality * log($qm / $qsat))}]
-    set vds [expr {sqrt(($vd - $vs) * ($vd - $vs) + $phit * $phit)}]
     set knee [expr {4.0 * $phit}]
-    set shortening [expr {1.0 + $lambda * $knee * softplus(($vds - $vdsat) / $knee)}]
+    set excess [expr {$knee * softplus(($vds - $vdsat) / $knee)}]
+    set shortening [expr {1.0 + $lambda * $ve * log(1.0 + $excess / $ve)}]
     set zetaEq [expr {$zeta * $mobility * $shortening}]
 
     # saturation bound on each end, symmetric in source and drain
@@ -171,13 +194,64 @@ proc ::lacet::acm::channel {values vg vd vs} {
     return [list $vp0 $n $mobility $shortening $zetaEq $qse $qde $difference $smooth $qs $qd]
 }
 
-# Drain current in amperes, drain to source through the channel
-proc ::lacet::acm::current {values vg vd vs} {
-    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
+# Drain current of the channel alone, in amperes, at its own end voltages
+proc ::lacet::acm::intrinsic {values vg vd vs} {
+    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality ve eta sigmad kd rs phit
     lassign [channel $values $vg $vd $vs] vp0 n mobility shortening zetaEq qse qde difference smooth
     set n0 [slope $gamma $phi $phit 0.0]
     return [expr {$is * $n / $n0 * $mobility * $shortening \
         * $difference * ($qse + $qde + 2.0) / (1.0 + $zetaEq * $smooth)}]
+}
+
+# Current through the channel between inner ends that the series
+# resistance R_S at each end sets apart from the terminals by I R_S
+proc ::lacet::acm::inner {values vg vd vs current} {
+    set drop [expr {$current * [lindex $values end-1]}]
+    return [intrinsic $values $vg [expr {$vd - $drop}] [expr {$vs + $drop}]]
+}
+
+# Drain current in amperes, drain to source through the channel and its
+# series resistance. I solves g(I) = I - f(V_D - I R_S, V_S + I R_S), f the
+# channel's current, by a fixed count of secant steps from I_0 = f(V_D, V_S).
+# The first step takes the slope of a channel that conducts I_0 / V_DS, 1 +
+# 2 R_S I_0 V_DS / V_DS'^2 with V_DS'^2 = V_DS^2 + phi_t^2, which is exact
+# for a linear channel and unchanged when drain and source swap; each later
+# one takes the chord through the last two iterates. Every step costs one
+# channel evaluation, and a swap of source and drain negates every iterate
+# exactly. Two equal residuals leave no chord (at V_DS = 0, or once
+# converged) and end the steps.
+proc ::lacet::acm::current {values vg vd vs} {
+    variable steps
+    set current [intrinsic $values $vg $vd $vs]
+    set rs [lindex $values end-1]
+    if {$rs == 0} {
+        return $current
+    }
+    set phit [lindex $values end]
+    set gap [expr {$current - [inner $values $vg $vd $vs $current]}]
+    set previous $current
+    set vds [expr {$vd - $vs}]
+    set current [expr {$current - $gap / (1.0 + 2.0 * $rs * $current * $vds / ($vds * $vds + $phit * $phit))}]
+    for {set k 1} {$k < $steps} {incr k} {
+        set next [expr {$current - [inner $values $vg $vd $vs $current]}]
+        if {$next == $gap} {
+            break
+        }
+        set step [expr {$next * ($current - $previous) / ($next - $gap)}]
+        set previous $current
+        set gap $next
+        set current [expr {$current - $step}]
+    }
+    return $current
+}
+
+# Residual g(I) / I that the steps leave, zero where the current is zero
+proc ::lacet::acm::residual {values vg vd vs} {
+    set current [current $values $vg $vd $vs]
+    if {$current == 0} {
+        return 0.0
+    }
+    return [expr {abs(($current - [inner $values $vg $vd $vs $current]) / $current)}]
 }
 
 # Inversion charge and its drain share (equations 9, 10 and 13) in units of
@@ -211,7 +285,7 @@ proc ::lacet::acm::junction {cj pb mj v} {
 # Terminal charges in coulombs (gate, drain, source, bulk) of a device of
 # width w and length l in metres, every voltage referred to the bulk
 proc ::lacet::acm::charges {values geometry vg vd vs} {
-    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
+    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality ve eta sigmad kd rs phit
     lassign $geometry w l cox cov cj pb mj
     variable delta
     lassign [channel $values $vg $vd $vs] vp0 n mobility - - - - - - qs qd

@@ -6,7 +6,7 @@ namespace eval ::lacet::devbench {
         held_out_pct %.4f sub_worst_decades %.4f sub_median_decades %.4f set_aside %d
         oddness %.3g continuity_min %.4f continuity_max %.4f
         treetop_rising %d treetop_peak_mphit %.5f treetop_edges %d va_current %.3g va_charge %.3g
-        offsweep_worst_pct %.4f offsweep_median_pct %.4f offsweep_sub_worst_decades %.4f
+        series_residual %.3g offsweep_worst_pct %.4f offsweep_median_pct %.4f offsweep_sub_worst_decades %.4f
         offsweep_sub_median_decades %.4f offsweep_set_aside %d
     }
 
@@ -14,6 +14,7 @@ namespace eval ::lacet::devbench {
     variable worst {
         oddness max continuity_min min continuity_max max
         treetop_rising min treetop_peak_mphit max treetop_edges max va_current max va_charge max
+        series_residual max
     }
 }
 
@@ -50,10 +51,25 @@ proc ::lacet::devbench::figures {name} {
         held_out [::lacet::figures::held_out $values [::lacet::fit::held $classified]] \
         oddness [::lacet::figures::oddness $values $vdd] \
         continuity $continuity peaks $peaks \
-        treetop [::lacet::figures::treetop_summary $peaks $phit [lindex $values end-1]] set_aside $setAside \
+        treetop [::lacet::figures::treetop_summary $peaks $phit [dict get [::lacet::acm::unpack $values] ideality]] set_aside $setAside \
+        series_residual [series_residual $values [lmap point $classified {
+            list [dict get $point vg] [dict get $point vd] [dict get $point vs]
+        }]] \
         offsweep [::lacet::offsweep::judge $device $values [dict get $offsweep points]]]
     dict set figures misses [::lacet::figures::misses $device $figures]
     return $figures
+}
+
+# Largest residual g(I)/I that the steps of R_S leave over every sweep bias
+proc ::lacet::devbench::series_residual {values biases} {
+    if {![llength $biases]} {
+        ::lacet::fail devices series_residual "no sweep bias to take it over"
+    }
+    set worst 0.0
+    foreach bias $biases {
+        set worst [expr {max($worst, [::lacet::acm::residual $values {*}$bias])}]
+    }
+    return $worst
 }
 
 # Count the treetop steps that rise
@@ -81,7 +97,8 @@ proc ::lacet::devbench::summary {figures} {
         continuity_max [tcl::mathfunc::max {*}$ratios] \
         treetop_rising [rising [dict get $figures peaks]] \
         treetop_peak_mphit [dict get $figures treetop highest_over_limit] \
-        treetop_edges [dict get $figures treetop edges]]
+        treetop_edges [dict get $figures treetop edges] \
+        series_residual [dict get $figures series_residual]]
 }
 
 # Printed off-sweep figures of one device, reported and not gated

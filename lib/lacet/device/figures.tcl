@@ -67,7 +67,7 @@ proc ::lacet::figures::midpoint_charge {values vdd vg} {
 # Smaller of phi_t and the saturation voltage at V_X = 0
 proc ::lacet::figures::knee {values vg vdd} {
     set qs [midpoint_charge $values $vdd $vg]
-    lassign $values - - - - - zeta - - ideality phit
+    lassign $values - - - - - zeta - - ideality - - - - - phit
     set qsat [::lacet::acm::saturation $qs $zeta]
     return [expr {min($phit, $phit * ($qs - $qsat + $ideality * log($qs / $qsat)))}]
 }

@@ -12,6 +12,35 @@ namespace eval ::lacet::fit {
         lambda {1e-5 5.0}
         theta  {1e-5 5.0}
         ideality {1.0 3.0}
+        ve     {0.01 1000.0}
+        eta    {0.0 5.0}
+        sigmad {0.0 0.3}
+        kd     {0.0 4.0}
+    }
+    # The series resistance is bounded per end by this width-scaled value in
+    # ohm um; up to it the secant steps settle far below the residual bound
+    # of the devices bench (1.8e-11 at 530 ohm and 1.2e-7 at 950 ohm on
+    # nfet_01v8 at W = 0.42 um).
+    variable rs_width 400.0
+    # free values of the fit in these units, so that a forward step from zero moves the current
+    variable scales {rs 1000.0}
+    # Short-channel terms, each with its parameters, in the order the fit adds
+    # them; each term starts at the fitted set without it
+    variable terms {
+        clm      {ve}
+        dibl_vds {sigmad kd}
+        depletion {eta}
+        series   {rs}
+    }
+    # Terms each flavour keeps, by the rule of the design review's term table
+    # (doc/reports/terms.md); a flavour not listed keeps the default, which
+    # holds every term off until a study has judged it
+    variable kept {
+        default {}
+        nfet_01v8 {clm series}
+        nfet_01v8_lvt {dibl_vds depletion}
+        pfet_01v8 {dibl_vds depletion series}
+        pfet_01v8_hvt {clm}
     }
     variable iterations 200
     # The minimax stage raises the power of the residuals above threshold
@@ -51,15 +80,28 @@ proc ::lacet::fit::biases {points} {
 # Parameter list with the free values put in
 proc ::lacet::fit::values_of {free} {
     variable context
+    variable scales
     set values [dict get $context values]
     foreach index [dict get $context free] value $free {
         set name [lindex [::lacet::acm::names] $index]
         if {$name in $::lacet::acm::positive} {
             set value [expr {exp($value)}]
+        } elseif {[dict exists $scales $name]} {
+            set value [expr {$value * [dict get $scales $name]}]
         }
         lset values $index $value
     }
     return $values
+}
+
+# Bounds of a parameter for one device
+proc ::lacet::fit::bound {name device} {
+    variable bounds
+    variable rs_width
+    if {$name eq "rs"} {
+        return [list 0.0 [expr {$rs_width / [dict get $device w]}]]
+    }
+    return [dict get $bounds $name]
 }
 
 # Residuals of the points in the context
@@ -72,9 +114,9 @@ proc ::lacet::fit::residuals {free} {
 }
 
 # Run one LM stage with some parameters free
-proc ::lacet::fit::stage {values names points {count ""} {level 1.0} {power 2}} {
+proc ::lacet::fit::stage {device values names points {count ""} {level 1.0} {power 2}} {
     variable context
-    variable bounds
+    variable scales
     variable iterations
     variable tolerance
     if {$count eq ""} {
@@ -87,10 +129,14 @@ proc ::lacet::fit::stage {values names points {count ""} {level 1.0} {power 2}} 
         set index [lsearch -exact [::lacet::acm::names] $name]
         lappend free $index
         set value [lindex $values $index]
-        lassign [dict get $bounds $name] low high
+        lassign [bound $name $device] low high
         if {$name in $::lacet::acm::positive} {
             lappend start [expr {log($value)}]
             lappend limits [list [expr {log($low)}] [expr {log($high)}]]
+        } elseif {[dict exists $scales $name]} {
+            set scale [dict get $scales $name]
+            lappend start [expr {$value / $scale}]
+            lappend limits [list [expr {$low / $scale}] [expr {$high / $scale}]]
         } else {
             lappend start $value
             lappend limits [list $low $high]
@@ -123,7 +169,7 @@ proc ::lacet::fit::worst_above {values points} {
 # Minimise the worst relative error above threshold by a power norm raised
 # each pass, with the points below threshold in a weighted least-squares term
 # beside it
-proc ::lacet::fit::minimax {values names points} {
+proc ::lacet::fit::minimax {device values names points} {
     variable powers
     variable passes
     variable pass_iterations
@@ -145,7 +191,7 @@ proc ::lacet::fit::minimax {values names points} {
     for {set pass 1} {$pass <= $passes} {incr pass} {
         # Scale by the worst error so far, so the raised terms stay near one
         set power [lindex $powers [expr {min($pass, [llength $powers]) - 1}]]
-        set result [stage $values $names $points $pass_iterations [expr {max($worst, $floor)}] $power]
+        set result [stage $device $values $names $points $pass_iterations [expr {max($worst, $floor)}] $power]
         set values [dict get $result values]
         incr iterations [dict get $result iterations]
         set worst [worst_above $values $above]
@@ -270,7 +316,7 @@ proc ::lacet::fit::start {device curve} {
     set phi 0.8
     set gamma [expr {2.0 * ($n - 1.0) * sqrt($phi + 4.0 * $phit)}]
     return [::lacet::acm::pack [dict create vt0 $vt0 gamma $gamma phi $phi is $is \
-        sigma 0.02 zeta 0.1 lambda 0.05 theta 0.1 ideality 1.1 phit $phit]]
+        sigma 0.02 zeta 0.1 lambda 0.05 theta 0.1 ideality 1.1 {*}$::lacet::acm::off phit $phit]]
 }
 
 # Fit points of the given kinds, the held-out ones left out: {vg vd vs id above weight}
@@ -361,8 +407,26 @@ proc ::lacet::fit::judged_steps {classified steps} {
     return $points
 }
 
-# Fit one device in stages, then jointly, then to the worst point
-proc ::lacet::fit::run {device classified} {
+# Fit one device in stages, then jointly, then to the worst point, and then
+# add each short-channel term of the list (the flavour's kept ones by default)
+proc ::lacet::fit::run {device classified {terms kept}} {
+    if {$terms eq "kept"} {
+        set terms [kept_terms [dict get $device flavour]]
+    }
+    set state [base $device $classified]
+    set links [list [dict create term none values [dict get $state values]]]
+    foreach term $terms {
+        set state [extend $state $term]
+        lappend links [dict create term $term values [dict get $state values]]
+    }
+    return [dict create device $device values [dict get $state values] stages [dict get $state stages] \
+        parameters [llength [dict get $state free]] compared [dict get $state compared] links $links terms $terms]
+}
+
+# Fit state of a device without the short-channel terms: its values, stages,
+# free parameters, the joint stage's points, the biases that the two
+# evaluators are compared on, and the count compared so far
+proc ::lacet::fit::base {device classified} {
     ::lacet::lm::require
     set name [dict get $device name]
     set threshold [::lacet::sweep::threshold $device]
@@ -389,16 +453,17 @@ proc ::lacet::fit::run {device classified} {
     set saturation {transfer_saturation}
     set output {output_forward output_reverse}
     set all [free_parameters]
+    set joint [training $classified [concat $linear $saturation $output] $threshold]
     set plan [list \
         threshold [list {vt0 gamma phi is ideality} [training $classified $linear $threshold 0 [expr {$threshold * 10}]]] \
         mobility [list {is theta} [training $classified $linear $threshold $threshold]] \
         dibl [list {sigma vt0} [training $classified $saturation $threshold]] \
         output [list {zeta lambda} [training $classified $output $threshold]] \
-        joint [list $all [training $classified [concat $linear $saturation $output] $threshold]]]
+        joint [list $all $joint]]
     foreach {stage setting} $plan {
         lassign $setting free points
         ::lacet::progress "$name: stage $stage, [llength $free] parameters on [llength $points] points"
-        set result [stage $values $free $points]
+        set result [stage $device $values $free $points]
         set values [dict get $result values]
         incr compared [agreement $name $values $kept]
         lappend stages [dict create name $stage values $values cost [dict get $result cost] \
@@ -406,20 +471,72 @@ proc ::lacet::fit::run {device classified} {
     }
 
     # Minimise the worst point on the joint stage's points
-    ::lacet::progress "$name: stage minimax, [llength $all] parameters on [llength $points] points"
-    set result [minimax $values $all $points]
-    set values [dict get $result values]
-    lappend stages [dict create name minimax values $values cost [dict get $result worst] \
-        iterations [dict get $result iterations] reason [dict get $result reason] points [llength $points] \
-        passes [dict get $result passes]]
+    set values [worst_stage $device $values $all $joint minimax stages]
     incr compared [agreement $name $values $kept]
-    return [dict create device $device values $values stages $stages parameters [llength $all] \
+    return [dict create device $device values $values stages $stages free $all joint $joint kept $kept \
         compared $compared]
 }
 
-# Parameters of the joint and minimax stages, every one but the thermal voltage
+# Add one short-channel term to a fit state: a joint and a minimax stage from
+# the fitted set without it, with every parameter added so far free
+proc ::lacet::fit::extend {state term} {
+    set device [dict get $state device]
+    set name [dict get $device name]
+    set all [dict get $state free]
+    lappend all {*}[term_parameters $term]
+    set joint [dict get $state joint]
+    set stages [dict get $state stages]
+    ::lacet::progress "$name: stage joint_$term, [llength $all] parameters on [llength $joint] points"
+    set result [stage $device [dict get $state values] $all $joint]
+    set values [dict get $result values]
+    lappend stages [dict create name joint_$term values $values cost [dict get $result cost] \
+        iterations [dict get $result iterations] reason [dict get $result reason] points [llength $joint]]
+    set values [worst_stage $device $values $all $joint minimax_$term stages]
+    set compared [expr {[dict get $state compared] + [agreement $name $values [dict get $state kept]]}]
+    return [dict replace $state values $values stages $stages free $all compared $compared]
+}
+
+# Run a minimax stage, add it to the stage list in the caller, and return its values
+proc ::lacet::fit::worst_stage {device values free points stageName stagesVariable} {
+    upvar 1 $stagesVariable stages
+    ::lacet::progress "[dict get $device name]: stage $stageName, [llength $free] parameters on [llength $points] points"
+    set result [minimax $device $values $free $points]
+    lappend stages [dict create name $stageName values [dict get $result values] cost [dict get $result worst] \
+        iterations [dict get $result iterations] reason [dict get $result reason] points [llength $points] \
+        passes [dict get $result passes]]
+    return [dict get $result values]
+}
+
+# Parameters of one short-channel term
+proc ::lacet::fit::term_parameters {term} {
+    variable terms
+    if {![dict exists $terms $term]} {
+        ::lacet::fail fit $term "not a model term, expected one of [join [dict keys $terms] {, }]"
+    }
+    return [dict get $terms $term]
+}
+
+# Terms that a flavour keeps, in the fit's order
+proc ::lacet::fit::kept_terms {flavour} {
+    variable kept
+    variable terms
+    set list [dict get $kept [expr {[dict exists $kept $flavour] ? $flavour : "default"}]]
+    foreach term $list {
+        term_parameters $term
+    }
+    return [lmap term [dict keys $terms] {
+        if {$term ni $list} continue
+        set term
+    }]
+}
+
+# Parameters of the joint and minimax stages before the short-channel terms:
+# every one but theirs and the thermal voltage
 proc ::lacet::fit::free_parameters {} {
-    return [lrange [::lacet::acm::names] 0 end-1]
+    return [lmap name [lrange [::lacet::acm::names] 0 end-1] {
+        if {[dict exists $::lacet::acm::off $name]} continue
+        set name
+    }]
 }
 
 proc ::lacet::fit::path {name} {
@@ -576,7 +693,7 @@ proc ::lacet::fit::read {path {required {device seconds agreement}}} {
                 dict set result parameters $parameter [::lacet::number $path "line $number $parameter" $value]
             }
             stage {
-                set keys [expr {[lindex $words 1] eq "minimax" ? $minimaxKeys : $stageKeys}]
+                set keys [expr {[string match minimax* [lindex $words 1]] ? $minimaxKeys : $stageKeys}]
                 set fields [fields $path $number $line $keys [lrange $words 2 end] {cost iterations points passes}]
                 dict lappend result stages [dict create name [lindex $words 1] {*}$fields]
             }

@@ -209,7 +209,7 @@ proc ::lacet::datasheet::parameter_rows {data} {
     set device [dict get $data device]
     set vdd [dict get $device vdd]
     set values [dict get $data values]
-    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality phit
+    lassign $values vt0 gamma phi is sigma zeta lambda theta ideality ve eta sigmad kd rs phit
     set figures [dict get $data figures]
     set held [dict get $figures held_out]
     set summary [dict get $data summary]
@@ -227,11 +227,15 @@ proc ::lacet::datasheet::parameter_rows {data} {
         [list "zeta" [format %.4g $zeta]] \
         [list "v_lim" [format "%.4g m/s" [::lacet::capacitance::velocity $device $values $cox]]] \
         [list "lambda (Delta-L)" [format "%.4g 1/V" $lambda]] \
+        [list "V_E (Delta-L)" [format "%.4g V" $ve]] \
         [list "L/L_eq at V_G = V_D = VDD" [format %.4f $shortening]] \
+        [list "sigma_d, k_d (DIBL with V_DS)" [format "%.4g, %.4g 1/V" $sigmad $kd]] \
+        [list "R_S per end" [format "%.4g ohm" $rs]] \
         [list "V_T0" [format "%.4f V" $vt0]] \
         [list "gamma" [format "%.4f V^0.5" $gamma]] \
         [list "phi" [format "%.4f V" $phi]] \
         [list "theta (mobility)" [format "%.4g 1/V" $theta]] \
+        [list "eta (depletion in the mobility)" [format %.4g $eta]] \
         [list "m (ideality)" [format %.4f $ideality]] \
         [list "phi_t" [format "%.4f mV" [expr {1e3 * $phit}]]] \
         [list "C'ox" [format "%.4f fF/um^2" [expr {1e3 * $cox}]]] \

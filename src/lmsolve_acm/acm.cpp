@@ -14,7 +14,9 @@
 
 namespace {
 
-const int parameterCount = 10;
+const int parameterCount = 15;
+// secant steps that solve the series resistance
+const int steps = 5;
 const double delta = 0.01;
 const double sharpness = 16.0;
 
@@ -59,26 +61,34 @@ double smax(double a, double b) {
     return m * std::pow(std::pow(a / m, p) + std::pow(b / m, p), 1.0 / p);
 }
 
-double current(const double *values, double vg, double vd, double vs) {
+double intrinsic(const double *values, double vg, double vd, double vs) {
     double vt0 = values[0], gamma = values[1], phi = values[2], is = values[3], sigma = values[4];
-    double zeta = values[5], lambda = values[6], theta = values[7], ideality = values[8], phit = values[9];
+    double zeta = values[5], lambda = values[6], theta = values[7], ideality = values[8], ve = values[9];
+    double eta = values[10], sigmad = values[11], kd = values[12], phit = values[14];
 
     // Bias point
     double vp0 = pinchoff0(vt0, gamma, phi, phit, vg);
     double n = slope(gamma, phi, phit, vp0);
-    double vp = vp0 + sigma / n * (vd + vs);
+    double vds = std::sqrt((vd - vs) * (vd - vs) + phit * phit);
+    double vb = (vd + vs - vds) / 2.0;
+    double vp = vp0 + sigma / n * (vd + vs) + sigmad * (1.0 + kd * vb) * (vds - phit) / n;
     double qs = charge((vp - vs) / phit, ideality);
     double qd = charge((vp - vd) / phit, ideality);
     double n0 = slope(gamma, phi, phit, 0.0);
 
-    // Mobility and length modulation
-    double mobility = 1.0 / (1.0 + theta * phit * (qs + qd) / 2.0);
+    // Mobility
+    double inversion = phit * (qs + qd) / 2.0;
+    double psi = phit * softplus((phi + vp - inversion) / phit);
+    double depletion = phit * softplus(gamma * (std::sqrt(psi) - std::sqrt(phi)) / phit);
+    double mobility = 1.0 / (1.0 + theta * (inversion + eta * depletion));
+
+    // Length modulation
     double qm = smax(qs, qd);
     double qsat = saturation(qm, zeta * mobility);
     double vdsat = phit * (qm - qsat + ideality * std::log(qm / qsat));
-    double vds = std::sqrt((vd - vs) * (vd - vs) + phit * phit);
     double knee = 4.0 * phit;
-    double shortening = 1.0 + lambda * knee * softplus((vds - vdsat) / knee);
+    double excess = knee * softplus((vds - vdsat) / knee);
+    double shortening = 1.0 + lambda * ve * std::log(1.0 + excess / ve);
     double zetaEq = zeta * mobility * shortening;
 
     // Saturation bound and velocity saturation
@@ -89,6 +99,35 @@ double current(const double *values, double vg, double vd, double vs) {
 
     return is * n / n0 * mobility * shortening
         * difference * (qse + qde + 2.0) / (1.0 + zetaEq * smooth);
+}
+
+double inner(const double *values, double vg, double vd, double vs, double current) {
+    double drop = current * values[13];
+    return intrinsic(values, vg, vd - drop, vs + drop);
+}
+
+double current(const double *values, double vg, double vd, double vs) {
+    double id = intrinsic(values, vg, vd, vs);
+    double rs = values[13];
+    if (rs == 0) {
+        return id;
+    }
+    double phit = values[14];
+    double gap = id - inner(values, vg, vd, vs, id);
+    double previous = id;
+    double vds = vd - vs;
+    id = id - gap / (1.0 + 2.0 * rs * id * vds / (vds * vds + phit * phit));
+    for (int k = 1; k < steps; ++k) {
+        double next = id - inner(values, vg, vd, vs, id);
+        if (next == gap) {
+            break;
+        }
+        double step = next * (id - previous) / (next - gap);
+        previous = id;
+        gap = next;
+        id = id - step;
+    }
+    return id;
 }
 
 // Set an error that begins with the command name

@@ -1,0 +1,300 @@
+# Budget report
+
+namespace eval ::lacet::report {}
+
+# Time a load-only deck, the arc decks of each cell, and the runner against raw ngspice
+proc ::lacet::report::budget {} {
+    set directory [::lacet::build_dir budget]
+    file delete -force $directory
+    file mkdir $directory
+    set init [file join $directory .spiceinit]
+    ::lacet::write_atomic $init "set num_threads=1\nset ngbehavior=hsa\n"
+    set deck [::lacet::runner::deck load.sp "kit library load" \
+        [dict create MODELS [::lacet::kit::model_lines]] [::lacet::kit::model_files]]
+    ::lacet::write_atomic [file join $directory load.sp] $deck
+    set loads {}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend loads [raw $directory load.sp]
+    }
+    set load [lindex [lsort -real $loads] 1]
+
+    # Per-point cost from the cached arc decks of each cell
+    set cellRows {}
+    set sample [dict create]
+    set list [::lacet::build_dir figures kit decks.tsv]
+    foreach line [split [string trim [::lacet::read_text $list]] \n] {
+        lassign [split $line \t] hash name
+        if {![regexp {^(sky130_fd_sc_hd__\S+) \S+ (rise|fall) to} $name -> cell]} continue
+        set entry [::lacet::runner::cache_dir $hash]
+        set deckPath [file join $entry deck.sp]
+        set text [::lacet::read_text $deckPath]
+        if {![regexp {let points = ([0-9]+)} $text -> count]} {
+            ::lacet::fail $deckPath points "no point count in the arc deck"
+        }
+        set seconds [::lacet::runner::seconds $hash]
+        dict lappend sample $cell [list $count $seconds $deckPath]
+    }
+    if {[dict size $sample] == 0} {
+        ::lacet::fail [::lacet::build_dir cache] "arc decks" "none cached; run make first"
+    }
+    set overheadRows {}
+    dict for {cell runs} $sample {
+        set points 0
+        set seconds 0.0
+        foreach run $runs {
+            lassign $run count time
+            incr points $count
+            set seconds [expr {$seconds + $time}]
+        }
+        set perPoint [expr {($seconds - [llength $runs] * $load) / $points}]
+        lappend cellRows [list $cell [llength $runs] $points [format %.1f $seconds] [format %.3f $perPoint]]
+
+        # Compare one deck through the runner with the same deck run directly
+        set smallest [lindex [lsort -integer -index 0 $runs] 0]
+        set text [::lacet::runner::local [::lacet::read_text [lindex $smallest 2]]]
+        ::lacet::write_atomic [file join $directory raw.sp] $text
+        set rawSeconds [raw $directory raw.sp]
+        set saved [expr {[info exists ::env(LACET_BUILD)] ? $::env(LACET_BUILD) : ""}]
+        set ::env(LACET_BUILD) [file join $directory runner]
+        set started [clock milliseconds]
+        try {
+            ::lacet::runner::run [list [dict create name "budget $cell" text $text]]
+        } finally {
+            if {$saved eq ""} { unset ::env(LACET_BUILD) } else { set ::env(LACET_BUILD) $saved }
+        }
+        set runnerSeconds [expr {([clock milliseconds] - $started) / 1000.0}]
+        lappend overheadRows [list $cell [lindex $smallest 0] [format %.2f $rawSeconds] \
+            [format %.2f $runnerSeconds] [format %+.2f [expr {$runnerSeconds - $rawSeconds}]]]
+    }
+    set total [string trim [::lacet::read_text [::lacet::build_dir figures kit seconds]]]
+    lassign [device_costs] sweepRows fitRows
+
+    # ACM device on OSDI against the kit's BSIM4 in one inverter
+    set costRows {}
+    set transient [dict create]
+    foreach model {kit acm acm_without_rs} label {"kit BSIM4 (sky130_fd_pr subcircuits)" "ACM on OSDI (veriloga/acm.va)"
+            "ACM on OSDI, R_S set to zero (no secant steps)"} {
+        set figures [cost $directory $model]
+        dict set transient $model [dict get $figures tran]
+        lappend costRows [list $label [format %.2f [expr {1e3 * [dict get $figures op]}]] \
+            [format %.1f [expr {1e6 * [dict get $figures tran]}]] [dict get $figures steps]]
+    }
+    set ratio [expr {[dict get $transient acm] / [dict get $transient kit]}]
+    set ciRows {}
+    set ciPath [file join [::lacet::root] doc reports ci-time.tsv]
+    foreach row [::lacet::bench::read_rows $ciPath] {
+        lappend ciRows [list [dict get $row commit] [dict get $row cores] [dict get $row exit] \
+            [format %.1f [expr {[dict get $row seconds] / 60.0}]] [dict get $row {last line}]]
+    }
+    set lastCi [expr {[lindex $ciRows end 3] + 0.0}]
+
+    set ngspiceTotal 0.0
+    set deckCount 0
+    foreach line [split [string trim [::lacet::read_text $list]] \n] {
+        set ngspiceTotal [expr {$ngspiceTotal + [::lacet::runner::seconds [lindex [split $line \t] 0]]}]
+        incr deckCount
+    }
+    # The ACM characterisation runs the same decks on the same grids, so its
+    # estimate scales the kit decks' time after their library loads by the
+    # measured cost of a transient point
+    set acmMinutes [expr {($ngspiceTotal - $deckCount * $load) * $ratio / 2.0 / 60.0}]
+    return [join [list \
+        "<!-- Generated by lacet report budget; do not edit. -->" \
+        "# Budget: measured unit costs" "" \
+        "Run: [run_line]. This is a benchmark, not a timed test: the figures change with the machine\
+and its load, and nothing gates on them." "" \
+        "## CI on two cores" "" \
+        "tools/ci-time.sh runs .ci/run on a clean clone of a commit with an empty HOME and an empty build\
+cache, pinned to two cores with taskset, and appends the run to doc/reports/ci-time.tsv. Other work may run\
+on the other cores meanwhile. The limit is 60 minutes. The ACM library of build step 6 is not built yet.\
+Its characterisation runs the kit build's decks on the ACM devices; from the kit decks' ngspice time less\
+their library loads ([format %.0f [expr {$ngspiceTotal - $deckCount * $load}]] s) and the measured cost of an ACM\
+transient point against a BSIM4 one below ([format %.2f $ratio] times), it would take about\
+[format %.0f $acmMinutes] minutes on two cores, and the last run here would come to about\
+[format %.0f [expr {$lastCi + $acmMinutes}]] minutes; both are estimates, not measurements." "" \
+        [table {commit cores "exit status" minutes "last line"} $ciRows] "" \
+        "## Deck load" "" \
+        "A deck that reads the lines of the tt section of the combined kit library and runs one operating point takes\
+[format %.2f $load] s (median of three direct ngspice runs)." "" \
+        "## Transient points" "" \
+        "The time per point is the arc decks' ngspice time less one library load per deck, over the points\
+that the decks ran, as listed by the last build." "" \
+        [table {cell decks points "ngspice time (s)" "time per point (s)"} $cellRows] "" \
+        "## Runner overhead" "" \
+        "One arc deck per cell was run directly with ngspice and then through the runner with an empty cache." "" \
+        [table {cell points "raw ngspice (s)" "runner (s)" "overhead (s)"} $overheadRows] "" \
+        "## Totals" "" \
+        "The kit-model build of the [llength $::lacet::bench::kit_cells] cells (characterisation, refinement,\
+pin capacitance and the timed path) ran $deckCount decks that took [format %.0f $ngspiceTotal] s of ngspice time in all, each on one\
+core, as timed when they ran. The last build took $total s of wall time on the cores named above;\
+decks that it found in the cache were not run again." "" \
+        "## ACM device against BSIM4" "" \
+        "One inverter (nfet_01v8 and pfet_01v8_hvt at L = 0.15 um, W = 1 um, 10 fF load) was run with the\
+kit's devices and with the ACM devices of the fitted sets of nfet_01v8_l0p15_w1_t27 and\
+pfet_01v8_hvt_l0p15_w1_t27 on OSDI. Each figure is the difference of a short and a long direct ngspice\
+run over the difference in their points (2000 operating points at stepped inputs, and the transient\
+points of 20 ns more of a 1 GHz input with a 1 ps step), so the library load cancels. The ACM devices\
+carry their terminal charges, overlap and junction capacitances from the capacitance fit. The current\
+solves the series resistance R_S by $::lacet::acm::steps secant steps, each one evaluation of the channel;\
+the third row sets R_S to zero in the same cards, which skips the steps, so the difference of the two ACM\
+rows is their cost." "" \
+        [table {devices "operating point (ms)" "transient point (us)" "transient points compared"} $costRows] "" \
+        "## Device sweeps and fits" "" \
+        "Each sweep deck loads the kit library once and runs 1810 operating points. The ngspice time is the\
+one recorded in the cache when the deck ran. The fit and the V_S-split fit of a device each ran in a\
+process of its own, and their times are those written in its parameter and split files. CI runs the fits\
+only, and make reports runs the V_S-split fits." "" \
+        [table {device "sweep ngspice (s)" "fit (s)" "V_S-split fit (s)" "capacitance ngspice (s)" "capacitance fit (s)" "joint iterations" "minimax passes"} $fitRows] "" \
+        $sweepRows ""] \n]
+}
+
+# Wall times of the fits and the V_S-split fits, and the cores they ran on, as make timing wrote them
+proc ::lacet::report::fit_timing {path} {
+    set result [dict create]
+    set number 0
+    foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
+        incr number
+        if {[llength $line] != 2 || [lindex $line 0] ni {fits splits cores list} || [dict exists $result [lindex $line 0]]} {
+            ::lacet::fail $path "line $number" "unparsable line: $line"
+        }
+        set value [lindex $line 1]
+        if {[lindex $line 0] ne "list"} {
+            set value [::lacet::number $path "line $number" $value]
+        }
+        dict set result [lindex $line 0] $value
+    }
+    foreach key {fits splits cores list} {
+        if {![dict exists $result $key]} {
+            ::lacet::fail $path $key "missing, run make timing"
+        }
+    }
+    return $result
+}
+
+proc ::lacet::report::device_costs {} {
+    set rows {}
+    set sweepTotal 0.0
+    set fitTotal 0.0
+    set ciTotal 0.0
+    set capacitanceTotal 0.0
+    foreach device [::lacet::devices::set] {
+        set name [dict get $device name]
+        set sweepSeconds [::lacet::runner::seconds [::lacet::sweep::deck_hash [::lacet::sweep::path $name]]]
+        set capacitanceSeconds [::lacet::runner::seconds [::lacet::sweep::deck_hash [::lacet::capacitance::path $name]]]
+        set capacitanceFit [dict get [::lacet::capacitance::read_fit [::lacet::capacitance::fit_path $name]] seconds]
+        set fit [::lacet::fit::read [::lacet::fit::path $name]]
+        set stages [dict create]
+        foreach stage [dict get $fit stages] {
+            dict set stages [dict get $stage name] $stage
+        }
+        foreach stage {joint minimax} {
+            if {![dict exists $stages $stage]} {
+                ::lacet::fail [::lacet::fit::path $name] stage "no $stage stage"
+            }
+        }
+        set joint [dict get $stages joint]
+        set minimax [dict get $stages minimax]
+        set split [::lacet::fit::read_split [::lacet::fit::split_path $name]]
+        set seconds [expr {[dict get $fit seconds] + [dict get $split seconds]}]
+        lappend rows [list $name [format %.1f $sweepSeconds] [format %.1f [dict get $fit seconds]] \
+            [format %.1f [dict get $split seconds]] [format %.1f $capacitanceSeconds] [format %.1f $capacitanceFit] \
+            "[dict get $joint iterations] ([dict get $joint reason])" \
+            "[dict get $minimax passes] ([dict get $minimax reason])"]
+        set sweepTotal [expr {$sweepTotal + $sweepSeconds}]
+        set fitTotal [expr {$fitTotal + $seconds}]
+        set ciTotal [expr {$ciTotal + [dict get $fit seconds]}]
+        set capacitanceTotal [expr {$capacitanceTotal + $capacitanceSeconds + $capacitanceFit}]
+    }
+    set timing [fit_timing [::lacet::build_dir timing timing.txt]]
+    set summary "The [llength $rows] sweep decks took [format %.0f $sweepTotal] s of ngspice time, the fits\
+[format %.0f $ciTotal] s and the V_S-split fits [format %.0f [expr {$fitTotal - $ciTotal}]] s, each on one core.\
+On 2 cores the sweeps and fits that CI runs need about [format %.1f [expr {($sweepTotal + $ciTotal) / 2.0 / 60.0}]] min,\
+and make reports adds about [format %.1f [expr {($fitTotal - $ciTotal) / 2.0 / 60.0}]] min. Measured by\
+make timing in a build folder of its own on [format %.0f [dict get $timing cores]] cores (taskset [dict get $timing list]),\
+one job a core, the fits took [format %.0f [dict get $timing fits]] s of wall time\
+and the V_S-split fits [format %.0f [dict get $timing splits]] s. The kit capacitance decks and the\
+capacitance fits, which CI runs too, took [format %.0f $capacitanceTotal] s on one core, about\
+[format %.1f [expr {$capacitanceTotal / 2.0 / 60.0}]] min on 2 cores."
+    return [list $summary $rows]
+}
+
+# One inverter deck of the kit's BSIM4 devices or of the ACM devices on OSDI
+proc ::lacet::report::cost_deck {model points stop} {
+    set tran "let lacet_points = 0\nprint lacet_points"
+    if {$stop ne ""} {
+        set tran "tran 1p $stop\nlet lacet_points = length(time)\nprint lacet_points"
+    }
+    set fields [dict create POINTS $points TRAN $tran]
+    set pair {nfet_01v8_l0p15_w1_t27 pfet_01v8_hvt_l0p15_w1_t27}
+    if {$model eq "kit"} {
+        dict set fields MODEL "kit BSIM4"
+        dict set fields LOAD [::lacet::kit::model_lines]
+        dict set fields PRELOAD ""
+        dict set fields DEVICES [join [list \
+            "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+            "xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"] \n]
+        set loaded [::lacet::kit::model_files]
+    } else {
+        set osdi [::lacet::veriloga::osdi]
+        if {![file exists $osdi]} {
+            ::lacet::fail $osdi file "the OSDI device is missing, run make osdi"
+        }
+        dict set fields MODEL [expr {$model eq "acm" ? "ACM on OSDI" : "ACM on OSDI without R_S"}]
+        dict set fields LOAD ""
+        dict set fields PRELOAD "pre_osdi '[file normalize $osdi]'"
+        set lines {}
+        foreach name $pair node {"y a 0 0" "y a vdd vdd"} {
+            set device [lindex [::lacet::devices::select [list $name]] 0]
+            set values [dict get [::lacet::fit::read [::lacet::fit::path $name]] values]
+            if {$model eq "acm_without_rs"} {
+                set values [::lacet::acm::pack [dict replace [::lacet::acm::unpack $values] rs 0.0]]
+            }
+            set capacitances [dict get [::lacet::capacitance::read_fit [::lacet::capacitance::fit_path $name]] capacitances]
+            lappend lines "N[string index $name 0] $node card_$name" \
+                ".model card_$name acm [::lacet::veriloga::card $device $values $capacitances]"
+        }
+        dict set fields DEVICES [join $lines \n]
+        set loaded [list $osdi]
+    }
+    return [::lacet::runner::deck cost.sp "cost $model $points $stop" $fields $loaded]
+}
+
+# Seconds per operating point and per transient point of one model, each
+# from the difference of a short and a long run, so the load cancels
+proc ::lacet::report::cost {directory model} {
+    set runs [dict create]
+    foreach {key points stop} {op_short 20 "" op_long 2020 "" tran_short 0 2n tran_long 0 22n} {
+        set name cost_${model}_$key.sp
+        ::lacet::write_atomic [file join $directory $name] [cost_deck $model $points $stop]
+        set seconds [raw $directory $name]
+        set output [::lacet::read_text [file join $directory [file rootname $name].out]]
+        if {![regexp -line {^lacet_points = ([0-9.e+]+)$} $output -> count]} {
+            ::lacet::fail [file join $directory $name] points "no transient point count in the output"
+        }
+        dict set runs $key [list [::lacet::number $name points $count] $seconds]
+    }
+    lassign [dict get $runs op_short] - opShort
+    lassign [dict get $runs op_long] - opLong
+    lassign [dict get $runs tran_short] stepsShort tranShort
+    lassign [dict get $runs tran_long] stepsLong tranLong
+    if {$stepsLong <= $stepsShort} {
+        ::lacet::fail $directory $model "the long transient took no more points than the short one"
+    }
+    return [dict create op [expr {($opLong - $opShort) / 2000.0}] \
+        tran [expr {($tranLong - $tranShort) / ($stepsLong - $stepsShort)}] \
+        steps [expr {int($stepsLong - $stepsShort)}]]
+}
+
+proc ::lacet::report::raw {directory deck} {
+    set here [pwd]
+    cd $directory
+    set started [clock milliseconds]
+    try {
+        exec env OMP_NUM_THREADS=1 ngspice -b $deck >& [file rootname $deck].out
+    } on error {message} {
+        ::lacet::fail [file join $directory $deck] ngspice "direct run failed: $message"
+    } finally {
+        cd $here
+    }
+    return [expr {([clock milliseconds] - $started) / 1000.0}]
+}
