@@ -1159,14 +1159,15 @@ V_DS, the same grid gave 3.6e-7 with four steps and 5.2e-12 with five, and
 inverter of the budget report cost 64.6 us a transient point with R_S set
 to zero and 82.1, 84.8 and 86.8 us with four, five and six steps (median
 of three runs each, taken while seven fits ran on the other cores, so only
-the ratios mean anything): the steps added about 31 % to a transient point there. On a quieter
-machine the budget report (doc/reports/budget.md, run of 2026-12-23 15:31
-UTC) measured 25.2 us with the five steps against 15.4 us with R_S set to
-zero and 13.6 us for the kit's BSIM4 devices: the steps cost 1.64 times a
-transient point, the ACM device 1.85 times BSIM4, against the 2.7 times
-with three steps of a difference slope that the probe of the issue
-measured. From that ratio the budget report estimates the ACM
-characterisation at about 11 minutes on two cores. Only the two fitted
+the ratios mean anything): the steps added about 31 % to a transient point there. The budget report
+(doc/reports/budget.md, run of commit 4fac172 at 15:36 UTC, while CI ran
+on two other cores) measured 28.7 us with the five steps against 17.6 us
+with R_S set to zero and 18.0 us for the kit's BSIM4 devices: the steps
+cost 1.63 times a transient point and the ACM device 1.59 times BSIM4
+(an earlier run at 15:31 gave 25.2, 15.4 and 13.6 us, 1.64 and 1.85
+times), against the 2.7 times with three steps of a difference slope that
+the probe of the issue measured. From that ratio the budget report
+estimates the ACM characterisation at about 10 minutes on two cores. Only the two fitted
 sets of that inverter were timed, and only the current's cost differs
 between the rows; nfet_01v8 keeps R_S there and pfet_01v8_hvt holds it off,
 so the R_S row sets one device's resistance to zero.
