@@ -1234,3 +1234,23 @@ to 9.87 % now, was given up for it. Against the probe of the issue:
   14.1 %; here 7.31 to 14.97 % (pass 1).
 * The fitted R_S and the bounds: see the parameters of the device fit
   report, which name every parameter on a bound.
+
+The tables of the three passes follow as ``make terms`` and ``lacet report
+terms`` wrote them; each gives every DEVICE's held-out, V_S-split and
+off-sweep worst error without and with each term tried, and the verdict of
+each term.
+
+Pass 1, every term on every flavour:
+
+.. include:: reports/terms-pass1.md
+   :literal:
+
+Pass 2:
+
+.. include:: reports/terms-pass2.md
+   :literal:
+
+Pass 3, the kept sets:
+
+.. include:: reports/terms.md
+   :literal:
