@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 
 .PHONY: all deps kit lmsolve osdi sweeps offsweep devices capacitances swings datasheets splits terms timing views reports test check signoff-kit signoff-devices
 
-all: deps kit devices offsweep capacitances datasheets osdi
+all: deps kit views-kit devices offsweep capacitances datasheets osdi models
 
 deps:
 	@bash tools/deps.sh
@@ -63,6 +63,11 @@ build/fits/%.caps: build/sweeps/%.cap build/fits/%.params lib/lacet/device/acm.t
 swings: deps
 	$(TCLSH) bin/lacet build swings
 
+# Write the passing fitted sets as an ngspice model library for the OSDI device
+.PHONY: models
+models: devices capacitances offsweep osdi
+	$(TCLSH) bin/lacet build models
+
 # Draw one datasheet per flavour of the datasheet group
 datasheets: capacitances offsweep
 	flavours=$$($(TCLSH) bin/lacet flavours) && test -n "$$flavours" && \
@@ -87,10 +92,18 @@ build/terms/%.terms: build/sweeps/%.tsv build/sweeps/%.off lib/lacet/device/acm.
 	$(TCLSH) bin/lacet terms $*
 
 # Copy the built library and the nfet_01v8 datasheet into the committed samples
-views: kit datasheets
+views: kit datasheets models
 	cp build/lib/kit/tt.lib views/kit_tt.lib
 	mkdir -p views/datasheets
 	cp build/datasheets/nfet_01v8.svg views/datasheets/nfet_01v8.svg
+	cp build/models/sky130_acm_tt.spice views/sky130_acm_tt.spice
+
+# Write the kit library's Verilog and SDF views, and print their proof in
+# OpenSTA, Icarus and Yosys (signoff runs the same bench for its spec rows)
+.PHONY: views-kit
+views-kit: kit
+	$(TCLSH) bin/lacet build views kit
+	$(TCLSH) bin/lacet bench views kit
 
 # Time the fits and the V_S-split fits afresh for the budget report, in a build
 # folder of their own so that the fits of the last build stay as they are.
@@ -127,12 +140,12 @@ test: deps lmsolve
 	mkdir -p build
 	$(TCLSH) tests/all.tcl | tee build/tests.txt
 
-signoff-kit: kit
+signoff-kit: kit views-kit
 	mkdir -p build
 	signoff run signoff/lacet_kit.toml | tee build/signoff-kit.txt
 	tail -n 1 build/signoff-kit.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-signoff-devices: devices offsweep capacitances datasheets osdi
+signoff-devices: devices offsweep capacitances datasheets osdi models
 	mkdir -p build
 	signoff run signoff/lacet_devices.toml | tee build/signoff-devices.txt
 	tail -n 1 build/signoff-devices.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -64,7 +64,9 @@ Findings of the review
      - The chain, the Yosys run and the signoff cell list are built per
        library from the cells it holds. A cell whose own arcs miss is
        dropped. A missing inv_1 or nand2_1 puts that library's mapping check
-       on the pending list.
+       on the pending list. (Building the mapping showed that ABC cannot map
+       tests/cases/small.v without buf_8 either, and its three-state output
+       needs ebufn_2, so the check names all four; see "The cell views".)
      - Partly built. The chain is written from the library's cell list
        (lib/lacet/cell/path.tcl) and runs through all eight cells of the kit
        library, and the kit report tells it pin by pin
@@ -1254,3 +1256,45 @@ Pass 3, the kept sets:
 
 .. include:: reports/terms.md
    :literal:
+
+
+The cell views
+--------------
+
+The Verilog, SDF and mapping views of build step 5 follow the LACET
+architecture, sections "Views" and "Proof of the cell views"; the plan was
+not changed, so no new review of it was run. Building them found these
+cases, each with what now covers it.
+
+* OpenSTA's violator list (``report_check_types -violators``) left out a
+  load 0.7 fF past a 10 fF max_capacitance, although its full report marked
+  it violated, and listed one 1 fF past it; a slew 1 ps past max_transition
+  was listed. The limit test therefore steps by a thousandth of the
+  library's unit (tests/views/liberty.test liberty-2.4). With the side
+  inputs of nor3_1 floating, even 1 fF past the limit went unlisted, so the
+  test ties them.
+* At the largest load of inv_1 the output slew (1.91 ns) passes the
+  library's default_max_transition of 1.5 ns, which OpenSTA applies to the
+  output pin, so a load at max_capacitance is also a slew violation at the
+  output; the shipped library has the same grid and the same default.
+* Icarus ignores the polarity of ``+=>`` and ``-=>`` and silently drops an
+  SDF ``COND``, so a non-unate input (mux2i_1 S, xnor2_1 A and B) gets one
+  edge-sensitive path a input edge, each edge taking its rise and fall from
+  the Liberty group that the output edge selects. OpenSTA maps the
+  ``(posedge S)`` IOPATH onto the right arcs.
+* OpenSTA's write_sdf gives a non-unate input two IOPATH lines with no
+  edge, and Icarus keeps the last; the chain passes today because OpenSTA
+  writes the negative group last and the chain ties xnor2_1 B to 0, which
+  selects it. The stage-by-stage comparison with OpenSTA would catch a
+  change, but the chain SDF is fragile there.
+* Yosys's SAT has no model of ``$tribuf``, so equiv_induct cannot prove a
+  three-state output; the mapping is proved by Icarus on all 32 input
+  vectors of small.v with ``!==``, Z included, and the run must report
+  exactly 2^N vectors.
+* ABC cannot map small.v onto the kit library without buf_8 (and not
+  without inv_1 or nand2_1), so the mapping check names inv_1, nand2_1,
+  buf_8 and ebufn_2 as the cells it needs (tests/views/mapping.test).
+* The reference point takes the third slew of each arc's cell_rise index,
+  where the architecture says the cell's index; the two agree for every
+  kit cell today (0.0531329 ns, and 0.0793701 ns for buf_8, which has a
+  grid of its own).

@@ -115,12 +115,14 @@ test devreport-locked-3 {a missing limits file fails} -body {
     lacet::report::locked_rows [file join [temporaryDirectory] nofile.toml]
 } -returnCodes error -match glob -result {*nofile.toml*cannot be read*}
 
-test devreport-toml-7 {the committed datasheet sample is held to the built one} -body {
+test devreport-toml-7 {the committed datasheet and model library samples are held to the built ones} -body {
     set text [lacet::report::devices_toml [list [entry long_pass nfet_01v8 4 1.0]]]
     regexp -all -inline {\[\[rebuilt\]\]\ncommitted = "[^"]+"\nbuilt = "[^"]+"} $text
 } -result {{[[rebuilt]]
 committed = "views/datasheets/nfet_01v8.svg"
-built = "build/datasheets/nfet_01v8.svg"}}
+built = "build/datasheets/nfet_01v8.svg"} {[[rebuilt]]
+committed = "views/sky130_acm_tt.spice"
+built = "build/models/sky130_acm_tt.spice"}}
 
 puts "worst over the set"
 

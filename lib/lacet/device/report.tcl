@@ -252,7 +252,8 @@ proc ::lacet::report::devices_toml {figures} {
         {no_liberty = "the device figures are spec rows printed by the devices bench; the cell views are judged in lacet_kit"} "" \
         {[[bench]]} {name = "devices"} {command = "tclsh bin/lacet bench devices"} \
         {no_corners = "the sweeps run at the device set's own temperatures (27 C, and 25 C for the cell group) and are read back here"} "" \
-        {[[rebuilt]]} {committed = "views/datasheets/nfet_01v8.svg"} {built = "build/datasheets/nfet_01v8.svg"} ""]
+        {[[rebuilt]]} {committed = "views/datasheets/nfet_01v8.svg"} {built = "build/datasheets/nfet_01v8.svg"} "" \
+        {[[rebuilt]]} {committed = "views/sky130_acm_tt.spice"} {built = "build/models/sky130_acm_tt.spice"} ""]
     set rows {
         oddness oddness max 1e-9
             "largest I(V_X) + I(-V_X) and I(0) over the largest current, Gummel circuit"

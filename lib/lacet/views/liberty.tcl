@@ -23,6 +23,27 @@ proc ::lacet::liberty::table_lines {kind chain quantity indent} {
     return $lines
 }
 
+# Pin limits of a cell: each input's max_transition is the last input slew
+# and each output's max_capacitance the last load of the tables that the pin
+# takes part in, the least over those tables, so that no table of the cell is
+# read past its grid. Returns {inputs {PIN VALUE ...} outputs {PIN VALUE ...}}.
+proc ::lacet::liberty::limits {chains} {
+    set limits [dict create inputs [dict create] outputs [dict create]]
+    foreach chain $chains {
+        foreach {side pin index} [list inputs [dict get $chain related_pin] index_1 \
+                outputs [dict get $chain pin] index_2] {
+            set last [lindex [dict get $chain $index] end]
+            if {![string is double -strict $last]} {
+                ::lacet::fail liberty "$pin $index" "no last index value in '[dict get $chain $index]'"
+            }
+            if {![dict exists $limits $side $pin] || $last < [dict get $limits $side $pin]} {
+                dict set limits $side $pin $last
+            }
+        }
+    }
+    return $limits
+}
+
 # Group chains into timing groups, keyed as the kit's grids are
 proc ::lacet::liberty::groups {chains} {
     set groups [dict create]
@@ -99,14 +120,19 @@ proc ::lacet::liberty::cell_lines {name cell} {
             "            voltage_name : \"$voltage\";" "        \}"
     }
 
-    # Input pins with their capacitance
+    # Input pins with their capacitance and slew limit
+    set limits [limits [dict get $cell chains]]
     foreach pin [dict get $pins inputs] {
         set rise [dict get $cell capacitance $pin rise]
         set fall [dict get $cell capacitance $pin fall]
+        if {![dict exists $limits inputs $pin]} {
+            ::lacet::fail liberty "$name $pin" "no timing table relates to this input, so it has no max_transition"
+        }
         lappend lines "        pin (\"$pin\") \{" "            direction : input;" \
             "            capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
             "            rise_capacitance : [number $rise];" \
             "            fall_capacitance : [number $fall];" \
+            "            max_transition : [number [dict get $limits inputs $pin]];" \
             "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
             "        \}"
     }
@@ -119,6 +145,10 @@ proc ::lacet::liberty::cell_lines {name cell} {
         if {[dict exists $data own $pin]} {
             lappend lines "            capacitance : [number [dict get $data own $pin]];"
         }
+        if {![dict exists $limits outputs $pin]} {
+            ::lacet::fail liberty "$name $pin" "no timing table drives this output, so it has no max_capacitance"
+        }
+        lappend lines "            max_capacitance : [number [dict get $limits outputs $pin]];"
         lappend lines "            function : \"[dict get $logic function]\";"
         if {[dict get $logic three_state] ne ""} {
             lappend lines "            three_state : \"[dict get $logic three_state]\";"
