@@ -13,7 +13,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-for tool in tclsh ngspice openvaf sta yosys signoff xmllint rsvg-convert; do
+for tool in tclsh ngspice openvaf sta yosys iverilog vvp signoff xmllint rsvg-convert; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT is not set" >&2; exit 1; }
