@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 
 .PHONY: all deps kit lmsolve osdi sweeps offsweep devices capacitances swings datasheets splits terms timing views reports test check signoff-kit signoff-devices
 
-all: deps kit views-kit devices offsweep capacitances datasheets osdi models
+all: deps kit views-kit devices offsweep capacitances datasheets osdi models acm
 
 deps:
 	@bash tools/deps.sh
@@ -50,18 +50,23 @@ build/fits/%.params: build/sweeps/%.tsv lib/lacet/device/acm.tcl lib/lacet/devic
 	$(TCLSH) bin/lacet fit $*
 
 # Measure the kit devices' capacitances, then fit each device's in a process of its own
-capacitances: devices
+capacitances: devices swings
 	$(TCLSH) bin/lacet build capacitances
 	names=$$($(TCLSH) bin/lacet devices) && test -n "$$names" && \
 	$(MAKE) --no-print-directory -j$(JOBS) $$(printf 'build/fits/%s.caps ' $$names)
 
-build/fits/%.caps: build/sweeps/%.cap build/fits/%.params lib/lacet/device/acm.tcl lib/lacet/device/capacitance.tcl
+build/fits/%.caps: build/sweeps/%.cap build/sweeps/%.swing build/fits/%.params lib/lacet/device/acm.tcl lib/lacet/device/capacitance.tcl lib/lacet/device/swing.tcl
 	$(TCLSH) bin/lacet capacitance $*
 
-# Measure the kit devices' charge swings of a switching gate; only the
-# figures that compare them with the ACM device read the fits
+# Measure the kit devices' charge swings of a switching gate, which the
+# capacitance fits and the device fit report read
 swings: deps
 	$(TCLSH) bin/lacet build swings
+
+# Characterise the kit cells again with the fitted ACM devices, at the kit's grids
+.PHONY: acm
+acm: kit models
+	$(TCLSH) bin/lacet build acm
 
 # Write the passing fitted sets as an ngspice model library for the OSDI device
 .PHONY: models

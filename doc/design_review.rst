@@ -1298,3 +1298,21 @@ cases, each with what now covers it.
   where the architecture says the cell's index; the two agree for every
   kit cell today (0.0531329 ns, and 0.0793701 ns for buf_8, which has a
   grid of its own).
+
+The ACM substitution study
+--------------------------
+
+The capacitance set of each DEVICE is now fitted twice: to the 30 AC points
+alone, and with the three charge swings of a switching gate beside them at
+a weight of 2, the largest weight that left the worst AC error over the
+device set at the AC-only fit's 94.9 % (weights of 1, 2, 2.5, 3, 4 and 8
+gave worst swing errors of 73.2, 44.7, 38.4, 33.9, 27.8 and 16.9 % and
+worst AC errors of 94.9, 94.9, 97.6, 102.7, 109.9 and 138.4 %). The fit kept
+is chosen by the device figures, the worst charge-swing error over the
+device set (44.7 % against 73.2 %), not by the cell study, and the device
+fit report fails when the kept setting disagrees with that choice. No
+capacitance set reaches the swings within 5 %; no charge-side term was
+tried. The substitution study (doc/reports/acm.md) ran with the kept fit
+only; its run under the AC-only fit is not built and stands on
+signoff/pending. buf_8's ACM arc deck fails its delay measurement, and the
+cause was not found.

@@ -27,6 +27,7 @@ proc ::lacet::report::write {name} {
         kit     { set text [kit] }
         status  { set text [::lacet::status::text] }
         terms   { set text [terms] }
+        acm     { set text [acm] }
         devices {
             set figures [lmap device [::lacet::devices::set] {::lacet::devbench::figures [dict get $device name]}]
             set text [devices $figures]

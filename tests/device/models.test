@@ -84,7 +84,7 @@ proc use_build {names {osdi 0}} {
     file delete -force $::scratch
     set folder [file join $::scratch build]
     foreach name $names {
-        foreach {kind file} [list sweeps $name.tsv sweeps $name.off sweeps $name.cap fits $name.params fits $name.caps] {
+        foreach {kind file} [list sweeps $name.tsv sweeps $name.off sweeps $name.cap sweeps $name.swing fits $name.params fits $name.caps] {
             file mkdir [file join $folder $kind]
             file copy [file join $::built $kind $file] [file join $folder $kind $file]
         }

@@ -77,10 +77,24 @@ proc ::lacet::char::ports {data} {
     return [join $nodes " "]
 }
 
+# Device models of a cell's decks: the kit's, or those that its data names
+# ({lines files}, the ACM cards and their OSDI device)
+proc ::lacet::char::models {data} {
+    if {[dict exists $data models]} {
+        return [dict get $data models]
+    }
+    return [list [::lacet::kit::model_lines] [::lacet::kit::model_files]]
+}
+
+# Files that a deck of the cell loads, hashed into its header
+proc ::lacet::char::loaded {data} {
+    return [concat [lindex [models $data] 1] [list [dict get $data copy]]]
+}
+
 # Substitutions that every deck of one cell shares
 proc ::lacet::char::cell_substitutions {data header static} {
     variable options
-    return [dict create MODELS [::lacet::kit::model_lines] NETLIST [dict get $data copy] \
+    return [dict create MODELS [lindex [models $data] 0] NETLIST [dict get $data copy] \
         TEMP [dict get $header temperature] OPTIONS $options VDD [dict get $header vdd] \
         STATIC $static PORTS [ports $data] CELL [dict get $data name]]
 }
@@ -150,7 +164,7 @@ proc ::lacet::char::arc_deck {data chain points header} {
         VOUT_MID [dict get $out output] OUT_EDGE [::lacet::edge_word [dict get $chain output]] \
         VOUT_LOWER [dict get $out lower] VOUT_UPPER [dict get $out upper] DERATE $derate]]
     set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]]"
-    set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+    set loaded [loaded $data]
     return [dict create name $title expect [::lacet::point_keys [llength $points] {delay slew}] \
         slots [::lacet::iota [llength $points]] \
         text [::lacet::runner::deck arc.sp $title $substitutions $loaded]]
@@ -209,7 +223,7 @@ proc ::lacet::char::disable_deck {data chain points header {share {}}} {
         RAMP [expr {$derate / [dict get $in span]}] T0 [format %.3e $start_time] \
         VIN_MID [dict get $in input] IN_EDGE [dict get $chain input] SHARE $release_share]]
     set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]] held at [format %.6g $hold] V"
-    set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+    set loaded [loaded $data]
     return [dict create name $title expect [::lacet::point_keys $count {held final enable release}] \
         slots $slots text [::lacet::runner::deck disable.sp $title $substitutions $loaded]]
 }
@@ -353,55 +367,63 @@ proc ::lacet::char::judge {chain} {
     return $judged
 }
 
+# Run one deck per chain and side state over the points that pointsCommand
+# gives a chain, and store each result by point and side state
+proc ::lacet::char::run_points {datas chains header pointsCommand label} {
+    set decks {}
+    set owners {}
+    for {set c 0} {$c < [llength $chains]} {incr c} {
+        set chain [lindex $chains $c]
+        if {[dict get $chain done]} continue
+        set points [{*}$pointsCommand $chain]
+        if {[llength $points] == 0} continue
+        set data [dict get $datas [dict get $chain cell]]
+        set s 0
+        foreach side [dict get $chain sides] input [dict get $chain inputs] {
+            set state [dict replace $chain side $side input $input]
+            if {[dict get $chain timing_type] eq "three_state_disable"} {
+                set deck [disable_deck $data $state $points $header]
+            } else {
+                set deck [arc_deck $data $state $points $header]
+            }
+            lappend decks $deck
+            lappend owners [list $c $s $points [dict get $deck name] [dict get $deck slots]]
+            incr s
+        }
+    }
+    if {[llength $decks] == 0} {
+        return [list $chains 0]
+    }
+    ::lacet::progress "$label: [llength $decks] decks"
+    set results [::lacet::runner::run $decks]
+    foreach owner $owners {
+        lassign $owner c s points name slots
+        set chain [lindex $chains $c]
+        set values [dict get $results $name]
+        foreach point $points k $slots {
+            set key [key {*}$point]
+            set states [expr {[dict exists $chain simulated $key] ? [dict get $chain simulated $key] : {}}]
+            if {[dict get $chain timing_type] eq "three_state_disable"} {
+                set entry [dict create delay [release_delay $values $k [dict get $chain output] $name] slew 0.0]
+            } else {
+                set entry [dict create delay [expr {[dict get $values delay_$k] * 1e9}] \
+                    slew [expr {[dict get $values slew_$k] * 1e9}]]
+            }
+            lset states $s $entry
+            dict set chain simulated $key $states
+        }
+        lset chains $c $chain
+    }
+    return [list $chains [llength $decks]]
+}
+
 # Characterise chains to the refinement bound, one deck per chain and side state each round
 proc ::lacet::char::run_chains {datas chains header} {
     variable rounds_limit
     set round 0
     while 1 {
-        set decks {}
-        set owners {}
-        for {set c 0} {$c < [llength $chains]} {incr c} {
-            set chain [lindex $chains $c]
-            if {[dict get $chain done]} continue
-            set points [needed $chain]
-            if {[llength $points] == 0} continue
-            set data [dict get $datas [dict get $chain cell]]
-            set s 0
-            foreach side [dict get $chain sides] input [dict get $chain inputs] {
-                set state [dict replace $chain side $side input $input]
-                if {[dict get $chain timing_type] eq "three_state_disable"} {
-                    set deck [disable_deck $data $state $points $header]
-                } else {
-                    set deck [arc_deck $data $state $points $header]
-                }
-                lappend decks $deck
-                lappend owners [list $c $s $points [dict get $deck name] [dict get $deck slots]]
-                incr s
-            }
-        }
-        if {[llength $decks] == 0} break
-        ::lacet::progress "round $round: [llength $decks] decks"
-        set results [::lacet::runner::run $decks]
-
-        # Store results by point and side state
-        foreach owner $owners {
-            lassign $owner c s points name slots
-            set chain [lindex $chains $c]
-            set values [dict get $results $name]
-            foreach point $points k $slots {
-                set key [key {*}$point]
-                set states [expr {[dict exists $chain simulated $key] ? [dict get $chain simulated $key] : {}}]
-                if {[dict get $chain timing_type] eq "three_state_disable"} {
-                    set entry [dict create delay [release_delay $values $k [dict get $chain output] $name] slew 0.0]
-                } else {
-                    set entry [dict create delay [expr {[dict get $values delay_$k] * 1e9}] \
-                        slew [expr {[dict get $values slew_$k] * 1e9}]]
-                }
-                lset states $s $entry
-                dict set chain simulated $key $states
-            }
-            lset chains $c $chain
-        }
+        lassign [run_points $datas $chains $header ::lacet::char::needed "round $round"] chains count
+        if {$count == 0} break
 
         # Refine where the probes miss the half bound
         for {set c 0} {$c < [llength $chains]} {incr c} {
@@ -424,6 +446,19 @@ proc ::lacet::char::run_chains {datas chains header} {
         incr round
     }
     return $chains
+}
+
+# Points of a chain's grid that it has not simulated, with no probe between them
+proc ::lacet::char::grid_points {chain} {
+    set points {}
+    foreach x [dict get $chain index_1] {
+        foreach y [dict get $chain index_2] {
+            if {![dict exists $chain simulated [key $x $y]]} {
+                lappend points [list $x $y]
+            }
+        }
+    }
+    return $points
 }
 
 # Pin capacitance from the charge over the swing, for each input and edge
@@ -454,7 +489,7 @@ proc ::lacet::char::pin_decks {data header} {
                 OUT [string tolower [dict get $chain pin]] LOAD [format %.6e $load] \
                 TMAX [format %.6e [expr {$full / 50}]] TSTOP [format %.6e $stop] SETTLED $settled]]
             set title "[dict get $data name] $pin $input capacitance"
-            set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+            set loaded [loaded $data]
             lappend decks [dict create name $title expect {capacitance settled} pin $pin input $input \
                 text [::lacet::runner::deck pincap.sp $title $substitutions $loaded]]
         }
@@ -490,7 +525,7 @@ proc ::lacet::char::output_capacitances {data header} {
                     T0 20p T1 [format %.6e [expr {20e-12 + $full}]] \
                     TMAX [format %.6e [expr {$full / 50}]] TSTOP [format %.6e [expr {20e-12 + $full + 1e-9}]]]]
                 set title "[dict get $data name] $pin $edge capacitance with the driver off at [side_text $side]"
-                set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+                set loaded [loaded $data]
                 lappend decks [dict create name $title expect {capacitance} pin $pin \
                     text [::lacet::runner::deck outcap.sp $title $substitutions $loaded]]
             }
@@ -605,7 +640,7 @@ proc ::lacet::char::ac_capacitance {data pin side output load header {count 19}}
         PIN [string tolower $pin] OUT [string tolower $output] \
         LOAD [format %.6e [expr {$load * 1e-12}]] BIASES $biases FREQUENCY 1e6]]
     set title "[dict get $data name] $pin small-signal capacitance"
-    set loaded [concat [::lacet::kit::model_files] [list [dict get $data copy]]]
+    set loaded [loaded $data]
     set expect [lmap k [::lacet::iota $count] {string cat capacitance_ $k}]
     set results [::lacet::runner::run [list [dict create name $title expect $expect \
         text [::lacet::runner::deck acpin.sp $title $substitutions $loaded]]]]

@@ -18,6 +18,19 @@ namespace eval ::lacet::capacitance {
     variable powers {4 8 16 32}
     variable pass_iterations 50
     variable grading {0.05 0.95}
+    # the two fits of every device: the AC points alone, and the AC points
+    # with the three charge swings of ::lacet::swing beside them
+    variable fits {ac_only with_swings}
+    # Weight of a swing's relative error beside those of the AC points. The
+    # passes work on the worst residual, so a swing counts mainly where its
+    # error times the weight nears the device's worst AC error. Over the 15
+    # DEVICEs, 2 lowers the worst swing error from 73.2 % to 44.7 % and
+    # leaves the worst AC error of the set at the AC-only 94.9 %, where 2.5
+    # raises that to 97.6 % and 4 to 110 % (pfet_01v8_l0p15_w1_t27).
+    variable swing_weight 2.0
+    # Fit that read_fit hands to the flow. It follows ::lacet::capacitance::choose
+    # over the device set, and the device fit report fails while the two differ.
+    variable kept with_swings
 }
 
 proc ::lacet::capacitance::kinds {} {
@@ -195,11 +208,13 @@ proc ::lacet::capacitance::worst {rows errors} {
 }
 
 # Fit C'ox, the overlap per side and the junction to the kit capacitances,
+# and to the charge swings too when swing holds their terms (swing_terms),
 # first by least squares and then by passes of a power norm that lower the
 # worst point, keeping the set with the least worst error. The intrinsic
 # part is linear in C'ox, so each point's capacitances at C'ox = 1 are
-# taken once and the fit runs on those.
-proc ::lacet::capacitance::fit {device values rows} {
+# taken once and the fit runs on those. A set given as from is the start
+# instead, as the AC-only set is for the fit with the swings.
+proc ::lacet::capacitance::fit {device values rows {swing {}} {from {}}} {
     variable iterations
     variable powers
     variable pass_iterations
@@ -208,29 +223,34 @@ proc ::lacet::capacitance::fit {device values rows} {
     set intrinsic [lmap row $rows {model $values $unit $row}]
 
     # start C'ox from the greatest gate capacitance and the overlap from
-    # the least gate-drain value
-    set overlap [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 4}]]
-    set strong 0
-    foreach row $rows index [::lacet::iota [llength $rows]] {
-        if {[lindex $row 3] > [lindex $rows $strong 3]} {
-            set strong $index
+    # the least gate-drain value, unless a set is given
+    if {[llength $from]} {
+        lassign $from cox overlap junction built mj
+        set start [list [expr {log($cox)}] [expr {log($overlap)}] [expr {log($junction)}] [expr {log($built)}] $mj]
+    } else {
+        set overlap [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 4}]]
+        set strong 0
+        foreach row $rows index [::lacet::iota [llength $rows]] {
+            if {[lindex $row 3] > [lindex $rows $strong 3]} {
+                set strong $index
+            }
         }
+        set cox [expr {min(max(([lindex $rows $strong 3] - 2.0 * $overlap) / [lindex $intrinsic $strong 0], 1e-4), 0.1)}]
+        set junction [expr {[tcl::mathfunc::min {*}[lmap row $rows {lindex $row 6}]] / 2.0}]
+        set start [list [expr {log($cox)}] [expr {log($overlap)}] [expr {log($junction)}] [expr {log(0.8)}] 0.4]
     }
-    set cox [expr {min(max(([lindex $rows $strong 3] - 2.0 * $overlap) / [lindex $intrinsic $strong 0], 1e-4), 0.1)}]
-    set junction [expr {[tcl::mathfunc::min {*}[lmap row $rows {lindex $row 6}]] / 2.0}]
-    set start [list [expr {log($cox)}] [expr {log($overlap)}] [expr {log($junction)}] [expr {log(0.8)}] 0.4]
 
     # bounds: C'ox 0.1 to 100 fF/um^2, overlap and junction 1e-21 to 1e-12 F, built-in 0.1 to 5 V
     set bounds [list [list [expr {log(1e-4)}] [expr {log(0.1)}]] \
         [list [expr {log(1e-21)}] [expr {log(1e-12)}]] [list [expr {log(1e-21)}] [expr {log(1e-12)}]] \
         [list [expr {log(0.1)}] [expr {log(5.0)}]] $grading]
-    set command [list ::lacet::capacitance::residuals $rows $intrinsic]
+    set command [list ::lacet::capacitance::combined $rows $intrinsic $swing]
     set result [::lacet::lm::minimize $command $start -iterations $iterations -bounds $bounds]
     set best [dict get $result parameters]
     set bestWorst [worst_residual [{*}$command $best]]
     set passes {}
     foreach power $powers {
-        set raised [list ::lacet::capacitance::raised $rows $intrinsic $bestWorst $power]
+        set raised [list ::lacet::capacitance::raised $rows $intrinsic $swing $bestWorst $power]
         set pass [::lacet::lm::minimize $raised $best -iterations $pass_iterations -bounds $bounds]
         set worst [worst_residual [{*}$command [dict get $pass parameters]]]
         lappend passes [dict create power $power iterations [dict get $pass iterations] \
@@ -280,64 +300,156 @@ proc ::lacet::capacitance::residuals {rows intrinsic parameters} {
     return $result
 }
 
+# Terms of the charge swings for the fit, one dict a path of ::lacet::swing:
+# the kit swing, the intrinsic swing at C'ox = 1, the overlap swing at one
+# farad a side, and the drain biases at the two ends when the path drives
+# the drain, whose junction then moves too
+proc ::lacet::capacitance::swing_terms {device values kit} {
+    set intrinsic [::lacet::swing::model $device $values [geometry $device {1.0 0.0 0.0 1.0 0.5}]]
+    set overlap [::lacet::swing::model $device $values [geometry $device {0.0 1.0 0.0 1.0 0.5}]]
+    set terms [dict create]
+    foreach kind [::lacet::swing::kinds] {
+        set drains {}
+        if {[::lacet::swing::terminal $kind] == 1} {
+            set drains [lmap bias [::lacet::swing::ends $device $kind] {lindex $bias 1}]
+        }
+        dict set terms $kind [dict create kit [dict get $kit $kind] intrinsic [dict get $intrinsic $kind] \
+            overlap [dict get $overlap $kind] drains $drains]
+    }
+    return $terms
+}
+
+# Modelled swing of each path in coulombs at a parameter vector, from the
+# terms of swing_terms
+proc ::lacet::capacitance::swings {terms parameters} {
+    lassign $parameters logCox logOverlap logJunction logBuilt mj
+    set cox [expr {exp($logCox)}]
+    set overlap [expr {exp($logOverlap)}]
+    set cj [expr {exp($logJunction)}]
+    set pb [expr {exp($logBuilt)}]
+    set result [dict create]
+    dict for {kind term} $terms {
+        set charge [expr {$cox * [dict get $term intrinsic] + $overlap * [dict get $term overlap]}]
+        if {[llength [dict get $term drains]]} {
+            lassign [dict get $term drains] low high
+            set charge [expr {$charge + [::lacet::acm::junction $cj $pb $mj $high] - [::lacet::acm::junction $cj $pb $mj $low]}]
+        }
+        dict set result $kind $charge
+    }
+    return $result
+}
+
+# Relative residuals of the AC points, then the weighted relative errors
+# of the swings when swing holds {weight W terms T}
+proc ::lacet::capacitance::combined {rows intrinsic swing parameters} {
+    set result [residuals $rows $intrinsic $parameters]
+    if {[llength $swing]} {
+        set weight [dict get $swing weight]
+        dict for {kind charge} [swings [dict get $swing terms] $parameters] {
+            set kit [dict get $swing terms $kind kit]
+            lappend result [expr {$weight * ($charge - $kit) / $kit}]
+        }
+    }
+    return $result
+}
+
 # Residuals raised to a power norm at a level, so that the squares sum to
 # the sum of (|r| / level)^power
-proc ::lacet::capacitance::raised {rows intrinsic level power parameters} {
-    return [lmap value [residuals $rows $intrinsic $parameters] {
+proc ::lacet::capacitance::raised {rows intrinsic swing level power parameters} {
+    return [lmap value [combined $rows $intrinsic $swing $parameters] {
         expr {($value < 0 ? -1.0 : 1.0) * pow(abs($value) / $level, $power / 2.0)}
     }]
 }
 
-# Fit one device's capacitances and write its file
+# Fit one device's capacitances twice, on the AC points alone and with the
+# charge swings beside them, and write both with their figures
 proc ::lacet::capacitance::device {name} {
+    variable fits
+    variable swing_weight
     set started [clock milliseconds]
     ::lacet::devices::select [list $name]
-    # hash both inputs before they are read, as the fit does its sweep file
-    set inputs [lmap input [list [path $name] [::lacet::fit::path $name]] {::lacet::sha256_file $input}]
+
+    # hash the three inputs before they are read, as the fit does its sweep file
+    set swingPath [::lacet::swing::path $name]
+    if {![file exists $swingPath]} {
+        ::lacet::fail $swingPath file "missing, which the fit with the swings reads; run make swings"
+    }
+    set inputs [lmap input [list [path $name] $swingPath [::lacet::fit::path $name]] {::lacet::sha256_file $input}]
     set measured [read [path $name]]
     set device [dict get $measured device]
     if {[dict get $device name] ne $name} {
         ::lacet::fail [path $name] device "names [dict get $device name], not $name"
     }
+    set swing [::lacet::swing::read $swingPath]
+    if {[dict get $swing device name] ne $name} {
+        ::lacet::fail $swingPath device "names [dict get $swing device name], not $name"
+    }
     set values [dict get [::lacet::fit::read [::lacet::fit::path $name]] values]
     set rows [dict get $measured rows]
-    set result [fit $device $values $rows]
-    set capacitances [dict get $result capacitances]
-    set figures [worst $rows [errors $values [geometry $device $capacitances] $rows]]
+    set kit [::lacet::swing::kit [dict get $swing rows]]
+
+    # fit on the AC points, then again from that set with the swings
+    set results [dict create ac_only [fit $device $values $rows]]
+    set terms [swing_terms $device $values $kit]
+    dict set results with_swings [fit $device $values $rows [dict create weight $swing_weight terms $terms] \
+        [dict get $results ac_only capacitances]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set lines [list [format "# generated by lacet capacitance %s from its capacitance file, sha256 %s,\
-and its parameter file, sha256 %s" $name {*}$inputs]]
+its swing file, sha256 %s, and its parameter file, sha256 %s" $name {*}$inputs]]
     lappend lines "device $name" "seconds $seconds"
-    foreach parameter [::lacet::acm::capacitance_names] value $capacitances {
-        lappend lines [format "parameter %s %.17g" $parameter $value]
-    }
-    lappend lines [format "fit iterations %d reason %s points %d" [dict get $result iterations] \
-        [dict get $result reason] [llength $rows]]
-    foreach pass [dict get $result passes] {
-        lappend lines [format "pass power %d iterations %d reason %s worst_pct %.6g" [dict get $pass power] \
-            [dict get $pass iterations] [dict get $pass reason] [dict get $pass worst_pct]]
-    }
-    lappend lines "bounds [expr {[llength [dict get $result bounds]] ? [join [dict get $result bounds] { }] : {none}}]"
-    dict for {kind figure} $figures {
-        lassign [dict get $figure at] vg vd vs
-        lappend lines [format "worst %s pct %.6g vg %.6g vd %.6g vs %.6g" $kind [dict get $figure worst_pct] $vg $vd $vs]
+    set summary {}
+    foreach fitName $fits {
+        set result [dict get $results $fitName]
+        set capacitances [dict get $result capacitances]
+        set geometry [geometry $device $capacitances]
+        set figures [worst $rows [errors $values $geometry $rows]]
+        set swingErrors [::lacet::swing::errors $kit [::lacet::swing::model $device $values $geometry]]
+        foreach parameter [::lacet::acm::capacitance_names] value $capacitances {
+            lappend lines [format "%s parameter %s %.17g" $fitName $parameter $value]
+        }
+        lappend lines [format "%s fit iterations %d reason %s points %d" $fitName [dict get $result iterations] \
+            [dict get $result reason] [llength $rows]]
+        foreach pass [dict get $result passes] {
+            lappend lines [format "%s pass power %d iterations %d reason %s worst_pct %.6g" $fitName \
+                [dict get $pass power] [dict get $pass iterations] [dict get $pass reason] [dict get $pass worst_pct]]
+        }
+        set ends [dict get $result bounds]
+        lappend lines "$fitName bounds [expr {[llength $ends] ? [join $ends { }] : {none}}]"
+        dict for {kind figure} $figures {
+            lassign [dict get $figure at] vg vd vs
+            lappend lines [format "%s worst %s pct %.6g vg %.6g vd %.6g vs %.6g" $fitName $kind \
+                [dict get $figure worst_pct] $vg $vd $vs]
+        }
+        dict for {kind error} $swingErrors {
+            lappend lines [format "%s swing %s pct %.6g" $fitName $kind $error]
+        }
+        lappend summary "$fitName worst [join [lmap {kind figure} $figures {format "%s %.1f %%" $kind [dict get $figure worst_pct]}] {, }],\
+swings [join [lmap {kind error} $swingErrors {format "%s %+.1f %%" $kind $error}] {, }]"
     }
     ::lacet::write_atomic [fit_path $name] "[join $lines \n]\n"
-    ::lacet::progress "$name: capacitances fitted in [format %.1f $seconds] s, worst\
-[join [lmap {kind figure} $figures {format "%s %.2f %%" $kind [dict get $figure worst_pct]}] {, }]"
+    ::lacet::progress "$name: capacitances fitted in [format %.1f $seconds] s; [join $summary {; }]"
     return [fit_path $name]
 }
 
-# Read a capacitance fit file strictly, and the hashes of its two inputs against those recorded
+# Read a capacitance fit file strictly, and the hashes of its three inputs
+# against those recorded. Both fits are under fits, and the one kept stands
+# at the top (capacitances, parameters, fit, passes, bounds, worst, swing).
 proc ::lacet::capacitance::read_fit {path} {
-    set result [dict create parameters [dict create] worst [dict create] passes {}]
+    variable fits
+    variable kept
+    set result [dict create fits [dict create]]
+    foreach fitName $fits {
+        dict set result fits $fitName [dict create parameters [dict create] worst [dict create] \
+            swing [dict create] passes {}]
+    }
     set number 0
     foreach line [split [string trimright [::lacet::read_text $path] \n] \n] {
         incr number
         if {$number == 1} {
             if {![regexp {^# generated by lacet capacitance ([A-Za-z0-9_]+) from its capacitance file,\
-sha256 ([0-9a-f]{64}), and its parameter file, sha256 ([0-9a-f]{64})$} $line -> source measured fitted]} {
+sha256 ([0-9a-f]{64}), its swing file, sha256 ([0-9a-f]{64}), and its parameter file,\
+sha256 ([0-9a-f]{64})$} $line -> source measured swung fitted]} {
                 ::lacet::fail $path "line 1" "unparsable first line, which records the hashes of its inputs: $line"
             }
             continue
@@ -356,62 +468,154 @@ sha256 ([0-9a-f]{64}), and its parameter file, sha256 ([0-9a-f]{64})$} $line -> 
             seconds {
                 dict set result seconds [::lacet::number $path "line $number" [lindex $words 1]]
             }
-            parameter {
-                lassign $words - parameter value
-                if {[llength $words] != 3 || $parameter ni [::lacet::acm::capacitance_names]} {
-                    ::lacet::fail $path "line $number" "unparsable parameter line: $line"
-                }
-                dict set result parameters $parameter [::lacet::number $path "line $number $parameter" $value]
-            }
-            fit {
-                dict set result fit [::lacet::fit::fields $path $number $line {iterations reason points} \
-                    [lrange $words 1 end] {iterations points}]
-            }
-            pass {
-                dict lappend result passes [::lacet::fit::fields $path $number $line \
-                    {power iterations reason worst_pct} [lrange $words 1 end] {power iterations worst_pct}]
-            }
-            bounds {
-                set names [lrange $words 1 end]
-                if {$names ne "none"} {
-                    foreach name $names {
-                        if {$name ni [::lacet::acm::capacitance_names]} {
-                            ::lacet::fail $path "line $number" "unknown parameter '$name' on a bound"
-                        }
-                    }
-                } else {
-                    set names {}
-                }
-                dict set result bounds $names
-            }
-            worst {
-                set kind [lindex $words 1]
-                if {$kind ni [kinds]} {
-                    ::lacet::fail $path "line $number" "unknown capacitance '$kind'"
-                }
-                dict set result worst $kind [::lacet::fit::fields $path $number $line {pct vg vd vs} \
-                    [lrange $words 2 end] {pct vg vd vs}]
-            }
             default {
-                ::lacet::fail $path "line $number" "unparsable line: $line"
+                set fitName [lindex $words 0]
+                if {$fitName ni $fits} {
+                    ::lacet::fail $path "line $number" "unparsable line: $line"
+                }
+                dict set result fits $fitName [fit_line $path $number $line [lrange $words 1 end] \
+                    [dict get $result fits $fitName]]
             }
         }
     }
-    foreach key {device seconds fit bounds} {
+    foreach key {device seconds} {
         if {![dict exists $result $key]} {
             ::lacet::fail $path $key "missing"
         }
     }
-    foreach kind [kinds] {
-        if {![dict exists $result worst $kind]} {
-            ::lacet::fail $path "worst $kind" "missing"
+    dict for {fitName entry} [dict get $result fits] {
+        foreach key {fit bounds} {
+            if {![dict exists $entry $key]} {
+                ::lacet::fail $path "$fitName $key" "missing"
+            }
         }
+        foreach kind [kinds] {
+            if {![dict exists $entry worst $kind]} {
+                ::lacet::fail $path "$fitName worst $kind" "missing"
+            }
+        }
+        foreach kind [::lacet::swing::kinds] {
+            if {![dict exists $entry swing $kind]} {
+                ::lacet::fail $path "$fitName swing $kind" "missing"
+            }
+        }
+        foreach parameter [::lacet::acm::capacitance_names] {
+            if {![dict exists $entry parameters $parameter]} {
+                ::lacet::fail $path "$fitName $parameter" "missing from the capacitance set"
+            }
+        }
+        dict set result fits $fitName capacitances [::lacet::acm::pack_capacitance [dict get $entry parameters] $path]
     }
     if {[dict get $result device] ne $source} {
         ::lacet::fail $path device "names [dict get $result device], its first line $source"
     }
     ::lacet::fit::check_input $path [path $source] $measured "make capacitances"
+    ::lacet::fit::check_input $path [::lacet::swing::path $source] $swung "make capacitances"
     ::lacet::fit::check_input $path [::lacet::fit::path $source] $fitted "make capacitances"
-    dict set result capacitances [::lacet::acm::pack_capacitance [dict get $result parameters] $path]
-    return $result
+    dict set result kept $kept
+    return [dict merge $result [dict get $result fits $kept]]
+}
+
+# Add one line of a fit, its words after the fit's name, to that fit's entry
+proc ::lacet::capacitance::fit_line {path number line words entry} {
+    switch -- [lindex $words 0] {
+        parameter {
+            lassign $words - parameter value
+            if {[llength $words] != 3 || $parameter ni [::lacet::acm::capacitance_names]} {
+                ::lacet::fail $path "line $number" "unparsable parameter line: $line"
+            }
+            dict set entry parameters $parameter [::lacet::number $path "line $number $parameter" $value]
+        }
+        fit {
+            dict set entry fit [::lacet::fit::fields $path $number $line {iterations reason points} \
+                [lrange $words 1 end] {iterations points}]
+        }
+        pass {
+            dict lappend entry passes [::lacet::fit::fields $path $number $line \
+                {power iterations reason worst_pct} [lrange $words 1 end] {power iterations worst_pct}]
+        }
+        bounds {
+            set names [lrange $words 1 end]
+            if {$names ne "none"} {
+                foreach name $names {
+                    if {$name ni [::lacet::acm::capacitance_names]} {
+                        ::lacet::fail $path "line $number" "unknown parameter '$name' on a bound"
+                    }
+                }
+            } else {
+                set names {}
+            }
+            dict set entry bounds $names
+        }
+        worst {
+            set kind [lindex $words 1]
+            if {$kind ni [kinds]} {
+                ::lacet::fail $path "line $number" "unknown capacitance '$kind'"
+            }
+            dict set entry worst $kind [::lacet::fit::fields $path $number $line {pct vg vd vs} \
+                [lrange $words 2 end] {pct vg vd vs}]
+        }
+        swing {
+            set kind [lindex $words 1]
+            if {$kind ni [::lacet::swing::kinds]} {
+                ::lacet::fail $path "line $number" "unknown swing '$kind'"
+            }
+            dict set entry swing $kind [::lacet::fit::fields $path $number $line {pct} [lrange $words 2 end] {pct}]
+        }
+        default {
+            ::lacet::fail $path "line $number" "unparsable line: $line"
+        }
+    }
+    return $entry
+}
+
+# Fit kept for the ACM device, from the figures of every DEVICE: a dict of
+# DEVICE name to its fits as read_fit gives them. The fit with the swings
+# is kept when its worst charge-swing error over the device set is below
+# the AC-only fit's, so a tie keeps the AC-only fit. Returns {kept F
+# reason R worst {F {pct P device D swing S} ...}}.
+proc ::lacet::capacitance::choose {figures} {
+    variable fits
+    if {![dict size $figures]} {
+        ::lacet::fail capacitances choice "no DEVICE to judge"
+    }
+    set worst [dict create]
+    foreach fitName $fits {
+        set largest -1.0
+        dict for {name entry} $figures {
+            foreach kind [::lacet::swing::kinds] {
+                set error [expr {abs([dict get $entry $fitName swing $kind pct])}]
+                if {$error > $largest} {
+                    set largest $error
+                    dict set worst $fitName [dict create pct $error device $name swing $kind]
+                }
+            }
+        }
+    }
+    set texts [dict create]
+    foreach fitName $fits {
+        dict set texts $fitName [format "%.2f %% (%s, %s)" [dict get $worst $fitName pct] \
+            [dict get $worst $fitName device] [dict get $worst $fitName swing]]
+    }
+    if {[dict get $worst with_swings pct] < [dict get $worst ac_only pct]} {
+        set kept with_swings
+        set reason "its worst charge-swing error over the [dict size $figures] DEVICEs is\
+[dict get $texts with_swings], below the AC-only fit's [dict get $texts ac_only]"
+    } else {
+        set kept ac_only
+        set reason "the fit with the swings does not lower the worst charge-swing error over the\
+[dict size $figures] DEVICEs: [dict get $texts with_swings] against [dict get $texts ac_only] AC only"
+    }
+    return [dict create kept $kept reason $reason worst $worst]
+}
+
+# Choice over the device set, which must name the fit that read_fit keeps
+proc ::lacet::capacitance::check_kept {figures} {
+    variable kept
+    set choice [choose $figures]
+    if {[dict get $choice kept] ne $kept} {
+        ::lacet::fail capacitances kept "the figures keep [dict get $choice kept] ([dict get $choice reason]),\
+but ::lacet::capacitance::kept names $kept; set it and run make capacitances"
+    }
+    return $choice
 }

@@ -169,6 +169,15 @@ proc ::lacet::swing::model {device values geometry} {
     return $result
 }
 
+# Relative error in % of each ACM swing against the kit's
+proc ::lacet::swing::errors {kit acm} {
+    set result [dict create]
+    foreach kind [kinds] {
+        dict set result $kind [expr {100.0 * ([dict get $acm $kind] - [dict get $kit $kind]) / [dict get $kit $kind]}]
+    }
+    return $result
+}
+
 proc ::lacet::swing::path {name} {
     return [::lacet::build_dir sweeps $name.swing]
 }
@@ -301,10 +310,7 @@ proc ::lacet::swing::figures {name} {
     # Compare the swings of the kit and the ACM device
     set kit [kit [dict get $measured rows]]
     set acm [model $device $values [::lacet::capacitance::geometry $device $capacitances]]
-    set errors [dict create]
-    foreach kind [kinds] {
-        dict set errors $kind [expr {100.0 * ([dict get $acm $kind] - [dict get $kit $kind]) / [dict get $kit $kind]}]
-    }
+    set errors [errors $kit $acm]
 
     # Judge the fitted current on each leg
     set worst [dict create]

@@ -101,6 +101,10 @@ The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plu
 
 For inv_1 the `bench views kit` run of 2026-12-23 16:02 UTC (build of 15:46 UTC) measured, in ns: A falling to Y rising, Liberty 0.095460, Icarus with the specify block 0.095460, with the SDF 0.095460; A rising to Y falling, 0.052175 in all three. Over the library 42 arcs and 16 chain stages were compared and none differed by a step.
 
+## ACM substitution
+
+`make acm` (`tclsh bin/lacet build acm`) characterises every cell of the kit library once more with each kit transistor replaced by an `N` instance of the OSDI ACM device with its DEVICE's card from the model library (build/netlists/acm/CELL.spice, no geometry on the line), by the same deck templates at every point of the final grid of each kit table, and writes build/figures/acm/. `tclsh bin/lacet report acm` sets every entry against the kit's and writes doc/reports/acm.md: per cell and class the worst and median errors against the ACM bound of 10 % or 4 ps, the median at each load, the pin capacitances and the figures of its DEVICEs. The capacitance set of each DEVICE is fitted twice, to the 30 AC points alone and with the three charge swings beside them (weight 2), and the device figures keep the fit with the swings, whose worst swing error over the device set is the lower (device fit report, Capacitances). The ACM library itself is not built yet.
+
 ## Model library
 
 The fitted ACM sets are also written as an ngspice model library, build/models/sky130_acm_tt.spice (`make models`, part of `make`), so you can simulate a circuit with the fitted device directly. The library holds one `.model` card for the OSDI device acm for each DEVICE that passes every limit of the device figures, named acm_DEVICE, with a comment that gives its held-out worst error; its header lists the DEVICEs left out with their figures. views/sky130_acm_tt.spice is a committed copy, and signoff's rebuilt check holds it equal to the built file, which names no run (the device fit report does).
