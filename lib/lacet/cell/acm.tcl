@@ -158,7 +158,8 @@ proc ::lacet::acmcell::build {} {
             set result [characterise $one]
         } trap {LACET} {message} {
             ::lacet::progress "$name: the ACM characterisation failed: $message"
-            lappend failures [list $name [string map [list \t " " \n " "] $message]]
+            # name the run folder from the project root, as every report does
+            lappend failures [list $name [string map [list \t " " \n " " "[::lacet::root]/" ""] $message]]
             continue
         }
         dict set acm cells $name [dict get $result cells $name]
