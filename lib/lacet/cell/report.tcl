@@ -120,7 +120,7 @@ proc ::lacet::report::acm {} {
     set capacitances [::lacet::acmcell::read_capacitance [::lacet::acmcell::path capacitance.tsv]]
     set failures [::lacet::acmcell::read_failures [::lacet::acmcell::path failures.tsv]]
     set study [::lacet::acmcell::study $tables]
-    set kit [::lacet::char::cells $::lacet::bench::kit_cells]
+    set deviceFigures [dict create]
     set sections {}
     set within 0
     set verdictRows {}
@@ -156,11 +156,16 @@ proc ::lacet::report::acm {} {
         }
         set deviceRows {}
         set missing {}
-        foreach device [lsort -unique [lmap transistor [dict get $kit cells $name data devices] {
-                ::lacet::devices::name [dict get $transistor flavour] [dict get $transistor l] \
-                    [dict get $transistor w] [dict get $kit header temperature]}]] {
-            set figures [::lacet::devbench::figures $device]
-            set swing [::lacet::swing::figures $device]
+        foreach device [lmap member [::lacet::devices::set] {
+                set device [dict get $member name]
+                if {$name ni [::lacet::devices::cells_using $device]} continue
+                set device
+            }] {
+            # several cells share a DEVICE, so its figures are computed once
+            if {![dict exists $deviceFigures $device]} {
+                dict set deviceFigures $device [list [::lacet::devbench::figures $device] [::lacet::swing::figures $device]]
+            }
+            lassign [dict get $deviceFigures $device] figures swing
             if {[llength [dict get $figures misses]]} {
                 lappend missing $device
             }

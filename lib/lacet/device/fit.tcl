@@ -19,8 +19,9 @@ namespace eval ::lacet::fit {
     }
     # The series resistance is bounded per end by this width-scaled value in
     # ohm um; up to it the secant steps settle far below the residual bound
-    # of the devices bench (1.8e-11 at 530 ohm and 1.2e-7 at 950 ohm on
-    # nfet_01v8 at W = 0.42 um).
+    # of the devices bench (at most 5.2e-12 of the current at 400 ohm on a
+    # four-term nfet_01v8 set at W = 1 um, and 1.8e-8 at twice that, over 147
+    # biases; design review, short-channel terms).
     variable rs_width 400.0
     # free values of the fit in these units, so that a forward step from zero moves the current
     variable scales {rs 1000.0}
@@ -414,13 +415,11 @@ proc ::lacet::fit::run {device classified {terms kept}} {
         set terms [kept_terms [dict get $device flavour]]
     }
     set state [base $device $classified]
-    set links [list [dict create term none values [dict get $state values]]]
     foreach term $terms {
         set state [extend $state $term]
-        lappend links [dict create term $term values [dict get $state values]]
     }
     return [dict create device $device values [dict get $state values] stages [dict get $state stages] \
-        parameters [llength [dict get $state free]] compared [dict get $state compared] links $links terms $terms]
+        parameters [llength [dict get $state free]] compared [dict get $state compared]]
 }
 
 # Fit state of a device without the short-channel terms: its values, stages,
