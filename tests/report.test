@@ -51,8 +51,9 @@ proc write_unseen {rows} {
         {cell related_pin class ratio error_ns at count grid exhausted written} $table
 }
 
-# Write path.tsv with one row an error percentage
-proc write_path {errors {convention {-2.5 1.5}} {disable {12.0 -4.0}}} {
+# Write path.tsv with one row an error percentage, and converged.tsv with one
+# row a {ratio halving_ps} pair
+proc write_path {errors {convention {-2.5 1.5}} {disable {12.0 -4.0}} {converged {{0.40 0.02} {0.25 0.05}}}} {
     foreach name {path convention disable} list [list $errors $convention $disable] {
         set table {}
         foreach error $list output {rise fall} {
@@ -60,6 +61,13 @@ proc write_path {errors {convention {-2.5 1.5}} {disable {12.0 -4.0}}} {
         }
         write_table [file join $::figures $name.tsv] {output slew load sta_ns spice_ns error_pct} $table
     }
+    set table {}
+    foreach pair $converged output {rise_to_z fall_to_z} {
+        lassign $pair ratio halving
+        lappend table [list sky130_fd_sc_hd__ebufn_2 TE_B $output 1.5 0.0032537 0.0685 0.0561 0.0561 $halving 0.0124 $ratio]
+    }
+    write_table [file join $::figures converged.tsv] \
+        {cell related_pin output slew load table_ns fine_ns half_ns halving_ps error_ns ratio} $table
 }
 
 # Every class has a smaller and a larger written row in either order, and buf_8 is left out with larger ratios.
@@ -96,6 +104,8 @@ unseen_enable_fall_transition = 0.1800
 unseen_disable_cell_rise = 0.5200
 unseen_disable_cell_fall = 0.6600
 "
+
+set disablePrinted "disable_second_pct = 12.000\ndisable_converged_ratio = 0.4000\ndisable_converged_halving_ps = 0.0500\n"
 
 puts "pending list"
 
@@ -219,7 +229,7 @@ test report-4.1 {print gives the worst written row of each class and the largest
     write_path {-7.0 3.0}
 } -body {
     lacet::bench::print kit
-} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.500\ndisable_second_pct = 12.000\n"
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.500\n${disablePrinted}"
 
 test report-4.2 {print takes the largest path error when it comes last} -setup {
     fresh
@@ -227,7 +237,7 @@ test report-4.2 {print takes the largest path error when it comes last} -setup {
     write_path {3.0 -7.0}
 } -body {
     lacet::bench::print kit
-} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.500\ndisable_second_pct = 12.000\n"
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.500\n${disablePrinted}"
 
 test report-4.3 {print takes a positive path error that is the largest} -setup {
     fresh
@@ -235,7 +245,7 @@ test report-4.3 {print takes a positive path error that is the largest} -setup {
     write_path {-3.0 7.25}
 } -body {
     lacet::bench::print kit
-} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.250\nload_convention_error_pct = 2.500\ndisable_second_pct = 12.000\n"
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.250\nload_convention_error_pct = 2.500\n${disablePrinted}"
 
 test report-4.6 {the load convention takes its larger error when it comes last} -setup {
     fresh
@@ -243,7 +253,7 @@ test report-4.6 {the load convention takes its larger error when it comes last} 
     write_path {-7.0 3.0} {1.5 -2.75}
 } -body {
     lacet::bench::print kit
-} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.750\ndisable_second_pct = 12.000\n"
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.750\n${disablePrinted}"
 
 test report-4.7 {a missing load convention table fails} -setup {
     fresh
@@ -278,6 +288,39 @@ test report-4.6 {a missing path table fails} -setup {
 } -body {
     lacet::bench::print kit
 } -cleanup clean -returnCodes error -result "[file join $figures path.tsv]: file: cannot be read"
+
+test report-4.8 {the disable comparison takes its larger ratio and halving when each comes last} -setup {
+    fresh
+    write_unseen $unseenRows
+    write_path {-7.0 3.0} {-2.5 1.5} {12.0 -4.0} {{0.25 0.02} {1.05 0.11}}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.500\ndisable_second_pct = 12.000\ndisable_converged_ratio = 1.0500\ndisable_converged_halving_ps = 0.1100\n"
+
+test report-4.9 {the disable comparison takes its larger ratio and halving when each comes first} -setup {
+    fresh
+    write_unseen $unseenRows
+    write_path {-7.0 3.0} {-2.5 1.5} {12.0 -4.0} {{1.05 0.11} {0.25 0.02}}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -output "${unseenPrinted}path_error_pct = 7.000\nload_convention_error_pct = 2.500\ndisable_second_pct = 12.000\ndisable_converged_ratio = 1.0500\ndisable_converged_halving_ps = 0.1100\n"
+
+test report-4.10 {a missing disable comparison table fails} -setup {
+    fresh
+    write_unseen $unseenRows
+    write_path {-7.0 3.0}
+    file delete [file join $::figures converged.tsv]
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -returnCodes error -match glob -output * -result {*converged.tsv: file: cannot be read}
+
+test report-4.11 {a garbled ratio in the disable comparison fails} -setup {
+    fresh
+    write_unseen $unseenRows
+    write_path {-7.0 3.0} {-2.5 1.5} {12.0 -4.0} {{0.25 0.02} {high 0.03}}
+} -body {
+    lacet::bench::print kit
+} -cleanup clean -returnCodes error -match glob -output * -result {*entry 1 ratio: not a finite number: 'high'}
 
 # Two-core timing
 

@@ -60,6 +60,9 @@ proc stub_steps {} {
     stub ::lacet::bench::disable_check {library} {
         return {{cell sky130_fd_sc_hd__ebufn_2 error_pct 1.0}}
     }
+    stub ::lacet::bench::disable_converged {library} {
+        return {{cell sky130_fd_sc_hd__ebufn_2 ratio 0.5}}
+    }
 }
 
 proc clean {} {
@@ -105,5 +108,35 @@ test bench-kit-2 {a build that passes replaces the whole set and leaves no stagi
 } -cleanup clean -result [list [list {new library} \
     "cell\trelated_pin\tclass\tratio\twritten" "output\tslew\tload\tsta_ns\tspice_ns\terror_pct\tties" \
     "output\tslew\tload\tsta_ns\tspice_ns\terror_pct\tties" "cell\terror_pct" {new report}] 1 {}]
+
+puts "disable tables against a converged step"
+
+test bench-disable-1 {an entry 4 ps off a 30 ps reference is at the disable bound} -body {
+    set row [lacet::bench::converged_row 0.034 0.03002 0.030 0.10 0.004]
+    list [format %.4f [dict get $row ratio]] [format %.4f [dict get $row halving_ps]] [format %.4f [dict get $row error_ns]]
+} -result {1.0000 0.0200 0.0040}
+
+test bench-disable-2 {an entry just past the bound, fast or slow, has a ratio above 1} -body {
+    lmap table {0.03401 0.02599} {
+        format %.4f [dict get [lacet::bench::converged_row $table 0.030 0.030 0.10 0.004] ratio]
+    }
+} -result {1.0025 1.0025}
+
+test bench-disable-3 {the relative bound takes over on a long delay, against the half-step run} -body {
+    set row [lacet::bench::converged_row 0.0685 0.0562 0.0561 0.10 0.004]
+    list [format %.3f [dict get $row ratio]] [format %.4f [dict get $row halving_ps]]
+} -result {2.210 0.1000}
+
+test bench-disable-4 {a halving just past 0.1 ps shows in either order of the two runs} -body {
+    lmap pair {{0.0562001 0.0561} {0.0561 0.0562001}} {
+        lassign $pair fine half
+        format %.4f [dict get [lacet::bench::converged_row 0.0561 $fine $half 0.10 0.004] halving_ps]
+    }
+} -result {0.1001 0.1001}
+
+test bench-disable-5 {a garbled or missing value fails} -body {
+    list [catch {lacet::bench::converged_row 0.0685 soon 0.0561 0.10 0.004} first] $first \
+        [catch {lacet::bench::converged_row {} 0.0561 0.0561 0.10 0.004} second] $second
+} -result {1 {disable_converged: fine: not a finite number: 'soon'} 1 {disable_converged: table: not a finite number: ''}}
 
 cleanupTests

@@ -171,6 +171,14 @@ test char-20 {a disable deck runs each slew once, whatever the loads} -body {
     list [dict get $deck slots] [regexp {let points = 2\n} [dict get $deck text]]
 } -result {{0 0 1} 1}
 
+test char-27 {a disable deck given a step takes it at every slew, and a step of zero fails} -body {
+    set chain [lindex [lacet::char::chains $ebufn] end]
+    set state [dict replace $chain side {A 1} input rise]
+    set deck [lacet::char::disable_deck $ebufn $state {{0.01 0.004} {1.5 0.004}} $header {} 0.25e-12]
+    list [regexp -inline {compose tmaxes values [^\n]*} [dict get $deck text]] \
+        [catch {lacet::char::disable_deck $ebufn $state {{0.01 0.004}} $header {} 0} message] $message
+} -result {{{compose tmaxes values 2.500000e-13 2.500000e-13}} 1 {sky130_fd_sc_hd__ebufn_2: disable step: must be positive, not 0}}
+
 test char-21 {the enabled output starts at the opposite rail} -body {
     set chains [lacet::char::chains $ebufn]
     lmap chain $chains {

@@ -159,6 +159,7 @@ proc ::lacet::bench::stage {library staging started} {
     }
     write_rows [file join $figures convention.tsv] [convention $library $liberty [file join $figures convention]]
     write_rows [file join $figures disable.tsv] [disable_check $library]
+    write_rows [file join $figures converged.tsv] [disable_converged $library]
 
     ::lacet::write_atomic [file join $figures decks.tsv] \
         "[join [lmap entry $::lacet::runner::used {join $entry \t}] \n]\n"
@@ -232,6 +233,79 @@ proc ::lacet::bench::disable_check {library {share 0.3}} {
     return $rows
 }
 
+# Judge one disable table entry against the same rule run at a fine step and
+# at half that step; the half-step delay is the reference
+proc ::lacet::bench::converged_row {table fine half rel abs} {
+    foreach name {table fine half rel abs} {
+        set $name [::lacet::number disable_converged $name [set $name]]
+    }
+    set error [expr {$table - $half}]
+    set bound [expr {max($rel * abs($half), $abs)}]
+    return [dict create table_ns $table fine_ns $fine half_ns $half \
+        halving_ps [expr {1000.0 * abs($fine - $half)}] error_ns $error ratio [expr {abs($error) / $bound}]]
+}
+
+# Every entry of each written disable table against the same rule at a step fine
+# enough for the release, and at half of it to show that the step has converged
+proc ::lacet::bench::disable_converged {library {step 0.25e-12}} {
+    set decks {}
+    set jobs {}
+    dict for {name cell} [dict get $library cells] {
+        foreach chain [dict get $cell chains] {
+            if {[dict get $chain timing_type] ne "three_state_disable"} continue
+            set load [lindex [dict get $chain index_2] 0]
+            set points [lmap slew [dict get $chain index_1] {list $slew $load}]
+            set names {}
+            foreach side [dict get $chain sides] input [dict get $chain inputs] {
+                set state [dict replace $chain side $side input $input]
+                foreach fraction {1.0 0.5} {
+                    set deck [::lacet::char::disable_deck [dict get $cell data] $state $points \
+                        [dict get $library header] {} [expr {$step * $fraction}]]
+                    lappend decks $deck
+                    lappend names $fraction [dict get $deck name]
+                }
+            }
+            lappend jobs [list $name $chain $names]
+        }
+    }
+    if {![llength $jobs]} {
+        ::lacet::fail [dict get $library header default_operating_conditions] disable "no three_state_disable arc to judge"
+    }
+    ::lacet::progress "disable tables against a [format %g [expr {$step * 1e12}]] ps step: [llength $decks] decks"
+    set results [::lacet::runner::run $decks]
+
+    # Take the slowest side state at each step, as the table does
+    set rows {}
+    foreach job $jobs {
+        lassign $job name chain names
+        lassign [::lacet::char::bound $chain] rel abs
+        set slot 0
+        foreach slew [dict get $chain index_1] tableRow [dict get $chain delay] {
+            set slowest [dict create 1.0 {} 0.5 {}]
+            set halving 0.0
+            foreach {fraction deckName} $names {
+                set delay [::lacet::char::release_delay [dict get $results $deckName] $slot \
+                    [dict get $chain output] $deckName]
+                if {[dict get $slowest $fraction] eq "" || $delay > [dict get $slowest $fraction]} {
+                    dict set slowest $fraction $delay
+                }
+            }
+            foreach load [dict get $chain index_2] table $tableRow {
+                set row [converged_row $table [dict get $slowest 1.0] [dict get $slowest 0.5] $rel $abs]
+                lappend rows [dict merge [dict create cell $name related_pin [dict get $chain related_pin] \
+                    output [dict get $chain output] slew $slew load $load] $row]
+            }
+            set entry [lindex $rows end]
+            ::lacet::progress [format "%s %s %s at slew %g ns: table %.4f ns, step %g ps %.4f ns, %g ps %.4f ns, ratio %.3f" \
+                $name [dict get $chain related_pin] [dict get $chain output] $slew [dict get $entry table_ns] \
+                [expr {$step * 1e12}] [dict get $entry fine_ns] [expr {$step * 0.5e12}] [dict get $entry half_ns] \
+                [dict get $entry ratio]]
+            incr slot
+        }
+    }
+    return $rows
+}
+
 # Largest magnitude of the error_pct column
 proc ::lacet::bench::largest_error {rows} {
     set largest 0.0
@@ -260,4 +334,7 @@ proc ::lacet::bench::print {name} {
     puts "path_error_pct = [format %.3f [largest_error [read_rows [file join $figures path.tsv]]]]"
     puts "load_convention_error_pct = [format %.3f [largest_error [read_rows [file join $figures convention.tsv]]]]"
     puts "disable_second_pct = [format %.3f [largest_error [read_rows [file join $figures disable.tsv]]]]"
+    set converged [read_rows [file join $figures converged.tsv]]
+    puts "disable_converged_ratio = [format %.4f [dict get [::lacet::table::worst $converged ratio] ratio]]"
+    puts "disable_converged_halving_ps = [format %.4f [dict get [::lacet::table::worst $converged halving_ps] halving_ps]]"
 }

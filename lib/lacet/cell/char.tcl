@@ -179,8 +179,9 @@ proc ::lacet::char::hold_voltage {data vdd share} {
 }
 
 # Build one disable deck over the distinct slews of a list of {slew load} points;
-# the held output makes the load irrelevant
-proc ::lacet::char::disable_deck {data chain points header {share {}}} {
+# the held output makes the load irrelevant. A step in seconds, when given, is
+# the maximum time step at every slew.
+proc ::lacet::char::disable_deck {data chain points header {share {}} {step {}}} {
     variable hold_share
     variable release_share
     variable start_time
@@ -192,6 +193,9 @@ proc ::lacet::char::disable_deck {data chain points header {share {}}} {
     set in [::lacet::levels $header [dict get $chain input]]
     set rising_in [expr {[dict get $chain input] eq "rise"}]
     set hold [hold_voltage $data $vdd $share]
+    if {$step ne "" && [::lacet::number [dict get $data name] "disable step" $step] <= 0.0} {
+        ::lacet::fail [dict get $data name] "disable step" "must be positive, not $step"
+    }
 
     set slews {}
     set slots {}
@@ -204,7 +208,7 @@ proc ::lacet::char::disable_deck {data chain points header {share {}}} {
             set slot [llength $slews]
             lappend slews $slew
             set full [expr {$slew * $derate / [dict get $in span]}]
-            lappend limits [format %.6e [expr {max($full, 20e-12) / 40}]]
+            lappend limits [format %.6e [expr {$step eq "" ? max($full, 20e-12) / 40 : $step}]]
             lappend stops [format %.6e [expr {$start_time + $full + 0.5e-9}]]
         }
         lappend slots $slot
@@ -223,6 +227,9 @@ proc ::lacet::char::disable_deck {data chain points header {share {}}} {
         RAMP [expr {$derate / [dict get $in span]}] T0 [format %.3e $start_time] \
         VIN_MID [dict get $in input] IN_EDGE [dict get $chain input] SHARE $release_share]]
     set title "[dict get $data name] [dict get $chain related_pin] [dict get $chain input] to [dict get $chain pin] [dict get $chain output] [side_text [dict get $chain side]] held at [format %.6g $hold] V"
+    if {$step ne ""} {
+        append title " step [format %.6g $step] s"
+    }
     set loaded [loaded $data]
     return [dict create name $title expect [::lacet::point_keys $count {held final enable release}] \
         slots $slots text [::lacet::runner::deck disable.sp $title $substitutions $loaded]]
