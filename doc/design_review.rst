@@ -229,10 +229,11 @@ calculation. S3 was measured on the sweeps of build step 2.
        bound (10 % or 4 ps) for a measured reason: near its 10 % point the
        ebufn_2 pull-up current crosses the slow tail of its internal node's
        discharge (about 10.5 uA of 107 uA, flat for some 5 ps), so the 1 to
-       Z delay steps from 35.5 to 31.0 ps between input slews of 32.0 and
-       33.5 ps, and no table holds that step within 2 ps (unseen ratio 1.03
-       after three bisections). A release point at 20 % removed the step but
-       moved the 1 to Z delays 16 to 141 ps earlier than at 10 % and than
+       Z delay steps from 35.6 to 30.9 ps (at a 0.125 ps step) between input
+       slews of 32.0 and 33.5 ps, and no table holds that step within 2 ps
+       (unseen ratio 1.07 after three bisections, with the 1 ps step of
+       S6). A release point at 20 % removed the step but moved the 1 to Z
+       delays 16 to 141 ps earlier than at 10 % and than
        the shipped table, so it was dropped (S5). Tests as in R1, and
        tests/cell/char.test char-24 and char-25 for the class bound.
    * - S2
@@ -322,6 +323,13 @@ calculation. S3 was measured on the sweeps of build step 2.
        (3) tests/cell/char.test char-26 (2.852 fF by charge, 2.861 fF by
        AC). (4) char-15, 16, 24 and 25. (5) tests/cell/logic.test
        logic-3.5 and 3.6, char-11.
+   * - S6
+     - ebufn_2 0 to Z at the 1.5 ns slew read 68.5 ps against 56.1 ps by the
+       same rule at a converged step (ratio 2.21), because the disable step
+       was a fortieth of the ramp.
+     - high
+     - Disable step at most 1 ps.
+     - Spec rows disable_converged_ratio and _halving_ps, char-28.
 
 Review of the device half
 -------------------------

@@ -179,6 +179,13 @@ test char-27 {a disable deck given a step takes it at every slew, and a step of 
         [catch {lacet::char::disable_deck $ebufn $state {{0.01 0.004}} $header {} 0} message] $message
 } -result {{{compose tmaxes values 2.500000e-13 2.500000e-13}} 1 {sky130_fd_sc_hd__ebufn_2: disable step: must be positive, not 0}}
 
+test char-28 {the disable step follows the ramp on a fast input and stays at 1 ps on a slow one} -body {
+    set chain [lindex [lacet::char::chains $ebufn] end]
+    set deck [lacet::char::disable_deck $ebufn [dict replace $chain side {A 1} input rise] \
+        {{0.01 0.004} {0.0235 0.004} {0.0245 0.004} {1.5 0.004}} $header]
+    regexp -inline {compose tmaxes values [^\n]*} [dict get $deck text]
+} -result {{compose tmaxes values 5.000000e-13 9.791667e-13 1.000000e-12 1.000000e-12}}
+
 test char-21 {the enabled output starts at the opposite rail} -body {
     set chains [lacet::char::chains $ebufn]
     lmap chain $chains {

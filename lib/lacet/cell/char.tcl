@@ -14,9 +14,15 @@ namespace eval ::lacet::char {
     variable release_share 0.1
     variable hold_share 0.5
 
+    # The driver current falls through its release level within a few tens of
+    # picoseconds of the input midpoint, however slow the input ramp, and the
+    # release time is interpolated between time points on that steep, curved
+    # current. The disable step is therefore held to 1 ps as well.
+    variable release_step 1e-12
+
     # Bound of the unseen points, relative and in ns, by timing type. The ebufn_2
     # pull-up current crosses the slow tail of an internal node's discharge near
-    # its 10 % point, so its 1 to Z delay steps by 4.5 ps between input slews of
+    # its 10 % point, so its 1 to Z delay steps by 4.7 ps between input slews of
     # 32.0 and 33.5 ps, and the disable class takes twice the bound.
     variable bounds {
         combinational {0.05 0.002} three_state_enable {0.05 0.002} three_state_disable {0.10 0.004}
@@ -184,6 +190,7 @@ proc ::lacet::char::hold_voltage {data vdd share} {
 proc ::lacet::char::disable_deck {data chain points header {share {}} {step {}}} {
     variable hold_share
     variable release_share
+    variable release_step
     variable start_time
     if {$share eq ""} {
         set share $hold_share
@@ -208,7 +215,7 @@ proc ::lacet::char::disable_deck {data chain points header {share {}} {step {}}}
             set slot [llength $slews]
             lappend slews $slew
             set full [expr {$slew * $derate / [dict get $in span]}]
-            lappend limits [format %.6e [expr {$step eq "" ? max($full, 20e-12) / 40 : $step}]]
+            lappend limits [format %.6e [expr {$step eq "" ? min(max($full, 20e-12) / 40, $release_step) : $step}]]
             lappend stops [format %.6e [expr {$start_time + $full + 0.5e-9}]]
         }
         lappend slots $slot

@@ -117,7 +117,8 @@ capacitance. ebufn_2 driving inv_1 at the lightest load, timed by OpenSTA and by
         "A disable delay runs from the input crossing to the point where the driver current into the output,\
 held at mid-rail by a source, has fallen to 10 % of its value before the edge. The unseen points of the\
 disable class are judged against twice the bound, 10 % or 4 ps, because the 1 to Z delay of ebufn_2 steps\
-by 4.5 ps between input slews of 32.0 and 33.5 ps. Each table is proven at\
+by 4.7 ps between input slews of 32.0 and 33.5 ps (the disable deck at a 0.125 ps step). The decks take a\
+maximum time step of 1 ps, or a fortieth of the input ramp where that is less. Each table is proven at\
 one grid point by a second simulation with the output held at 0.3 VDD (limit 25 %, well below the 100 %\
 of a factor of 2)." "" \
         [table {arc output "input slew (ns)" "table (ns)" "held at 0.3 VDD (ns)" "difference (%)"} $disableRows] "" \

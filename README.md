@@ -52,7 +52,7 @@ One deck covers one arc, one output edge and one side state, and runs every grid
 
 A cell's timing senses come from the switch-level table. An input that moves the output both ways, depending on the side inputs (the select input of mux2i_1 and both inputs of xnor2_1), is non-unate in the function and gets one positive_unate and one negative_unate timing group, each holding the slowest of its own side states, as the shipped library writes them. A single non_unate group would hold the slowest of both input edges: on xnor2_1 B to Y fall at 1.5 ns and 0.82 fF it would give 378 ps where the falling edge's own state takes 8 ps, and OpenSTA, which picks the group of the edge when the side input is known, would carry that pessimism into every path.
 
-The three-state output of ebufn_2 is characterised in three parts. Its capacitance is the charge over the swing of a ramp on Z with the driver off (TE_B high, both levels of A, both edges), and the Liberty gives it on the Z pin. Because OpenSTA adds that capacitance to the net, every ebufn_2 deck loads Z with the index value less it. The three_state_enable arcs (TE_B falling) start Z at the opposite rail by an initial condition and are measured like any other arc. The released output of a three_state_disable arc floats and never crosses 50 %, so Z is held at mid-rail by a source and the delay runs from the TE_B crossing to the point where the driver current into that source has fallen to 10 % of its value before the edge. Near that point the pull-up current of ebufn_2 crosses the slow tail of an internal node's discharge, and its 1 to Z delay steps by 4.5 ps between input slews of 32.0 and 33.5 ps, which no table can hold within 2 ps. The disable class therefore takes twice the bound, 10 % or 4 ps, with that step as its measured reason. The disable arcs carry scalar zero transitions, as in the shipped library. signoff does not simulate disable arcs, and its reference item has no disable rows, so the project's own unseen points and second simulation are their only check.
+The three-state output of ebufn_2 is characterised in three parts. Its capacitance is the charge over the swing of a ramp on Z with the driver off (TE_B high, both levels of A, both edges), and the Liberty gives it on the Z pin. Because OpenSTA adds that capacitance to the net, every ebufn_2 deck loads Z with the index value less it. The three_state_enable arcs (TE_B falling) start Z at the opposite rail by an initial condition and are measured like any other arc. The released output of a three_state_disable arc floats and never crosses 50 %, so Z is held at mid-rail by a source and the delay runs from the TE_B crossing to the point where the driver current into that source has fallen to 10 % of its value before the edge. The current falls through that level within a few tens of picoseconds of the TE_B midpoint however slow the ramp, so the disable decks take a maximum time step of 1 ps, or a fortieth of the input ramp where that is less. Near the 10 % point the pull-up current of ebufn_2 crosses the slow tail of an internal node's discharge, and its 1 to Z delay steps by 4.7 ps between input slews of 32.0 and 33.5 ps (35.55 to 30.86 ps, the disable deck at a 0.125 ps step), which no table can hold within 2 ps. The disable class therefore takes twice the bound, 10 % or 4 ps, with that step as its measured reason. The disable arcs carry scalar zero transitions, as in the shipped library. signoff does not simulate disable arcs, and its reference item has no disable rows, so the project's own checks are their only proof: the unseen points, the second simulation, and every table entry against the same rule run at a 0.125 ps step, whose change when that step is doubled must stay below 0.1 ps.
 
 After the shipped grid is filled, the centre and the edge midpoints of every grid cell are simulated and compared with OpenSTA's bilinear interpolation. An interval whose midpoints miss half the bound (2.5 % or 1 ps) is bisected in its own axis, at most three times. The centres of the final grid are the unseen points that the accuracy figures judge.
 
@@ -154,6 +154,8 @@ Every number on a sheet comes from the sweep, fit and capacitance files of the b
 | worst unseen point of the enable classes (5 % or 2 ps) and the disable classes (10 % or 4 ps) | 1 | unseen_enable_* and unseen_disable_* spec rows in signoff/lacet_kit.toml |
 | ebufn_2 into inv_1 at the lightest load, OpenSTA against ngspice (the load convention) | 10 % | load_convention_error_pct spec row |
 | each disable table at one point against a second simulation held at 0.3 VDD | 25 % | disable_second_pct spec row |
+| every disable table entry against the same rule at a 0.125 ps step, over 10 % or 4 ps | 1 | disable_converged_ratio spec row |
+| largest change of those reference delays between a 0.25 and a 0.125 ps step | 0.1 ps | disable_converged_halving_ps spec row |
 | held-out worst current error above threshold | 5 % at 4 um, 10 % at minimum length | held_out spec rows in signoff/lacet_devices.toml |
 | symmetry: oddness, continuity ratio | 1e-9, 3 to 5 | oddness and continuity spec rows, per DEVICE and as set_ rows over the device set |
 | treetop: peak g_m/I_D at V_S = 0 to 1 V | rises at every step, below 1/phi_t | treetop spec rows, per DEVICE and as set_ rows |
