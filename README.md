@@ -99,7 +99,7 @@ The symmetry figures are taken on the Gummel circuit (V_D and V_S at 0.3 VDD plu
 | SDF | build/sdf/kit/CELL.sdf, chain.sdf | SDF 3.0 IOPATH delays at the same point, one instance a cell; the chain of the timed path as OpenSTA's write_sdf gives it at the third slew of inv_1 and four times buf_8's input capacitance | OpenSTA read_sdf with no line it cannot classify; Icarus with the cell SDF equals the Liberty, and with chain.sdf each stage equals OpenSTA's path to 1 fs |
 | mapping | tests/cases/small.v | a small design of the project's own (AND, OR, XOR, a mux and a three-state output) | Yosys maps it with read_liberty -lib, synth and abc -liberty; every mapped cell must come from the library (it needs inv_1, nand2_1, buf_8 and ebufn_2), and Icarus finds the mapped netlist equal to the RTL on all 32 input vectors, Z included |
 
-For inv_1 the `bench views kit` run of 2026-12-23 16:02 UTC (build of 15:46 UTC) measured, in ns: A falling to Y rising, Liberty 0.095460, Icarus with the specify block 0.095460, with the SDF 0.095460; A rising to Y falling, 0.052175 in all three. Over the library 42 arcs and 16 chain stages were compared and none differed by a step.
+For inv_1 the `bench views kit` run on the build of commit 6fc47a5 (2026-12-24) measured, in ns: A falling to Y rising, Liberty 0.095460, Icarus with the specify block 0.095460, with the SDF 0.095460; A rising to Y falling, 0.052175 in all three. Over the library 42 arcs and 16 chain stages were compared and none differed by a step.
 
 ## ACM substitution
 
