@@ -324,12 +324,11 @@ calculation. S3 was measured on the sweeps of build step 2.
        AC). (4) char-15, 16, 24 and 25. (5) tests/cell/logic.test
        logic-3.5 and 3.6, char-11.
    * - S6
-     - ebufn_2 0 to Z at the 1.5 ns slew read 68.5 ps against 56.1 ps by the
-       same rule at a converged step (ratio 2.21), because the disable step
-       was a fortieth of the ramp.
+     - ebufn_2 0 to Z at 1.5 ns read 68.5 ps against 56.1 ps at a converged
+       step (ratio 2.21), with a disable step of a fortieth of the ramp.
      - high
-     - Disable step at most 1 ps.
-     - Spec rows disable_converged_ratio and _halving_ps, char-28.
+     - Step at most 1 ps.
+     - disable_converged rows, char-28, fault disable_ramp_step.
 
 Review of the device half
 -------------------------
