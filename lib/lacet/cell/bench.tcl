@@ -282,7 +282,6 @@ proc ::lacet::bench::disable_converged {library {step 0.25e-12}} {
         set slot 0
         foreach slew [dict get $chain index_1] tableRow [dict get $chain delay] {
             set slowest [dict create 1.0 {} 0.5 {}]
-            set halving 0.0
             foreach {fraction deckName} $names {
                 set delay [::lacet::char::release_delay [dict get $results $deckName] $slot \
                     [dict get $chain output] $deckName]
